@@ -1,0 +1,27 @@
+# OPCRAB — charge pump, PFD and bias for SKY130 at 1.2 V.
+#   make          characterise at the typical corner and print the table
+#   make check    all tests (what CI runs); ends "N passed, N failed"
+#   make signoff  every bench over the full 5x3x3 corner grid
+TCLSH ?= tclsh
+T ?= *
+
+.PHONY: all envcheck analysis characterise check signoff layout datasheet clean
+all: envcheck analysis characterise
+
+envcheck:
+	@$(TCLSH) tools/envcheck.tcl
+
+analysis: envcheck
+	@$(TCLSH) analysis/loop.tcl
+
+characterise: envcheck
+	@$(TCLSH) tools/characterise.tcl typ
+
+check: envcheck
+	@$(TCLSH) tools/run_tests.tcl '$(T)'
+
+signoff: envcheck analysis
+	@$(TCLSH) tools/characterise.tcl full
+
+clean:
+	rm -rf build

@@ -1,0 +1,70 @@
+# Unit tests of the tools: checker, corners, runner, faults.
+set C [file join $root tests cases]
+test tools_envcheck { must tclsh [file join $::root tools envcheck.tcl] }
+test checker_good_passes {
+    set out [spec_pass {mism_tt mism_corners span_lo span_hi icp_tt loop_pm loop_bw} -results [file join $::C res_good]]
+    assert {[regexp {mism_corners .* 4\.1 +mc3 } $out]} "worst case must be mc3: $out"
+}
+test checker_worst_sample_fails {
+    set out [spec_fail {mism_corners} -results [file join $::C res_fail]]
+    assert {[regexp {5\.6 +mc7 .*FAIL} $out]} $out
+}
+test checker_missing_is_fail {
+    # tt row has no tt file at all; span_lo key absent: both must fail
+    spec_fail {mism_tt} -results [file join $::C res_missing]
+    spec_fail {span_lo} -results [file join $::C res_missing]
+}
+test checker_nan_is_error {
+    lassign [tcl tools/check_spec.tcl -results [file join $::C res_nan]] rc out
+    assert {$rc == 2 && [regexp {tt_1v2_27.res:2: .*not a finite number} $out]} $out
+}
+test checker_malformed_is_error {
+    lassign [tcl tools/check_spec.tcl -results [file join $::C res_malformed]] rc out
+    assert {$rc == 2 && [regexp {tt_1v2_27.res:2: malformed} $out]} $out
+}
+test checker_unknown_row_is_error {
+    lassign [tcl tools/check_spec.tcl -rows nosuchrow] rc out
+    assert {$rc == 2 && [regexp {unknown row 'nosuchrow'} $out]} $out
+}
+test spec_table_complete {
+    # every row of the brief's table is present, each with the brief figure
+    source [file join $::root spec spec.tcl]
+    foreach r {mism_tt mism_corners deadzone transfer qlock skew bias_supply iq area} {
+        assert {[dict exists $spec $r]} "brief row $r missing"
+    }
+    dict for {r s} $spec {
+        foreach f {what brief limit unit scope bench key} { assert {[dict exists $s $f]} "$r lacks $f" }
+    }
+}
+test corners_sets {
+    source [file join $::root tools corners.tcl]
+    assert {[llength [corners::set_of full]] == 45}
+    assert {[corners::set_of short] eq {tt_1v2_27 ss_1v1_125 ff_1v3_m40 sf_1v2_27 fs_1v2_27}}
+    assert {[llength [corners::set_of mc]] >= 30}
+    assert {[dict get [corners::parse ff_1v3_m40] temp] == -40}
+    assert {[dict get [corners::parse mc12] seed] == 12}
+    assert {[catch {corners::parse xx_1v2_27}]} "unknown corner must error"
+    assert {[catch {corners::parse tt_1v5_27}]} "unknown supply must error"
+}
+test runner_bad_input {
+    lassign [tcl tools/run_bench.tcl nosuchbench tt_1v2_27] rc out
+    assert {$rc == 2 && [regexp {no bench 'nosuchbench'} $out]} $out
+    lassign [tcl tools/run_bench.tcl selftest zz_1v2_27] rc out
+    assert {$rc == 2 && [regexp {unknown corner} $out]} $out
+}
+test runner_selftest_corners {
+    # a trivial deck proves tokens, corners and result collection end to end
+    bench selftest tt_1v2_27 sf_1v2_27 fs_1v2_27 -out [file join $::root build selftest]
+    set d [file join $::root build selftest selftest]
+    foreach c {tt_1v2_27 sf_1v2_27 fs_1v2_27} {
+        set f [open $d/$c.res]; set r [read $f]; close $f
+        set id($c) [dict get $r idn_uA]
+    }
+    # measured: combined lib 'sf' is fast-N, 'fs' slow-N (see tools/corners.tcl)
+    assert {$id(sf_1v2_27) > $id(tt_1v2_27) && $id(fs_1v2_27) < $id(tt_1v2_27)} "[array get id]"
+}
+test hand_analysis {
+    set out [must tclsh [file join $::root analysis loop.tcl]]
+    assert {[regexp {phase margin} $out]}
+    spec_pass {loop_pm loop_bw}
+}

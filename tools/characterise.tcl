@@ -1,0 +1,13 @@
+#!/usr/bin/env tclsh
+# Run every bench in bench/ (except selftest) over a corner set, then print
+# the specification table.  Usage: characterise.tcl typ|short|full
+set root [file normalize [file join [file dirname [info script]] ..]]
+set set [expr {[llength $argv] ? [lindex $argv 0] : "typ"}]
+exec tclsh [file join $root analysis loop.tcl] >@stdout 2>@stderr
+foreach f [lsort [glob -nocomplain [file join $root bench *.spice]]] {
+    set b [file rootname [file tail $f]]
+    if {$b in {selftest}} continue
+    catch {exec tclsh [file join $root tools run_bench.tcl] $b $set >@stdout 2>@stderr}
+}
+puts ""
+catch {exec tclsh [file join $root tools check_spec.tcl] >@stdout 2>@stderr}

@@ -1,0 +1,142 @@
+#!/usr/bin/env tclsh
+# Run an ngspice bench over corners, in parallel, and collect its results.
+#
+#   tclsh tools/run_bench.tcl BENCH CORNER|SET ... ?-fault NAME? ?-view sch|pex?
+#                             ?-out DIR? ?-j N? ?-tag TAG?
+#
+# bench/BENCH.spice is a template.  Tokens replaced per corner:
+#   @LIB@    the .lib line for the corner      @VDD@ @TEMP@ @SEED@ @CORNER@
+#   @NET:cell@  path of the cell's netlist (schematic, or extracted with -view pex)
+#   @BUILD@  the run's scratch directory       @ROOT@ repository root
+# The deck reports figures by printing lines "RES <key> <number>" (echo in
+# .control).  They are written to DIR/BENCH/CORNER.res (default build/results).
+# A run that crashes or reports nothing leaves no .res file, which the spec
+# checker then counts as a missing measurement (FAIL).
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools corners.tcl]
+source [file join $root tools faults.tcl]
+
+proc usage {} {
+    puts stderr "usage: run_bench.tcl BENCH CORNER|SET ... ?-fault NAME? ?-view sch|pex? ?-out DIR? ?-j N? ?-tag TAG?"
+    exit 2
+}
+proc die {msg} { puts stderr "run_bench: $msg"; exit 2 }
+
+set bench ""; set clist {}; set fault ""; set view sch; set out ""; set jobs 0; set tag ""
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    switch -- $a {
+        -fault { set fault [lindex $argv [incr i]] }
+        -view  { set view  [lindex $argv [incr i]] }
+        -out   { set out   [lindex $argv [incr i]] }
+        -j     { set jobs  [lindex $argv [incr i]] }
+        -tag   { set tag   [lindex $argv [incr i]] }
+        default { if {$bench eq ""} { set bench $a } else { lappend clist $a } }
+    }
+}
+if {$bench eq "" || ![llength $clist]} usage
+if {$view ni {sch pex}} { die "unknown view '$view' (sch or pex)" }
+if {[auto_execok ngspice] eq ""} { die "ngspice not found on PATH; install ngspice 45" }
+if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/sky130A]} {
+    die "PDK_ROOT/sky130A not found; export PDK_ROOT (e.g. /opt/pdk)"
+}
+set deckfile [file join $root bench $bench.spice]
+if {![file exists $deckfile]} { die "no bench '$bench' (looked for $deckfile)" }
+if {[catch {corners::expand {*}$clist} clist]} { die $clist }
+if {$out eq ""} { set out [file join $root build results] }
+if {$jobs <= 0} {
+    set jobs 2
+    catch { set jobs [exec nproc] }
+}
+set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+
+# cells directory: the repository's, or a fault-patched copy
+set cellsdir [file join $root cells]
+set runname $bench
+if {$fault ne ""} {
+    if {[catch {faults::apply $root $fault} cellsdir]} { die $cellsdir }
+    append runname "+$fault"
+}
+if {$view eq "pex"} { append runname "+pex" }
+if {$tag ne ""} { append runname "+$tag" }
+
+proc netpath {cell} {
+    global cellsdir view root
+    if {$view eq "pex"} {
+        set p [file join $root build layout $cell ${cell}_pex.spice]
+        if {![file exists $p]} { die "no extracted netlist for $cell ($p); run 'make layout' first" }
+        return $p
+    }
+    set p [file join $cellsdir $cell $cell.spice]
+    if {![file exists $p]} { die "bench $::bench uses unknown cell '$cell' ($p)" }
+    return $p
+}
+
+set f [open $deckfile]; set tmpl [read $f]; close $f
+set resdir [file join $out $runname]
+file mkdir $resdir
+set queue $clist; set running 0; set nfail 0; set ndone 0; set total [llength $clist]
+set t0 [clock milliseconds]
+
+proc launch {c} {
+    global tmpl lib root resdir running env runname
+    set d [corners::parse $c]
+    set wd [file join $root build run $runname $c]
+    file mkdir $wd
+    file copy -force [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $wd .spiceinit]
+    set deck $tmpl
+    while {[regexp {@NET:([A-Za-z0-9_]+)@} $deck -> cell]} {
+        set deck [string map [list "@NET:$cell@" [netpath $cell]] $deck]
+    }
+    set deck [string map [list @LIB@ ".lib \"$lib\" [dict get $d lib]" \
+        @VDD@ [dict get $d vdd] @TEMP@ [dict get $d temp] @SEED@ [dict get $d seed] \
+        @CORNER@ $c @BUILD@ $wd @ROOT@ $root] $deck]
+    set f [open [file join $wd deck.spice] w]; puts $f $deck; close $f
+    set ch [open |[list sh -c "cd '$wd' && exec ngspice -b deck.spice 2>&1"] r]
+    fconfigure $ch -blocking 0
+    set ::buf($ch) ""
+    fileevent $ch readable [list collect $ch $c $wd]
+    incr running
+}
+
+proc collect {ch c wd} {
+    global resdir running nfail ndone total t0 runname
+    append ::buf($ch) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set ok [expr {![catch {close $ch}]}]
+    set log $::buf($ch); unset ::buf($ch)
+    set f [open [file join $wd ngspice.log] w]; puts -nonewline $f $log; close $f
+    set res {}
+    foreach line [split $log \n] {
+        if {[regexp {^RES\s+(\S+)\s+(\S+)\s*$} $line -> k v]} { lappend res "$k $v" }
+    }
+    set rf [file join $resdir $c.res]
+    file delete -force $rf
+    incr ndone
+    set dt [expr {([clock milliseconds]-$t0)/1000.0}]
+    if {[llength $res]} {
+        set f [open $rf w]; puts $f [join $res \n]; close $f
+        puts [format "  \[%d/%d %5.1fs\] %-28s %-14s %d figures" $ndone $total $dt $runname $c [llength $res]]
+    } else {
+        incr nfail
+        set tail [join [lrange [split [string trim $log] \n] end-5 end] "\n      "]
+        puts [format "  \[%d/%d %5.1fs\] %-28s %-14s NO RESULTS (log %s)\n      %s" $ndone $total $dt $runname $c [file join $wd ngspice.log] $tail]
+    }
+    incr running -1
+    next
+}
+
+proc next {} {
+    global queue running jobs
+    while {$running < $jobs && [llength $queue]} {
+        set c [lindex $queue 0]; set queue [lrange $queue 1 end]
+        launch $c
+    }
+    if {$running == 0 && ![llength $queue]} { set ::done 1 }
+}
+
+puts "run_bench: $runname on $total corner(s), $jobs job(s)"
+next
+vwait done
+exit [expr {$nfail ? 1 : 0}]
