@@ -1,0 +1,426 @@
+# OPCRAB layout engine (Magic Tcl).  Builds a cell from its schematic netlist:
+# every schematic device becomes m*nf single-finger kit devices
+# (magic::gencell, guard 0) of width W/nf; matched groups get their own row,
+# placed common-centroid with dummies at both ends and their own guard ring;
+# the other devices share rows by kind.  Each row has a gate channel below and
+# a source/drain channel above (horizontal met2 tracks, vertical met1 stubs,
+# one track per net); nets spanning channels, and all pins, run on vertical
+# met3 trunks at the right.  Supply tracks and trunks are wide straps.
+#
+#   eng::build CELL SPICE ?-sections {name {origins} ...}? ?-fault F?
+#                         ?-digital {origins}? ?-out DIR?
+# Faults: open:NET (gap in NET's trunk or track), short:NET1,NET2 (met2
+# patch), spacing (met1 0.10 um from a strap), ring_removed, ring_gap,
+# missize:DEV (DEV's fingers 20 % wide).
+source [file join [file dirname [info script]] netlist.tcl]
+namespace eval eng {
+    variable U 200 ;# internal units per micron
+    variable gcache {}
+}
+
+proc eng::u {x} { variable U; return [expr {int(round($x*$U))}] }
+proc eng::paint {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    magic::paint $layer
+}
+
+# read a child cell's geometry (microns, relative to its bbox lower-left)
+proc eng::devgeom {child top tmp} {
+    load $child
+    set tmp [file join [file dirname $tmp] $child.mag]
+    set here [pwd]; cd [file dirname $tmp]
+    save $child
+    cd $here
+    load $top
+    set f [open $tmp]; set txt [::read $f]; close $f
+    file delete -force $tmp
+    set layer ""; set R {}
+    foreach l [split $txt \n] {
+        if {[regexp {^<< (\S+) >>} $l -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} { dict lappend R $layer [list $a $b $c $d] }
+    }
+    set all {}; foreach {k v} $R { lappend all {*}$v }
+    set bx1 1e9; set by1 1e9; set bx2 -1e9; set by2 -1e9
+    foreach r $all { lassign $r a b c d; set bx1 [expr {min($bx1,$a)}]; set by1 [expr {min($by1,$b)}]; set bx2 [expr {max($bx2,$c)}]; set by2 [expr {max($by2,$d)}] }
+    set dc {}
+    foreach k {ndiffc pdiffc mvndiffc mvpdiffc} { if {[dict exists $R $k]} { lappend dc {*}[dict get $R $k] } }
+    set dc [lsort -integer -index 0 $dc]
+    if {[llength $dc] != 2} { error "eng: expected 2 diffusion contacts in $child, got [llength $dc]" }
+    set pc [lindex [dict get $R polycont] 0]
+    # metal1 extent of each column
+    set geo {}
+    foreach nm {s d} r $dc {
+        lassign $r a b c d
+        set top -1e9; set bot 1e9
+        foreach m [dict get $R metal1] { lassign $m ma mb mc md; if {$mc > $a-20 && $ma < $c+20} { set top [expr {max($top,$md)}]; set bot [expr {min($bot,$mb)}] } }
+        dict set geo $nm [list [expr {(($a+$c)/2.0-$bx1)/200.0}] [expr {($bot-$by1)/200.0}] [expr {($top-$by1)/200.0}]]
+    }
+    lassign $pc a b c d
+    set gb 1e9
+    foreach m [dict get $R metal1] { lassign $m ma mb mc md; if {$mc > $a && $ma < $c && $md <= $d+20 && $mb >= $b-20} { set gb [expr {min($gb,$mb)}] } }
+    dict set geo g [list [expr {(($a+$c)/2.0-$bx1)/200.0}] [expr {($gb-$by1)/200.0}] [expr {($d-$by1)/200.0}]]
+    dict set geo w [expr {($bx2-$bx1)/200.0}]
+    dict set geo h [expr {($by2-$by1)/200.0}]
+    return $geo
+}
+
+# place one single-finger device with lower-left at (x,y); returns geometry
+proc eng::place {name model w l x y top tmp} {
+    variable gcache
+    box values [u $x] [u $y] [u $x] [u $y]
+    set before [cellname list children $top]
+    magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc 0 botc 1
+    set key "$model $w $l"
+    if {![dict exists $gcache $key]} {
+        set new {}
+        foreach c [cellname list children $top] { if {$c ni $before} { lappend new $c } }
+        if {[llength $new] != 1} {
+            # cell reused from an earlier identical call
+            select cell $name; set new [instance list celldef]
+        }
+        dict set gcache $key [devgeom [lindex $new 0] $top $tmp]
+    }
+    select cell $name
+    lassign [box values] x1 y1
+    select clear
+    set g [dict get $gcache $key]
+    dict set g x [expr {$x1/200.0}]
+    dict set g y [expr {$y1/200.0}]
+    return $g
+}
+
+# common-centroid order of the units of a group: list of {dev count}
+proc eng::cc_order {counts} {
+    set half {}; set mid {}
+    set left {}
+    foreach dc $counts { lassign $dc d c; dict set left $d [expr {$c/2}]; if {$c % 2} { lappend mid $d } }
+    set more 1
+    while {$more} {
+        set more 0
+        dict for {d c} $left { if {$c > 0} { lappend half $d; dict incr left $d -1; set more 1 } }
+    }
+    return [concat $half $mid [lreverse $half]]
+}
+
+proc eng::build {cell spice args} {
+    variable U
+    array set o {-sections {} -fault "" -out "" -maxrow 40 -supplies {vdd vss} -wide {vdd vss} -dummies 1 -digital {}}
+    array set o $args
+    set subs [nl::read $spice]
+    set ports [dict get $subs $cell ports]
+    set devs [nl::flatten $subs $cell]
+    set fault $o(-fault)
+    set tmp [file join $o(-out) _devgeom.mag]
+    # -------- units and rows --------
+    set D {}
+    foreach d $devs { dict set D [dict get $d name] $d }
+    if {[regexp {^missize:(.+)$} $fault -> md]} {
+        if {![dict exists $D $md]} { error "eng: missize: no device $md" }
+        dict set D $md w [expr {[dict get $D $md w]*1.2}]
+    }
+    set digital $o(-digital)
+    set an {}; set dg {}
+    foreach d $devs { if {[dict get $d origin] in $digital} { lappend dg $d } else { lappend an $d } }
+    set groups [nl::groups $an $o(-supplies)]
+    set grouped [concat {*}$groups]
+    # sections: each is a list of rows; a row = {kind bulk ring? units}
+    set sections {}
+    foreach {sname sdevs matchit} [list analog $an 1 digital $dg 0] {
+        if {![llength $sdevs]} continue
+        set rows {}
+        if {$matchit} {
+            foreach g $groups {
+                set counts {}
+                foreach n $g { set d [dict get $D $n]; lappend counts [list $n [expr {[dict get $d m]*int([dict get $d nf])}]] }
+                set order [eng::cc_order $counts]
+                set d0 [dict get $D [lindex $g 0]]
+                lappend rows [dict create kind [nl::kind [dict get $d0 model]] bulk [dict get $d0 b] matched 1 \
+                    units $order name [join $g _] dummy [list [dict get $d0 model] [nl::unitw $d0] [dict get $d0 l]]]
+            }
+        }
+        # remaining devices by kind and bulk
+        set rest {}
+        foreach d $sdevs {
+            if {$matchit && [dict get $d name] in $grouped} continue
+            dict lappend rest "[nl::kind [dict get $d model]] [dict get $d b]" [dict get $d name]
+        }
+        foreach kb [lsort [dict keys $rest]] {
+            lassign $kb k b
+            set units {}
+            foreach n [dict get $rest $kb] { set d [dict get $D $n]; for {set i 0} {$i < [dict get $d m]*int([dict get $d nf])} {incr i} { lappend units $n } }
+            # wrap long rows
+            set w 0; set cur {}
+            foreach n $units {
+                set uw [expr {[nl::unitw [dict get $D $n]] > 0 ? [dict get $D $n l] + 1.5 : 0}]
+                if {$w + $uw > $o(-maxrow) && [llength $cur]} {
+                    lappend rows [dict create kind $k bulk $b matched 0 units $cur name misc_$k]; set cur {}; set w 0
+                }
+                lappend cur $n; set w [expr {$w+$uw}]
+            }
+            if {[llength $cur]} { lappend rows [dict create kind $k bulk $b matched 0 units $cur name misc_$k] }
+        }
+        # nmos rows first, then pmos
+        set rn {}; set rp {}
+        foreach r $rows { if {[dict get $r kind] eq "n"} { lappend rn $r } else { lappend rp $r } }
+        lappend sections $sname [concat $rn $rp]
+    }
+    # -------- draw --------
+    set top $cell
+    load $top
+    snap internal
+    drc off
+    set ringm 0.6 ;# device bbox to ring inner edge
+    set ringw 0.5
+    set gap 0.5   ;# between units
+    set tw 0.4; set tws 0.8; set tp 0.5 ;# track width, supply width, spacing
+    set tracks {} ;# list of {net y w x1 x2 channel}
+    set chan_of {} ;# net -> channels
+    set rings {}
+    set y 0.0
+    set xmax 0.0
+    set dcount 0
+    set secbox {}
+    set ringi 0
+    foreach {sname rows} $sections {
+        set secy0 $y
+        if {[llength $sections] > 2} { set y [expr {$y + 2.5}] }
+        foreach r $rows {
+            set kind [dict get $r kind]
+            set stubs_sd {}
+            set units [dict get $r units]
+            set slots {}
+            if {[dict get $r matched] && $o(-dummies)} { set slots [concat [list DUMMY] $units [list DUMMY]] } else { set slots $units }
+            # unit geometry first (placed at provisional y, moved later): place at final y
+            # gate channel nets
+            set gnets {}; set sdnets {}
+            foreach n $slots {
+                if {$n eq "DUMMY"} { set gn [dict get $r bulk]; lappend gnets $gn; lappend sdnets $gn; continue }
+                set d [dict get $D $n]
+                if {[dict get $d g] ni $gnets} { lappend gnets [dict get $d g] }
+                foreach t {s d} { if {[dict get $d $t] ni $sdnets} { lappend sdnets [dict get $d $t] } }
+            }
+            set gnets [lsort -unique $gnets]
+            if {[dict get $r bulk] ni $sdnets} { lappend sdnets [dict get $r bulk] }
+            set sdnets [lsort -unique $sdnets]
+            # gate channel
+            set ychan $y
+            set gy {}
+            set yy [expr {$y + 0.5}]
+            foreach n $gnets {
+                set w [expr {$n in $o(-wide) ? $tws : $tw}]
+                dict set gy $n [expr {$yy + $w/2}]
+                set yy [expr {$yy + $w + $tp}]
+            }
+            set ringy0 [expr {$yy + 0.3}]
+            set devy [expr {$ringy0 + $ringw + $ringm}]
+            # place units
+            set x [expr {$ringw + $ringm + 1.0}]
+            set placed {}
+            set dpoly {}
+            set ui 0
+            foreach n $slots {
+                if {$n eq "DUMMY"} {
+                    # dummy gate: a floating poly stripe of the group's L (a
+                    # transistor dummy would be an extra device for netgen)
+                    lassign [dict get $r dummy] model uw l
+                    lappend dpoly [list [expr {$x+0.3}] $l]
+                    set x [expr {$x + $l + 0.6 + $gap}]
+                    continue
+                } else {
+                    set d [dict get $D $n]
+                    set model [dict get $d model]; set uw [nl::unitw $d]; set l [dict get $d l]
+                    set iname "${n}__[incr ui]"
+                    set nets [list s [dict get $d s] d [dict get $d d] g [dict get $d g]]
+                }
+                set g [place $iname $model $uw $l $x $devy $top $tmp]
+                lappend placed [list $iname $g $nets]
+                set x [expr {$x + [dict get $g w] + $gap}]
+            }
+            set devx2 [expr {$x - $gap}]
+            set devy2 $devy
+            foreach p $placed { set devy2 [expr {max($devy2, $devy + [dict get [lindex $p 1] h])}] }
+            foreach dp $dpoly { lassign $dp px l; paint poly $px [expr {$devy+0.2}] [expr {$px+$l}] [expr {$devy2-0.2}] }
+            set rx1 1.0; set ry1 $ringy0
+            set rx2 [expr {$devx2 + $ringm + $ringw}]; set ry2 [expr {$devy2 + $ringm + $ringw}]
+            # S/D channel
+            set sy {}
+            set yy [expr {$ry2 + 0.8}]
+            foreach n $sdnets {
+                set w [expr {$n in $o(-wide) ? $tws : $tw}]
+                dict set sy $n [expr {$yy + $w/2}]
+                set yy [expr {$yy + $w + $tp}]
+            }
+            set rowtop [expr {$yy + 0.3}]
+            # ring
+            incr ringi
+            set ringdrop [expr {($fault eq "ring_removed" || $fault eq "ring_gap") && $ringi == 1}]
+            set tap [expr {$kind eq "n" ? "psd" : "nsd"}]
+            set tapc [expr {$kind eq "n" ? "psc" : "nsc"}]
+            if {!($fault eq "ring_removed" && $ringi == 1)} {
+                foreach {a b c dd} [list $rx1 $ry1 $rx2 [expr {$ry1+$ringw}] \
+                                       $rx1 [expr {$ry2-$ringw}] $rx2 $ry2 \
+                                       $rx1 $ry1 [expr {$rx1+$ringw}] $ry2 \
+                                       [expr {$rx2-$ringw}] $ry1 $rx2 $ry2] {
+                    paint $tap $a $b $c $dd
+                    set cx [expr {($a+$c)/2.0}]; set cy [expr {($b+$dd)/2.0}]
+                    if {$c-$a > $dd-$b} {
+                        paint $tapc [expr {$a+0.165}] [expr {$cy-0.085}] [expr {$c-0.165}] [expr {$cy+0.085}]
+                        paint li [expr {$a+0.085}] [expr {$cy-0.165}] [expr {$c-0.085}] [expr {$cy+0.165}]
+                    } else {
+                        paint $tapc [expr {$cx-0.085}] [expr {$b+0.165}] [expr {$cx+0.085}] [expr {$dd-0.165}]
+                        paint li [expr {$cx-0.165}] [expr {$b+0.085}] [expr {$cx+0.165}] [expr {$dd-0.085}]
+                    }
+                }
+                if {$fault eq "ring_gap" && $ringi == 1} {
+                    set gy1 [expr {($ry1+$ry2)/2 - 0.5}]
+                    box values [u [expr {$rx2-$ringw-0.01}]] [u $gy1] [u [expr {$rx2+0.01}]] [u [expr {$gy1+1.0}]]
+                    magic::erase psd; magic::erase nsd; magic::erase psc; magic::erase nsc; magic::erase li
+                }
+                # bulk tie: mcon on the top-left corner, met1 stub up to the bulk track
+                set bx [expr {$rx1 + $ringw/2}]
+                set by [expr {$ry2 - $ringw/2}]
+                paint mcon [expr {$bx-0.085}] [expr {$by-0.085}] [expr {$bx+0.085}] [expr {$by+0.085}]
+                lappend stubs_sd [list [dict get $r bulk] $bx [expr {$by-0.15}]]
+            } else {
+                lappend stubs_sd [list [dict get $r bulk] [expr {$rx1 + $ringw/2}] [expr {$ry2 - 0.4}]]
+            }
+            if {$kind eq "p"} { paint nwell [expr {$rx1-0.2}] [expr {$ry1-0.2}] [expr {$rx2+0.2}] [expr {$ry2+0.2}] }
+            lappend rings [list [dict get $r name] $kind $rx1 $ry1 $rx2 $ry2]
+            # stubs
+            set stubs_g {}
+            foreach p $placed {
+                lassign $p iname g nets
+                set px [dict get $g x]; set py [dict get $g y]
+                foreach t {s d} {
+                    lassign [dict get $g $t] cx b1 t1
+                    lappend stubs_sd [list [dict get $nets $t] [expr {$px+$cx}] [expr {$py+$t1-0.05}]]
+                }
+                lassign [dict get $g g] cx b1 t1
+                lappend stubs_g [list [dict get $nets g] [expr {$px+$cx}] [expr {$py+$b1+0.05}]]
+            }
+            foreach {stubs ty ch} [list $stubs_g $gy "g$ringi" $stubs_sd $sy "sd$ringi"] {
+                set span {}
+                foreach s $stubs {
+                    lassign $s net sx sy0
+                    set tyy [dict get $ty $net]
+                    set w [expr {$net in $o(-wide) ? $tws : $tw}]
+                    paint m1 [expr {$sx-0.16}] $sy0 [expr {$sx+0.16}] [expr {$tyy + ($tyy > $sy0 ? 0.16+0.1 : -0.16-0.1)}]
+                    paint via1 [expr {$sx-0.16}] [expr {$tyy-0.16}] [expr {$sx+0.16}] [expr {$tyy+0.16}]
+                    if {![dict exists $span $net]} { dict set span $net [list $sx $sx] }
+                    lassign [dict get $span $net] a b
+                    dict set span $net [list [expr {min($a,$sx)}] [expr {max($b,$sx)}]]
+                }
+                dict for {net ab} $span {
+                    lassign $ab a b
+                    set w [expr {$net in $o(-wide) ? $tws : $tw}]
+                    lappend tracks [list $net [dict get $ty $net] $w [expr {$a-0.3}] [expr {$b+0.3}] $ch]
+                    dict lappend chan_of $net $ch
+                }
+            }
+            set stubs_sd {}
+            set xmax [expr {max($xmax, $rx2)}]
+            set y $rowtop
+        }
+        lappend secbox $sname $secy0 $y
+        if {[llength $sections] > 2} { set y [expr {$y + 2.5}] }
+    }
+    # -------- section rings (digital / analog separation) --------
+    set xs2 [expr {$xmax + 1.5}]
+    if {[llength $sections] > 2} {
+        foreach {sname y1 y2} $secbox {
+            set a -0.5; set b [expr {$y1+0.5}]; set c $xs2; set dd [expr {$y2-0.5}]
+            foreach {p q r s} [list $a $b $c [expr {$b+$ringw}] $a [expr {$dd-$ringw}] $c $dd \
+                                   $a $b [expr {$a+$ringw}] $dd [expr {$c-$ringw}] $b $c $dd] {
+                paint psd $p $q $r $s
+            }
+            lappend rings [list section_$sname n $a $b $c $dd]
+            # section rings are tied to the substrate net through the p+ tap
+            set cx [expr {$a+$ringw/2}]
+            paint psc [expr {$cx-0.085}] [expr {$b+0.165}] [expr {$cx+0.085}] [expr {$dd-0.165}]
+            paint li [expr {$cx-0.165}] [expr {$b+0.085}] [expr {$cx+0.165}] [expr {$dd-0.085}]
+        }
+    }
+    # -------- trunks --------
+    set tx [expr {$xs2 + 1.5}]
+    set trunk {}
+    set tnets {}
+    foreach p $ports { if {[dict exists $chan_of $p]} { lappend tnets $p } }
+    dict for {net chs} $chan_of { if {[llength [lsort -unique $chs]] > 1 && $net ni $tnets} { lappend tnets $net } }
+    foreach net $tnets {
+        set w [expr {$net in $o(-wide) ? 2.0 : 0.6}]
+        dict set trunk $net [list [expr {$tx + $w/2}] $w]
+        set tx [expr {$tx + $w + 0.6}]
+    }
+    set xright $tx
+    foreach t $tracks {
+        lassign $t net ty w a b ch
+        if {[dict exists $trunk $net]} {
+            lassign [dict get $trunk $net] cx tw2
+            set b [expr {$cx + $tw2/2}]
+            paint via2 [expr {$cx-$tw2/2+0.05}] [expr {$ty-0.16}] [expr {$cx+$tw2/2-0.05}] [expr {$ty+0.16}]
+        }
+        paint m2 $a [expr {$ty-$w/2}] $b [expr {$ty+$w/2}]
+    }
+    set ytop $y
+    set pidx 0
+    foreach net $tnets {
+        lassign [dict get $trunk $net] cx w
+        set ys {}
+        foreach t $tracks { if {[lindex $t 0] eq $net} { lappend ys [lindex $t 1] } }
+        set ys [lsort -real $ys]
+        set y1 [expr {[lindex $ys 0] - 0.5}]; set y2 [expr {[lindex $ys end] + 0.5}]
+        if {$net in $ports} { set y2 [expr {$ytop + 0.5}] }
+        paint m3 [expr {$cx-$w/2}] $y1 [expr {$cx+$w/2}] $y2
+        if {$net in $ports} {
+            box values [u [expr {$cx-$w/2}]] [u [expr {$y2-0.6}]] [u [expr {$cx+$w/2}]] [u $y2]
+            label $net c metal3
+            port make [expr {[lsearch $ports $net]+1}]
+            port use [expr {$net in {vdd} ? "power" : $net in {vss} ? "ground" : "signal"}]
+        }
+    }
+    # -------- faults --------
+    if {[regexp {^open:(.+)$} $fault -> net]} {
+        if {[dict exists $trunk $net]} {
+            lassign [dict get $trunk $net] cx w
+            set ys {}
+            foreach t $tracks { if {[lindex $t 0] eq $net} { lappend ys [lindex $t 1] } }
+            set ys [lsort -real $ys]
+            if {[llength $ys] < 2} { error "eng: open:$net: trunk has one via only" }
+            set ym [expr {([lindex $ys 0]+[lindex $ys 1])/2}]
+            box values [u [expr {$cx-$w/2-0.1}]] [u [expr {$ym-0.25}]] [u [expr {$cx+$w/2+0.1}]] [u [expr {$ym+0.25}]]
+            magic::erase m3
+        } else { error "eng: open:$net: no trunk" }
+    }
+    if {[regexp {^short:([^,]+),(.+)$} $fault -> n1 n2]} {
+        set t1 ""; set t2 ""
+        foreach t $tracks {
+            if {[lindex $t 0] eq $n1 && $t1 eq ""} { set t1 $t }
+            if {[lindex $t 0] eq $n2 && $t2 eq ""} { set t2 $t }
+        }
+        if {$t1 eq "" || $t2 eq ""} { error "eng: short: nets not found" }
+        # met3 patch over both tracks, with via2 on each
+        set px [expr {$xs2 - 0.2}]
+        foreach t [list $t1 $t2] {
+            lassign $t net ty w a b
+            paint m2 [expr {$px-0.3}] [expr {$ty-$w/2}] [expr {$b}] [expr {$ty+$w/2}]
+            paint via2 [expr {$px-0.16}] [expr {$ty-0.16}] [expr {$px+0.16}] [expr {$ty+0.16}]
+        }
+        paint m3 [expr {$px-0.3}] [expr {min([lindex $t1 1],[lindex $t2 1])-0.3}] [expr {$px+0.3}] [expr {max([lindex $t1 1],[lindex $t2 1])+0.3}]
+    }
+    if {$fault eq "spacing"} {
+        # isolated met1 slab 0.10 um from the first bulk-tie strap (rule 0.14)
+        set r0 [lindex $rings 0]
+        set sx [expr {[lindex $r0 2] + $ringw/2 - 0.16}]
+        set sy0 [expr {[lindex $r0 5] + 0.2}]
+        paint m1 [expr {$sx-0.10-0.4}] $sy0 [expr {$sx-0.10}] [expr {$sy0+1.0}]
+    }
+    # -------- save --------
+    select top cell
+    set bb [box values]
+    puts "ENG cell $cell bbox [expr {[lindex $bb 2]-[lindex $bb 0]}] [expr {[lindex $bb 3]-[lindex $bb 1]}] units; rows [expr {$ringi}]"
+    set f [open [file join $o(-out) $cell.rings] w]
+    foreach r $rings { puts $f $r }
+    close $f
+    file delete -force $tmp
+    return $rings
+}

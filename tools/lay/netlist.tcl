@@ -1,0 +1,116 @@
+# OPCRAB layout: netlist reader, flattener and device grouping (plain Tcl,
+# used by the Magic generator engine and by the checkers under tclsh).
+namespace eval nl {}
+
+# number with optional SPICE suffix; layout values are in microns
+proc nl::num {v} {
+    set v [string tolower [string trim $v "'\{\} "]]
+    if {[string is double -strict $v]} { return $v }
+    if {[regexp {^([-+0-9.e]+)(u|n|p|m|k)$} $v -> n s]} {
+        # W/L in the sky130 models are microns; accept an explicit 'u'
+        if {$s eq "u"} { return $n }
+    }
+    error "nl: cannot read value '$v' (plain microns expected)"
+}
+
+# read all .subckt blocks of a file -> dict name -> {ports {...} elems {...}}
+proc nl::read {file} {
+    set f [open $file]; set txt [::read $f]; close $f
+    set lines {}
+    foreach l [split $txt \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        if {[set i [string first ";" $l]] >= 0} { set l [string trim [string range $l 0 $i-1]] }
+        if {[string index $l 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } else { lappend lines $l }
+    }
+    set subs {}; set cur ""
+    foreach l $lines {
+        set l [string tolower $l]
+        regsub -all {\s*=\s*} $l = l
+        set w [regexp -all -inline {\S+} $l]
+        if {[lindex $w 0] eq ".subckt"} {
+            set cur [lindex $w 1]; set ports {}
+            foreach p [lrange $w 2 end] { if {[string first = $p] < 0} { lappend ports $p } }
+            dict set subs $cur [dict create ports $ports elems {}]
+        } elseif {[lindex $w 0] eq ".ends"} {
+            set cur ""
+        } elseif {$cur ne "" && [string index $l 0] ne "."} {
+            set nodes {}; set params {}
+            foreach t [lrange $w 1 end] {
+                if {[regexp {^([^=]+)=(.*)$} $t -> k v]} { dict set params $k $v } else { lappend nodes $t }
+            }
+            set e [dict create name [lindex $w 0] model [lindex $nodes end] nodes [lrange $nodes 0 end-1] params $params]
+            dict with subs $cur { lappend elems $e }
+        }
+    }
+    return $subs
+}
+
+# flatten cell `top` of dict `subs`; returns list of device dicts
+#   name model d g s b w l nf m origin (origin: cell the device came from)
+proc nl::flatten {subs top {prefix ""} {map {}} {origin ""}} {
+    if {![dict exists $subs $top]} { error "nl: no subckt '$top'" }
+    if {$origin eq ""} { set origin $top }
+    set devs {}
+    foreach e [dict get $subs $top elems] {
+        set nodes {}
+        foreach n [dict get $e nodes] {
+            if {[dict exists $map $n]} { lappend nodes [dict get $map $n] } \
+            elseif {$n in {0 gnd}} { lappend nodes $n } \
+            else { lappend nodes $prefix$n }
+        }
+        set model [dict get $e model]; set name [dict get $e name]
+        if {[regexp {^sky130_fd_pr__[np]fet_} $model]} {
+            if {[llength $nodes] != 4} { error "nl: $name needs 4 nodes" }
+            set p [dict get $e params]
+            foreach k {nf m mult} { if {![dict exists $p $k]} { dict set p $k 1 } }
+            lassign $nodes d g s b
+            lappend devs [dict create name $prefix$name model $model d $d g $g s $s b $b \
+                w [nl::num [dict get $p w]] l [nl::num [dict get $p l]] \
+                nf [nl::num [dict get $p nf]] m [expr {int([nl::num [dict get $p m]]*[nl::num [dict get $p mult]])}] \
+                origin $origin]
+        } elseif {[dict exists $subs $model]} {
+            set ports [dict get $subs $model ports]
+            if {[llength $ports] != [llength $nodes]} { error "nl: $name: pin count of $model" }
+            set m2 {}
+            foreach p $ports n $nodes { dict set m2 $p $n }
+            set o [expr {$prefix eq "" ? $model : $origin}]
+            lappend devs {*}[nl::flatten $subs $model "$prefix${name}_" $m2 $o]
+        } else {
+            error "nl: unsupported element $name (model $model) in $top"
+        }
+    }
+    return $devs
+}
+
+proc nl::kind {model} { return [expr {[string match *__pfet* $model] ? "p" : "n"}] }
+proc nl::unitw {d} { return [format %.3f [expr {[dict get $d w]/double([dict get $d nf])}]] }
+
+# matched groups: devices of one model, L, unit W and bulk that share a gate
+# net, or a source net that is not a supply.  Returns list of lists of
+# device names with at least two members (order of first appearance).
+proc nl::groups {devs supplies} {
+    set n [llength $devs]
+    for {set i 0} {$i < $n} {incr i} { set par($i) $i }
+    proc ::nl::_find {i} { upvar 1 par par; while {$par($i) != $i} { set i $par($i) }; return $i }
+    for {set i 0} {$i < $n} {incr i} {
+        set a [lindex $devs $i]
+        for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+            set b [lindex $devs $j]
+            if {[dict get $a model] ne [dict get $b model] || [dict get $a l] != [dict get $b l]
+                || [nl::unitw $a] != [nl::unitw $b] || [dict get $a b] ne [dict get $b b]} continue
+            set sg [expr {[dict get $a g] eq [dict get $b g]}]
+            set ss [expr {[dict get $a s] eq [dict get $b s] && [dict get $a s] ni $supplies}]
+            if {$sg || $ss} { set par([_find $j]) [_find $i] }
+        }
+    }
+    set out {}; set seen {}
+    for {set i 0} {$i < $n} {incr i} {
+        set r [_find $i]
+        dict lappend seen $r [dict get [lindex $devs $i] name]
+    }
+    dict for {r names} $seen { if {[llength $names] >= 2} { lappend out $names } }
+    return $out
+}

@@ -1,0 +1,208 @@
+#!/usr/bin/env tclsh
+# OPCRAB layout flow for one cell.
+#
+#   tclsh tools/layout.tcl CELL ?-gen FILE? ?-spice FILE? ?-fault F?
+#                          ?-steps gen,drc,klayout,lvs,rings,pex? ?-out DIR?
+#
+# gen     Magic runs the cell's generator (default cells/CELL/CELL.tcl), writes
+#         DIR/CELL.mag (+ device cells), .gds, .lef; Magic DRC drc(full) in the
+#         same run: `drc list count total` must be 0
+# klayout kit deck sky130A_mr.drc, feol+beol+offgrid: 0 items
+# lvs     extraction in a separate Magic run, netgen against the schematic:
+#         "Circuits match uniquely." and no "Property errors"; and a finger
+#         check: the extracted single-finger devices of each model/L/W equal
+#         sum(m*nf) of the schematic (netgen does not compare nf) plus the
+#         dummies (devices with all terminals on one net)
+# rings   tools/check_guardrings.tcl
+# pex     R+C extraction (separate Magic run) to DIR/CELL_pex.spice; its
+#         subckt must carry the schematic's name and pin order
+# DIR defaults to build/layout/CELL (build/layout/CELL+FAULT with -fault).
+# Results: build/results/layout_cells/CELL[+FAULT].res ("key value"); for
+# the top cell opcrab also build/results/layout/layout.res (area_mm2).
+# Exit 0 when every step run passed, 1 otherwise, 2 on bad input.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools lay netlist.tcl]
+proc die {m} { puts stderr "layout: $m"; exit 2 }
+if {![llength $argv]} { die "usage: layout.tcl CELL ?options?" }
+set cell [lindex $argv 0]
+array set o [list -gen "" -spice "" -fault "" -steps gen,drc,klayout,lvs,rings,pex -out ""]
+foreach {k v} [lrange $argv 1 end] { if {![info exists o($k)]} { die "unknown option $k" }; set o($k) $v }
+if {$o(-gen) eq ""} { set o(-gen) [file join $root cells $cell $cell.tcl] }
+if {$o(-spice) eq ""} { set o(-spice) [file join $root cells $cell $cell.spice] }
+foreach f [list $o(-gen) $o(-spice)] { if {![file exists $f]} { die "missing $f" } }
+set o(-gen) [file normalize $o(-gen)]; set o(-spice) [file normalize $o(-spice)]
+set tag [expr {$o(-fault) eq "" ? $cell : "$cell+[string map {: _ , _} $o(-fault)]"}]
+if {$o(-out) eq ""} { set o(-out) [file join $root build layout $tag] }
+set out [file normalize $o(-out)]
+set steps [split $o(-steps) ,]
+if {![info exists env(PDK_ROOT)]} { die "PDK_ROOT not set" }
+set pdk $env(PDK_ROOT)/sky130A
+set rc $pdk/libs.tech/magic/sky130A.magicrc
+set resdir [file join $root build results layout_cells]
+file mkdir $resdir
+
+set ::res {}; set ::ok 1
+proc result {k v} { dict set ::res $k $v; puts [format "  %-14s %s" $k $v] }
+proc fail {why} { set ::ok 0; puts "  FAIL: $why" }
+proc magic_run {name script} {
+    global out rc
+    set f [open [file join $out $name.tcl] w]
+    puts $f "if {\[catch {\n$script\n} e\]} { puts \"MAGICERR \$::errorInfo\" }\nquit -noprompt"
+    close $f
+    set t0 [clock milliseconds]
+    catch {exec magic -dnull -noconsole -rcfile $rc [file join $out $name.tcl] << "" 2>@1} log
+    set f [open [file join $out $name.log] w]; puts $f $log; close $f
+    if {[regexp {MAGICERR (.*)} $log -> e]} { puts "  magic $name error: [string range $e 0 600]" }
+    return $log
+}
+puts "layout $tag  ($out)"
+set T0 [clock seconds]
+if {"gen" in $steps} {
+    file delete -force $out; file mkdir $out
+    set ::env(LAY_ROOT) $root; set ::env(LAY_OUT) $out; set ::env(LAY_FAULT) $o(-fault)
+    set ::env(LAY_SPICE) $o(-spice)
+    set drc [expr {"drc" in $steps}]
+    set log [magic_run gen [subst -nocommands {
+        cd $out
+        source $o(-gen)
+        load $cell
+        catch {cellname delete (UNNAMED)}
+        writeall force
+        gds write $cell.gds
+        lef write $cell.lef
+        select top cell
+        set bb [box values]
+        puts "AREA_UM2 [expr {([lindex \$bb 2]-[lindex \$bb 0])*([lindex \$bb 3]-[lindex \$bb 1])/40000.0}]"
+        if {$drc} {
+            drc style drc(full)
+            drc on
+            select top cell
+            drc check
+            drc catchup
+            puts "DRCCOUNT [drc list count total]"
+            puts "DRCWHY [drc listall why]"
+        }
+    }]]
+    if {![file exists $out/$cell.gds]} { fail "generator produced no GDS"; exit 1 }
+    regexp {AREA_UM2 (\S+)} $log -> area
+    result area_um2 $area
+    if {$drc} {
+        if {![regexp {DRCCOUNT (\d+)} $log -> n]} { set n -1 }
+        result drc_magic $n
+        if {$n != 0} { fail "Magic DRC $n: [regexp -inline {DRCWHY [^\n]*} $log]" }
+    }
+    if {$cell eq "opcrab" && $o(-fault) eq ""} {
+        file mkdir [file join $root build results layout]
+        set f [open [file join $root build results layout layout.res] w]
+        puts $f "area_mm2 [format %.6f [expr {$area/1e6}]]"; close $f
+    }
+}
+if {"klayout" in $steps} {
+    set rep $out/${cell}_klayout.xml
+    file delete -force $rep
+    catch {exec klayout -b -r $pdk/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$out/$cell.gds \
+        -rd top_cell=$cell -rd report=$rep -rd feol=true -rd beol=true -rd offgrid=true -rd thr=2 2>@1} klog
+    if {![file exists $rep]} { fail "klayout gave no report: [string range $klog end-400 end]"; set n -1 } else {
+        set f [open $rep]; set x [read $f]; close $f
+        set n [regexp -all {<item>} $x]
+        if {$n} {
+            set cats [lsort -unique [regexp -all -inline {<category>[^<]*</category>} $x]]
+            puts "  klayout categories: [string range $cats 0 400]"
+        }
+    }
+    result drc_klayout $n
+    if {$n != 0} { fail "KLayout DRC $n items" }
+}
+if {"lvs" in $steps} {
+    magic_run ext [subst -nocommands {
+        cd $out
+        load $cell
+        extract all
+        ext2spice lvs
+        ext2spice hierarchy off
+        ext2spice subcircuit top on
+        ext2spice -o ${cell}_lvs.spice
+    }]
+    set lay $out/${cell}_lvs.spice
+    if {![file exists $lay]} { fail "no extracted netlist"; result lvs_match 0 } else {
+        set rpt $out/${cell}_lvs.txt
+        catch {exec netgen -batch lvs "$lay $cell" "$o(-spice) $cell" $pdk/libs.tech/netgen/sky130A_setup.tcl $rpt -json 2>@1} nlog
+        set f [open [file join $out netgen.log] w]; puts $f $nlog; close $f
+        set txt ""; catch { set f [open $rpt]; set txt [read $f]; close $f }
+        set m [regexp {Final result: Circuits match uniquely\.} $txt]
+        set pe [regexp {Property errors were found} $txt]
+        result lvs_match $m
+        result lvs_property_errors $pe
+        if {!$m} { fail "LVS: circuits do not match uniquely (see $rpt)" }
+        if {$pe} { fail "LVS: property errors (see $rpt)" }
+        # finger check
+        set want {}
+        foreach d [nl::flatten [nl::read $o(-spice)] $cell] {
+            dict incr want "[dict get $d model] [format %.3f [dict get $d l]] [nl::unitw $d]" [expr {[dict get $d m]*int([dict get $d nf])}]
+        }
+        set have {}; set dummies 0
+        set f [open $lay]; set lt [read $f]; close $f
+        regsub -all {\n\+} $lt " " lt
+        foreach l [split [string tolower $lt] \n] {
+            if {![regexp {^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$} $l -> d g s b mdl pr]} continue
+            regexp {(?:^|\s)w=(\S+)} $pr -> w; regexp {(?:^|\s)l=(\S+)} $pr -> ll
+            if {$d eq $g && $g eq $s && $s eq $b} { incr dummies; continue }
+            dict incr have "$mdl [format %.3f $ll] [format %.3f $w]"
+        }
+        set fo 1
+        foreach k [lsort -unique [concat [dict keys $want] [dict keys $have]]] {
+            set a [expr {[dict exists $want $k] ? [dict get $want $k] : 0}]
+            set b [expr {[dict exists $have $k] ? [dict get $have $k] : 0}]
+            if {$a != $b} { set fo 0; puts "  fingers $k: schematic $a, layout $b" }
+        }
+        result fingers_ok $fo
+        result dummies $dummies
+        if {!$fo} { fail "finger counts differ" }
+    }
+}
+if {"rings" in $steps} {
+    catch {exec tclsh [file join $root tools check_guardrings.tcl] $cell -dir $out -spice $o(-spice) 2>@1} glog
+    puts [string trimright $glog]
+    set g [regexp {^GUARDRINGS PASS} [lindex [split [string trim $glog] \n] end]]
+    result rings_ok $g
+    if {!$g} { fail "guard-ring check" }
+}
+if {"pex" in $steps} {
+    magic_run pex [subst -nocommands {
+        cd $out
+        load $cell
+        extract do resistance
+        extract all
+        ext2sim labels on
+        ext2sim
+        extresist tolerance 10
+        extresist all
+        ext2spice lvs
+        ext2spice cthresh 0 rthresh 0
+        ext2spice hierarchy off
+        ext2spice subcircuit top on
+        ext2spice extresist on
+        ext2spice -o ${cell}_pex.spice
+    }]
+    set px $out/${cell}_pex.spice
+    if {![file exists $px]} { fail "no PEX netlist"; result pex_ok 0 } else {
+        set f [open $px]; set t [read $f]; close $f
+        regsub -all {\n\+} $t " " t
+        set sch [dict get [nl::read $o(-spice)] $cell ports]
+        set okp [regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $t -> nm pins]
+        set pins [string tolower [string trim $pins]]
+        set pok [expr {$okp && [string tolower $nm] eq $cell && $pins eq $sch}]
+        if {!$pok} { fail "PEX subckt header '$nm $pins' differs from schematic '$cell $sch'" }
+        result pex_pins_ok $pok
+        result pex_caps [regexp -all -line {^[cC]\S*\s} $t]
+        result pex_res [regexp -all -line {^[rR]\S*\s} $t]
+        result pex_devices [regexp -all -line {^[xX]\S*\s} $t]
+    }
+}
+result runtime_s [expr {[clock seconds]-$T0}]
+result pass $::ok
+set f [open [file join $resdir $tag.res] w]
+dict for {k v} $::res { if {[string is double -strict $v]} { puts $f "$k $v" } }
+close $f
+puts "layout $tag: [expr {$::ok ? "PASS" : "FAIL"}]"
+exit [expr {$::ok ? 0 : 1}]
