@@ -223,8 +223,13 @@ proc eng::build {cell spice args} {
                     # dummy gate: a floating poly stripe of the group's L (a
                     # transistor dummy would be an extra device for netgen)
                     lassign [dict get $r dummy] model uw l
-                    lappend dpoly [list [expr {$x+0.3}] $l]
-                    set x [expr {$x + $l + 0.6 + $gap}]
+                    if {[llength $placed]} {
+                        lappend dpoly [list [expr {$x-$gap+0.25}] $l]
+                        set x [expr {$x-$gap+0.25+$l+$gap}]
+                    } else {
+                        lappend dpoly [list $x $l]
+                        set x [expr {$x+$l+0.25}]
+                    }
                     continue
                 } else {
                     set d [dict get $D $n]
