@@ -23,5 +23,7 @@ check: envcheck
 signoff: envcheck analysis
 	@$(TCLSH) tools/characterise.tcl full
 
+include mk/layout.mk
+
 clean:
 	rm -rf build
