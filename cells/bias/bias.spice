@@ -1,0 +1,70 @@
+* bias -- OPCRAB bias network (issue 4).  Constant-gm (beta-multiplier)
+* reference on SKY130 lvt devices, with start-up, low-voltage PMOS cascodes
+* and current distribution.  Hand-written; only sky130_fd_pr devices.
+* See cells/bias/README.md.
+*
+* Pins  vdd vss            supply (1.1..1.3 V)
+*       bias               reference-current input/trim: gate/drain of the
+*                          distribution diode MND (~0.5 V).  Open: the internal
+*                          reference sets every output.  A current Iext sourced
+*                          into the pin adds to the 5 uA unit (all outputs scale
+*                          by (5u+Iext)/5u); sinking current lowers them.
+*       NMOS sinks (cascoded; drain >= 0.35 V):
+*         iqp_dn 40 uA (m=8), ism_up 5 uA (m=1), isrc_dn 5 uA (m=1)
+*       PMOS sources (cascoded; drain <= vdd-0.35 V):
+*         iqp_up 40 uA (m=8), ism_dn 5 uA (m=1), isrc_up 5 uA (m=1)
+*       (polarities follow the pin notes of cells/cp/cp.spice)
+*
+* Unit current I0 = 5 uA.  NMOS unit: nfet_01v8_lvt W=8 L=4 (+ cascode W=8
+* L=1).  PMOS unit: pfet_01v8_lvt W=24 L=4 (+ cascode W=24 L=1).  An output's
+* value is (its m) x 5 uA: change m of the output device and of its cascode
+* to change it.
+.subckt bias vdd vss bias iqp_up iqp_dn ism_up ism_dn isrc_up isrc_dn
+* ---- constant-gm core: K=4, R = res_high_po ----
+xmn1  vn  vn  vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
+xmn2  d2  vn  nr  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=4
+xr1   nr  vss vss     sky130_fd_pr__res_high_po_0p35 l=13
+* NMOS low-voltage cascode on MN2 (gate vnc)
+xmc2  vp  vnc d2  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=4
+* PMOS mirror, low-voltage cascoded (MP4/MC4 is the input "diode")
+xmp3  a3  vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=1
+xmc3  vn  vpc a3  vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=1
+xmp4  a4  vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=1
+xmc4  vp  vpc a4  vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=1
+* ---- PMOS cascode bias vpc: high-overdrive PMOS diode fed by a core copy ----
+xmbn  vpc vn  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 m=1
+xmbp  vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=1
+* ---- NMOS cascode bias vnc: cascoded PMOS copy (1/4 unit) into a
+* high-overdrive NMOS diode ----
+xmbp2 ab2 vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 m=1
+xmbc2 vnc vpc ab2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m=1
+xmbn2 vnc vnc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 m=1
+* ---- start-up: X high while the core is off -> MS1 pulls vp low ----
+xmsu  x   vn  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 m=1
+xmsd  x   vn  vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
+xms1  vp  x   vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=1
+* ---- distribution: cascoded PMOS copy into the NMOS diode MND (pin bias) ----
+xmpc  ac  vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=1
+xmcc  bias vpc ac vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=1
+xmnd  bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
+* cascoded NMOS copy into the cascoded PMOS distribution diode (vpd)
+xmnc  anc bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
+xmncc vpd vnc anc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1
+xmcd  vpd vpc ad  vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=1
+xmpd  ad  vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=1
+* ---- outputs (polarities as cells/cp/cp.spice expects them) ----
+* NMOS sinks, cascoded (gate vnc): iqp_dn 40 uA, ism_up 5 uA, isrc_dn 5 uA
+xoqd  nqd     bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=8
+xcqd  iqp_dn  vnc  nqd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=8
+xosu  nsu     bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
+xcsu  ism_up  vnc  nsu vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1
+xord  nrd     bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
+xcrd  isrc_dn vnc  nrd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1
+* PMOS sources, cascoded (gate vpc): iqp_up 40 uA, ism_dn 5 uA, isrc_up 5 uA
+xoqu  pqu     vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=8
+xcqu  iqp_up  vpc pqu vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=8
+xosd  psd     vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=1
+xcsd  ism_dn  vpc psd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=1
+xoru  pru     vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=1
+xcru  isrc_up vpc pru vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=1
+.ends bias
