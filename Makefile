@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 T ?= *
 
 .PHONY: all envcheck analysis characterise check signoff layout datasheet clean
-all: envcheck analysis characterise
+all: envcheck analysis characterise datasheet
 
 envcheck:
 	@$(TCLSH) tools/envcheck.tcl
@@ -22,6 +22,9 @@ check: envcheck
 
 signoff: envcheck analysis
 	@$(TCLSH) tools/characterise.tcl full
+
+datasheet:
+	@$(TCLSH) tools/datasheet.tcl
 
 include mk/layout.mk
 

@@ -73,6 +73,16 @@ proc netpath {cell} {
 }
 
 set f [open $deckfile]; set tmpl [read $f]; close $f
+# compile Verilog-A models the deck loads (build/models/X.osdi from models/X.va)
+foreach {- m} [regexp -all -inline {build/models/(\w+)\.osdi} $tmpl] {
+    set va [file join $root models $m.va]; set osdi [file join $root build models $m.osdi]
+    if {![file exists $va]} { die "deck loads $m.osdi but models/$m.va does not exist" }
+    if {![file exists $osdi] || [file mtime $osdi] < [file mtime $va]} {
+        if {[auto_execok openvaf] eq ""} { die "openvaf not found on PATH; needed to compile models/$m.va" }
+        file mkdir [file dirname $osdi]
+        if {[catch {exec openvaf $va -o $osdi 2>@1} err]} { die "openvaf failed on models/$m.va: $err" }
+    }
+}
 set resdir [file join $out $runname]
 file mkdir $resdir
 set queue $clist; set running 0; set nfail 0; set ndone 0; set total [llength $clist]

@@ -3,8 +3,10 @@
 namespace eval nl {}
 
 # number with optional SPICE suffix; layout values are in microns
-proc nl::num {v} {
+proc nl::num {v {params {}}} {
     set v [string tolower [string trim $v "'\{\} "]]
+    if {[dict exists $params $v]} { return [nl::num [dict get $params $v] $params] }
+    if {[regexp {^[a-z_]\w*$} $v]} { error "nl: parameter '$v' has no value (schematic not final?)" }
     if {[string is double -strict $v]} { return $v }
     if {[regexp {^([-+0-9.e]+)(u|n|p|m|k)$} $v -> n s]} {
         # W/L in the sky130 models are microns; accept an explicit 'u'
@@ -25,11 +27,15 @@ proc nl::read {file} {
             lset lines end "[lindex $lines end] [string range $l 1 end]"
         } else { lappend lines $l }
     }
-    set subs {}; set cur ""
+    set subs {}; set cur ""; set params {}
     foreach l $lines {
         set l [string tolower $l]
         regsub -all {\s*=\s*} $l = l
         set w [regexp -all -inline {\S+} $l]
+        if {[lindex $w 0] eq ".param"} {
+            foreach t [lrange $w 1 end] { if {[regexp {^([^=]+)=(.*)$} $t -> k v]} { dict set params $k $v } }
+            continue
+        }
         if {[lindex $w 0] eq ".subckt"} {
             set cur [lindex $w 1]; set ports {}
             foreach p [lrange $w 2 end] { if {[string first = $p] < 0} { lappend ports $p } }
@@ -45,6 +51,7 @@ proc nl::read {file} {
             dict with subs $cur { lappend elems $e }
         }
     }
+    dict set subs _params $params
     return $subs
 }
 
@@ -52,6 +59,7 @@ proc nl::read {file} {
 #   name model d g s b w l nf m origin (origin: cell the device came from)
 proc nl::flatten {subs top {prefix ""} {map {}} {origin ""}} {
     if {![dict exists $subs $top]} { error "nl: no subckt '$top'" }
+    set P [expr {[dict exists $subs _params] ? [dict get $subs _params] : {}}]
     if {$origin eq ""} { set origin $top }
     set devs {}
     foreach e [dict get $subs $top elems] {
@@ -68,8 +76,8 @@ proc nl::flatten {subs top {prefix ""} {map {}} {origin ""}} {
             foreach k {nf m mult} { if {![dict exists $p $k]} { dict set p $k 1 } }
             lassign $nodes d g s b
             lappend devs [dict create name $prefix$name model $model d $d g $g s $s b $b \
-                w [nl::num [dict get $p w]] l [nl::num [dict get $p l]] \
-                nf [nl::num [dict get $p nf]] m [expr {int([nl::num [dict get $p m]]*[nl::num [dict get $p mult]])}] \
+                w [nl::num [dict get $p w] $P] l [nl::num [dict get $p l] $P] \
+                nf [nl::num [dict get $p nf] $P] m [expr {int([nl::num [dict get $p m] $P]*[nl::num [dict get $p mult] $P])}] \
                 origin $origin]
         } elseif {[dict exists $subs $model]} {
             set ports [dict get $subs $model ports]

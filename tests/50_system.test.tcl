@@ -1,0 +1,8 @@
+# System-level: closed-loop lock with the Verilog-A model (fast) and the
+# transistor-level block.
+test lock_va_locks {
+    bench lock_va typ
+    set f [open [file join $::root build results lock_va tt_1v2_27.res]]; set d [read $f]; close $f
+    assert {[dict get $d tlock_us] > 0 && [dict get $d tlock_us] < 95} "model must lock inside the run: $d"
+    assert {abs([dict get $d ferr_end_Hz]) < 20e3} $d
+}
