@@ -39,10 +39,12 @@ xmbp  vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=1
 xmbp2 ab2 vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 m=1
 xmbc2 vnc vpc ab2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m=1
 xmbn2 vnc vnc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 m=1
-* ---- start-up: X high while the core is off -> MS1 pulls vp low ----
+* ---- start-up: X high while the core is off -> MS1/MS2 pull vp, vpc low ----
 xmsu  x   vn  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 m=1
 xmsd  x   vn  vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
 xms1  vp  x   vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=1
+* MS2 also pulls the PMOS cascode bias low (else the cascodes block start-up)
+xms2  vpc x   vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=1
 * ---- distribution: cascoded PMOS copy into the NMOS diode MND (pin bias) ----
 xmpc  ac  vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=1
 xmcc  bias vpc ac vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=1
