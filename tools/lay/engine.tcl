@@ -102,9 +102,26 @@ proc eng::cc_order {counts} {
     return [concat $half $mid [lreverse $half]]
 }
 
+# split a unit sequence into lines of at most maxw um (estimated); the
+# lines run alternately (serpentine), so a common-centroid order stays
+# roughly common-centroid in two dimensions
+proc eng::split_lines {units D maxw} {
+    set tot 0.0
+    foreach n $units { set tot [expr {$tot + [dict get $D $n l] + 1.1}] }
+    set k [expr {max(1, int(ceil($tot / $maxw)))}]
+    set per [expr {int(ceil([llength $units] / double($k)))}]
+    set lines {}
+    for {set i 0} {$i < [llength $units]} {incr i $per} {
+        set ln [lrange $units $i [expr {$i+$per-1}]]
+        if {[llength $lines] % 2} { set ln [lreverse $ln] }
+        lappend lines $ln
+    }
+    return $lines
+}
+
 proc eng::build {cell spice args} {
     variable U
-    array set o {-sections {} -fault "" -out "" -maxrow 40 -supplies {vdd vss} -wide {vdd vss} -dummies 1 -digital {}}
+    array set o {-sections {} -fault "" -out "" -maxrow 30 -supplies {vdd vss} -wide {vdd vss} -dummies 1 -digital {}}
     array set o $args
     set subs [nl::read $spice]
     set ports [dict get $subs $cell ports]
@@ -135,7 +152,7 @@ proc eng::build {cell spice args} {
                 set order [eng::cc_order $counts]
                 set d0 [dict get $D [lindex $g 0]]
                 lappend rows [dict create kind [nl::kind [dict get $d0 model]] bulk [dict get $d0 b] matched 1 \
-                    units $order name [join $g _] dummy [list [dict get $d0 model] [nl::unitw $d0] [dict get $d0 l]]]
+                    units $order lines [eng::split_lines $order $D $o(-maxrow)] name [join $g _] dummy [list [dict get $d0 model] [nl::unitw $d0] [dict get $d0 l]]]
             }
         }
         # remaining devices by kind and bulk
@@ -153,114 +170,209 @@ proc eng::build {cell spice args} {
             foreach n $units {
                 set uw [expr {[nl::unitw [dict get $D $n]] > 0 ? [dict get $D $n l] + 1.5 : 0}]
                 if {$w + $uw > $o(-maxrow) && [llength $cur]} {
-                    lappend rows [dict create kind $k bulk $b matched 0 units $cur name misc_$k]; set cur {}; set w 0
+                    lappend rows [dict create kind $k bulk $b matched 0 units $cur lines [list $cur] name misc_$k]; set cur {}; set w 0
                 }
                 lappend cur $n; set w [expr {$w+$uw}]
             }
-            if {[llength $cur]} { lappend rows [dict create kind $k bulk $b matched 0 units $cur name misc_$k] }
+            if {[llength $cur]} { lappend rows [dict create kind $k bulk $b matched 0 units $cur lines [list $cur] name misc_$k] }
         }
         # nmos rows first, then pmos
         set rn {}; set rp {}
         foreach r $rows { if {[dict get $r kind] eq "n"} { lappend rn $r } else { lappend rp $r } }
         lappend sections $sname [concat $rn $rp]
     }
+    # -------- plan: rows into columns (estimated sizes) --------
+    set ringm 0.6 ;# device bbox to ring inner edge
+    set ringw 0.5
+    set gap 0.5   ;# between units
+    set tw 0.4; set tws 0.8; set tp 0.5 ;# track width, supply width, spacing
+    set est {}
+    foreach {sname rows} $sections {
+        foreach r $rows {
+            set W 0; set H 2.5
+            foreach line [dict get $r lines] {
+                set w 3.2; set h 0; set ng {}; set nsd [list [dict get $r bulk]]
+                foreach n $line {
+                    set d [dict get $D $n]
+                    set w [expr {$w + [dict get $d l] + 0.6 + $gap}]
+                    set h [expr {max($h, [nl::unitw $d] + 0.6)}]
+                    lappend ng [dict get $d g]; lappend nsd [dict get $d s] [dict get $d d]
+                }
+                set H [expr {$H + $h + 2.5 + 0.9*([llength [lsort -unique $ng]] + [llength [lsort -unique $nsd]])}]
+                set W [expr {max($W, $w)}]
+            }
+            set w $W; set h $H
+            lappend est [list $w $h]
+        }
+    }
+    # choose the column count per section that makes the block squarest
+    set plan {}
+    set ei 0
+    foreach {sname rows} $sections {
+        set n [llength $rows]
+        set rs {}
+        for {set i 0} {$i < $n} {incr i} { lappend rs [list $i {*}[lindex $est $ei]]; incr ei }
+        set best {}; set bestcost 1e18
+        for {set k 1} {$k <= min($n, 8)} {incr k} {
+            # greedy: tallest rows first into the shortest column
+            set cols {}; for {set c 0} {$c < $k} {incr c} { lappend cols {} }
+            set ch [lrepeat $k 0.0]; set cw [lrepeat $k 0.0]
+            foreach r [lsort -real -decreasing -index 2 $rs] {
+                lassign $r i w h
+                set c 0
+                for {set j 1} {$j < $k} {incr j} { if {[lindex $ch $j] < [lindex $ch $c]} { set c $j } }
+                lset cols $c [concat [lindex $cols $c] $i]
+                lset ch $c [expr {[lindex $ch $c] + $h}]
+                lset cw $c [expr {max([lindex $cw $c], $w)}]
+            }
+            set W 0; foreach w $cw { set W [expr {$W + $w + 12.0}] }
+            set H [tcl::mathfunc::max {*}$ch]
+            set cost [expr {max($W,$H)**2}]
+            if {$cost < $bestcost} { set bestcost $cost; set best $cols }
+        }
+        set pc {}
+        foreach col $best {
+            if {![llength $col]} continue
+            set rr {}
+            foreach i [lsort -integer $col] { lappend rr [lindex $rows $i] }
+            lappend pc $rr
+        }
+        lappend plan $sname $pc
+    }
+    # channels of every net, known before drawing (decides the trunks)
+    set chan_all {}
+    set rk 0
+    foreach {sname cols} $plan { foreach rows $cols { foreach r $rows {
+        incr rk
+        set li 0
+        foreach line [dict get $r lines] {
+            foreach n $line {
+                set d [dict get $D $n]
+                dict lappend chan_all [dict get $d g] g${rk}_$li
+                dict lappend chan_all [dict get $d s] sd${rk}_$li
+                dict lappend chan_all [dict get $d d] sd${rk}_$li
+            }
+            incr li
+        }
+        dict lappend chan_all [dict get $r bulk] sd${rk}_[expr {$li-1}]
+    } } }
     # -------- draw --------
     set top $cell
     load $top
     snap internal
     drc off
-    set ringm 0.6 ;# device bbox to ring inner edge
-    set ringw 0.5
-    set gap 0.5   ;# between units
-    set tw 0.4; set tws 0.8; set tp 0.5 ;# track width, supply width, spacing
-    set tracks {} ;# list of {net y w x1 x2 channel}
+    set tracks {} ;# list of {net y w x1 x2 channel column}
     set chan_of {} ;# net -> channels
     set rings {}
-    set y 0.0
-    set xmax 0.0
     set dcount 0
-    set secbox {}
+    set ucount {}
     set ringi 0
-    foreach {sname rows} $sections {
-        set secy0 $y
-        if {[llength $sections] > 2} { set y [expr {$y + 2.5}] }
+    set colx {}   ;# column -> {x0 xrows}
+    set ci 0
+    set X0 0.0
+    set secbox {}
+    set mixed [expr {[llength $plan] > 2}]
+    set Ymax 0.0
+    foreach {sname cols} $plan {
+        set secx0 $X0
+        if {$mixed} { set X0 [expr {$X0 + 2.5}] }
+      foreach rows $cols {
+        incr ci
+        set y [expr {$mixed ? 2.5 : 0.0}]
+        set xmax $X0
         foreach r $rows {
             set kind [dict get $r kind]
-            set stubs_sd {}
-            set units [dict get $r units]
-            set slots {}
-            if {[dict get $r matched] && $o(-dummies)} { set slots [concat [list DUMMY] $units [list DUMMY]] } else { set slots $units }
-            # unit geometry first (placed at provisional y, moved later): place at final y
-            # gate channel nets
-            set gnets {}; set sdnets {}
-            foreach n $slots {
-                if {$n eq "DUMMY"} { set gn [dict get $r bulk]; lappend gnets $gn; lappend sdnets $gn; continue }
-                set d [dict get $D $n]
-                if {[dict get $d g] ni $gnets} { lappend gnets [dict get $d g] }
-                foreach t {s d} { if {[dict get $d $t] ni $sdnets} { lappend sdnets [dict get $d $t] } }
-            }
-            set gnets [lsort -unique $gnets]
-            if {[dict get $r bulk] ni $sdnets} { lappend sdnets [dict get $r bulk] }
-            set sdnets [lsort -unique $sdnets]
-            # gate channel
-            set ychan $y
-            set gy {}
-            set yy [expr {$y + 0.5}]
-            foreach n $gnets {
-                set w [expr {$n in $o(-wide) ? $tws : $tw}]
-                dict set gy $n [expr {$yy + $w/2}]
-                set yy [expr {$yy + $w + $tp}]
-            }
-            set ringy0 [expr {$yy + 0.3}]
-            set devy [expr {$ringy0 + $ringw + $ringm}]
-            # place units
-            set x [expr {$ringw + $ringm + 1.0}]
-            set placed {}
-            set dpoly {}
-            set ui 0
-            foreach n $slots {
-                if {$n eq "DUMMY"} {
-                    # dummy gate: a floating poly stripe of the group's L (a
-                    # transistor dummy would be an extra device for netgen)
-                    lassign [dict get $r dummy] model uw l
-                    if {[llength $placed]} {
-                        lappend dpoly [list [expr {$x-$gap+0.25}] $l]
-                        set x [expr {$x-$gap+0.25+$l+$gap}]
-                    } else {
-                        lappend dpoly [list $x $l]
-                        set x [expr {$x+$l+0.25}]
-                    }
-                    continue
+            set lines [dict get $r lines]
+            set nl [llength $lines]
+            incr ringi
+            set allstubs {}   ;# list of {stubs trackys channel}
+            set devx2max 0; set ringy0 0; set devy2 0
+            for {set li 0} {$li < $nl} {incr li} {
+                set line [lindex $lines $li]
+                set last [expr {$li == $nl-1}]
+                if {[dict get $r matched] && $o(-dummies)} { set slots [concat [list DUMMY] $line [list DUMMY]] } else { set slots $line }
+                set gnets {}; set sdnets {}
+                foreach n $line {
+                    set d [dict get $D $n]
+                    lappend gnets [dict get $d g]
+                    lappend sdnets [dict get $d s] [dict get $d d]
+                }
+                if {$last} { lappend sdnets [dict get $r bulk] }
+                set gnets [lsort -unique $gnets]; set sdnets [lsort -unique $sdnets]
+                # gate channel (below the line)
+                set gy {}
+                set yy [expr {$y + 0.5}]
+                foreach n $gnets {
+                    set w [expr {$n in $o(-wide) ? $tws : $tw}]
+                    dict set gy $n [expr {$yy + $w/2}]
+                    set yy [expr {$yy + $w + $tp}]
+                }
+                if {$li == 0} {
+                    set ringy0 [expr {$yy + 0.3}]
+                    set devy [expr {$ringy0 + $ringw + $ringm}]
                 } else {
+                    set devy [expr {$yy + 0.4}]
+                }
+                # place units
+                set x [expr {$X0 + $ringw + $ringm + 1.0}]
+                set placed {}
+                set dpoly {}
+                foreach n $slots {
+                    if {$n eq "DUMMY"} {
+                        # dummy gate: a floating poly stripe of the group's L (a
+                        # transistor dummy would be an extra device for netgen)
+                        lassign [dict get $r dummy] model uw l
+                        if {[llength $placed]} {
+                            lappend dpoly [list [expr {$x-$gap+0.25}] $l]
+                            set x [expr {$x-$gap+0.25+$l+$gap}]
+                        } else {
+                            lappend dpoly [list $x $l]
+                            set x [expr {$x+$l+0.25}]
+                        }
+                        continue
+                    }
                     set d [dict get $D $n]
                     set model [dict get $d model]; set uw [nl::unitw $d]; set l [dict get $d l]
-                    set iname "${n}__[incr ui]"
+                    dict incr ucount $n
+                    set iname "${n}__[dict get $ucount $n]"
                     set nets [list s [dict get $d s] d [dict get $d d] g [dict get $d g]]
+                    set g [place $iname $model $uw $l $x $devy $top $tmp]
+                    lappend placed [list $iname $g $nets]
+                    set x [expr {$x + [dict get $g w] + $gap}]
                 }
-                set g [place $iname $model $uw $l $x $devy $top $tmp]
-                lappend placed [list $iname $g $nets]
-                set x [expr {$x + [dict get $g w] + $gap}]
+                set devx2max [expr {max($devx2max, $x - $gap)}]
+                set devy2 $devy
+                foreach p $placed { set devy2 [expr {max($devy2, $devy + [dict get [lindex $p 1] h])}] }
+                foreach dp $dpoly { lassign $dp px l; paint poly $px [expr {$devy+0.2}] [expr {$px+$l}] [expr {$devy2-0.2}] }
+                # S/D channel (above the line; above the ring for the last line)
+                set sy {}
+                set yy [expr {$devy2 + ($last ? $ringm + $ringw + 0.8 : 0.8)}]
+                foreach n $sdnets {
+                    set w [expr {$n in $o(-wide) ? $tws : $tw}]
+                    dict set sy $n [expr {$yy + $w/2}]
+                    set yy [expr {$yy + $w + $tp}]
+                }
+                set y [expr {$yy + 0.3}]
+                set stubs_g {}; set stubs_sd {}
+                foreach p $placed {
+                    lassign $p iname g nets
+                    set px [dict get $g x]; set py [dict get $g y]
+                    foreach t {s d} {
+                        lassign [dict get $g $t] cx b1 t1
+                        lappend stubs_sd [list [dict get $nets $t] [expr {$px+$cx}] [expr {$py+$t1-0.05}]]
+                    }
+                    lassign [dict get $g g] cx b1 t1
+                    lappend stubs_g [list [dict get $nets g] [expr {$px+$cx}] [expr {$py+$b1+0.05}]]
+                }
+                lappend allstubs [list $stubs_g $gy "g${ringi}_$li"] [list $stubs_sd $sy "sd${ringi}_$li"]
             }
-            set devx2 [expr {$x - $gap}]
-            set devy2 $devy
-            foreach p $placed { set devy2 [expr {max($devy2, $devy + [dict get [lindex $p 1] h])}] }
-            foreach dp $dpoly { lassign $dp px l; paint poly $px [expr {$devy+0.2}] [expr {$px+$l}] [expr {$devy2-0.2}] }
-            set rx1 1.0; set ry1 $ringy0
-            set rx2 [expr {$devx2 + $ringm + $ringw}]; set ry2 [expr {$devy2 + $ringm + $ringw}]
-            # S/D channel
-            set sy {}
-            set yy [expr {$ry2 + 0.8}]
-            foreach n $sdnets {
-                set w [expr {$n in $o(-wide) ? $tws : $tw}]
-                dict set sy $n [expr {$yy + $w/2}]
-                set yy [expr {$yy + $w + $tp}]
-            }
-            set rowtop [expr {$yy + 0.3}]
+            set rx1 [expr {$X0 + 1.0}]; set ry1 $ringy0
+            set rx2 [expr {$devx2max + $ringm + $ringw}]; set ry2 [expr {$devy2 + $ringm + $ringw}]
             # ring
-            incr ringi
-            set ringdrop [expr {($fault eq "ring_removed" || $fault eq "ring_gap") && $ringi == 1}]
             set tap [expr {$kind eq "n" ? "psd" : "nsd"}]
             set tapc [expr {$kind eq "n" ? "psc" : "nsc"}]
+            set bx [expr {$rx1 + $ringw/2}]
+            set by [expr {$ry2 - $ringw/2}]
             if {!($fault eq "ring_removed" && $ringi == 1)} {
                 foreach {a b c dd} [list $rx1 $ry1 $rx2 [expr {$ry1+$ringw}] \
                                        $rx1 [expr {$ry2-$ringw}] $rx2 $ry2 \
@@ -282,33 +394,18 @@ proc eng::build {cell spice args} {
                     magic::erase psd; magic::erase nsd; magic::erase psc; magic::erase nsc; magic::erase li
                 }
                 # bulk tie: mcon on the top-left corner, met1 stub up to the bulk track
-                set bx [expr {$rx1 + $ringw/2}]
-                set by [expr {$ry2 - $ringw/2}]
                 paint mcon [expr {$bx-0.085}] [expr {$by-0.085}] [expr {$bx+0.085}] [expr {$by+0.085}]
-                lappend stubs_sd [list [dict get $r bulk] $bx [expr {$by-0.15}]]
-            } else {
-                lappend stubs_sd [list [dict get $r bulk] [expr {$rx1 + $ringw/2}] [expr {$ry2 - 0.4}]]
             }
+            set ls [lindex $allstubs end]
+            lset allstubs end 0 [concat [lindex $ls 0] [list [list [dict get $r bulk] $bx [expr {$by-0.15}]]]]
             if {$kind eq "p"} { paint nwell [expr {$rx1-0.2}] [expr {$ry1-0.2}] [expr {$rx2+0.2}] [expr {$ry2+0.2}] }
             lappend rings [list [dict get $r name] $kind $rx1 $ry1 $rx2 $ry2]
-            # stubs
-            set stubs_g {}
-            foreach p $placed {
-                lassign $p iname g nets
-                set px [dict get $g x]; set py [dict get $g y]
-                foreach t {s d} {
-                    lassign [dict get $g $t] cx b1 t1
-                    lappend stubs_sd [list [dict get $nets $t] [expr {$px+$cx}] [expr {$py+$t1-0.05}]]
-                }
-                lassign [dict get $g g] cx b1 t1
-                lappend stubs_g [list [dict get $nets g] [expr {$px+$cx}] [expr {$py+$b1+0.05}]]
-            }
-            foreach {stubs ty ch} [list $stubs_g $gy "g$ringi" $stubs_sd $sy "sd$ringi"] {
+            foreach st $allstubs {
+                lassign $st stubs ty ch
                 set span {}
                 foreach s $stubs {
                     lassign $s net sx sy0
                     set tyy [dict get $ty $net]
-                    set w [expr {$net in $o(-wide) ? $tws : $tw}]
                     paint m1 [expr {$sx-0.16}] $sy0 [expr {$sx+0.16}] [expr {$tyy + ($tyy > $sy0 ? 0.16+0.1 : -0.16-0.1)}]
                     paint via1 [expr {$sx-0.16}] [expr {$tyy-0.16}] [expr {$sx+0.16}] [expr {$tyy+0.16}]
                     if {![dict exists $span $net]} { dict set span $net [list $sx $sx] }
@@ -318,96 +415,139 @@ proc eng::build {cell spice args} {
                 dict for {net ab} $span {
                     lassign $ab a b
                     set w [expr {$net in $o(-wide) ? $tws : $tw}]
-                    lappend tracks [list $net [dict get $ty $net] $w [expr {$a-0.3}] [expr {$b+0.3}] $ch]
+                    lappend tracks [list $net [dict get $ty $net] $w [expr {$a-0.3}] [expr {$b+0.3}] $ch $ci]
                     dict lappend chan_of $net $ch
                 }
             }
-            set stubs_sd {}
             set xmax [expr {max($xmax, $rx2)}]
-            set y $rowtop
         }
-        lappend secbox $sname $secy0 $y
-        if {[llength $sections] > 2} { set y [expr {$y + 2.5}] }
+        # this column's trunk zone: nets that leave the column or span channels
+        dict set colx $ci [list $X0 $xmax $y]
+        set Ymax [expr {max($Ymax, $y)}]
+        set X0 [expr {$xmax + 1.5}]
+        set tr($ci) {}
+        set tx $X0
+        foreach t $tracks {
+            if {[lindex $t 6] != $ci} continue
+            set net [lindex $t 0]
+            if {[dict exists $tr($ci) $net]} continue
+            if {$net in $ports || [llength [lsort -unique [dict get $chan_all $net]]] > 1} {
+                set w [expr {$net in $o(-wide) ? 2.0 : 0.6}]
+                dict set tr($ci) $net [list [expr {$tx + $w/2}] $w]
+                set tx [expr {$tx + $w + 0.6}]
+            }
+        }
+        set X0 [expr {$tx + 1.0}]
+      }
+        lappend secbox $sname $secx0 $X0
+        if {$mixed} { set X0 [expr {$X0 + 2.5}] }
+    }
+    # -------- tracks, column trunks (met3), top buses (met4) --------
+    set ytop [expr {$Ymax + ($mixed ? 3.5 : 1.0)}]
+    set busnets {}
+    foreach p $ports { if {[dict exists $chan_of $p]} { lappend busnets $p } }
+    set ncol {}
+    for {set c 1} {$c <= $ci} {incr c} { foreach net [dict keys $tr($c)] { dict lappend ncol $net $c } }
+    dict for {net cs} $ncol { if {[llength $cs] > 1 && $net ni $busnets} { lappend busnets $net } }
+    set bus {}
+    set by $ytop
+    foreach net $busnets {
+        set w [expr {$net in $o(-wide) ? 2.0 : 0.6}]
+        dict set bus $net [list [expr {$by + $w/2}] $w]
+        set by [expr {$by + $w + 0.6}]
+    }
+    set xright $X0
+    foreach t $tracks {
+        lassign $t net ty w a b ch c
+        if {[dict exists $tr($c) $net]} {
+            lassign [dict get $tr($c) $net] cx tw2
+            set b [expr {$cx + $tw2/2}]
+            paint via2 [expr {$cx-min(0.2,$tw2/2-0.05)}] [expr {$ty-0.16}] [expr {$cx+min(0.2,$tw2/2-0.05)}] [expr {$ty+0.16}]
+        }
+        paint m2 $a [expr {$ty-$w/2}] $b [expr {$ty+$w/2}]
+    }
+    set trunkx {}
+    for {set c 1} {$c <= $ci} {incr c} {
+        dict for {net tv} $tr($c) {
+            lassign $tv cx w
+            set ys {}
+            foreach t $tracks { if {[lindex $t 0] eq $net && [lindex $t 6] == $c} { lappend ys [lindex $t 1] } }
+            set ys [lsort -real $ys]
+            set y1 [expr {[lindex $ys 0] - 0.5}]; set y2 [expr {[lindex $ys end] + 0.5}]
+            if {[dict exists $bus $net]} {
+                lassign [dict get $bus $net] bcy bw
+                set y2 [expr {$bcy + $bw/2}]
+                paint via3 [expr {$cx-min(0.2,$w/2-0.06)}] [expr {$bcy-0.2}] [expr {$cx+min(0.2,$w/2-0.06)}] [expr {$bcy+0.2}]
+                dict lappend trunkx $net [list $cx $w]
+            }
+            paint m3 [expr {$cx-$w/2}] $y1 [expr {$cx+$w/2}] $y2
+            dict lappend trunkys $net [list $c $cx $w $ys]
+        }
+    }
+    dict for {net bv} $bus {
+        lassign $bv bcy bw
+        set xs {}
+        foreach tv [dict get $trunkx $net] { lassign $tv cx w; lappend xs [expr {$cx-$w/2}] [expr {$cx+$w/2}] }
+        set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
+        if {$net in $ports} { set x2 [expr {max($x2, $xright - 1.0)}] }
+        paint m4 $x1 [expr {$bcy-$bw/2}] $x2 [expr {$bcy+$bw/2}]
+        if {$net in $ports} {
+            box values [u [expr {$x2-1.0}]] [u [expr {$bcy-$bw/2}]] [u $x2] [u [expr {$bcy+$bw/2}]]
+            label $net c metal4
+            port make [expr {[lsearch $ports $net]+1}]
+            port use [expr {$net in {vdd} ? "power" : $net in {vss} ? "ground" : "signal"}]
+        }
     }
     # -------- section rings (digital / analog separation) --------
-    set xs2 [expr {$xmax + 1.5}]
-    if {[llength $sections] > 2} {
-        foreach {sname y1 y2} $secbox {
-            set a -0.5; set b [expr {$y1+0.5}]; set c $xs2; set dd [expr {$y2-0.5}]
+    if {$mixed} {
+        foreach {sname x1 x2} $secbox {
+            set a [expr {$x1+0.5}]; set b 0.5; set c [expr {$x2-0.5}]; set dd [expr {$Ymax + 2.0}]
             foreach {p q r s} [list $a $b $c [expr {$b+$ringw}] $a [expr {$dd-$ringw}] $c $dd \
                                    $a $b [expr {$a+$ringw}] $dd [expr {$c-$ringw}] $b $c $dd] {
                 paint psd $p $q $r $s
             }
             lappend rings [list section_$sname n $a $b $c $dd]
-            # section rings are tied to the substrate net through the p+ tap
             set cx [expr {$a+$ringw/2}]
             paint psc [expr {$cx-0.085}] [expr {$b+0.165}] [expr {$cx+0.085}] [expr {$dd-0.165}]
             paint li [expr {$cx-0.165}] [expr {$b+0.085}] [expr {$cx+0.165}] [expr {$dd-0.085}]
         }
     }
-    # -------- trunks --------
-    set tx [expr {$xs2 + 1.5}]
-    set trunk {}
-    set tnets {}
-    foreach p $ports { if {[dict exists $chan_of $p]} { lappend tnets $p } }
-    dict for {net chs} $chan_of { if {[llength [lsort -unique $chs]] > 1 && $net ni $tnets} { lappend tnets $net } }
-    foreach net $tnets {
-        set w [expr {$net in $o(-wide) ? 2.0 : 0.6}]
-        dict set trunk $net [list [expr {$tx + $w/2}] $w]
-        set tx [expr {$tx + $w + 0.6}]
-    }
-    set xright $tx
-    foreach t $tracks {
-        lassign $t net ty w a b ch
-        if {[dict exists $trunk $net]} {
-            lassign [dict get $trunk $net] cx tw2
-            set b [expr {$cx + $tw2/2}]
-            paint via2 [expr {$cx-$tw2/2+0.05}] [expr {$ty-0.16}] [expr {$cx+$tw2/2-0.05}] [expr {$ty+0.16}]
-        }
-        paint m2 $a [expr {$ty-$w/2}] $b [expr {$ty+$w/2}]
-    }
-    set ytop $y
-    set pidx 0
-    foreach net $tnets {
-        lassign [dict get $trunk $net] cx w
-        set ys {}
-        foreach t $tracks { if {[lindex $t 0] eq $net} { lappend ys [lindex $t 1] } }
-        set ys [lsort -real $ys]
-        set y1 [expr {[lindex $ys 0] - 0.5}]; set y2 [expr {[lindex $ys end] + 0.5}]
-        if {$net in $ports} { set y2 [expr {$ytop + 0.5}] }
-        paint m3 [expr {$cx-$w/2}] $y1 [expr {$cx+$w/2}] $y2
-        if {$net in $ports} {
-            box values [u [expr {$cx-$w/2}]] [u [expr {$y2-0.6}]] [u [expr {$cx+$w/2}]] [u $y2]
-            label $net c metal3
-            port make [expr {[lsearch $ports $net]+1}]
-            port use [expr {$net in {vdd} ? "power" : $net in {vss} ? "ground" : "signal"}]
-        }
-    }
     # -------- faults --------
     if {[regexp {^open:(.+)$} $fault -> net]} {
-        if {[dict exists $trunk $net]} {
-            lassign [dict get $trunk $net] cx w
-            set ys {}
-            foreach t $tracks { if {[lindex $t 0] eq $net} { lappend ys [lindex $t 1] } }
-            set ys [lsort -real $ys]
-            if {[llength $ys] < 2} { error "eng: open:$net: trunk has one via only" }
-            set ym [expr {([lindex $ys 0]+[lindex $ys 1])/2}]
-            box values [u [expr {$cx-$w/2-0.1}]] [u [expr {$ym-0.25}]] [u [expr {$cx+$w/2+0.1}]] [u [expr {$ym+0.25}]]
-            magic::erase m3
-        } else { error "eng: open:$net: no trunk" }
+        if {[dict exists $bus $net] && [llength [dict get $trunkx $net]] > 1} {
+            # cut the bus between its first two trunks
+            lassign [dict get $bus $net] bcy bw
+            set xs [lsort -real -index 0 [dict get $trunkx $net]]
+            lassign [lindex $xs 0] c1 w1; lassign [lindex $xs 1] c2 w2
+            set xm [expr {($c1+$w1/2 + $c2-$w2/2)/2}]
+            box values [u [expr {$xm-0.3}]] [u [expr {$bcy-$bw/2-0.1}]] [u [expr {$xm+0.3}]] [u [expr {$bcy+$bw/2+0.1}]]
+            magic::erase m4
+        } else {
+            set cut 0
+            foreach tv [dict get $trunkys $net] {
+                lassign $tv c cx w ys
+                if {[llength $ys] < 2} continue
+                set ym [expr {([lindex $ys 0]+[lindex $ys 1])/2}]
+                box values [u [expr {$cx-$w/2-0.1}]] [u [expr {$ym-0.25}]] [u [expr {$cx+$w/2+0.1}]] [u [expr {$ym+0.25}]]
+                magic::erase m3
+                set cut 1; break
+            }
+            if {!$cut} { error "eng: open:$net: nothing to cut" }
+        }
     }
     if {[regexp {^short:([^,]+),(.+)$} $fault -> n1 n2]} {
         set t1 ""; set t2 ""
-        foreach t $tracks {
-            if {[lindex $t 0] eq $n1 && $t1 eq ""} { set t1 $t }
-            if {[lindex $t 0] eq $n2 && $t2 eq ""} { set t2 $t }
+        foreach a $tracks {
+            foreach b $tracks {
+                if {$t1 eq "" && [lindex $a 0] eq $n1 && [lindex $b 0] eq $n2 && [lindex $a 6] == [lindex $b 6]} { set t1 $a; set t2 $b }
+            }
         }
-        if {$t1 eq "" || $t2 eq ""} { error "eng: short: nets not found" }
-        # met3 patch over both tracks, with via2 on each
-        set px [expr {$xs2 - 0.2}]
+        if {$t1 eq ""} { error "eng: short: nets $n1 $n2 share no column" }
+        # met3 patch over both tracks, with via2 on each, left of the trunks
+        set px [expr {[lindex [dict get $colx [lindex $t1 6]] 1] + 0.7}]
         foreach t [list $t1 $t2] {
             lassign $t net ty w a b
-            paint m2 [expr {$px-0.3}] [expr {$ty-$w/2}] [expr {$b}] [expr {$ty+$w/2}]
+            paint m2 [expr {min($b, $px-0.3)}] [expr {$ty-$w/2}] [expr {$px+0.3}] [expr {$ty+$w/2}]
             paint via2 [expr {$px-0.16}] [expr {$ty-0.16}] [expr {$px+0.16}] [expr {$ty+0.16}]
         }
         paint m3 [expr {$px-0.3}] [expr {min([lindex $t1 1],[lindex $t2 1])-0.3}] [expr {$px+0.3}] [expr {max([lindex $t1 1],[lindex $t2 1])+0.3}]
@@ -422,10 +562,9 @@ proc eng::build {cell spice args} {
     # -------- save --------
     select top cell
     set bb [box values]
-    puts "ENG cell $cell bbox [expr {[lindex $bb 2]-[lindex $bb 0]}] [expr {[lindex $bb 3]-[lindex $bb 1]}] units; rows [expr {$ringi}]"
+    puts "ENG cell $cell bbox [expr {([lindex $bb 2]-[lindex $bb 0])/200.0}] x [expr {([lindex $bb 3]-[lindex $bb 1])/200.0}] um; rows $ringi; columns $ci"
     set f [open [file join $o(-out) $cell.rings] w]
     foreach r $rings { puts $f $r }
     close $f
-    file delete -force $tmp
     return $rings
 }
