@@ -3,6 +3,7 @@
 * PMOS sources 0.7 V.  Pin bias open.
 *   dev_pct   max over outputs of (max-min)/mean*100 over the sweep
 *   <out>_uA  each output at vdd = 1.2 V
+*   trim_ratio iqp_dn with 5 uA sourced into pin bias / without (expect ~2)
 *   iq_ref_uA supply current at 1.2 V minus the PMOS output currents
 *             (reference, cascode biases, distribution, start-up)
 @LIB@
@@ -19,6 +20,8 @@ vrd isrc_dn 0 0.4
 vqu iqp_up  0 0.7
 vsd ism_dn  0 0.7
 vru isrc_up 0 0.7
+* external reference input (pin bias): 0 for the sweep, 5 uA for the trim check
+ibx 0 nbias dc 0
 .control
 dc vdd 1.1 1.3 0.01
 let iqp_dn  = -i(vqd)*1e6
@@ -74,5 +77,13 @@ end
 let q = iref[10]
 echo "RES dev_pct $&dev"
 echo "RES iq_ref_uA $&q"
+* trim check: 5 uA sourced into pin bias at 1.2 V should double every output
+let base = iqp_dn[10]
+set bv = "$&base"
+alter vdd dc = 1.2
+alter ibx dc = 5u
+op
+let tr = -i(vqd)*1e6 / $bv
+echo "RES trim_ratio $&tr"
 .endc
 .end

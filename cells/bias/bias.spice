@@ -23,7 +23,7 @@
 * ---- constant-gm core: K=4, R = res_high_po ----
 xmn1  vn  vn  vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
 xmn2  d2  vn  nr  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=4
-xr1   nr  vss vss     sky130_fd_pr__res_high_po_0p35 l=13
+xr1   nr  vss vss     sky130_fd_pr__res_high_po_0p35 l=13.3
 * NMOS low-voltage cascode on MN2 (gate vnc)
 xmc2  vp  vnc d2  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=4
 * PMOS mirror, low-voltage cascoded (MP4/MC4 is the input "diode")
