@@ -89,7 +89,7 @@ if {"gen" in $steps} {
     if {$drc} {
         if {![regexp {DRCCOUNT (\d+)} $log -> n]} { set n -1 }
         result drc_magic $n
-        if {$n != 0} { fail "Magic DRC $n: [regexp -inline {DRCWHY [^\n]*} $log]" }
+        if {$n != 0} { fail "Magic DRC $n: [string range [regexp -inline {DRCWHY [^\n]*} $log] 0 400]" }
     }
     if {$cell eq "opcrab" && $o(-fault) eq ""} {
         file mkdir [file join $root build results layout]

@@ -185,7 +185,7 @@ proc eng::build {cell spice args} {
     set ringm 0.6 ;# device bbox to ring inner edge
     set ringw 0.5
     set gap 0.5   ;# between units
-    set tw 0.4; set tws 0.8; set tp 0.5 ;# track width, supply width, spacing
+    set tw 0.32; set tws 0.8; set tp 0.28 ;# track width, supply width, spacing
     set est {}
     foreach {sname rows} $sections {
         foreach r $rows {
@@ -406,8 +406,8 @@ proc eng::build {cell spice args} {
                 foreach s $stubs {
                     lassign $s net sx sy0
                     set tyy [dict get $ty $net]
-                    paint m1 [expr {$sx-0.16}] $sy0 [expr {$sx+0.16}] [expr {$tyy + ($tyy > $sy0 ? 0.16+0.1 : -0.16-0.1)}]
-                    paint via1 [expr {$sx-0.16}] [expr {$tyy-0.16}] [expr {$sx+0.16}] [expr {$tyy+0.16}]
+                    paint m1 [expr {$sx-0.13}] $sy0 [expr {$sx+0.13}] [expr {$tyy + ($tyy > $sy0 ? 0.13+0.1 : -0.13-0.1)}]
+                    paint via1 [expr {$sx-0.13}] [expr {$tyy-0.13}] [expr {$sx+0.13}] [expr {$tyy+0.13}]
                     if {![dict exists $span $net]} { dict set span $net [list $sx $sx] }
                     lassign [dict get $span $net] a b
                     dict set span $net [list [expr {min($a,$sx)}] [expr {max($b,$sx)}]]
@@ -432,9 +432,9 @@ proc eng::build {cell spice args} {
             set net [lindex $t 0]
             if {[dict exists $tr($ci) $net]} continue
             if {$net in $ports || [llength [lsort -unique [dict get $chan_all $net]]] > 1} {
-                set w [expr {$net in $o(-wide) ? 2.0 : 0.6}]
+                set w [expr {$net in $o(-wide) ? 1.5 : 0.6}]
                 dict set tr($ci) $net [list [expr {$tx + $w/2}] $w]
-                set tx [expr {$tx + $w + 0.6}]
+                set tx [expr {$tx + $w + 0.4}]
             }
         }
         set X0 [expr {$tx + 1.0}]
@@ -443,7 +443,8 @@ proc eng::build {cell spice args} {
         if {$mixed} { set X0 [expr {$X0 + 2.5}] }
     }
     # -------- tracks, column trunks (met3), top buses (met4) --------
-    set ytop [expr {$Ymax + ($mixed ? 3.5 : 1.0)}]
+    # buses run in met4 over the array (nothing else uses met4)
+    set ytop [expr {$mixed ? 3.0 : 1.0}]
     set busnets {}
     foreach p $ports { if {[dict exists $chan_of $p]} { lappend busnets $p } }
     set ncol {}
@@ -452,9 +453,9 @@ proc eng::build {cell spice args} {
     set bus {}
     set by $ytop
     foreach net $busnets {
-        set w [expr {$net in $o(-wide) ? 2.0 : 0.6}]
+        set w [expr {$net in $o(-wide) ? 1.5 : 0.5}]
         dict set bus $net [list [expr {$by + $w/2}] $w]
-        set by [expr {$by + $w + 0.6}]
+        set by [expr {$by + $w + 0.4}]
     }
     set xright $X0
     foreach t $tracks {
@@ -462,7 +463,7 @@ proc eng::build {cell spice args} {
         if {[dict exists $tr($c) $net]} {
             lassign [dict get $tr($c) $net] cx tw2
             set b [expr {$cx + $tw2/2}]
-            paint via2 [expr {$cx-min(0.2,$tw2/2-0.05)}] [expr {$ty-0.16}] [expr {$cx+min(0.2,$tw2/2-0.05)}] [expr {$ty+0.16}]
+            paint via2 [expr {$cx-min(0.2,$tw2/2-0.05)}] [expr {$ty-0.14}] [expr {$cx+min(0.2,$tw2/2-0.05)}] [expr {$ty+0.14}]
         }
         paint m2 $a [expr {$ty-$w/2}] $b [expr {$ty+$w/2}]
     }
@@ -476,7 +477,7 @@ proc eng::build {cell spice args} {
             set y1 [expr {[lindex $ys 0] - 0.5}]; set y2 [expr {[lindex $ys end] + 0.5}]
             if {[dict exists $bus $net]} {
                 lassign [dict get $bus $net] bcy bw
-                set y2 [expr {$bcy + $bw/2}]
+                set y1 [expr {min($y1, $bcy - $bw/2)}]; set y2 [expr {max($y2, $bcy + $bw/2)}]
                 paint via3 [expr {$cx-min(0.2,$w/2-0.06)}] [expr {$bcy-0.2}] [expr {$cx+min(0.2,$w/2-0.06)}] [expr {$bcy+0.2}]
                 dict lappend trunkx $net [list $cx $w]
             }
