@@ -140,8 +140,10 @@ proc report {ok what} { if {!$ok} { incr ::nfail }; puts [format "  %-4s %s" [ex
 set devs [nl::flatten [nl::read $o(-spice)] $cell]
 set D {}; foreach d $devs { dict set D [dict get $d name] $d }
 proc units_of {dev} { set out {}; dict for {n b} $::insts { if {[string match "${dev}__*" $n]} { lappend out $b } }; return $out }
+set digital $lay::digital
+if {$cell in $digital} { foreach d $devs { lappend digital [dict get $d origin] } }
 set an {}; set dg {}
-foreach d $devs { if {[dict get $d origin] in $lay::digital} { lappend dg $d } else { lappend an $d } }
+foreach d $devs { if {[dict get $d origin] in $digital} { lappend dg $d } else { lappend an $d } }
 puts "guard rings of $cell: [llength $devs] devices, [dict size $::insts] instances, [llength $::taps] tap rectangles"
 set nmatched 0
 foreach grp [nl::groups $an $lay::supplies] {

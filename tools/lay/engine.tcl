@@ -13,6 +13,7 @@
 # patch), spacing (met1 0.10 um from a strap), ring_removed, ring_gap,
 # missize:DEV (DEV's fingers 20 % wide).
 source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] config.tcl]
 namespace eval eng {
     variable U 200 ;# internal units per micron
     variable gcache {}
@@ -121,7 +122,7 @@ proc eng::split_lines {units D maxw} {
 
 proc eng::build {cell spice args} {
     variable U
-    array set o {-sections {} -fault "" -out "" -maxrow 30 -supplies {vdd vss} -wide {vdd vss} -dummies 1 -digital {}}
+    array set o {-sections {} -fault "" -out "" -maxrow 30 -supplies {vdd vss} -wide {vdd vss} -dummies 1 -digital $lay::digital}
     array set o $args
     set subs [nl::read $spice]
     set ports [dict get $subs $cell ports]
@@ -136,6 +137,8 @@ proc eng::build {cell spice args} {
         dict set D $md w [expr {[dict get $D $md w]*1.2}]
     }
     set digital $o(-digital)
+    # a digital cell on its own: every device is digital
+    if {$cell in $digital} { foreach d $devs { lappend digital [dict get $d origin] } }
     set an {}; set dg {}
     foreach d $devs { if {[dict get $d origin] in $digital} { lappend dg $d } else { lappend an $d } }
     set groups [nl::groups $an $o(-supplies)]
