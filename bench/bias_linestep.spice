@@ -14,7 +14,7 @@ vdd vdd 0 pwl(0 1.2 10u 1.2 10.01u 1.3 30u 1.3 30.01u 1.2 50u 1.2 50.01u 1.1 70u
 xb vdd 0 nb qu qd su sd ru rd bias
 vqd qd 0 0.4
 vsu su 0 0.4
-vrd rd 0 0.4
+vrd rd 0 0.7
 vqu qu 0 0.7
 vsd sd 0 0.7
 vru ru 0 0.7
@@ -212,7 +212,7 @@ end
 if tsu > tsall
   let tsall = tsu
 end
-let w = -i(vrd)*1e6
+let w = i(vrd)*1e6
 meas tran b0 find w at=9.9u
 let win = (time gt 10u)
 let pk = vecmax(abs(w - b0) * win) / b0 * 100

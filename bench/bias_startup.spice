@@ -1,7 +1,7 @@
 * bias_startup: start-up of the bias cell from the zero-current state (uic,
 * every node at 0 V).  Four copies, each with its own supply ramp from 0 V:
 *   a: 0->1.1 V in 1 ns   b: 0->1.3 V in 1 ns   c: 0->1.1 V in 1 ms   d: 0->1.3 V in 1 ms
-* Pump side held by sources (sinks 0.4 V, sources 0.7 V).
+* Pump side held by sources (sinks 0.4 V, sources 0.7 V; isrc_dn is a source).
 * tstart (us) = for each copy and output: last time the output is outside
 * +-2 % of its final value (value at tstop), minus the time the ramp reaches
 * its final value (clipped at 0); worst over copies and outputs.
@@ -18,7 +18,7 @@
 xb vdd 0 nb qu qd su sd ru rd bias
 vqd qd 0 0.4
 vsu su 0 0.4
-vrd rd 0 0.4
+vrd rd 0 0.7
 vqu qu 0 0.7
 vsd sd 0 0.7
 vru ru 0 0.7
@@ -97,7 +97,7 @@ if f > 2.5
 end
 let f = -1
 let tl = 1
-let w = -i(v.xa.vrd)*1e6
+let w = i(v.xa.vrd)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
 let tl = vecmax(time * m) - 1e-9
@@ -169,7 +169,7 @@ if f > 2.5
 end
 let f = -1
 let tl = 1
-let w = -i(v.xb.vrd)*1e6
+let w = i(v.xb.vrd)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
 let tl = vecmax(time * m) - 1e-9
@@ -241,7 +241,7 @@ if f > 2.5
 end
 let f = -1
 let tl = 1
-let w = -i(v.xc.vrd)*1e6
+let w = i(v.xc.vrd)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
 let tl = vecmax(time * m) - 1e-3
@@ -313,7 +313,7 @@ if f > 2.5
 end
 let f = -1
 let tl = 1
-let w = -i(v.xd.vrd)*1e6
+let w = i(v.xd.vrd)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
 let tl = vecmax(time * m) - 1e-3

@@ -12,10 +12,10 @@
 .include "@NET:bias@"
 vdd vdd 0 1.2
 xb vdd 0 nbias iqp_up iqp_dn ism_up ism_dn isrc_up isrc_dn bias
-* sinks: drain held at 0.4 V
+* sinks: drain held at 0.4 V (isrc_dn is a source, see below)
 vqd iqp_dn  0 0.4
 vsu ism_up  0 0.4
-vrd isrc_dn 0 0.4
+vrd isrc_dn 0 0.7
 * sources: drain held at 0.7 V
 vqu iqp_up  0 0.7
 vsd ism_dn  0 0.7
@@ -26,11 +26,11 @@ ibx 0 nbias dc 0
 dc vdd 1.1 1.3 0.01
 let iqp_dn  = -i(vqd)*1e6
 let ism_up  = -i(vsu)*1e6
-let isrc_dn = -i(vrd)*1e6
+let isrc_dn = i(vrd)*1e6
 let iqp_up  = i(vqu)*1e6
 let ism_dn  = i(vsd)*1e6
 let isrc_up = i(vru)*1e6
-let iref = -i(vdd)*1e6 - iqp_up - ism_dn - isrc_up
+let iref = -i(vdd)*1e6 - iqp_up - ism_dn - isrc_up - isrc_dn
 let dev = 0
 let d_iqp_up = (vecmax(iqp_up) - vecmin(iqp_up)) / mean(iqp_up) * 100
 let v_iqp_up = iqp_up[10]

@@ -10,10 +10,11 @@
 *                          into the pin adds to the 5 uA unit (all outputs scale
 *                          by (5u+Iext)/5u); sinking current lowers them.
 *       NMOS sinks (cascoded; drain >= 0.35 V):
-*         iqp_dn 40 uA (m=8), ism_up 5 uA (m=1), isrc_dn 5 uA (m=1)
+*         iqp_dn 40 uA (m=8), ism_up 5 uA (m=1)
 *       PMOS sources (cascoded; drain <= vdd-0.35 V):
 *         iqp_up 40 uA (m=8), ism_dn 5 uA (m=1), isrc_up 5 uA (m=1)
-*       (polarities follow the pin notes of cells/cp/cp.spice)
+*       PMOS source, NOT cascoded (drain up to vdd-0.1 V): isrc_dn 5 uA (m=1)
+*       (polarities follow cells/cp/NEEDS.md)
 *
 * Unit current I0 = 5 uA.  NMOS unit: nfet_01v8_lvt W=8 L=4 (+ cascode W=8
 * L=1).  PMOS unit: pfet_01v8_lvt W=24 L=4 (+ cascode W=24 L=1).  An output's
@@ -55,13 +56,11 @@ xmncc vpd vnc anc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1
 xmcd  vpd vpc ad  vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=1
 xmpd  ad  vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=1
 * ---- outputs (polarities as cells/cp/cp.spice expects them) ----
-* NMOS sinks, cascoded (gate vnc): iqp_dn 40 uA, ism_up 5 uA, isrc_dn 5 uA
+* NMOS sinks, cascoded (gate vnc): iqp_dn 40 uA, ism_up 5 uA
 xoqd  nqd     bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=8
 xcqd  iqp_dn  vnc  nqd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=8
 xosu  nsu     bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
 xcsu  ism_up  vnc  nsu vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1
-xord  nrd     bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
-xcrd  isrc_dn vnc  nrd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1
 * PMOS sources, cascoded (gate vpc): iqp_up 40 uA, ism_dn 5 uA, isrc_up 5 uA
 xoqu  pqu     vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=8
 xcqu  iqp_up  vpc pqu vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=8
@@ -69,4 +68,11 @@ xosd  psd     vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=1
 xcsd  ism_dn  vpc psd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=1
 xoru  pru     vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=1
 xcru  isrc_up vpc pru vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=1
+* isrc_dn: PMOS source WITHOUT cascode (cells/cp/NEEDS.md: must stay in
+* saturation up to vdd-0.1 V).  Low current density (4 PMOS units at 5 uA, so
+* weak inversion, Vdsat ~0.1 V), own diode MPW fed by a cascoded NMOS copy.
+xnwc  anw  bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
+xnwcc vpw  vnc  anw vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1
+xmpw  vpw  vpw  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=4
+xord  isrc_dn vpw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=4
 .ends bias

@@ -5,9 +5,7 @@ SKY130 `sky130_fd_pr` devices only (lvt MOS, `res_high_po_0p35`), 1.2 V (1.1–1
 
 ## Outputs (interface with cells/cp)
 
-Each pin is one cascoded mirror branch.  Polarities follow the pin notes at the
-top of `cells/cp/cp.spice` (no `cells/cp/NEEDS.md` existed when this was
-written; if one appears, it wins).
+Each pin is one cascoded mirror branch.  Polarities and compliance follow `cells/cp/NEEDS.md` (issue 5 -> 4).
 
 | pin       | direction                        | value (tt) | devices (unit × m)            | compliance |
 |-----------|----------------------------------|-----------:|-------------------------------|-----------|
@@ -16,7 +14,7 @@ written; if one appears, it wins).
 | `ism_up`  | NMOS sink                        | 5 uA  | xosu/xcsu, NMOS unit m=1          | V ≥ 0.35 V |
 | `ism_dn`  | PMOS source                      | 5 uA  | xosd/xcsd, PMOS unit m=1          | V ≤ vdd−0.35 V |
 | `isrc_up` | PMOS source                      | 5 uA  | xoru/xcru, PMOS unit m=1          | V ≤ vdd−0.35 V |
-| `isrc_dn` | NMOS sink                        | 5 uA  | xord/xcrd, NMOS unit m=1          | V ≥ 0.35 V |
+| `isrc_dn` | PMOS source, **not cascoded** | 5 uA | xord, PMOS unit m=4 at 5 uA (weak inversion), own diode MPW m=4 | −2 % at vdd−0.3 V, −4 % at vdd−0.2 V, −15 % at vdd−0.1 V (tt, vdd 1.1 V) |
 
 Unit = 5 uA.  NMOS unit: `nfet_01v8_lvt` W=8 L=4 (mirror) + W=8 L=1 (cascode,
 gate `vnc`).  PMOS unit: `pfet_01v8_lvt` W=24 L=4 + W=24 L=1 (cascode, gate
@@ -72,14 +70,14 @@ not apply the model card's tc1), which would make the current still more PTAT.
 | figure | value |
 |--------|-------|
 | outputs at tt_1v2_27 | 40.0 / 40.0 / 5.00 ×4 uA |
-| supply deviation, 1.1–1.3 V (`dev_pct`, limit 5 %) | 0.62 % tt; worst 1.47 % ss_1v1_125 |
-| start-up, 1 ns and 1 ms ramps to 1.1 and 1.3 V (limit 10 us) | worst 1.03 us (sf_1v2_27); start_ok 1 at all short corners |
-| line step ±100 mV (10 ns edge) | peak 2.6 % tt, 5.8 % ss_1v1_125; settles (1 %) in ≤ 0.21 us |
-| reference Iq (supply current minus PMOS outputs) | 22.8 uA tt, 28.9 uA ss_1v1_125 |
-| whole block from vdd incl. output branches | ≈ 23 + 50 uA (PMOS sources); NMOS sinks draw 50 uA more through the pump |
+| supply deviation, 1.1–1.3 V (`dev_pct`, limit 5 %) | 1.60 % tt; worst 2.00 % tt_1v2_m40, 1.92 % ff_1v3_m40 (set by the uncascoded isrc_dn; the cascoded outputs are ≤ 1.5 %) |
+| start-up, 1 ns and 1 ms ramps to 1.1 and 1.3 V (limit 10 us) | worst 1.05 us (sf_1v2_27); start_ok 1 at all short corners |
+| line step ±100 mV (10 ns edge) | peak 5.1 % tt, 6.3 % ff_1v3_m40 (isrc_dn); settles (1 %) in ≤ 0.21 us |
+| reference Iq (supply current minus PMOS outputs) | 27.8 uA tt, 35.4 uA ss_1v1_125 (incl. the extra 5 uA isrc_dn diode branch) |
+| whole block from vdd incl. output branches | ≈ 28 + 55 uA (PMOS sources); NMOS sinks draw 45 uA more through the pump |
 | temperature, tt 1.2 V | iqp 31.9 uA (−40 °C), 40.0 (27), 48.5 (125): ±21 % (PTAT) |
 | process (corners, 27 °C) | sf/fs within 0.1 % of tt |
-| MC, 8 fixed seeds (tt_mm) | sigma ≈ 3.5–4.4 % per output |
+| MC, 8 fixed seeds (tt_mm) | sigma ≈ 3.5–4.4 % per output (mostly common to all outputs: the reference) |
 
 The corner's own supply is used by `bias_supply` only for naming; the sweep
 always covers 1.1–1.3 V.  `bias_startup` and `bias_linestep` apply fixed
@@ -100,7 +98,7 @@ supply waveforms (the corner sets process and temperature).
 - `bias_linestep`: 1.2→1.3→1.2→1.1→1.2 V steps at 10/30/50/70 us.  Keys
   `<out>_pk_pct`, `<out>_ts_us`, `ls_pk_pct`, `ls_ts_us`.
 
-Tests: `tests/20_bias.test.tcl` (about 40 s on 8 cores, about 140 s CPU).
+Tests: `tests/20_bias.test.tcl` (about 41 s on 8 cores, about 160 s CPU, so about 80–90 s on 2 cores).
 
 ## Open points
 
@@ -108,4 +106,9 @@ Tests: `tests/20_bias.test.tcl` (about 40 s on 8 cores, about 140 s CPU).
   row (±5 % at every tt corner, incl. −40 and 125 °C) cannot be met from this
   reference alone; a CTAT (VGS/R) component added to the unit current, or a
   trimmed ratio in the pump, is needed.
+- isrc_dn compliance: NEEDS.md asks for saturation up to vdd−0.1 V; measured −15 %
+  there (−4 % at vdd−0.2 V).  More width (deeper weak inversion) or a lower
+  unit current on that branch would help.
+- NEEDS.md asks iqp_up within ±4 % at tt: met at 27 °C (40.0 uA) but not
+  over temperature (PTAT, above).
 - Layout (`bias.tcl`), LVS and PEX are not done.
