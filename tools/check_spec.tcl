@@ -2,8 +2,9 @@
 # Hold measured figures against the specification table.
 #
 #   tclsh tools/check_spec.tcl ?-results DIR? ?-rows r1,r2? ?-view sch|pex?
-#                              ?-spec FILE? ?-out FILE?
+#                              ?-spec FILE? ?-out FILE? ?-fault NAME?
 #
+# -fault NAME reads the planted-fault runs DIR/<bench>+NAME[+pex]/ instead.
 # Reads DIR/<bench>[+pex]/<corner>.res ("key value" per line) and prints one
 # line per row: brief figure, limit, worst measured, its corner, margin,
 # PASS/FAIL.  A missing measurement is a FAIL.  Exit 0 all pass, 1 any FAIL,
@@ -12,7 +13,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 proc die {msg} { puts stderr "check_spec: $msg"; exit 2 }
 
 set resdir [file join $root build results]; set rows {}; set view sch
-set specfile [file join $root spec spec.tcl]; set outfile ""
+set specfile [file join $root spec spec.tcl]; set outfile ""; set fault ""
 foreach {k v} $argv {
     switch -- $k {
         -results { set resdir $v }
@@ -20,7 +21,8 @@ foreach {k v} $argv {
         -view    { set view $v }
         -spec    { set specfile $v }
         -out     { set outfile $v }
-        default  { die "unknown option '$k' (-results -rows -view -spec -out)" }
+        -fault   { set fault $v }
+        default  { die "unknown option '$k' (-results -rows -view -spec -out -fault)" }
     }
 }
 if {[llength $argv] % 2} { die "option '[lindex $argv end]' needs a value" }
@@ -64,8 +66,10 @@ lappend lines $hdr [string repeat - [string length $hdr]]
 foreach r $rows {
     set s [dict get $spec $r]
     set bench [dict get $s bench]; set key [dict get $s key]; set lim [dict get $s limit]
-    set dir [file join $resdir $bench]
-    if {$view eq "pex" && $bench ni {analysis layout}} { set dir [file join $resdir $bench+pex] }
+    set bdir $bench
+    if {$fault ne "" && $bench ni {analysis layout}} { append bdir "+$fault" }
+    set dir [file join $resdir $bdir]
+    if {$view eq "pex" && $bench ni {analysis layout}} { set dir [file join $resdir $bdir+pex] }
     set vals {}
     foreach fn [lsort [glob -nocomplain -directory $dir *.res]] {
         set c [file rootname [file tail $fn]]

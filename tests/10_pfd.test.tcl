@@ -1,0 +1,53 @@
+# PFD and Shoji chains (issue 3).  Benches at the short corner set.
+proc pfd_res {bench corner {dir ""}} {
+    if {$dir eq ""} { set dir [file join $::root build results] }
+    set f [open [file join $dir $bench $corner.res]]; set d [read $f]; close $f
+    return $d
+}
+proc pfd_print {bench keys} {
+    source [file join $::root tools corners.tcl]
+    foreach c [corners::set_of short] {
+        set d [pfd_res $bench $c]
+        set l {}
+        foreach k $keys { if {[dict exists $d $k]} { lappend l "$k=[dict get $d $k]" } }
+        append ::log "RES $bench $c $l\n"
+        puts "      $bench $c: $l"
+    }
+}
+test pfd_pulse_short {
+    bench pfd_pulse short
+    spec_pass {pfd_pulse}
+    pfd_print pfd_pulse {tmin_ns tmax_ns gain_err_pct}
+}
+test pfd_transfer_short {
+    bench pfd_transfer short
+    source [file join $::root tools corners.tcl]
+    foreach c [corners::set_of short] {
+        set d [pfd_res pfd_transfer $c]
+        assert {[dict get $d pfd_mono] == 1} "non-monotonic near zero at $c"
+        # dead zone: small-error gain within 25 % of 1, large-error linearity 0.1 % of T
+        assert {abs([dict get $d dz_gain] - 1) < 0.25} "dz_gain at $c: [dict get $d dz_gain]"
+        assert {[dict get $d lin_err_pct] < 0.1} "lin_err_pct at $c: [dict get $d lin_err_pct]"
+    }
+    pfd_print pfd_transfer {pfd_mono dz_gain dw0_ps lin_err_ps}
+}
+test pfd_freqdet_short {
+    bench pfd_freqdet short
+    source [file join $::root tools corners.tcl]
+    foreach c [corners::set_of short] {
+        assert {[dict get [pfd_res pfd_freqdet $c] freqdet_ok] == 1} "frequency detection wrong at $c"
+    }
+    pfd_print pfd_freqdet {duty_slow duty_fast}
+}
+test pfd_shoji_skew_short {
+    bench shoji_skew short
+    spec_pass {skew}
+    pfd_print shoji_skew {skew_ps skew_up_r_ps skew_up_f_ps}
+}
+test pfd_fault_nodelay {
+    # reset delay removed: min pulse collapses below 0.3 ns -> pfd_pulse FAILS
+    set out [file join $::root build fault_pfd]
+    bench pfd_pulse short -fault pfd_nodelay -out $out
+    set o [spec_fail {pfd_pulse} -results $out -fault pfd_nodelay]
+    assert {[regexp {pfd_pulse .*FAIL} $o]} $o
+}

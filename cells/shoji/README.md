@@ -1,0 +1,39 @@
+# shoji — delay-balanced complementary clock (issue 3)
+
+`.subckt shoji vdd vss in out outb`: in -> 2 inverters -> out, in -> 3
+inverters -> outb (Shoji, JSSC 1986), to drive the pump's differential input
+pairs from the single-ended PFD outputs (paper Sec. III.c).
+
+## Sizes (nfet/pfet_01v8, L = 0.15, W in um, N / P)
+| stage | 2-chain (out) | 3-chain (outb) |
+|---|---|---|
+| 1 | 0.62 / 1.1 | 1.0 / 2.0 |
+| 2 | 2.0 / 4.0  | 1.0 / 2.0 |
+| 3 | —          | 2.0 / 4.0 |
+
+Rule: with every stage at P = r·N and output load CL = k·NL, match the N-terms
+and the P-terms of each edge separately, so skew does not depend on N/P
+strength: `NA2·NB3 = NL·NB2` and `NA2/NA1 = NB2/NB1 + NL/NB3 + gamma`;
+then NA1 (and PA1) trimmed in simulation. Family 01v8 (not lvt) for speed; the
+chains switch rail to rail, so Vth only enters through delay.
+
+## Load
+The bench loads each output with CL = 20 fF (ideal capacitor, bench only),
+standing in for the pump input-pair gates: cells/cp/cp.spice has up/upb on
+4 x nfet_01v8_lvt 1/0.35 (~13 fF) and dn/dnb on 4 x pfet_01v8_lvt 2/0.35
+(~25 fF). If the pump engineer fixes a different figure, re-trim NA1.
+
+## Measured skew (bench shoji_skew: PFD -> two chains; worst |skew| of both
+edges, both chains)
+| corner | skew_ps |
+|---|---|
+| tt_1v2_27 | 3.7 |
+| ss_1v1_125 | 6.7 |
+| ff_1v3_m40 | 8.6 (worst of the short set) |
+| sf_1v2_27 | 7.6 |
+| fs_1v2_27 | 8.0 |
+
+Limit 20 ps. Outside the short set: ff_1v3_125 16.4 ps, ss_1v1_27 29.5 ps,
+ss_1v1_m40 134 ps — **fails the full grid**; the falling-input edge (weak first
+stage PA1 = 1.1 driving 6 um) and the slow PFD edges at 1.1 V ss cold dominate.
+Open issue before `make signoff`.
