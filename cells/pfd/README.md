@@ -4,7 +4,7 @@
 both high resets both after a deliberate delay, so at zero phase error UP and
 DN both give a minimum pulse of about 0.5 ns (paper Sec. III.b, no dead zone).
 
-## Topology (58 transistors)
+## Topology (76 transistors)
 - Two resettable rising-edge D=1 flip-flops (`pfd_dff`), static NAND latches:
   master `x` set while clk is low, cleared by `rstb`; slave `q` set by clk·x
   (NAND3 `xsq`, which also takes `rstb` so reset clears `q` in 2 gate delays).
