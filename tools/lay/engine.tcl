@@ -1,99 +1,175 @@
-# OPCRAB layout engine (Magic Tcl).  Builds a cell from its schematic netlist:
-# every schematic device becomes m*nf single-finger kit devices
-# (magic::gencell, guard 0) of width W/nf; matched groups get their own row,
-# placed common-centroid with dummies at both ends and their own guard ring;
-# the other devices share rows by kind.  Each row has a gate channel below and
-# a source/drain channel above (horizontal met2 tracks, vertical met1 stubs,
-# one track per net); nets spanning channels, and all pins, run on vertical
-# met3 trunks at the right.  Supply tracks and trunks are wide straps.
+# OPCRAB layout engine (Magic Tcl).  Builds a cell from its schematic netlist.
 #
-#   eng::build CELL SPICE ?-sections {name {origins} ...}? ?-fault F?
-#                         ?-digital {origins}? ?-out DIR?
-# Faults: open:NET (gap in NET's trunk or track), short:NET1,NET2 (met2
-# patch), spacing (met1 0.10 um from a strap), ring_removed, ring_gap,
-# missize:DEV (DEV's fingers 20 % wide).
+#   eng::build CELL SPICE ?-out DIR? ?-fault F? ?-digital {origins}?
+#                         ?-width W? ?-wide {nets}? ?-dummies 0|1?
+#
+# Devices.  Every schematic device becomes m*nf single-finger kit devices
+# (magic::gencell, guard 0) of width W/nf ("units"); poly resistors
+# (res_high_po_*, res_xhigh_po_*) are drawn by the kit generator at their
+# fixed width and netlist L, rotated to lie horizontally.
+#
+# Blocks.  Units are grouped into blocks, each a rectangle of one or more
+# lines, enclosed by one tap ring (p+ around nfets/resistors, n+ in n-well
+# around pfets):
+#  * analog matched groups (tools/lay/netlist.tcl nl::groups): one block
+#    each, units in common-centroid order (serpentine over lines), a dummy
+#    gate (floating poly stripe of the group's L) at both ends of every line;
+#  * other analog devices share a block per kind and bulk;
+#  * digital devices (cells in tools/lay/config.tcl): standard-cell style
+#    N line / P line pairs; the P lines sit in an n-well with their n+ tie
+#    ring, and one p+ ring (the section ring) encloses the whole digital
+#    group.  In a cell mixing digital and analog devices, both sections get
+#    their own section ring (digital/analog separation).
+# Blocks are packed into lines of one kind (skyline first fit) for a cell
+# width chosen from several candidates by the smallest bounding box.
+#
+# Routing.  Between consecutive lines (and below the first / above the last)
+# runs a channel of horizontal met2 tracks; gate pads are wired by met1 stubs
+# down into the channel below their line, source/drain and resistor heads up
+# into the channel above.  A net shares a track with other nets when their x
+# intervals are disjoint (left-edge packing with vertical constraints, so
+# stubs of different nets never meet).  A net in several channels, and every
+# port, gets a vertical met3 trunk over the array; supply nets get wide
+# tracks and several wide trunks (straps).  Ports are met3 pins at the top
+# edge, numbered in schematic order.
+#
+# Faults (-fault): open:NET (gap in NET's trunk, else track), short:N1,N2
+# (met3 patch with via2 on both tracks), spacing (met1 slab 0.10 um from a
+# bulk-tie stub), ring_removed / ring_gap (first ringed block), missize:DEV
+# (DEV's fingers 20 % wide).
 source [file join [file dirname [info script]] netlist.tcl]
 source [file join [file dirname [info script]] config.tcl]
 namespace eval eng {
     variable U 200 ;# internal units per micron
     variable gcache {}
+    variable C
+    array set C {
+        gap 0.34 dgap 0.30 ringm 0.6 ringw 0.5 nwov 0.2 secgap 0.7 blkgap 0.6 ringgap 0.7
+        tw 0.32 tww 0.6 tsp 0.3 tmarg 0.45 minsep 0.41 ext 0.3
+        trw 0.6 trww 1.6 trsp 0.4 pinh 1.0 stub 0.26 strapsp 30.0
+    }
 }
 
 proc eng::u {x} { variable U; return [expr {int(round($x*$U))}] }
+proc eng::r2 {x} { return [expr {round($x*200.0)/200.0}] }
 proc eng::paint {layer x1 y1 x2 y2} {
     box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
     magic::paint $layer
 }
 
-# read a child cell's geometry (microns, relative to its bbox lower-left)
-proc eng::devgeom {child top tmp} {
+# ---------------------------------------------------------------- geometry
+# rectangles of a cell (internal units) by layer, from its saved .mag
+proc eng::cellrects {child top tmpdir} {
     load $child
-    set tmp [file join [file dirname $tmp] $child.mag]
-    set here [pwd]; cd [file dirname $tmp]
+    set here [pwd]; cd $tmpdir
     save $child
     cd $here
     load $top
-    set f [open $tmp]; set txt [::read $f]; close $f
-    file delete -force $tmp
+    set fn [file join $tmpdir $child.mag]
+    set f [open $fn]; set txt [::read $f]; close $f
+    file delete -force $fn
     set layer ""; set R {}
     foreach l [split $txt \n] {
         if {[regexp {^<< (\S+) >>} $l -> layer]} continue
+        if {$layer eq "checkpaint"} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} { dict lappend R $layer [list $a $b $c $d] }
     }
-    set all {}; foreach {k v} $R { lappend all {*}$v }
-    set bx1 1e9; set by1 1e9; set bx2 -1e9; set by2 -1e9
-    foreach r $all { lassign $r a b c d; set bx1 [expr {min($bx1,$a)}]; set by1 [expr {min($by1,$b)}]; set bx2 [expr {max($bx2,$c)}]; set by2 [expr {max($by2,$d)}] }
+    return $R
+}
+proc eng::rbbox {rs} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rs { lassign $r a b c d; set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]; set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}] }
+    list $x1 $y1 $x2 $y2
+}
+# unit geometry (microns, relative to the placed bbox lower-left):
+#   w h terms {role {x y0 dir} ...}; stubs start at (x, y0) and run dir
+proc eng::fetgeom {R} {
+    set all {}; dict for {k v} $R { lappend all {*}$v }
+    lassign [rbbox $all] bx1 by1 bx2 by2
     set dc {}
     foreach k {ndiffc pdiffc mvndiffc mvpdiffc} { if {[dict exists $R $k]} { lappend dc {*}[dict get $R $k] } }
     set dc [lsort -integer -index 0 $dc]
-    if {[llength $dc] != 2} { error "eng: expected 2 diffusion contacts in $child, got [llength $dc]" }
-    set pc [lindex [dict get $R polycont] 0]
-    # metal1 extent of each column
-    set geo {}
+    if {[llength $dc] != 2} { error "eng: expected 2 diffusion contacts, got [llength $dc]" }
+    set terms {}
     foreach nm {s d} r $dc {
         lassign $r a b c d
-        set top -1e9; set bot 1e9
-        foreach m [dict get $R metal1] { lassign $m ma mb mc md; if {$mc > $a-20 && $ma < $c+20} { set top [expr {max($top,$md)}]; set bot [expr {min($bot,$mb)}] } }
-        dict set geo $nm [list [expr {(($a+$c)/2.0-$bx1)/200.0}] [expr {($bot-$by1)/200.0}] [expr {($top-$by1)/200.0}]]
+        set top -1e9
+        foreach m [dict get $R metal1] { lassign $m ma mb mc md; if {$mc > $a-20 && $ma < $c+20} { set top [expr {max($top,$md)}] } }
+        dict set terms $nm [list [expr {(($a+$c)/2.0-$bx1)/200.0}] [expr {($top-$by1)/200.0 - 0.05}] up]
     }
-    lassign $pc a b c d
+    lassign [lindex [dict get $R polycont] 0] a b c d
     set gb 1e9
     foreach m [dict get $R metal1] { lassign $m ma mb mc md; if {$mc > $a && $ma < $c && $md <= $d+20 && $mb >= $b-20} { set gb [expr {min($gb,$mb)}] } }
-    dict set geo g [list [expr {(($a+$c)/2.0-$bx1)/200.0}] [expr {($gb-$by1)/200.0}] [expr {($d-$by1)/200.0}]]
-    dict set geo w [expr {($bx2-$bx1)/200.0}]
-    dict set geo h [expr {($by2-$by1)/200.0}]
-    return $geo
+    dict set terms g [list [expr {(($a+$c)/2.0-$bx1)/200.0}] [expr {($gb-$by1)/200.0 + 0.05}] down]
+    return [dict create w [expr {($bx2-$bx1)/200.0}] h [expr {($by2-$by1)/200.0}] terms $terms rot 0]
 }
-
-# place one single-finger device with lower-left at (x,y); returns geometry
-proc eng::place {name model w l x y top tmp} {
-    variable gcache
-    box values [u $x] [u $y] [u $x] [u $y]
-    set before [cellname list children $top]
-    magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc 0 botc 1
-    set key "$model $w $l"
-    if {![dict exists $gcache $key]} {
-        set new {}
-        foreach c [cellname list children $top] { if {$c ni $before} { lappend new $c } }
-        if {[llength $new] != 1} {
-            # cell reused from an earlier identical call
-            select cell $name; set new [instance list celldef]
-        }
-        dict set gcache $key [devgeom [lindex $new 0] $top $tmp]
+# resistor drawn vertically by the generator, placed rotated by 90 degrees
+# (x' = y - by1, y' = bx2 - x): heads left and right, stubs up
+proc eng::resgeom {R} {
+    set all {}; dict for {k v} $R { lappend all {*}$v }
+    lassign [rbbox $all] bx1 by1 bx2 by2
+    set cy [expr {($by1+$by2)/2.0}]
+    set hi {}; set lo {}
+    foreach m [dict get $R metal1] { lassign $m a b c d; if {($b+$d)/2.0 > $cy} { lappend hi $m } else { lappend lo $m } }
+    set terms {}
+    foreach nm {d s} hs [list $hi $lo] {
+        lassign [rbbox $hs] a b c d
+        dict set terms $nm [list [expr {(($b+$d)/2.0 - $by1)/200.0}] [expr {($bx2 - ($a+$c)/2.0)/200.0}] up]
     }
-    select cell $name
-    lassign [box values] x1 y1
+    return [dict create w [expr {($by2-$by1)/200.0}] h [expr {($bx2-$bx1)/200.0}] terms $terms rot 90]
+}
+proc eng::key {d} {
+    if {[dict get $d type] eq "res"} { return [list [dict get $d model] [dict get $d w] [dict get $d l]] }
+    return [list [dict get $d model] [nl::unitw $d] [dict get $d l]]
+}
+proc eng::gen {name key} {
+    lassign $key model w l
+    if {[nl::isres $model]} {
+        magic::gencell sky130::$model $name w $w l $l m 1 nx 1 guard 0
+    } else {
+        magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc 0 botc 1
+    }
+}
+# measure every unit kind once (in a scratch cell)
+proc eng::probe {keys top tmpdir} {
+    variable gcache
+    load _probe
+    snap internal
+    set i 0
+    foreach k $keys {
+        if {[dict exists $gcache $k]} continue
+        box values 0 0 0 0
+        gen P[incr i] $k
+        select cell P$i
+        set child [instance list celldef]
+        select clear
+        set R [cellrects $child _probe $tmpdir]
+        load _probe
+        dict set gcache $k [expr {[nl::isres [lindex $k 0]] ? [resgeom $R] : [fetgeom $R]}]
+    }
+    load $top
+    snap internal
+    catch {cellname delete _probe}
+}
+proc eng::geo {key} { variable gcache; return [dict get $gcache $key] }
+
+# place one unit with its bbox lower-left at (x,y)
+proc eng::place {name key x y} {
+    set g [geo $key]
+    box values [u $x] [u $y] [u $x] [u $y]
+    gen $name $key
+    if {[dict get $g rot]} {
+        select cell $name
+        rotate [dict get $g rot]
+        move to [u $x] [u $y]
+    }
     select clear
-    set g [dict get $gcache $key]
-    dict set g x [expr {$x1/200.0}]
-    dict set g y [expr {$y1/200.0}]
-    return $g
 }
 
+# ---------------------------------------------------------------- planning
 # common-centroid order of the units of a group: list of {dev count}
 proc eng::cc_order {counts} {
-    set half {}; set mid {}
-    set left {}
+    set half {}; set mid {}; set left {}
     foreach dc $counts { lassign $dc d c; dict set left $d [expr {$c/2}]; if {$c % 2} { lappend mid $d } }
     set more 1
     while {$more} {
@@ -102,34 +178,196 @@ proc eng::cc_order {counts} {
     }
     return [concat $half $mid [lreverse $half]]
 }
-
-# split a unit sequence into lines of at most maxw um (estimated); the
-# lines run alternately (serpentine), so a common-centroid order stays
-# roughly common-centroid in two dimensions
-proc eng::split_lines {units D maxw} {
-    set tot 0.0
-    foreach n $units { set tot [expr {$tot + [dict get $D $n l] + 1.1}] }
-    set k [expr {max(1, int(ceil($tot / $maxw)))}]
-    set per [expr {int(ceil([llength $units] / double($k)))}]
-    set lines {}
-    for {set i 0} {$i < [llength $units]} {incr i $per} {
-        set ln [lrange $units $i [expr {$i+$per-1}]]
-        if {[llength $lines] % 2} { set ln [lreverse $ln] }
-        lappend lines $ln
+# x layout of one line of slots (device names or DUMMY): list of
+# {slot xrel} and the width
+proc eng::line_xs {slots D dl} {
+    variable C
+    set x 0.0; set out {}; set last ""
+    foreach s $slots {
+        if {$s eq "DUMMY"} {
+            if {$last ne ""} { set x [expr {$x - $C(gap) + $C(dgap)}] }
+            lappend out [list $s $x]
+            set x [expr {$x + $dl + $C(dgap)}]
+            set last d
+        } else {
+            set g [geo [key [dict get $D $s]]]
+            lappend out [list $s $x]
+            set x [expr {$x + [dict get $g w] + $C(gap)}]
+            set last u
+        }
     }
+    set x [expr {$x - ($last eq "d" ? $C(dgap) : $C(gap))}]
+    return [list $out [r2 $x]]
+}
+proc eng::slots_w {slots D dl} { return [lindex [line_xs $slots $D $dl] 1] }
+# split a block's unit sequence into lines no wider than Wi
+proc eng::split_block {b D Wi} {
+    set units [dict get $b units]
+    set dum [expr {[dict get $b matched] && [dict get $b dummies]}]
+    set dl [dict get $b dl]
+    set wrap [expr {$dum ? [list DUMMY] : {}}]
+    if {[dict get $b matched] || [dict get $b even]} {
+        # equal unit counts per line, serpentine (keeps the common centroid)
+        set n [llength $units]
+        for {set k 1} {$k <= $n} {incr k} {
+            set per [expr {int(ceil($n / double($k)))}]
+            set lines {}; set ok 1
+            for {set i 0} {$i < $n} {incr i $per} {
+                set ln [lrange $units $i [expr {$i+$per-1}]]
+                if {[llength $lines] % 2 && [dict get $b matched]} { set ln [lreverse $ln] }
+                set ln [concat $wrap $ln $wrap]
+                if {[slots_w $ln $D $dl] > $Wi} { set ok 0 }
+                lappend lines $ln
+            }
+            if {$ok || $per == 1} { return $lines }
+        }
+    }
+    set lines {}; set cur {}
+    foreach n $units {
+        set try [concat $cur [list $n]]
+        if {[llength $cur] && [slots_w $try $D $dl] > $Wi} { lappend lines $cur; set cur [list $n] } else { set cur $try }
+    }
+    if {[llength $cur]} { lappend lines $cur }
     return $lines
 }
+proc eng::lineh {slots D} {
+    set h 0.0
+    foreach s $slots { if {$s ne "DUMMY"} { set h [expr {max($h, [dict get [geo [key [dict get $D $s]]] h])}] } }
+    return $h
+}
+# outer margin of a block: devices to the outer ring edge
+proc eng::bmargin {b} {
+    variable C
+    if {![dict get $b ring]} { return 0.0 }
+    return [expr {$C(ringm) + $C(ringw)}]
+}
+proc eng::bdepth {b {side top}} {
+    variable C
+    if {[dict get $b strip]} { return [expr {$side eq "bot" ? $C(ringm) + $C(ringw) : 0.0}] }
+    set m [bmargin $b]
+    if {[dict get $b kind] eq "p" && [dict get $b ring]} { set m [expr {$m + $C(nwov)}] }
+    return $m
+}
 
+# first-fit-decreasing skyline packing of blocks into lines of width Wc
+# returns {lines placements}: lines = list of {kind sec}, placements =
+# dict bid -> {line0 nlines x0 w blines}
+proc eng::pack {blocks order D Wc X0} {
+    variable C
+    set lines {}; set fill {}; set pl {}
+    foreach {sec kind} $order {
+        set mine {}
+        dict for {bid b} $blocks { if {[dict get $b sec] eq $sec && [dict get $b kind] eq $kind && ![dict get $b digital]} { lappend mine $bid } }
+        if {![llength $mine]} continue
+        set info {}
+        foreach bid $mine {
+            set b [dict get $blocks $bid]
+            set m [bmargin $b]
+            set bl [split_block $b $D [expr {$Wc - 2*$m}]]
+            set w 0; set h 0
+            foreach ln $bl { set w [expr {max($w, [slots_w $ln $D [dict get $b dl]])}]; set h [expr {max($h, [lineh $ln $D])}] }
+            lappend info [list $bid [llength $bl] [expr {$w + 2*$m}] $h $bl]
+        }
+        set info [lsort -real -decreasing -index 2 $info]
+        set info [lsort -real -decreasing -index 3 $info]
+        set info [lsort -integer -decreasing -index 1 $info]
+        set first [llength $lines]
+        foreach it $info {
+            lassign $it bid nl w h bl
+            set best ""; set bestc 1e18
+            for {set i $first} {$i + $nl <= [llength $lines]} {incr i} {
+                set x0 $X0; set hgrow 0
+                for {set j $i} {$j < $i+$nl} {incr j} {
+                    set f [lindex $fill $j]
+                    if {$f > $X0} { set x0 [expr {max($x0, $f + $C(blkgap))}] }
+                    set hgrow [expr {$hgrow + max(0, $h - [lindex $lines $j 2])}]
+                }
+                if {$x0 + $w > $X0 + $Wc + 1e-6} continue
+                set cost [expr {$hgrow * $Wc + $x0}]
+                if {$cost < $bestc} { set bestc $cost; set best [list $i $x0] }
+            }
+            if {$best eq ""} {
+                set i [llength $lines]
+                for {set j 0} {$j < $nl} {incr j} { lappend lines [list $kind $sec 0.0]; lappend fill $X0 }
+                set best [list $i $X0]
+            }
+            lassign $best i x0
+            for {set j $i} {$j < $i+$nl} {incr j} {
+                lset fill $j [expr {$x0 + $w}]
+                set lh [lindex $lines $j 2]
+                lset lines $j 2 [expr {max($lh, [lineh [lindex $bl [expr {$j-$i}]] $D])}]
+            }
+            dict set pl $bid [dict create line0 $i nlines $nl x0 $x0 w $w blines $bl]
+        }
+    }
+    return [list $lines $pl]
+}
+
+# nearest x to want (0.01 grid) at which a trunk of width w over channel
+# range lo..hi keeps its spacing to the trunks in occ {x w lo hi}
+proc eng::freex {want w lo hi occ} {
+    variable C
+    set bad {}
+    foreach t $occ {
+        lassign $t xo wo l2 h2
+        if {$h2 < $lo || $l2 > $hi} continue
+        set d [expr {($w+$wo)/2.0 + $C(trsp)}]
+        lappend bad [list [expr {floor(($xo-$d)*100)/100.0}] [expr {ceil(($xo+$d)*100)/100.0}]]
+    }
+    set want [expr {round($want*100)/100.0}]
+    set cands [list $want]
+    foreach b $bad { lappend cands {*}$b }
+    set best ""; set bd 1e18
+    foreach c $cands {
+        set ok 1
+        foreach b $bad { if {$c > [lindex $b 0]+1e-6 && $c < [lindex $b 1]-1e-6} { set ok 0; break } }
+        if {$ok && abs($c-$want) < $bd} { set bd [expr {abs($c-$want)}]; set best $c }
+    }
+    return $best
+}
+
+# left-edge track assignment with vertical constraints.
+# iv: net -> {a b w}; below: net -> nets that must lie below it.
+# returns list of tracks, each {width nets}
+proc eng::tracks_le {iv below ch} {
+    variable C
+    set left [dict keys $iv]
+    set placed {}
+    set tracks {}
+    while {[llength $left]} {
+        set ready {}
+        foreach n $left {
+            set ok 1
+            if {[dict exists $below $n]} { foreach p [dict get $below $n] { if {![dict exists $placed $p]} { set ok 0; break } } }
+            if {$ok} { lappend ready [list $n {*}[dict get $iv $n]] }
+        }
+        if {![llength $ready]} { error "eng: channel $ch: cyclic vertical constraints among {$left}" }
+        set ready [lsort -real -index 1 $ready]
+        set cur {}; set last -1e18; set w 0
+        foreach r $ready {
+            lassign $r n a b nw
+            if {$a >= $last + $C(tsp)} { lappend cur $n; set last $b; set w [expr {max($w,$nw)}] }
+        }
+        foreach n $cur { dict set placed $n 1 }
+        set nl {}
+        foreach n $left { if {![dict exists $placed $n]} { lappend nl $n } }
+        set left $nl
+        lappend tracks [list $w $cur]
+    }
+    return $tracks
+}
+
+# ---------------------------------------------------------------- build
 proc eng::build {cell spice args} {
-    variable U
-    array set o {-sections {} -fault "" -out "" -maxrow 30 -supplies {vdd vss} -wide {vdd vss} -dummies 1 -digital $lay::digital}
+    variable C
+    array set o {-sections {} -fault "" -out "" -supplies {vdd vss} -wide {vdd vss} -dummies 1 -width {} -aspect 2.5}
+    set o(-digital) $lay::digital
     array set o $args
     set subs [nl::read $spice]
     set ports [dict get $subs $cell ports]
     set devs [nl::flatten $subs $cell]
     set fault $o(-fault)
-    set tmp [file join $o(-out) _devgeom.mag]
-    # -------- units and rows --------
+    set tmpdir [file normalize $o(-out)]
     set D {}
     foreach d $devs { dict set D [dict get $d name] $d }
     if {[regexp {^missize:(.+)$} $fault -> md]} {
@@ -137,438 +375,562 @@ proc eng::build {cell spice args} {
         dict set D $md w [expr {[dict get $D $md w]*1.2}]
     }
     set digital $o(-digital)
-    # a digital cell on its own: every device is digital
     if {$cell in $digital} { foreach d $devs { lappend digital [dict get $d origin] } }
     set an {}; set dg {}
-    foreach d $devs { if {[dict get $d origin] in $digital} { lappend dg $d } else { lappend an $d } }
+    foreach d [dict values $D] { if {[dict get $d origin] in $digital} { lappend dg $d } else { lappend an $d } }
+    set mixed [expr {[llength $an] && [llength $dg]}]
+    proc ::eng::nunits {d} { expr {[dict get $d m]*int([dict get $d nf])} }
+    proc ::eng::kindof {d} { expr {[dict get $d type] eq "res" ? "n" : [nl::kind [dict get $d model]]} }
+    # ---- blocks
+    set blocks {}; set bi 0
+    set mk {sec kind bulk ring matched digital even units dl name dummies}
+    proc ::eng::mkblock {args} {
+        set b [dict create ring 1 matched 0 digital 0 even 0 dl 0 dummies 0 strip 0]
+        foreach {k v} $args { dict set b $k $v }
+        return $b
+    }
     set groups [nl::groups $an $o(-supplies)]
     set grouped [concat {*}$groups]
-    # sections: each is a list of rows; a row = {kind bulk ring? units}
+    foreach g $groups {
+        set counts {}
+        foreach n $g { lappend counts [list $n [nunits [dict get $D $n]]] }
+        set d0 [dict get $D [lindex $g 0]]
+        dict set blocks [incr bi] [mkblock sec analog kind [kindof $d0] bulk [dict get $d0 b] matched 1 \
+            units [cc_order $counts] dl [dict get $d0 l] name [join $g _] dummies $o(-dummies)]
+    }
+    set rest {}
+    foreach d $an {
+        if {[dict get $d name] in $grouped} continue
+        dict lappend rest "[kindof $d] [dict get $d b]" [dict get $d name]
+    }
+    foreach kb [lsort [dict keys $rest]] {
+        lassign $kb k b
+        set units {}
+        foreach n [dict get $rest $kb] { for {set i 0} {$i < [nunits [dict get $D $n]]} {incr i} { lappend units $n } }
+        dict set blocks [incr bi] [mkblock sec analog kind $k bulk $b units $units name misc_${k}_$b]
+    }
+    set dgN {}; set dgP {}; set dbulk {}
+    foreach d $dg {
+        if {[dict get $d type] ne "fet"} { error "eng: digital device [dict get $d name] is not a transistor" }
+        for {set i 0} {$i < [nunits $d]} {incr i} {
+            if {[kindof $d] eq "n"} { lappend dgN [dict get $d name]; dict set dbulk n [dict get $d b] } else { lappend dgP [dict get $d name]; dict set dbulk p [dict get $d b] }
+        }
+    }
+    # ---- unit geometry
+    set keys {}
+    foreach d [dict values $D] { lappend keys [key $d] }
+    probe [lsort -unique $keys] $cell $tmpdir
+    # ---- plan for several widths, keep the smallest bounding box
     set sections {}
-    foreach {sname sdevs matchit} [list analog $an 1 digital $dg 0] {
-        if {![llength $sdevs]} continue
-        set rows {}
-        if {$matchit} {
-            foreach g $groups {
-                set counts {}
-                foreach n $g { set d [dict get $D $n]; lappend counts [list $n [expr {[dict get $d m]*int([dict get $d nf])}]] }
-                set order [eng::cc_order $counts]
-                set d0 [dict get $D [lindex $g 0]]
-                lappend rows [dict create kind [nl::kind [dict get $d0 model]] bulk [dict get $d0 b] matched 1 \
-                    units $order lines [eng::split_lines $order $D $o(-maxrow)] name [join $g _] dummy [list [dict get $d0 model] [nl::unitw $d0] [dict get $d0 l]]]
-            }
-        }
-        # remaining devices by kind and bulk
-        set rest {}
-        foreach d $sdevs {
-            if {$matchit && [dict get $d name] in $grouped} continue
-            dict lappend rest "[nl::kind [dict get $d model]] [dict get $d b]" [dict get $d name]
-        }
-        foreach kb [lsort [dict keys $rest]] {
-            lassign $kb k b
-            set units {}
-            foreach n [dict get $rest $kb] { set d [dict get $D $n]; for {set i 0} {$i < [dict get $d m]*int([dict get $d nf])} {incr i} { lappend units $n } }
-            # wrap long rows
-            set w 0; set cur {}
-            foreach n $units {
-                set uw [expr {[nl::unitw [dict get $D $n]] > 0 ? [dict get $D $n l] + 1.5 : 0}]
-                if {$w + $uw > $o(-maxrow) && [llength $cur]} {
-                    lappend rows [dict create kind $k bulk $b matched 0 units $cur lines [list $cur] name misc_$k]; set cur {}; set w 0
+    if {[llength $an]} { lappend sections analog }
+    if {[llength $dg]} { lappend sections digital }
+    set secring {}
+    foreach s $sections { dict set secring $s [expr {$mixed || $s eq "digital"}] }
+    set X0 [expr {[llength $dg] ? $C(secgap) + $C(ringw) : 0.0}]
+    set area 0.0
+    foreach d [dict values $D] { set g [geo [key $d]]; set area [expr {$area + [nunits $d]*([dict get $g w]+0.5)*([dict get $g h]+0.5)}] }
+    set minw 0.0
+    dict for {bid b} $blocks {
+        foreach u [dict get $b units] { set minw [expr {max($minw, [dict get [geo [key [dict get $D $u]]] w] + 2*[bmargin $b] + 2*([dict get $b dl]+$C(dgap)))}] }
+    }
+    if {[llength $o(-width)]} { set cands $o(-width) } else {
+        set s0 [expr {sqrt($area*2.2)}]
+        set cands {}
+        foreach f {0.5 0.6 0.7 0.8 0.9 1.0 1.15 1.3 1.5 1.75 2.0 2.4} { lappend cands [expr {max($minw, $s0*$f)}] }
+        set cands [lsort -real -unique $cands]
+    }
+    set best ""; set bestA 1e18
+    foreach Wc $cands {
+        set p [plan $blocks $D $ports $sections $secring $dgN $dgP $dbulk $Wc $X0 $o(-wide)]
+        lassign [dict get $p bbox] x1 y1 x2 y2
+        set W [expr {$x2-$x1}]; set H [expr {$y2-$y1}]
+        set A [expr {$W*$H}]
+        set asp [expr {max($W/$H, $H/$W)}]
+        puts [format "ENG plan width %.1f: %.1f x %.1f um = %.0f um2" $Wc $W $H $A]
+        if {$asp > $o(-aspect)} { set A [expr {$A * (1 + ($asp - $o(-aspect)))}] }
+        if {$A < $bestA} { set bestA $A; set best $p }
+    }
+    # ---- draw
+    draw $cell $best $D $ports $fault $o(-wide)
+    return
+}
+
+# full placement and routing plan for cell width Wc (no drawing)
+proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide} {
+    variable C
+    # ---- lines
+    set lines {}; set pl {}
+    foreach sec $sections {
+        if {$sec eq "digital"} {
+            # N/P line pairs with equal unit counts (keeps gates aligned)
+            set bN [mkblock sec digital kind n bulk [dict get $dbulk n] ring 0 strip 1 digital 1 even 1 units $dgN name dig_n]
+            set bP [mkblock sec digital kind p bulk [dict get $dbulk p] ring 1 digital 1 even 1 units $dgP name dig_p]
+            set Wi [expr {$Wc - 2*[bmargin $bP]}]
+            set k 1
+            while 1 {
+                set ok 1
+                foreach b [list $bN $bP] {
+                    set u [dict get $b units]; set per [expr {int(ceil([llength $u]/double($k)))}]
+                    for {set i 0} {$i < [llength $u]} {incr i $per} { if {[slots_w [lrange $u $i [expr {$i+$per-1}]] $D 0] > $Wi} { set ok 0 } }
                 }
-                lappend cur $n; set w [expr {$w+$uw}]
+                if {$ok || $k >= [llength $dgN] + [llength $dgP]} break
+                incr k
             }
-            if {[llength $cur]} { lappend rows [dict create kind $k bulk $b matched 0 units $cur lines [list $cur] name misc_$k] }
-        }
-        # nmos rows first, then pmos
-        set rn {}; set rp {}
-        foreach r $rows { if {[dict get $r kind] eq "n"} { lappend rn $r } else { lappend rp $r } }
-        lappend sections $sname [concat $rn $rp]
-    }
-    # -------- plan: rows into columns (estimated sizes) --------
-    set ringm 0.6 ;# device bbox to ring inner edge
-    set ringw 0.5
-    set gap 0.5   ;# between units
-    set tw 0.32; set tws 0.8; set tp 0.28 ;# track width, supply width, spacing
-    set est {}
-    foreach {sname rows} $sections {
-        foreach r $rows {
-            set W 0; set H 2.5
-            foreach line [dict get $r lines] {
-                set w 3.2; set h 0; set ng {}; set nsd [list [dict get $r bulk]]
-                foreach n $line {
-                    set d [dict get $D $n]
-                    set w [expr {$w + [dict get $d l] + 0.6 + $gap}]
-                    set h [expr {max($h, [nl::unitw $d] + 0.6)}]
-                    lappend ng [dict get $d g]; lappend nsd [dict get $d s] [dict get $d d]
+            foreach b [list $bN $bP] kk {n p} {
+                set u [dict get $b units]; set per [expr {int(ceil([llength $u]/double($k)))}]
+                set parts($kk) {}
+                for {set i 0} {$i < [llength $u]} {incr i $per} { lappend parts($kk) [lrange $u $i [expr {$i+$per-1}]] }
+            }
+            for {set i 0} {$i < $k} {incr i} {
+                foreach kk {n p} b [list $bN $bP] {
+                    set ln [lindex $parts($kk) $i]
+                    if {![llength $ln]} continue
+                    set bid "d$kk$i"
+                    dict set blocks $bid [dict replace $b units $ln name "dig_${kk}$i"]
+                    set m [bmargin [dict get $blocks $bid]]
+                    lappend lines [list $kk $sec [lineh $ln $D]]
+                    dict set pl $bid [dict create line0 [expr {[llength $lines]-1}] nlines 1 x0 $X0 \
+                        w [expr {[slots_w $ln $D 0] + 2*$m}] blines [list $ln]]
                 }
-                set H [expr {$H + $h + 2.5 + 0.9*([llength [lsort -unique $ng]] + [llength [lsort -unique $nsd]])}]
-                set W [expr {max($W, $w)}]
             }
-            set w $W; set h $H
-            lappend est [list $w $h]
+        } else {
+            lassign [pack $blocks [list $sec n $sec p] $D $Wc $X0] ls p
+            set off [llength $lines]
+            foreach l $ls { lappend lines $l }
+            dict for {bid v} $p { dict set v line0 [expr {[dict get $v line0]+$off}]; dict set pl $bid $v }
         }
     }
-    # choose the column count per section that makes the block squarest
-    set plan {}
-    set ei 0
-    foreach {sname rows} $sections {
-        set n [llength $rows]
-        set rs {}
-        for {set i 0} {$i < $n} {incr i} { lappend rs [list $i {*}[lindex $est $ei]]; incr ei }
-        set best {}; set bestcost 1e18
-        for {set k 1} {$k <= min($n, 8)} {incr k} {
-            # greedy: tallest rows first into the shortest column
-            set cols {}; for {set c 0} {$c < $k} {incr c} { lappend cols {} }
-            set ch [lrepeat $k 0.0]; set cw [lrepeat $k 0.0]
-            foreach r [lsort -real -decreasing -index 2 $rs] {
-                lassign $r i w h
-                set c 0
-                for {set j 1} {$j < $k} {incr j} { if {[lindex $ch $j] < [lindex $ch $c]} { set c $j } }
-                lset cols $c [concat [lindex $cols $c] $i]
-                lset ch $c [expr {[lindex $ch $c] + $h}]
-                lset cw $c [expr {max([lindex $cw $c], $w)}]
-            }
-            set W 0; foreach w $cw { set W [expr {$W + $w + 12.0}] }
-            set H [tcl::mathfunc::max {*}$ch]
-            set cost [expr {max($W,$H)**2}]
-            if {$cost < $bestcost} { set bestcost $cost; set best $cols }
+    set L [llength $lines]
+    set NC [expr {$L+1}]
+    # section extents (lines and x)
+    set secinfo {}
+    foreach sec $sections {
+        set l0 1e9; set l1 -1; set xa 1e18; set xb -1e18
+        dict for {bid v} $pl {
+            if {[dict get $blocks $bid sec] ne $sec} continue
+            set l0 [expr {min($l0, [dict get $v line0])}]; set l1 [expr {max($l1, [dict get $v line0]+[dict get $v nlines]-1)}]
+            set xa [expr {min($xa, [dict get $v x0])}]; set xb [expr {max($xb, [dict get $v x0]+[dict get $v w])}]
         }
-        set pc {}
-        foreach col $best {
-            if {![llength $col]} continue
-            set rr {}
-            foreach i [lsort -integer $col] { lappend rr [lindex $rows $i] }
-            lappend pc $rr
-        }
-        lappend plan $sname $pc
+        dict set secinfo $sec [dict create l0 $l0 l1 $l1 x1 [expr {$xa - $C(secgap) - $C(ringw)}] x2 [expr {$xb + $C(secgap) + $C(ringw)}] ring [dict get $secring $sec]]
     }
-    # channels of every net, known before drawing (decides the trunks)
-    set chan_all {}
-    set rk 0
-    foreach {sname cols} $plan { foreach rows $cols { foreach r $rows {
-        incr rk
-        set li 0
-        foreach line [dict get $r lines] {
-            foreach n $line {
-                set d [dict get $D $n]
-                dict lappend chan_all [dict get $d g] g${rk}_$li
-                dict lappend chan_all [dict get $d s] sd${rk}_$li
-                dict lappend chan_all [dict get $d d] sd${rk}_$li
+    # ---- stubs: per channel, lower (from the line below, running up) and
+    # upper (from the line above, running down): {net x line y0rel}
+    set lower {}; set upper {}
+    set units {}   ;# {dev key line x}
+    set dummies {} ;# {line x l hb}
+    set ties {}    ;# {net x line y0rel}
+    dict for {bid v} $pl {
+        set b [dict get $blocks $bid]
+        set m [bmargin $b]
+        set li [dict get $v line0]
+        foreach ln [dict get $v blines] {
+            lassign [line_xs $ln $D [dict get $b dl]] xs
+            set hb [lineh $ln $D]
+            foreach sx $xs {
+                lassign $sx s xr
+                set x [expr {[dict get $v x0] + $m + $xr}]
+                if {$s eq "DUMMY"} { lappend dummies [list $li $x [dict get $b dl] $hb]; continue }
+                set d [dict get $D $s]
+                set k [key $d]
+                lappend units [list $s $k $li $x]
+                dict for {role t} [dict get [geo $k] terms] {
+                    lassign $t tx ty dir
+                    set net [dict get $d $role]
+                    if {$dir eq "up"} {
+                        dict lappend lower [expr {$li+1}] [list $net [r2 [expr {$x+$tx}]] $li $ty]
+                    } else {
+                        dict lappend upper $li [list $net [r2 [expr {$x+$tx}]] $li $ty]
+                    }
+                }
             }
             incr li
         }
-        dict lappend chan_all [dict get $r bulk] sd${rk}_[expr {$li-1}]
-    } } }
-    # -------- draw --------
+        if {[dict get $b ring]} {
+            set ll [expr {[dict get $v line0]+[dict get $v nlines]-1}]
+            set t [list [dict get $b bulk] [r2 [expr {[dict get $v x0] + $C(ringw)/2}]] $ll 0.02]
+            lappend ties $t
+            dict lappend lower [expr {$ll+1}] $t
+        }
+    }
+    dict for {sec si} $secinfo {
+        if {![dict get $si ring]} continue
+        set bulk [expr {[dict exists $dbulk n] ? [dict get $dbulk n] : "vss"}]
+        set t [list $bulk [r2 [expr {[dict get $si x1] + $C(ringw)/2}]] [dict get $si l1] 0.02]
+        lappend ties $t
+        dict lappend lower [expr {[dict get $si l1]+1}] $t
+    }
+    # ---- nets: channels and stub xs
+    set nch {}; set nxs {}
+    foreach side [list $lower $upper] {
+        dict for {c ss} $side { foreach s $ss { dict set nch [lindex $s 0] $c 1; dict lappend nxs [lindex $s 0] [lindex $s 1] } }
+    }
+    # ---- trunks {net x w lo hi}
+    set want {}
+    foreach net [dict keys $nch] {
+        set cs [lsort -integer [dict keys [dict get $nch $net]]]
+        set isport [expr {$net in $ports}]
+        if {[llength $cs] < 2 && !$isport} continue
+        set lo [lindex $cs 0]; set hi [expr {$isport ? $NC : [lindex $cs end]}]
+        set xs [lsort -real [dict get $nxs $net]]
+        if {$net in $wide} {
+            set span [expr {[lindex $xs end]-[lindex $xs 0]}]
+            set n [expr {max(1, int(round($span / $C(strapsp))))}]
+            set w $C(trww)
+        } else { set n 1; set w $C(trw) }
+        for {set i 0} {$i < $n} {incr i} {
+            set xw [lindex $xs [expr {int(($i+0.5)/$n*[llength $xs])}]]
+            lappend want [list $net $xw $w $lo $hi]
+        }
+    }
+    foreach p $ports { if {![dict exists $nch $p]} { error "eng: port $p is not connected to any device" } }
+    # wide trunks first, then by x
+    set want [lsort -real -index 1 $want]
+    set want [lsort -real -decreasing -index 2 $want]
+    set trunks {}; set occ {}
+    foreach t $want {
+        lassign $t net xw w lo hi
+        set x [freex $xw $w $lo $hi $occ]
+        lappend occ [list $x $w $lo $hi]
+        lappend trunks [list $net $x $w $lo $hi]
+    }
+    # ---- channels: intervals, constraints, tracks
+    set chtracks {}
+    for {set c 0} {$c < $NC} {incr c} {
+        set lo [expr {[dict exists $lower $c] ? [dict get $lower $c] : {}}]
+        set up [expr {[dict exists $upper $c] ? [dict get $upper $c] : {}}]
+        set iv {}
+        foreach s [concat $lo $up] {
+            lassign $s net x
+            set a [expr {$x - $C(ext)}]; set b [expr {$x + $C(ext)}]
+            if {[dict exists $iv $net]} { lassign [dict get $iv $net] a0 b0; set a [expr {min($a,$a0)}]; set b [expr {max($b,$b0)}] }
+            dict set iv $net [list $a $b [expr {$net in $wide ? $C(tww) : $C(tw)}]]
+        }
+        foreach t $trunks {
+            lassign $t net x w tlo thi
+            if {![dict exists $iv $net] || $c < $tlo || $c > $thi} continue
+            lassign [dict get $iv $net] a b tw
+            set e [expr {max($C(ext), $w/2.0)}]
+            dict set iv $net [list [expr {min($a,$x-$e)}] [expr {max($b,$x+$e)}] $tw]
+        }
+        set below {}
+        foreach l $lo {
+            foreach u $up {
+                if {[lindex $l 0] ne [lindex $u 0] && abs([lindex $l 1]-[lindex $u 1]) < $C(minsep)} {
+                    dict lappend below [lindex $u 0] [lindex $l 0]
+                }
+            }
+        }
+        dict set chtracks $c [tracks_le $iv $below $c]
+        dict set chiv $c $iv
+    }
+    # ---- vertical: channel heights, line positions
+    # ring depth above/below each line
+    set dtop [lrepeat $L 0.0]; set dbot [lrepeat $L 0.0]; set rung [lrepeat $L 0]
+    dict for {bid v} $pl {
+        set b [dict get $blocks $bid]
+        set l0 [dict get $v line0]; set l1 [expr {$l0+[dict get $v nlines]-1}]
+        lset dbot $l0 [expr {max([lindex $dbot $l0], [bdepth $b bot])}]
+        lset dtop $l1 [expr {max([lindex $dtop $l1], [bdepth $b top])}]
+    }
+    dict for {sec si} $secinfo {
+        if {![dict get $si ring]} continue
+        set l0 [dict get $si l0]; set l1 [dict get $si l1]
+        lset dbot $l0 [expr {[lindex $dbot $l0] + $C(secgap) + $C(ringw)}]
+        lset dtop $l1 [expr {[lindex $dtop $l1] + $C(secgap) + $C(ringw)}]
+    }
+    set chH {}; set tys {}
+    for {set c 0} {$c < $NC} {incr c} {
+        set y $C(tmarg); set ty {}
+        set tr [dict get $chtracks $c]
+        foreach t $tr {
+            lassign $t w nets
+            set y [expr {$y + $w/2.0}]
+            foreach n $nets { dict set ty $n $y }
+            set y [expr {$y + $w/2.0 + $C(tsp)}]
+        }
+        set th [expr {[llength $tr] ? $y - $C(tsp) + $C(tmarg) : 0.0}]
+        set dl [expr {$c > 0 ? [lindex $dtop [expr {$c-1}]] : 0.0}]
+        set du [expr {$c < $L ? [lindex $dbot $c] : 0.0}]
+        if {$c == 0 || $c == $L} { set rh [expr {$dl + $du + 0.2}] } else {
+            set rh [expr {$dl + $du + (($dl > 0 || $du > 0) ? $C(ringgap) : 0.4)}]
+        }
+        set h [r2 [expr {max($th, $rh)}]]
+        # tracks centred in the channel when rings need more room
+        set off [r2 [expr {($h - $th)/2.0}]]
+        dict for {n y} $ty { dict set ty $n [expr {$y + $off}] }
+        lappend chH $h
+        lappend tys $ty
+    }
+    set ly {}; set chy {}; set y 0.0
+    for {set c 0} {$c < $NC} {incr c} {
+        lappend chy $y
+        set y [expr {$y + [lindex $chH $c]}]
+        if {$c < $L} { lappend ly $y; set y [expr {$y + [lindex $lines $c 2]}] }
+    }
+    set ytop $y
+    # ---- bounding box
+    set x1 1e18; set x2 -1e18
+    dict for {bid v} $pl { set x1 [expr {min($x1,[dict get $v x0])}]; set x2 [expr {max($x2,[dict get $v x0]+[dict get $v w])}] }
+    dict for {sec si} $secinfo { if {[dict get $si ring]} { set x1 [expr {min($x1,[dict get $si x1])}]; set x2 [expr {max($x2,[dict get $si x2])}] } }
+    foreach t $trunks { lassign $t net x w; set x1 [expr {min($x1,$x-$w/2)}]; set x2 [expr {max($x2,$x+$w/2)}] }
+    dict for {c iv} $chiv { dict for {n v} $iv { set x1 [expr {min($x1,[lindex $v 0])}]; set x2 [expr {max($x2,[lindex $v 1])}] } }
+    return [dict create lines $lines pl $pl blocks $blocks secinfo $secinfo units $units dummies $dummies ties $ties \
+        lower $lower upper $upper trunks $trunks chiv $chiv tys $tys chy $chy chH $chH ly $ly ytop $ytop \
+        bbox [list $x1 0.0 $x2 $ytop] L $L]
+}
+
+# ---------------------------------------------------------------- drawing
+proc eng::tapbar {kind a b c dd} {
+    set tap [expr {$kind eq "n" ? "psd" : "nsd"}]
+    set tapc [expr {$kind eq "n" ? "psc" : "nsc"}]
+    paint $tap $a $b $c $dd
+    set cx [expr {($a+$c)/2.0}]; set cy [expr {($b+$dd)/2.0}]
+    if {$c-$a > $dd-$b} {
+        paint $tapc [expr {$a+0.165}] [expr {$cy-0.085}] [expr {$c-0.165}] [expr {$cy+0.085}]
+        paint li [expr {$a+0.085}] [expr {$cy-0.165}] [expr {$c-0.085}] [expr {$cy+0.165}]
+    } else {
+        paint $tapc [expr {$cx-0.085}] [expr {$b+0.165}] [expr {$cx+0.085}] [expr {$dd-0.165}]
+        paint li [expr {$cx-0.165}] [expr {$b+0.085}] [expr {$cx+0.165}] [expr {$dd-0.085}]
+    }
+}
+proc eng::ring {kind x1 y1 x2 y2 {gap 0}} {
+    variable C
+    set rw $C(ringw)
+    foreach {a b c dd} [list $x1 $y1 $x2 [expr {$y1+$rw}] $x1 [expr {$y2-$rw}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1+$rw}] $y2 [expr {$x2-$rw}] $y1 $x2 $y2] {
+        tapbar $kind $a $b $c $dd
+    }
+    if {$gap} {
+        set gy1 [expr {($y1+$y2)/2 - 0.5}]
+        box values [u [expr {$x2-$rw-0.01}]] [u $gy1] [u [expr {$x2+0.01}]] [u [expr {$gy1+1.0}]]
+        foreach l {psd nsd psc nsc li} { magic::erase $l }
+    }
+}
+
+proc eng::draw {cell p D ports fault wide} {
+    variable C
+    dict with p {}
     set top $cell
     load $top
     snap internal
     drc off
-    set tracks {} ;# list of {net y w x1 x2 channel column}
-    set chan_of {} ;# net -> channels
-    set rings {}
-    set dcount 0
+    set NC [expr {$L+1}]
+    # ---- units and dummies
     set ucount {}
-    set ringi 0
-    set colx {}   ;# column -> {x0 xrows}
-    set ci 0
-    set X0 0.0
-    set secbox {}
-    set mixed [expr {[llength $plan] > 2}]
-    set Ymax 0.0
-    foreach {sname cols} $plan {
-        set secx0 $X0
-        if {$mixed} { set X0 [expr {$X0 + 2.5}] }
-      foreach rows $cols {
-        incr ci
-        set y [expr {$mixed ? 2.5 : 0.0}]
-        set xmax $X0
-        foreach r $rows {
-            set kind [dict get $r kind]
-            set lines [dict get $r lines]
-            set nl [llength $lines]
-            incr ringi
-            set allstubs {}   ;# list of {stubs trackys channel}
-            set devx2max 0; set ringy0 0; set devy2 0
-            for {set li 0} {$li < $nl} {incr li} {
-                set line [lindex $lines $li]
-                set last [expr {$li == $nl-1}]
-                if {[dict get $r matched] && $o(-dummies)} { set slots [concat [list DUMMY] $line [list DUMMY]] } else { set slots $line }
-                set gnets {}; set sdnets {}
-                foreach n $line {
-                    set d [dict get $D $n]
-                    lappend gnets [dict get $d g]
-                    lappend sdnets [dict get $d s] [dict get $d d]
-                }
-                if {$last} { lappend sdnets [dict get $r bulk] }
-                set gnets [lsort -unique $gnets]; set sdnets [lsort -unique $sdnets]
-                # gate channel (below the line)
-                set gy {}
-                set yy [expr {$y + 0.5}]
-                foreach n $gnets {
-                    set w [expr {$n in $o(-wide) ? $tws : $tw}]
-                    dict set gy $n [expr {$yy + $w/2}]
-                    set yy [expr {$yy + $w + $tp}]
-                }
-                if {$li == 0} {
-                    set ringy0 [expr {$yy + 0.3}]
-                    set devy [expr {$ringy0 + $ringw + $ringm}]
-                } else {
-                    set devy [expr {$yy + 0.4}]
-                }
-                # place units
-                set x [expr {$X0 + $ringw + $ringm + 1.0}]
-                set placed {}
-                set dpoly {}
-                foreach n $slots {
-                    if {$n eq "DUMMY"} {
-                        # dummy gate: a floating poly stripe of the group's L (a
-                        # transistor dummy would be an extra device for netgen)
-                        lassign [dict get $r dummy] model uw l
-                        if {[llength $placed]} {
-                            lappend dpoly [list [expr {$x-$gap+0.25}] $l]
-                            set x [expr {$x-$gap+0.25+$l+$gap}]
-                        } else {
-                            lappend dpoly [list $x $l]
-                            set x [expr {$x+$l+0.25}]
-                        }
-                        continue
-                    }
-                    set d [dict get $D $n]
-                    set model [dict get $d model]; set uw [nl::unitw $d]; set l [dict get $d l]
-                    dict incr ucount $n
-                    set iname "${n}__[dict get $ucount $n]"
-                    set nets [list s [dict get $d s] d [dict get $d d] g [dict get $d g]]
-                    set g [place $iname $model $uw $l $x $devy $top $tmp]
-                    lappend placed [list $iname $g $nets]
-                    set x [expr {$x + [dict get $g w] + $gap}]
-                }
-                set devx2max [expr {max($devx2max, $x - $gap)}]
-                set devy2 $devy
-                foreach p $placed { set devy2 [expr {max($devy2, $devy + [dict get [lindex $p 1] h])}] }
-                foreach dp $dpoly { lassign $dp px l; paint poly $px [expr {$devy+0.2}] [expr {$px+$l}] [expr {$devy2-0.2}] }
-                # S/D channel (above the line; above the ring for the last line)
-                set sy {}
-                set yy [expr {$devy2 + ($last ? $ringm + $ringw + 0.8 : 0.8)}]
-                foreach n $sdnets {
-                    set w [expr {$n in $o(-wide) ? $tws : $tw}]
-                    dict set sy $n [expr {$yy + $w/2}]
-                    set yy [expr {$yy + $w + $tp}]
-                }
-                set y [expr {$yy + 0.3}]
-                set stubs_g {}; set stubs_sd {}
-                foreach p $placed {
-                    lassign $p iname g nets
-                    set px [dict get $g x]; set py [dict get $g y]
-                    foreach t {s d} {
-                        lassign [dict get $g $t] cx b1 t1
-                        lappend stubs_sd [list [dict get $nets $t] [expr {$px+$cx}] [expr {$py+$t1-0.05}]]
-                    }
-                    lassign [dict get $g g] cx b1 t1
-                    lappend stubs_g [list [dict get $nets g] [expr {$px+$cx}] [expr {$py+$b1+0.05}]]
-                }
-                lappend allstubs [list $stubs_g $gy "g${ringi}_$li"] [list $stubs_sd $sy "sd${ringi}_$li"]
-            }
-            set rx1 [expr {$X0 + 1.0}]; set ry1 $ringy0
-            set rx2 [expr {$devx2max + $ringm + $ringw}]; set ry2 [expr {$devy2 + $ringm + $ringw}]
-            # ring
-            set tap [expr {$kind eq "n" ? "psd" : "nsd"}]
-            set tapc [expr {$kind eq "n" ? "psc" : "nsc"}]
-            set bx [expr {$rx1 + $ringw/2}]
-            set by [expr {$ry2 - $ringw/2}]
-            if {!($fault eq "ring_removed" && $ringi == 1)} {
-                foreach {a b c dd} [list $rx1 $ry1 $rx2 [expr {$ry1+$ringw}] \
-                                       $rx1 [expr {$ry2-$ringw}] $rx2 $ry2 \
-                                       $rx1 $ry1 [expr {$rx1+$ringw}] $ry2 \
-                                       [expr {$rx2-$ringw}] $ry1 $rx2 $ry2] {
-                    paint $tap $a $b $c $dd
-                    set cx [expr {($a+$c)/2.0}]; set cy [expr {($b+$dd)/2.0}]
-                    if {$c-$a > $dd-$b} {
-                        paint $tapc [expr {$a+0.165}] [expr {$cy-0.085}] [expr {$c-0.165}] [expr {$cy+0.085}]
-                        paint li [expr {$a+0.085}] [expr {$cy-0.165}] [expr {$c-0.085}] [expr {$cy+0.165}]
-                    } else {
-                        paint $tapc [expr {$cx-0.085}] [expr {$b+0.165}] [expr {$cx+0.085}] [expr {$dd-0.165}]
-                        paint li [expr {$cx-0.165}] [expr {$b+0.085}] [expr {$cx+0.165}] [expr {$dd-0.085}]
-                    }
-                }
-                if {$fault eq "ring_gap" && $ringi == 1} {
-                    set gy1 [expr {($ry1+$ry2)/2 - 0.5}]
-                    box values [u [expr {$rx2-$ringw-0.01}]] [u $gy1] [u [expr {$rx2+0.01}]] [u [expr {$gy1+1.0}]]
-                    magic::erase psd; magic::erase nsd; magic::erase psc; magic::erase nsc; magic::erase li
-                }
-                # bulk tie: mcon on the top-left corner, met1 stub up to the bulk track
+    foreach u $units {
+        lassign $u dev k li x
+        dict incr ucount $dev
+        place "${dev}__[dict get $ucount $dev]" $k $x [lindex $ly $li]
+    }
+    foreach dm $dummies {
+        lassign $dm li x l hb
+        set y [lindex $ly $li]
+        paint poly $x [expr {$y+0.2}] [expr {$x+$l}] [expr {$y+$hb-0.2}]
+    }
+    # ---- block rings, n-wells
+    set first ""
+    set rings {}
+    set nw {}
+    dict for {bid v} $pl {
+        set b [dict get $blocks $bid]
+        if {![dict get $b ring]} continue
+        if {$first eq "" || ([dict get $b matched] && ![dict get $blocks $first matched])} { set first $bid }
+    }
+    dict for {bid v} $pl {
+        set b [dict get $blocks $bid]
+        set l0 [dict get $v line0]; set l1 [expr {$l0+[dict get $v nlines]-1}]
+        set m [bmargin $b]
+        set x1 [dict get $v x0]; set x2 [expr {$x1+[dict get $v w]}]
+        set y1 [expr {[lindex $ly $l0] - $m}]
+        set y2 [expr {[lindex $ly $l1] + [lineh [lindex [dict get $v blines] end] $D] + $m}]
+        if {[dict get $b strip]} {
+            # latch-up tap bar under a digital n line (the section ring is its ring)
+            tapbar n $x1 [expr {$y1-$C(ringm)-$C(ringw)}] $x2 [expr {$y1-$C(ringm)}]
+        }
+        if {[dict get $b ring]} {
+            if {!($fault eq "ring_removed" && $bid eq $first)} {
+                ring [dict get $b kind] $x1 $y1 $x2 $y2 [expr {$fault eq "ring_gap" && $bid eq $first}]
+                set bx [expr {$x1 + $C(ringw)/2}]; set by [expr {[lindex $ly $l1] + 0.2}]
                 paint mcon [expr {$bx-0.085}] [expr {$by-0.085}] [expr {$bx+0.085}] [expr {$by+0.085}]
             }
-            set ls [lindex $allstubs end]
-            lset allstubs end 0 [concat [lindex $ls 0] [list [list [dict get $r bulk] $bx [expr {$by-0.15}]]]]
-            if {$kind eq "p"} { paint nwell [expr {$rx1-0.2}] [expr {$ry1-0.2}] [expr {$rx2+0.2}] [expr {$ry2+0.2}] }
-            lappend rings [list [dict get $r name] $kind $rx1 $ry1 $rx2 $ry2]
-            foreach st $allstubs {
-                lassign $st stubs ty ch
-                set span {}
-                foreach s $stubs {
-                    lassign $s net sx sy0
-                    set tyy [dict get $ty $net]
-                    paint m1 [expr {$sx-0.13}] $sy0 [expr {$sx+0.13}] [expr {$tyy + ($tyy > $sy0 ? 0.13+0.1 : -0.13-0.1)}]
-                    paint via1 [expr {$sx-0.13}] [expr {$tyy-0.13}] [expr {$sx+0.13}] [expr {$tyy+0.13}]
-                    if {![dict exists $span $net]} { dict set span $net [list $sx $sx] }
-                    lassign [dict get $span $net] a b
-                    dict set span $net [list [expr {min($a,$sx)}] [expr {max($b,$sx)}]]
+            lappend rings [list [dict get $b name] [dict get $b kind] $x1 $y1 $x2 $y2]
+        }
+        if {[dict get $b kind] eq "p"} {
+            # one n-well per run of p lines of a section
+            set key "[dict get $b sec] $l0"
+            for {set j $l0} {$j >= 0 && [lindex $lines $j 0] eq "p" && [lindex $lines $j 1] eq [dict get $b sec]} {incr j -1} { set key "[dict get $b sec] $j" }
+            set r [list [expr {$x1-$C(nwov)}] [expr {$y1-$C(nwov)}] [expr {$x2+$C(nwov)}] [expr {$y2+$C(nwov)}]]
+            if {[dict exists $nw $key]} {
+                lassign [dict get $nw $key] a bb c d
+                set r [list [expr {min($a,[lindex $r 0])}] [expr {min($bb,[lindex $r 1])}] [expr {max($c,[lindex $r 2])}] [expr {max($d,[lindex $r 3])}]]
+            }
+            dict set nw $key $r
+        }
+    }
+    dict for {k r} $nw { paint nwell {*}$r }
+    # ---- section rings
+    set secr {}
+    dict for {sec si} $secinfo {
+        if {![dict get $si ring]} continue
+        set l0 [dict get $si l0]; set l1 [dict get $si l1]
+        # depth below/above = deepest block ring + gap + ring width
+        set db 0.0; set dt 0.0
+        dict for {bid v} $pl {
+            set b [dict get $blocks $bid]
+            if {[dict get $b sec] ne $sec} continue
+            if {[dict get $v line0] == $l0} { set db [expr {max($db,[bdepth $b bot])}] }
+            if {[dict get $v line0]+[dict get $v nlines]-1 == $l1} { set dt [expr {max($dt,[bdepth $b top])}] }
+        }
+        set y1 [expr {[lindex $ly $l0] - $db - $C(secgap) - $C(ringw)}]
+        set y2 [expr {[lindex $ly $l1] + [lindex $lines $l1 2] + $dt + $C(secgap) + $C(ringw)}]
+        set x1 [dict get $si x1]; set x2 [dict get $si x2]
+        ring n $x1 $y1 $x2 $y2
+        lappend rings [list section_$sec n $x1 $y1 $x2 $y2]
+        set bx [expr {$x1 + $C(ringw)/2}]; set by [expr {[lindex $ly $l1] + 0.2}]
+        paint mcon [expr {$bx-0.085}] [expr {$by-0.085}] [expr {$bx+0.085}] [expr {$by+0.085}]
+    }
+    # ---- stubs, via1, tracks
+    set segs {} ;# net -> list of {c y a b w}
+    for {set c 0} {$c < $NC} {incr c} {
+        set ty {}
+        dict for {n yy} [lindex $tys $c] { dict set ty $n [expr {$yy + [lindex $chy $c]}] }
+        set iv [dict get $chiv $c]
+        dict for {net v} $iv {
+            lassign $v a b w
+            set y [dict get $ty $net]
+            paint m2 $a [expr {$y-$w/2}] $b [expr {$y+$w/2}]
+            dict lappend segs $net [list $c $y $a $b $w]
+        }
+        set lo [expr {[dict exists $lower $c] ? [dict get $lower $c] : {}}]
+        set up [expr {[dict exists $upper $c] ? [dict get $upper $c] : {}}]
+        set hs [expr {$C(stub)/2}]
+        foreach s $lo {
+            lassign $s net x li y0
+            set y [dict get $ty $net]
+            paint m1 [expr {$x-$hs}] [expr {[lindex $ly $li]+$y0}] [expr {$x+$hs}] [expr {$y+$hs+0.1}]
+            paint via1 [expr {$x-$hs}] [expr {$y-$hs}] [expr {$x+$hs}] [expr {$y+$hs}]
+        }
+        foreach s $up {
+            lassign $s net x li y0
+            set y [dict get $ty $net]
+            paint m1 [expr {$x-$hs}] [expr {$y-$hs-0.1}] [expr {$x+$hs}] [expr {[lindex $ly $li]+$y0}]
+            paint via1 [expr {$x-$hs}] [expr {$y-$hs}] [expr {$x+$hs}] [expr {$y+$hs}]
+        }
+        # same net from both sides, close together: bridge the gap
+        foreach l $lo {
+            foreach u $up {
+                if {[lindex $l 0] ne [lindex $u 0]} continue
+                set dx [expr {abs([lindex $l 1]-[lindex $u 1])}]
+                if {$dx > 0.001 && $dx < 0.5} {
+                    set y [dict get $ty [lindex $l 0]]
+                    paint m1 [expr {min([lindex $l 1],[lindex $u 1])-$hs}] [expr {$y-$hs-0.1}] [expr {max([lindex $l 1],[lindex $u 1])+$hs}] [expr {$y+$hs+0.1}]
                 }
-                dict for {net ab} $span {
-                    lassign $ab a b
-                    set w [expr {$net in $o(-wide) ? $tws : $tw}]
-                    lappend tracks [list $net [dict get $ty $net] $w [expr {$a-0.3}] [expr {$b+0.3}] $ch $ci]
-                    dict lappend chan_of $net $ch
-                }
-            }
-            set xmax [expr {max($xmax, $rx2)}]
-        }
-        # this column's trunk zone: nets that leave the column or span channels
-        dict set colx $ci [list $X0 $xmax $y]
-        set Ymax [expr {max($Ymax, $y)}]
-        set X0 [expr {$xmax + 1.5}]
-        set tr($ci) {}
-        set tx $X0
-        foreach t $tracks {
-            if {[lindex $t 6] != $ci} continue
-            set net [lindex $t 0]
-            if {[dict exists $tr($ci) $net]} continue
-            if {$net in $ports || [llength [lsort -unique [dict get $chan_all $net]]] > 1} {
-                set w [expr {$net in $o(-wide) ? 1.5 : 0.6}]
-                dict set tr($ci) $net [list [expr {$tx + $w/2}] $w]
-                set tx [expr {$tx + $w + 0.4}]
             }
         }
-        set X0 [expr {$tx + 1.0}]
-      }
-        lappend secbox $sname $secx0 $X0
-        if {$mixed} { set X0 [expr {$X0 + 2.5}] }
     }
-    # -------- tracks, column trunks (met3), top buses (met4) --------
-    # buses run in met4 over the array (nothing else uses met4)
-    set ytop [expr {$mixed ? 3.0 : 1.0}]
-    set busnets {}
-    foreach p $ports { if {[dict exists $chan_of $p]} { lappend busnets $p } }
-    set ncol {}
-    for {set c 1} {$c <= $ci} {incr c} { foreach net [dict keys $tr($c)] { dict lappend ncol $net $c } }
-    dict for {net cs} $ncol { if {[llength $cs] > 1 && $net ni $busnets} { lappend busnets $net } }
-    set bus {}
-    set by $ytop
-    foreach net $busnets {
-        set w [expr {$net in $o(-wide) ? 1.5 : 0.5}]
-        dict set bus $net [list [expr {$by + $w/2}] $w]
-        set by [expr {$by + $w + 0.4}]
-    }
-    set xright $X0
-    foreach t $tracks {
-        lassign $t net ty w a b ch c
-        if {[dict exists $tr($c) $net]} {
-            lassign [dict get $tr($c) $net] cx tw2
-            set b [expr {$cx + $tw2/2}]
-            paint via2 [expr {$cx-min(0.2,$tw2/2-0.05)}] [expr {$ty-0.14}] [expr {$cx+min(0.2,$tw2/2-0.05)}] [expr {$ty+0.14}]
+    # ---- trunks (met3) with via2 on their net's tracks; pins
+    set ymax $ytop
+    foreach t $trunks {
+        lassign $t net x w tlo thi
+        set ys {}
+        foreach sg [dict get $segs $net] {
+            lassign $sg c y a b tw
+            if {$c < $tlo || $c > $thi} continue
+            lappend ys $y
+            set vw [expr {$w > 1.0 ? $w - 0.3 : 0.4}]
+            set vh [expr {$tw > 0.5 ? $tw - 0.1 : 0.28}]
+            paint via2 [expr {$x-$vw/2}] [expr {$y-$vh/2}] [expr {$x+$vw/2}] [expr {$y+$vh/2}]
         }
-        paint m2 $a [expr {$ty-$w/2}] $b [expr {$ty+$w/2}]
-    }
-    set trunkx {}
-    for {set c 1} {$c <= $ci} {incr c} {
-        dict for {net tv} $tr($c) {
-            lassign $tv cx w
-            set ys {}
-            foreach t $tracks { if {[lindex $t 0] eq $net && [lindex $t 6] == $c} { lappend ys [lindex $t 1] } }
-            set ys [lsort -real $ys]
-            set y1 [expr {[lindex $ys 0] - 0.5}]; set y2 [expr {[lindex $ys end] + 0.5}]
-            if {[dict exists $bus $net]} {
-                lassign [dict get $bus $net] bcy bw
-                set y1 [expr {min($y1, $bcy - $bw/2)}]; set y2 [expr {max($y2, $bcy + $bw/2)}]
-                paint via3 [expr {$cx-min(0.2,$w/2-0.06)}] [expr {$bcy-0.2}] [expr {$cx+min(0.2,$w/2-0.06)}] [expr {$bcy+0.2}]
-                dict lappend trunkx $net [list $cx $w]
-            }
-            paint m3 [expr {$cx-$w/2}] $y1 [expr {$cx+$w/2}] $y2
-            dict lappend trunkys $net [list $c $cx $w $ys]
-        }
-    }
-    dict for {net bv} $bus {
-        lassign $bv bcy bw
-        set xs {}
-        foreach tv [dict get $trunkx $net] { lassign $tv cx w; lappend xs [expr {$cx-$w/2}] [expr {$cx+$w/2}] }
-        set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
-        if {$net in $ports} { set x2 [expr {max($x2, $xright - 1.0)}] }
-        paint m4 $x1 [expr {$bcy-$bw/2}] $x2 [expr {$bcy+$bw/2}]
-        if {$net in $ports} {
-            box values [u [expr {$x2-1.0}]] [u [expr {$bcy-$bw/2}]] [u $x2] [u [expr {$bcy+$bw/2}]]
-            label $net c metal4
+        set ys [lsort -real $ys]
+        set y1 [expr {[lindex $ys 0] - 0.35}]
+        set y2 [expr {$thi == $NC ? $ytop : [lindex $ys end] + 0.35}]
+        paint m3 [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2
+        if {$thi == $NC && ![info exists pinned($net)]} {
+            set pinned($net) 1
+            box values [u [expr {$x-$w/2}]] [u [expr {$ytop-$C(pinh)}]] [u [expr {$x+$w/2}]] [u $ytop]
+            label $net c metal3
             port make [expr {[lsearch $ports $net]+1}]
-            port use [expr {$net in {vdd} ? "power" : $net in {vss} ? "ground" : "signal"}]
+            port use [expr {$net eq "vdd" ? "power" : $net eq "vss" ? "ground" : "signal"}]
         }
     }
-    # -------- section rings (digital / analog separation) --------
-    if {$mixed} {
-        foreach {sname x1 x2} $secbox {
-            set a [expr {$x1+0.5}]; set b 0.5; set c [expr {$x2-0.5}]; set dd [expr {$Ymax + 2.0}]
-            foreach {p q r s} [list $a $b $c [expr {$b+$ringw}] $a [expr {$dd-$ringw}] $c $dd \
-                                   $a $b [expr {$a+$ringw}] $dd [expr {$c-$ringw}] $b $c $dd] {
-                paint psd $p $q $r $s
-            }
-            lappend rings [list section_$sname n $a $b $c $dd]
-            set cx [expr {$a+$ringw/2}]
-            paint psc [expr {$cx-0.085}] [expr {$b+0.165}] [expr {$cx+0.085}] [expr {$dd-0.165}]
-            paint li [expr {$cx-0.165}] [expr {$b+0.085}] [expr {$cx+0.165}] [expr {$dd-0.085}]
-        }
-    }
-    # -------- faults --------
+    # ---- faults
     if {[regexp {^open:(.+)$} $fault -> net]} {
-        if {[dict exists $bus $net] && [llength [dict get $trunkx $net]] > 1} {
-            # cut the bus between its first two trunks
-            lassign [dict get $bus $net] bcy bw
-            set xs [lsort -real -index 0 [dict get $trunkx $net]]
-            lassign [lindex $xs 0] c1 w1; lassign [lindex $xs 1] c2 w2
-            set xm [expr {($c1+$w1/2 + $c2-$w2/2)/2}]
-            box values [u [expr {$xm-0.3}]] [u [expr {$bcy-$bw/2-0.1}]] [u [expr {$xm+0.3}]] [u [expr {$bcy+$bw/2+0.1}]]
-            magic::erase m4
-        } else {
-            set cut 0
-            foreach tv [dict get $trunkys $net] {
-                lassign $tv c cx w ys
-                if {[llength $ys] < 2} continue
-                set ym [expr {([lindex $ys 0]+[lindex $ys 1])/2}]
-                box values [u [expr {$cx-$w/2-0.1}]] [u [expr {$ym-0.25}]] [u [expr {$cx+$w/2+0.1}]] [u [expr {$ym+0.25}]]
-                magic::erase m3
+        set cut 0
+        # trunk: cut between its two lowest tracks (inside a line)
+        foreach t $trunks {
+            lassign $t tn x w tlo thi
+            if {$tn ne $net} continue
+            set ys {}
+            foreach sg [dict get $segs $net] { if {[lindex $sg 0] >= $tlo && [lindex $sg 0] <= $thi} { lappend ys [lindex $sg 1] } }
+            set ys [lsort -real $ys]
+            if {[llength $ys] < 2} continue
+            set ym [expr {([lindex $ys 0]+[lindex $ys 1])/2}]
+            box values [u [expr {$x-$w/2-0.1}]] [u [expr {$ym-0.3}]] [u [expr {$x+$w/2+0.1}]] [u [expr {$ym+0.3}]]
+            magic::erase m3
+            set cut 1; break
+        }
+        if {!$cut} {
+            # track: cut at the widest gap between its vias
+            foreach sg [dict get $segs $net] {
+                lassign $sg c y a b tw
+                set xs {}
+                foreach s [concat [expr {[dict exists $lower $c] ? [dict get $lower $c] : {}}] [expr {[dict exists $upper $c] ? [dict get $upper $c] : {}}]] {
+                    if {[lindex $s 0] eq $net} { lappend xs [lindex $s 1] }
+                }
+                set xs [lsort -real $xs]
+                if {[llength $xs] < 2} continue
+                set gm 0; set gx 0
+                for {set i 1} {$i < [llength $xs]} {incr i} {
+                    set g [expr {[lindex $xs $i]-[lindex $xs $i-1]}]
+                    if {$g > $gm} { set gm $g; set gx [expr {([lindex $xs $i]+[lindex $xs $i-1])/2}] }
+                }
+                if {$gm < 0.8} continue
+                box values [u [expr {$gx-0.15}]] [u [expr {$y-$tw/2-0.05}]] [u [expr {$gx+0.15}]] [u [expr {$y+$tw/2+0.05}]]
+                magic::erase m2
                 set cut 1; break
             }
-            if {!$cut} { error "eng: open:$net: nothing to cut" }
         }
+        if {!$cut} { error "eng: open:$net: nothing to cut" }
     }
     if {[regexp {^short:([^,]+),(.+)$} $fault -> n1 n2]} {
-        set t1 ""; set t2 ""
-        foreach a $tracks {
-            foreach b $tracks {
-                if {$t1 eq "" && [lindex $a 0] eq $n1 && [lindex $b 0] eq $n2 && [lindex $a 6] == [lindex $b 6]} { set t1 $a; set t2 $b }
+        # via2 + met3 pad + via3 on one track of each net (away from every
+        # trunk), joined by an L of met4 (met4 carries nothing else)
+        set pts {}
+        foreach net [list $n1 $n2] {
+            if {![dict exists $segs $net]} { error "eng: short: net $net has no track" }
+            foreach sg [dict get $segs $net] {
+                lassign $sg c y a b tw
+                set ok 0
+                for {set x [expr {$a+0.35}]} {$x <= $b-0.35} {set x [expr {$x+0.05}]} {
+                    set ok 1
+                    foreach t $trunks { lassign $t tn tx tw2 tlo thi; if {$c >= $tlo-1 && $c <= $thi+1 && abs($tx-$x) < $tw2/2+0.9} { set ok 0; break } }
+                    if {$ok} break
+                }
+                if {$ok} { lappend pts [list $x $y]; break }
             }
         }
-        if {$t1 eq ""} { error "eng: short: nets $n1 $n2 share no column" }
-        # met3 patch over both tracks, with via2 on each, left of the trunks
-        set px [expr {[lindex [dict get $colx [lindex $t1 6]] 1] + 0.7}]
-        foreach t [list $t1 $t2] {
-            lassign $t net ty w a b
-            paint m2 [expr {min($b, $px-0.3)}] [expr {$ty-$w/2}] [expr {$px+0.3}] [expr {$ty+$w/2}]
-            paint via2 [expr {$px-0.16}] [expr {$ty-0.16}] [expr {$px+0.16}] [expr {$ty+0.16}]
+        if {[llength $pts] != 2} { error "eng: short: no free spot on the tracks of $n1 / $n2" }
+        foreach pt $pts {
+            lassign $pt x y
+            paint via2 [expr {$x-0.2}] [expr {$y-0.14}] [expr {$x+0.2}] [expr {$y+0.14}]
+            paint m3 [expr {$x-0.3}] [expr {$y-0.35}] [expr {$x+0.3}] [expr {$y+0.35}]
+            paint via3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
         }
-        paint m3 [expr {$px-0.3}] [expr {min([lindex $t1 1],[lindex $t2 1])-0.3}] [expr {$px+0.3}] [expr {max([lindex $t1 1],[lindex $t2 1])+0.3}]
+        lassign [lindex $pts 0] xa ya; lassign [lindex $pts 1] xb yb
+        paint m4 [expr {$xa-0.4}] [expr {min($ya,$yb)-0.4}] [expr {$xa+0.4}] [expr {max($ya,$yb)+0.4}]
+        paint m4 [expr {min($xa,$xb)-0.4}] [expr {$yb-0.4}] [expr {max($xa,$xb)+0.4}] [expr {$yb+0.4}]
     }
     if {$fault eq "spacing"} {
-        # isolated met1 slab 0.10 um from the first bulk-tie strap (rule 0.14)
-        set r0 [lindex $rings 0]
-        set sx [expr {[lindex $r0 2] + $ringw/2 - 0.16}]
-        set sy0 [expr {[lindex $r0 5] + 0.2}]
-        paint m1 [expr {$sx-0.10-0.4}] $sy0 [expr {$sx-0.10}] [expr {$sy0+1.0}]
+        # isolated met1 slab 0.10 um left of the first bulk-tie stub (rule 0.14)
+        lassign [lindex $ties 0] net tx li y0
+        set y [expr {[lindex $ly $li] + $y0}]
+        paint m1 [expr {$tx-$C(stub)/2-0.10-0.4}] $y [expr {$tx-$C(stub)/2-0.10}] [expr {$y+1.0}]
     }
-    # -------- save --------
+    # ---- done
     select top cell
     set bb [box values]
-    puts "ENG cell $cell bbox [expr {([lindex $bb 2]-[lindex $bb 0])/200.0}] x [expr {([lindex $bb 3]-[lindex $bb 1])/200.0}] um; rows $ringi; columns $ci"
-    set f [open [file join $o(-out) $cell.rings] w]
+    puts "ENG cell $cell bbox [expr {([lindex $bb 2]-[lindex $bb 0])/200.0}] x [expr {([lindex $bb 3]-[lindex $bb 1])/200.0}] um; lines $L; units [llength $units]; trunks [llength $trunks]"
+    set f [open [file join [pwd] $cell.rings] w]
     foreach r $rings { puts $f $r }
     close $f
-    return $rings
 }

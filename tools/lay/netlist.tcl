@@ -75,9 +75,23 @@ proc nl::flatten {subs top {prefix ""} {map {}} {origin ""}} {
             set p [dict get $e params]
             foreach k {nf m mult} { if {![dict exists $p $k]} { dict set p $k 1 } }
             lassign $nodes d g s b
-            lappend devs [dict create name $prefix$name model $model d $d g $g s $s b $b \
+            lappend devs [dict create name $prefix$name model $model type fet d $d g $g s $s b $b \
                 w [nl::num [dict get $p w] $P] l [nl::num [dict get $p l] $P] \
                 nf [nl::num [dict get $p nf] $P] m [expr {int([nl::num [dict get $p m] $P]*[nl::num [dict get $p mult] $P])}] \
+                origin $origin]
+        } elseif {[regexp {^sky130_fd_pr__res_(x?high)_po_(\d)p(\d+)$} $model -> - wi wf]} {
+            # precision poly resistor: fixed width from the model name, L
+            # from the netlist; nodes r1 r2 body, stored as d=r1 s=r2 b=body
+            if {[llength $nodes] != 3} { error "nl: $name needs 3 nodes" }
+            set p [dict get $e params]
+            foreach k {m mult} { if {![dict exists $p $k]} { dict set p $k 1 } }
+            if {[dict exists $p w] && abs([nl::num [dict get $p w] $P] - "$wi.$wf") > 0.01} {
+                error "nl: $name: w differs from the fixed width of $model"
+            }
+            lassign $nodes r1 r2 b
+            lappend devs [dict create name $prefix$name model $model type res d $r1 g "" s $r2 b $b \
+                w [format %.2f $wi.$wf] l [nl::num [dict get $p l] $P] nf 1 \
+                m [expr {int([nl::num [dict get $p m] $P]*[nl::num [dict get $p mult] $P])}] \
                 origin $origin]
         } elseif {[dict exists $subs $model]} {
             set ports [dict get $subs $model ports]
@@ -94,12 +108,16 @@ proc nl::flatten {subs top {prefix ""} {map {}} {origin ""}} {
 }
 
 proc nl::kind {model} { return [expr {[string match *__pfet* $model] ? "p" : "n"}] }
+proc nl::isres {model} { return [string match *__res_* $model] }
 proc nl::unitw {d} { return [format %.3f [expr {[dict get $d w]/double([dict get $d nf])}]] }
 
 # matched groups: devices of one model, L, unit W and bulk that share a gate
 # net, or a source net that is not a supply.  Returns list of lists of
 # device names with at least two members (order of first appearance).
 proc nl::groups {devs supplies} {
+    set fd {}
+    foreach d $devs { if {[dict get $d type] eq "fet"} { lappend fd $d } }
+    set devs $fd
     set n [llength $devs]
     for {set i 0} {$i < $n} {incr i} { set par($i) $i }
     proc ::nl::_find {i} { upvar 1 par par; while {$par($i) != $i} { set i $par($i) }; return $i }
