@@ -1,0 +1,24 @@
+# Deliverables a designer integrating OPCRAB needs: LEF, datasheet, model.
+test lef_opcrab {
+    # the LEF Magic wrote for the laid-out block: six pins, size = layout area
+    set lef [file join $::root build layout opcrab opcrab.lef]
+    assert {[file exists $lef]} "no LEF: $lef (the layout flow writes it)"
+    set f [open $lef]; set t [read $f]; close $f
+    assert {[regexp {MACRO opcrab} $t]} "LEF has no MACRO opcrab"
+    set pins [regexp -all -inline {\n\s*PIN (\S+)} $t]
+    set names {}; foreach {- p} $pins { lappend names $p }
+    foreach p {vdd vss ref div cpout bias} { assert {$p in $names} "LEF lacks pin $p (has $names)" }
+    assert {[llength $names] == 6} "LEF must have exactly 6 pins, has $names"
+    assert {[regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $t -> w h]} "LEF has no SIZE"
+    set a [expr {$w*$h*1e-6}]
+    set f [open [file join $::root build results layout layout.res]]; set r [read $f]; close $f
+    set la [dict get $r area_mm2]
+    assert {abs($a-$la)/$la < 0.02} "LEF size $w x $h um = $a mm2 disagrees with layout area $la mm2"
+    assert {$a < 0.025} "LEF area $a mm2 over the 0.025 mm2 limit"
+}
+test datasheet_generates {
+    must tclsh [file join $::root tools datasheet.tcl] -o [file join $::root build datasheet_test.md]
+    set f [open [file join $::root build datasheet_test.md]]; set t [read $f]; close $f
+    source [file join $::root spec spec.tcl]
+    dict for {r s} $spec { assert {[regexp "\n\\| $r \\|" $t]} "datasheet lacks row $r" }
+}
