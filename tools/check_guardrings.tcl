@@ -160,7 +160,8 @@ foreach grp [nl::groups $an $lay::supplies] {
     incr nmatched
 }
 # every device inside some closed ring
-set all [ubox [dict values $::insts]]
+# window: every instance and every tap (rings may lie far out), plus 5 um
+set all [ubox [concat [dict values $::insts] [lmap t $::taps {lrange $t 1 end}]]]
 set W [grow $all [expr {int(5*$U)}]]
 set g [grid $W {p n}]
 set seen0 [fill $g [border $g]]

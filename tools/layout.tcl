@@ -35,6 +35,42 @@ set tag [expr {$o(-fault) eq "" ? $cell : "$cell+[string map {: _ , _} $o(-fault
 if {$o(-out) eq ""} { set o(-out) [file join $root build layout $tag] }
 set out [file normalize $o(-out)]
 set steps [split $o(-steps) ,]
+# A cell built from other cells (the top opcrab instantiates pfd, shoji, cp,
+# bias): its schematic for the generator, LVS and the checks is the
+# concatenation of the cells' own netlists (cells/X/X.spice), written to
+# DIR/CELL_sch.spice.  Nothing is black-boxed: a subcircuit that is neither a
+# kit device nor found is an error.
+proc combine {spice cell out} {
+    global root
+    set done {}; set order {}
+    proc need {file top} {
+        upvar done done order order
+        global root
+        if {[dict exists $done $file]} return
+        dict set done $file 1
+        set subs [nl::read $file]
+        foreach s [dict keys $subs] {
+            if {$s eq "_params"} continue
+            foreach e [dict get $subs $s elems] {
+                set m [dict get $e model]
+                if {[string match sky130_fd_pr__* $m] || [dict exists $subs $m]} continue
+                set f [file join $root cells $m $m.spice]
+                if {![file exists $f]} { error "subcircuit $m (in $s) is neither a kit device nor a cell ($f)" }
+                need $f $m
+            }
+        }
+        lappend order $file
+    }
+    need $spice $cell
+    if {[llength $order] == 1} { return $spice }
+    set txt "* $cell: combined schematic (tools/layout.tcl) of\n"
+    foreach f $order { append txt "*   [file tail $f]\n" }
+    foreach f $order { set h [open $f]; append txt "\n" [read $h]; close $h }
+    file mkdir $out
+    set fn [file join $out ${cell}_sch.spice]
+    set h [open $fn w]; puts -nonewline $h $txt; close $h
+    return $fn
+}
 if {![info exists env(PDK_ROOT)]} { die "PDK_ROOT not set" }
 set pdk $env(PDK_ROOT)/sky130A
 set rc $pdk/libs.tech/magic/sky130A.magicrc
@@ -56,9 +92,13 @@ proc magic_run {name script} {
     return $log
 }
 puts "layout $tag  ($out)"
+if {"gen" in $steps} { file delete -force $out }
+file mkdir $out
+if {[catch {combine $o(-spice) $cell $out} sp]} { die $sp }
+set o(-spice) $sp
 set T0 [clock seconds]
 if {"gen" in $steps} {
-    file delete -force $out; file mkdir $out
+    file mkdir $out
     set ::env(LAY_ROOT) $root; set ::env(LAY_OUT) $out; set ::env(LAY_FAULT) $o(-fault)
     set ::env(LAY_SPICE) $o(-spice)
     set drc [expr {"drc" in $steps}]
@@ -90,11 +130,6 @@ if {"gen" in $steps} {
         if {![regexp {DRCCOUNT (\d+)} $log -> n]} { set n -1 }
         result drc_magic $n
         if {$n != 0} { fail "Magic DRC $n: [string range [regexp -inline {DRCWHY [^\n]*} $log] 0 400]" }
-    }
-    if {$cell eq "opcrab" && $o(-fault) eq ""} {
-        file mkdir [file join $root build results layout]
-        set f [open [file join $root build results layout layout.res] w]
-        puts $f "area_mm2 [format %.6f [expr {$area/1e6}]]"; close $f
     }
 }
 if {"klayout" in $steps} {
@@ -144,6 +179,12 @@ if {"lvs" in $steps} {
         set f [open $lay]; set lt [read $f]; close $f
         regsub -all {\n\+} $lt " " lt
         foreach l [split [string tolower $lt] \n] {
+            # poly resistors: count per model and L (width fixed by the model)
+            if {[regexp {^x\S*\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__res_x?high_po_(\d)p(\d+))\s+(.*)$} $l -> mdl wi wf pr]} {
+                regexp {(?:^|\s)l=(\S+)} $pr -> ll
+                dict incr have "$mdl [format %.3f $ll] [format %.3f $wi.$wf]"
+                continue
+            }
             if {![regexp {^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$} $l -> d g s b mdl pr]} continue
             regexp {(?:^|\s)w=(\S+)} $pr -> w; regexp {(?:^|\s)l=(\S+)} $pr -> ll
             if {$d eq $g && $g eq $s && $s eq $b} { incr dummies; continue }
@@ -201,6 +242,17 @@ if {"pex" in $steps} {
 }
 result runtime_s [expr {[clock seconds]-$T0}]
 result pass $::ok
+# the whole block (top cell opcrab, no fault): build/results/layout/layout.res
+# for the spec checker (row area: key area_mm2) with the sign-off counts
+if {$cell eq "opcrab" && $o(-fault) eq "" && [dict exists $::res area_um2]} {
+    file mkdir [file join $root build results layout]
+    set f [open [file join $root build results layout layout.res] w]
+    puts $f "area_mm2 [format %.6f [expr {[dict get $::res area_um2]/1e6}]]"
+    foreach k {drc_magic drc_klayout lvs_match lvs_property_errors fingers_ok rings_ok pex_pins_ok pass} {
+        if {[dict exists $::res $k]} { puts $f "$k [dict get $::res $k]" }
+    }
+    close $f
+}
 set f [open [file join $resdir $tag.res] w]
 dict for {k v} $::res { if {[string is double -strict $v]} { puts $f "$k $v" } }
 close $f

@@ -45,8 +45,8 @@ namespace eval eng {
     variable C
     array set C {
         gap 0.34 dgap 0.30 ringm 0.6 ringw 0.5 nwov 0.2 secgap 0.7 blkgap 0.6 ringgap 0.7
-        tw 0.32 tww 0.6 tsp 0.3 tmarg 0.45 minsep 0.41 ext 0.3
-        trw 0.6 trww 1.6 trsp 0.4 pinh 1.0 stub 0.26 strapsp 30.0
+        tw 0.30 tww 0.6 tsp 0.18 tmarg 0.40 minsep 0.41 ext 0.3 vext 0.04
+        trw 0.6 trww 1.6 trsp 0.4 pinh 1.0 stub 0.26 strapsp 30.0 newline 4.0
     }
 }
 
@@ -109,14 +109,16 @@ proc eng::resgeom {R} {
     set all {}; dict for {k v} $R { lappend all {*}$v }
     lassign [rbbox $all] bx1 by1 bx2 by2
     set cy [expr {($by1+$by2)/2.0}]
+    set px 0.6; set py 0.3
     set hi {}; set lo {}
     foreach m [dict get $R metal1] { lassign $m a b c d; if {($b+$d)/2.0 > $cy} { lappend hi $m } else { lappend lo $m } }
     set terms {}
     foreach nm {d s} hs [list $hi $lo] {
         lassign [rbbox $hs] a b c d
-        dict set terms $nm [list [expr {(($b+$d)/2.0 - $by1)/200.0}] [expr {($bx2 - ($a+$c)/2.0)/200.0}] up]
+        dict set terms $nm [list [expr {(($b+$d)/2.0 - $by1)/200.0 + $px}] [expr {($bx2 - ($a+$c)/2.0)/200.0 + $py}] up]
     }
-    return [dict create w [expr {($by2-$by1)/200.0}] h [expr {($bx2-$bx1)/200.0}] terms $terms rot 90]
+    # keep-out around the body (implant spacing: rpm.3/rpm.6/poly.9)
+    return [dict create w [expr {($by2-$by1)/200.0 + 2*$px}] h [expr {($bx2-$bx1)/200.0 + 2*$py}] terms $terms rot 90 pad [list $px $py]]
 }
 proc eng::key {d} {
     if {[dict get $d type] eq "res"} { return [list [dict get $d model] [dict get $d w] [dict get $d l]] }
@@ -161,7 +163,8 @@ proc eng::place {name key x y} {
     if {[dict get $g rot]} {
         select cell $name
         rotate [dict get $g rot]
-        move to [u $x] [u $y]
+        lassign [dict get $g pad] px py
+        move to [u [expr {$x+$px}]] [u [expr {$y+$py}]]
     }
     select clear
 }
@@ -238,6 +241,7 @@ proc eng::lineh {slots D} {
 # outer margin of a block: devices to the outer ring edge
 proc eng::bmargin {b} {
     variable C
+    if {[dict get $b strip]} { return $C(ringm) }
     if {![dict get $b ring]} { return 0.0 }
     return [expr {$C(ringm) + $C(ringw)}]
 }
@@ -268,22 +272,26 @@ proc eng::pack {blocks order D Wc X0} {
             foreach ln $bl { set w [expr {max($w, [slots_w $ln $D [dict get $b dl]])}]; set h [expr {max($h, [lineh $ln $D])}] }
             lappend info [list $bid [llength $bl] [expr {$w + 2*$m}] $h $bl]
         }
+        # tallest first (tall lines form first), then wider
         set info [lsort -real -decreasing -index 2 $info]
         set info [lsort -real -decreasing -index 3 $info]
-        set info [lsort -integer -decreasing -index 1 $info]
         set first [llength $lines]
         foreach it $info {
             lassign $it bid nl w h bl
-            set best ""; set bestc 1e18
+            # cost = area wasted: the block in a taller line, or the
+            # line's present contents when the block makes it taller; a new
+            # line costs a channel share
+            set best ""; set bestc [expr {$C(newline) * $w * $nl}]
             for {set i $first} {$i + $nl <= [llength $lines]} {incr i} {
-                set x0 $X0; set hgrow 0
+                set x0 $X0; set cost 0.0
                 for {set j $i} {$j < $i+$nl} {incr j} {
                     set f [lindex $fill $j]
                     if {$f > $X0} { set x0 [expr {max($x0, $f + $C(blkgap))}] }
-                    set hgrow [expr {$hgrow + max(0, $h - [lindex $lines $j 2])}]
+                    set H [lindex $lines $j 2]
+                    set cost [expr {$cost + ($h <= $H ? $w*($H-$h) : ($f-$X0)*($h-$H))}]
                 }
                 if {$x0 + $w > $X0 + $Wc + 1e-6} continue
-                set cost [expr {$hgrow * $Wc + $x0}]
+                set cost [expr {$cost + 0.01*$x0}]
                 if {$cost < $bestc} { set bestc $cost; set best [list $i $x0] }
             }
             if {$best eq ""} {
@@ -446,9 +454,21 @@ proc eng::build {cell spice args} {
         set W [expr {$x2-$x1}]; set H [expr {$y2-$y1}]
         set A [expr {$W*$H}]
         set asp [expr {max($W/$H, $H/$W)}]
-        puts [format "ENG plan width %.1f: %.1f x %.1f um = %.0f um2" $Wc $W $H $A]
+        set lh 0; foreach l [dict get $p lines] { set lh [expr {$lh + [lindex $l 2]}] }
+        set nt 0; foreach t [dict get $p tys] { incr nt [llength [lsort -unique [dict values $t]]] }
+        puts [format "ENG plan width %.1f: %.1f x %.1f um = %.0f um2 (lines %d, %.1f um; channels %.1f um, %d tracks; trunks %d)" $Wc $W $H $A [dict get $p L] $lh [tcl::mathop::+ {*}[dict get $p chH]] $nt [llength [dict get $p trunks]]]
         if {$asp > $o(-aspect)} { set A [expr {$A * (1 + ($asp - $o(-aspect)))}] }
         if {$A < $bestA} { set bestA $A; set best $p }
+    }
+    if {[info exists ::env(ENG_DEBUG)]} {
+        set i 0
+        foreach l [dict get $best lines] {
+            set ua 0.0; set bl {}
+            foreach u [dict get $best units] { lassign $u dev k li x; if {$li == $i} { set g [geo $k]; set ua [expr {$ua + [dict get $g w]*[dict get $g h]}] } }
+            dict for {bid v} [dict get $best pl] { if {$i >= [dict get $v line0] && $i < [dict get $v line0]+[dict get $v nlines]} { lappend bl [format "%s:%.1f" [dict get $best blocks $bid name] [dict get $v w]] } }
+            puts [format "ENGDBG line %2d %s h %5.1f ch %5.1f units %6.0f um2  %s" $i [lindex $l 0] [lindex $l 2] [lindex [dict get $best chH] $i] $ua $bl]
+            incr i
+        }
     }
     # ---- draw
     draw $cell $best $D $ports $fault $o(-wide)
@@ -745,7 +765,7 @@ proc eng::draw {cell p D ports fault wide} {
         set y2 [expr {[lindex $ly $l1] + [lineh [lindex [dict get $v blines] end] $D] + $m}]
         if {[dict get $b strip]} {
             # latch-up tap bar under a digital n line (the section ring is its ring)
-            tapbar n $x1 [expr {$y1-$C(ringm)-$C(ringw)}] $x2 [expr {$y1-$C(ringm)}]
+            tapbar n $x1 [expr {[lindex $ly $l0]-$C(ringm)-$C(ringw)}] $x2 [expr {[lindex $ly $l0]-$C(ringm)}]
         }
         if {[dict get $b ring]} {
             if {!($fault eq "ring_removed" && $bid eq $first)} {
@@ -807,13 +827,13 @@ proc eng::draw {cell p D ports fault wide} {
         foreach s $lo {
             lassign $s net x li y0
             set y [dict get $ty $net]
-            paint m1 [expr {$x-$hs}] [expr {[lindex $ly $li]+$y0}] [expr {$x+$hs}] [expr {$y+$hs+0.1}]
+            paint m1 [expr {$x-$hs}] [expr {[lindex $ly $li]+$y0}] [expr {$x+$hs}] [expr {$y+$hs+$C(vext)}]
             paint via1 [expr {$x-$hs}] [expr {$y-$hs}] [expr {$x+$hs}] [expr {$y+$hs}]
         }
         foreach s $up {
             lassign $s net x li y0
             set y [dict get $ty $net]
-            paint m1 [expr {$x-$hs}] [expr {$y-$hs-0.1}] [expr {$x+$hs}] [expr {[lindex $ly $li]+$y0}]
+            paint m1 [expr {$x-$hs}] [expr {$y-$hs-$C(vext)}] [expr {$x+$hs}] [expr {[lindex $ly $li]+$y0}]
             paint via1 [expr {$x-$hs}] [expr {$y-$hs}] [expr {$x+$hs}] [expr {$y+$hs}]
         }
         # same net from both sides, close together: bridge the gap
@@ -823,7 +843,7 @@ proc eng::draw {cell p D ports fault wide} {
                 set dx [expr {abs([lindex $l 1]-[lindex $u 1])}]
                 if {$dx > 0.001 && $dx < 0.5} {
                     set y [dict get $ty [lindex $l 0]]
-                    paint m1 [expr {min([lindex $l 1],[lindex $u 1])-$hs}] [expr {$y-$hs-0.1}] [expr {max([lindex $l 1],[lindex $u 1])+$hs}] [expr {$y+$hs+0.1}]
+                    paint m1 [expr {min([lindex $l 1],[lindex $u 1])-$hs}] [expr {$y-$hs-$C(vext)}] [expr {max([lindex $l 1],[lindex $u 1])+$hs}] [expr {$y+$hs+$C(vext)}]
                 }
             }
         }

@@ -1,0 +1,13 @@
+# Magic generator of the whole OPCRAB block (pfd, two Shoji chains, charge
+# pump, bias), laid out flat from the combined schematic (env LAY_SPICE:
+# tools/layout.tcl concatenates cells/{pfd,shoji,cp,bias}/*.spice and
+# cells/opcrab/opcrab.spice) by the OPCRAB layout engine
+# (tools/lay/engine.tcl).  The digital part (pfd, shoji: tools/lay/config.tcl)
+# and the analog part (cp, bias) each sit in their own section ring; matched
+# groups keep their common-centroid lines, dummies and rings; vdd/vss run on
+# wide tracks and several wide met3 straps.  Pins vdd vss ref div cpout bias
+# (schematic order) are met3 at the top edge.  Run by tools/layout.tcl (env
+# LAY_ROOT LAY_OUT LAY_FAULT LAY_SPICE).
+source $env(LAY_ROOT)/tools/lay/engine.tcl
+set spice [expr {[info exists env(LAY_SPICE)] && $env(LAY_SPICE) ne "" ? $env(LAY_SPICE) : "$env(LAY_ROOT)/cells/opcrab/opcrab.spice"}]
+eng::build opcrab $spice -out $env(LAY_OUT) -fault $env(LAY_FAULT)
