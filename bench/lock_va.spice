@@ -38,6 +38,18 @@ let sp = 20*log10(kvco*vpp/2/(2*pi*8.04e6)/2)
 echo "RES spur_dBc $&sp"
 meas tran fe avg ferr from=90u to=100u
 echo "RES ferr_end_Hz $&fe"
+meas tran tr when v(ref)=0.6 rise=LAST
+meas tran td when v(div)=0.6 rise=LAST
+let dtp = tr - td
+let tp = 1/8.04e6
+if dtp > tp/2
+  let dtp = dtp - tp
+end
+if dtp < -tp/2
+  let dtp = dtp + tp
+end
+let sp_ps = dtp*1e12
+echo "RES static_phase_ps $&sp_ps"
 wrdata @BUILD@/lock.txt v(vc) ferr
 .endc
 .end
