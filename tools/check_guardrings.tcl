@@ -39,19 +39,23 @@ proc compose {t u} {
     list [expr {$a*$A+$b*$D}] [expr {$a*$B+$b*$E}] [expr {$a*$C+$b*$F+$c}] \
          [expr {$d*$A+$e*$D}] [expr {$d*$B+$e*$E}] [expr {$d*$C+$e*$F+$f}]
 }
-proc readmag {name t top} {
+proc readmag {name t top {path ""}} {
     set fn [file join $::o(-dir) $name.mag]
+    # kit cells (fixed devices) are read from their library, as Magic does
+    if {![file exists $fn] && $path ne ""} {
+        set fn [file join [string map [list {$PDKPATH} $::env(PDK_ROOT)/sky130A] $path] $name.mag]
+    }
     if {![file exists $fn]} { error "missing layout file $fn" }
     set f [open $fn]; set lines [split [read $f] \n]; close $f
     set layer ""; set use ""
     foreach l $lines {
         if {[regexp {^<< (\S+) >>} $l -> layer]} continue
-        if {[regexp {^use\s+(\S+)\s+(\S+)} $l -> uc un]} { set use [list $uc $un]; continue }
+        if {[regexp {^use\s+(\S+)\s+(\S+)(?:\s+(\S+))?} $l -> uc un up]} { set use [list $uc $un $up]; continue }
         if {[regexp {^transform (.*)$} $l -> ut]} { continue }
         if {[regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d] && $use ne ""} {
             set tt [compose $t $ut]
             if {$top} { dict set ::insts [lindex $use 1] [xrect $tt [list $a $b $c $d]] }
-            readmag [lindex $use 0] $tt 0
+            readmag [lindex $use 0] $tt 0 [lindex $use 2]
             set use ""; continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} {

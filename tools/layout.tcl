@@ -22,6 +22,7 @@
 # Exit 0 when every step run passed, 1 otherwise, 2 on bad input.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools lay netlist.tcl]
+source [file join $root tools lay config.tcl]
 proc die {m} { puts stderr "layout: $m"; exit 2 }
 if {![llength $argv]} { die "usage: layout.tcl CELL ?options?" }
 set cell [lindex $argv 0]
@@ -173,7 +174,8 @@ if {"lvs" in $steps} {
         # finger check
         set want {}
         foreach d [nl::flatten [nl::read $o(-spice)] $cell] {
-            dict incr want "[dict get $d model] [format %.3f [dict get $d l]] [nl::unitw $d]" [expr {[dict get $d m]*int([dict get $d nf])}]
+            lassign [nl::units $d $lay::wfold] nu uw
+            dict incr want "[dict get $d model] [format %.3f [dict get $d l]] [format %.3f $uw]" $nu
         }
         set have {}; set dummies 0
         set f [open $lay]; set lt [read $f]; close $f
@@ -183,6 +185,11 @@ if {"lvs" in $steps} {
             if {[regexp {^x\S*\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__res_x?high_po_(\d)p(\d+))\s+(.*)$} $l -> mdl wi wf pr]} {
                 regexp {(?:^|\s)l=(\S+)} $pr -> ll
                 dict incr have "$mdl [format %.3f $ll] [format %.3f $wi.$wf]"
+                continue
+            }
+            # fixed bipolar devices: count per model
+            if {[regexp {^x\S*\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__pnp_\S+)} $l -> mdl]} {
+                dict incr have "$mdl 0.000 0.000"
                 continue
             }
             if {![regexp {^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$} $l -> d g s b mdl pr]} continue

@@ -5,3 +5,8 @@ namespace eval lay {
     variable digital {pfd shoji}
     variable supplies {vdd vss}
 }
+# widest single-finger unit (um): a wider device finger is drawn as several
+# parallel fingers of equal width (netgen merges parallel devices, so LVS
+# compares the summed W; the layout flow's finger check expects the folded
+# count).  Keeps lines short enough to pack.
+namespace eval lay { variable wfold 12.0 }

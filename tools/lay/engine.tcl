@@ -44,7 +44,7 @@ namespace eval eng {
     variable gcache {}
     variable C
     array set C {
-        gap 0.34 dgap 0.30 ringm 0.6 ringw 0.5 nwov 0.2 secgap 0.7 blkgap 0.6 ringgap 0.7
+        gap 0.34 dgap 0.30 ringm 0.35 ringw 0.5 nwov 0.2 secgap 0.7 blkgap 0.6 ringgap 0.7
         tw 0.30 tww 0.6 tsp 0.18 tmarg 0.40 minsep 0.41 ext 0.3 vext 0.04
         trw 0.6 trww 1.6 trsp 0.4 pinh 1.0 stub 0.26 strapsp 30.0 newline 4.0
     }
@@ -90,18 +90,19 @@ proc eng::fetgeom {R} {
     foreach k {ndiffc pdiffc mvndiffc mvpdiffc} { if {[dict exists $R $k]} { lappend dc {*}[dict get $R $k] } }
     set dc [lsort -integer -index 0 $dc]
     if {[llength $dc] != 2} { error "eng: expected 2 diffusion contacts, got [llength $dc]" }
-    set terms {}
+    set terms {}; set sdr {}
     foreach nm {s d} r $dc {
         lassign $r a b c d
         set top -1e9
         foreach m [dict get $R metal1] { lassign $m ma mb mc md; if {$mc > $a-20 && $ma < $c+20} { set top [expr {max($top,$md)}] } }
         dict set terms $nm [list [expr {(($a+$c)/2.0-$bx1)/200.0}] [expr {($top-$by1)/200.0 - 0.05}] up]
+        dict set sdr $nm [list [expr {($b-$by1)/200.0}] [expr {($d-$by1)/200.0}]]
     }
     lassign [lindex [dict get $R polycont] 0] a b c d
     set gb 1e9
     foreach m [dict get $R metal1] { lassign $m ma mb mc md; if {$mc > $a && $ma < $c && $md <= $d+20 && $mb >= $b-20} { set gb [expr {min($gb,$mb)}] } }
     dict set terms g [list [expr {(($a+$c)/2.0-$bx1)/200.0}] [expr {($gb-$by1)/200.0 + 0.05}] down]
-    return [dict create w [expr {($bx2-$bx1)/200.0}] h [expr {($by2-$by1)/200.0}] terms $terms rot 0]
+    return [dict create w [expr {($bx2-$bx1)/200.0}] h [expr {($by2-$by1)/200.0}] terms $terms rot 0 sdr $sdr]
 }
 # resistor drawn vertically by the generator, placed rotated by 90 degrees
 # (x' = y - by1, y' = bx2 - x): heads left and right, stubs up
@@ -120,13 +121,29 @@ proc eng::resgeom {R} {
     # keep-out around the body (implant spacing: rpm.3/rpm.6/poly.9)
     return [dict create w [expr {($by2-$by1)/200.0 + 2*$px}] h [expr {($bx2-$bx1)/200.0 + 2*$py}] terms $terms rot 90 pad [list $px $py]]
 }
+# fixed kit devices (placed by the kit generator, not parametrised): generator
+# name, size, and stub points {x y0 dir ?li?} per terminal in microns from
+# the lower-left; "li" terminals get an mcon on the device's li ring at
+# y0+0.17 (found in the kit layout: emitter met1 centre, a pure-li piece of
+# the base ring and of the collector ring, at distinct x)
+namespace eval eng {
+    variable fixed {
+        sky130_fd_pr__pnp_05v5_w3p40l3p40 {gen sky130_fd_pr__pnp_05v5_W3p40L3p40 w 6.7 h 6.7
+            terms {e {3.35 3.35 up} bs {4.61 5.405 up li} c {1.99 6.14 up li}}}
+    }
+}
+proc eng::isfixed {model} { variable fixed; return [dict exists $fixed $model] }
 proc eng::key {d} {
     if {[dict get $d type] eq "res"} { return [list [dict get $d model] [dict get $d w] [dict get $d l]] }
-    return [list [dict get $d model] [nl::unitw $d] [dict get $d l]]
+    if {[dict get $d type] eq "bjt"} { return [list [dict get $d model] 0 0] }
+    return [list [dict get $d model] [lindex [nl::units $d $lay::wfold] 1] [dict get $d l]]
 }
 proc eng::gen {name key} {
     lassign $key model w l
-    if {[nl::isres $model]} {
+    variable fixed
+    if {[isfixed $model]} {
+        magic::gencell sky130::[dict get $fixed $model gen] $name
+    } elseif {[nl::isres $model]} {
         magic::gencell sky130::$model $name w $w l $l m 1 nx 1 guard 0
     } else {
         magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc 0 botc 1
@@ -140,6 +157,16 @@ proc eng::probe {keys top tmpdir} {
     set i 0
     foreach k $keys {
         if {[dict exists $gcache $k]} continue
+        if {[isfixed [lindex $k 0]]} {
+            variable fixed
+            set fx [dict get $fixed [lindex $k 0]]
+            # keep-out around the kit cell (its implants: psdm.1 0.38)
+            set pd 0.4
+            set tm {}
+            dict for {r v} [dict get $fx terms] { lset v 0 [expr {[lindex $v 0]+$pd}]; lset v 1 [expr {[lindex $v 1]+$pd}]; dict set tm $r $v }
+            dict set gcache $k [dict create w [expr {[dict get $fx w]+2*$pd}] h [expr {[dict get $fx h]+2*$pd}] terms $tm rot 0 pad [list $pd $pd]]
+            continue
+        }
         box values 0 0 0 0
         gen P[incr i] $k
         select cell P$i
@@ -154,16 +181,18 @@ proc eng::probe {keys top tmpdir} {
     catch {cellname delete _probe}
 }
 proc eng::geo {key} { variable gcache; return [dict get $gcache $key] }
+proc eng::dumpgeo {} { variable gcache; dict for {k g} $gcache { puts "ENGGEO $k w [dict get $g w] h [dict get $g h]" } }
 
 # place one unit with its bbox lower-left at (x,y)
 proc eng::place {name key x y} {
     set g [geo $key]
-    box values [u $x] [u $y] [u $x] [u $y]
+    set px 0; set py 0
+    if {[dict exists $g pad]} { lassign [dict get $g pad] px py }
+    box values [u [expr {$x+$px}]] [u [expr {$y+$py}]] [u [expr {$x+$px}]] [u [expr {$y+$py}]]
     gen $name $key
     if {[dict get $g rot]} {
         select cell $name
         rotate [dict get $g rot]
-        lassign [dict get $g pad] px py
         move to [u [expr {$x+$px}]] [u [expr {$y+$py}]]
     }
     select clear
@@ -256,7 +285,7 @@ proc eng::bdepth {b {side top}} {
 # first-fit-decreasing skyline packing of blocks into lines of width Wc
 # returns {lines placements}: lines = list of {kind sec}, placements =
 # dict bid -> {line0 nlines x0 w blines}
-proc eng::pack {blocks order D Wc X0} {
+proc eng::pack {blocks order D Wc X0 nlf} {
     variable C
     set lines {}; set fill {}; set pl {}
     foreach {sec kind} $order {
@@ -281,7 +310,7 @@ proc eng::pack {blocks order D Wc X0} {
             # cost = area wasted: the block in a taller line, or the
             # line's present contents when the block makes it taller; a new
             # line costs a channel share
-            set best ""; set bestc [expr {$C(newline) * $w * $nl}]
+            set best ""; set bestc [expr {($C(newline) * $Wc + $nlf * $h * max(0, $Wc - $w)) * $nl}]
             for {set i $first} {$i + $nl <= [llength $lines]} {incr i} {
                 set x0 $X0; set cost 0.0
                 for {set j $i} {$j < $i+$nl} {incr j} {
@@ -387,8 +416,8 @@ proc eng::build {cell spice args} {
     set an {}; set dg {}
     foreach d [dict values $D] { if {[dict get $d origin] in $digital} { lappend dg $d } else { lappend an $d } }
     set mixed [expr {[llength $an] && [llength $dg]}]
-    proc ::eng::nunits {d} { expr {[dict get $d m]*int([dict get $d nf])} }
-    proc ::eng::kindof {d} { expr {[dict get $d type] eq "res" ? "n" : [nl::kind [dict get $d model]]} }
+    proc ::eng::nunits {d} { lindex [nl::units $d $lay::wfold] 0 }
+    proc ::eng::kindof {d} { expr {[dict get $d type] in {res bjt} ? "n" : [nl::kind [dict get $d model]]} }
     # ---- blocks
     set blocks {}; set bi 0
     set mk {sec kind bulk ring matched digital even units dl name dummies}
@@ -449,18 +478,27 @@ proc eng::build {cell spice args} {
     }
     set best ""; set bestA 1e18
     foreach Wc $cands {
-        set p [plan $blocks $D $ports $sections $secring $dgN $dgP $dbulk $Wc $X0 $o(-wide)]
+      foreach nlf {0.0 0.3 0.6} {
+        # a plan whose channel constraints are cyclic is dropped
+        if {[catch {plan $blocks $D $ports $sections $secring $dgN $dgP $dbulk $Wc $X0 $o(-wide) $nlf} p]} {
+            if {![string match "*cyclic vertical*" $p]} { error $p $::errorInfo }
+            puts [format "ENG plan width %.1f/%.1f: dropped (%s)" $Wc $nlf $p]
+            continue
+        }
         lassign [dict get $p bbox] x1 y1 x2 y2
         set W [expr {$x2-$x1}]; set H [expr {$y2-$y1}]
         set A [expr {$W*$H}]
         set asp [expr {max($W/$H, $H/$W)}]
         set lh 0; foreach l [dict get $p lines] { set lh [expr {$lh + [lindex $l 2]}] }
         set nt 0; foreach t [dict get $p tys] { incr nt [llength [lsort -unique [dict values $t]]] }
-        puts [format "ENG plan width %.1f: %.1f x %.1f um = %.0f um2 (lines %d, %.1f um; channels %.1f um, %d tracks; trunks %d)" $Wc $W $H $A [dict get $p L] $lh [tcl::mathop::+ {*}[dict get $p chH]] $nt [llength [dict get $p trunks]]]
+        puts [format "ENG plan width %.1f/%.1f: %.1f x %.1f um = %.0f um2 (lines %d, %.1f um; channels %.1f um, %d tracks; trunks %d)" $Wc $nlf $W $H $A [dict get $p L] $lh [tcl::mathop::+ {*}[dict get $p chH]] $nt [llength [dict get $p trunks]]]
         if {$asp > $o(-aspect)} { set A [expr {$A * (1 + ($asp - $o(-aspect)))}] }
         if {$A < $bestA} { set bestA $A; set best $p }
+      }
     }
+    if {$best eq ""} { error "eng: no routable plan for $cell" }
     if {[info exists ::env(ENG_DEBUG)]} {
+        dumpgeo
         set i 0
         foreach l [dict get $best lines] {
             set ua 0.0; set bl {}
@@ -476,7 +514,7 @@ proc eng::build {cell spice args} {
 }
 
 # full placement and routing plan for cell width Wc (no drawing)
-proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide} {
+proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf} {
     variable C
     # ---- lines
     set lines {}; set pl {}
@@ -514,7 +552,7 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide} {
                 }
             }
         } else {
-            lassign [pack $blocks [list $sec n $sec p] $D $Wc $X0] ls p
+            lassign [pack $blocks [list $sec n $sec p] $D $Wc $X0 $nlf] ls p
             set off [llength $lines]
             foreach l $ls { lappend lines $l }
             dict for {bid v} $p { dict set v line0 [expr {[dict get $v line0]+$off}]; dict set pl $bid $v }
@@ -557,7 +595,8 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide} {
                     lassign $t tx ty dir
                     set net [dict get $d $role]
                     if {$dir eq "up"} {
-                        dict lappend lower [expr {$li+1}] [list $net [r2 [expr {$x+$tx}]] $li $ty]
+                        set sk [expr {[dict exists [geo $k] sdr $role] ? [concat sd [dict get [geo $k] sdr $role]] : {}}]
+                        dict lappend lower [expr {$li+1}] [list $net [r2 [expr {$x+$tx}]] $li $ty $sk]
                     } else {
                         dict lappend upper $li [list $net [r2 [expr {$x+$tx}]] $li $ty]
                     }
@@ -567,7 +606,7 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide} {
         }
         if {[dict get $b ring]} {
             set ll [expr {[dict get $v line0]+[dict get $v nlines]-1}]
-            set t [list [dict get $b bulk] [r2 [expr {[dict get $v x0] + $C(ringw)/2}]] $ll 0.02]
+            set t [list [dict get $b bulk] [r2 [expr {[dict get $v x0] + $C(ringw)/2}]] $ll 0.02 tie]
             lappend ties $t
             dict lappend lower [expr {$ll+1}] $t
         }
@@ -575,7 +614,7 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide} {
     dict for {sec si} $secinfo {
         if {![dict get $si ring]} continue
         set bulk [expr {[dict exists $dbulk n] ? [dict get $dbulk n] : "vss"}]
-        set t [list $bulk [r2 [expr {[dict get $si x1] + $C(ringw)/2}]] [dict get $si l1] 0.02]
+        set t [list $bulk [r2 [expr {[dict get $si x1] + $C(ringw)/2}]] [dict get $si l1] 0.02 tie]
         lappend ties $t
         dict lappend lower [expr {[dict get $si l1]+1}] $t
     }
@@ -612,6 +651,69 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide} {
         set x [freex $xw $w $lo $hi $occ]
         lappend occ [list $x $w $lo $hi]
         lappend trunks [list $net $x $w $lo $hi]
+    }
+    # ---- over-line tracks: a net whose stubs in the channel above line li
+    # all come from that line's source/drain stripes (or ring ties) runs on a
+    # met2 track over the line instead, via1 straight onto the stripes; the
+    # channel loses that net.  Slots from the bottom of the line, the most
+    # constrained nets (lowest top) first, disjoint x intervals share a slot.
+    set over {}; set overst {}
+    set pitch [expr {$C(tw) + $C(tsp)}]
+    for {set li 0} {$li < $L} {incr li} {
+        set c [expr {$li+1}]
+        if {![dict exists $lower $c]} continue
+        set upn {}
+        if {[dict exists $upper $c]} { foreach s [dict get $upper $c] { dict set upn [lindex $s 0] 1 } }
+        set cand {}
+        foreach s [dict get $lower $c] { dict lappend cand [lindex $s 0] $s }
+        set ok {}
+        set lh [lindex $lines $li 2]
+        dict for {net ss} $cand {
+            if {[dict exists $upn $net]} continue
+            set lo 0.45; set hi [expr {$lh - 0.45}]; set good 1
+            set a 1e18; set b -1e18
+            foreach s $ss {
+                lassign $s - x sl y0 sk
+                if {$sl != $li} { set good 0; break }
+                if {[lindex $sk 0] eq "sd"} {
+                    set lo [expr {max($lo, [lindex $sk 1] + 0.3)}]; set hi [expr {min($hi, [lindex $sk 2] - 0.3)}]
+                } elseif {$sk ne "tie"} { set good 0; break }
+                set a [expr {min($a, $x-$C(ext))}]; set b [expr {max($b, $x+$C(ext))}]
+            }
+            if {!$good || $hi < $lo} continue
+            foreach t $trunks {
+                lassign $t tn tx tw tlo thi
+                if {$tn eq $net && $c >= $tlo && $c <= $thi} {
+                    set e [expr {max($C(ext), $tw/2.0)}]
+                    set a [expr {min($a, $tx-$e)}]; set b [expr {max($b, $tx+$e)}]
+                }
+            }
+            dict set ok $net [list $lo $hi $a $b]
+        }
+        set left [dict keys $ok]
+        set placed {}
+        for {set y 0.45} {$y <= $lh - 0.45 + 1e-6 && [llength $left]} {set y [expr {$y + $pitch}]} {
+            set el {}
+            foreach n $left { lassign [dict get $ok $n] lo hi a b; if {$y >= $lo - 1e-6 && $y <= $hi + 1e-6} { lappend el [list $n $hi $a $b] } }
+            set el [lsort -real -index 1 [lsort -real -index 2 $el]]
+            set taken {}
+            foreach e $el {
+                lassign $e n hi a b
+                set free 1
+                foreach t $taken { if {!($b + $C(tsp) <= [lindex $t 0] || $a >= [lindex $t 1] + $C(tsp))} { set free 0; break } }
+                if {!$free} continue
+                lappend taken [list $a $b]
+                dict lappend over $li [list $n [r2 $y] $a $b $C(tw)]
+                dict set placed $n [r2 $y]
+            }
+            set nl {}; foreach n $left { if {![dict exists $placed $n]} { lappend nl $n } }; set left $nl
+        }
+        if {![dict size $placed]} continue
+        set keep {}
+        foreach s [dict get $lower $c] {
+            if {[dict exists $placed [lindex $s 0]]} { dict lappend overst $li $s } else { lappend keep $s }
+        }
+        dict set lower $c $keep
     }
     # ---- channels: intervals, constraints, tracks
     set chtracks {}
@@ -652,9 +754,10 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide} {
         lset dbot $l0 [expr {max([lindex $dbot $l0], [bdepth $b bot])}]
         lset dtop $l1 [expr {max([lindex $dtop $l1], [bdepth $b top])}]
     }
+    set secl0 {}; set secl1 {}
     dict for {sec si} $secinfo {
         if {![dict get $si ring]} continue
-        set l0 [dict get $si l0]; set l1 [dict get $si l1]
+        set l0 [dict get $si l0]; set l1 [dict get $si l1]; lappend secl0 $l0; lappend secl1 $l1
         lset dbot $l0 [expr {[lindex $dbot $l0] + $C(secgap) + $C(ringw)}]
         lset dtop $l1 [expr {[lindex $dtop $l1] + $C(secgap) + $C(ringw)}]
     }
@@ -672,7 +775,16 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide} {
         set dl [expr {$c > 0 ? [lindex $dtop [expr {$c-1}]] : 0.0}]
         set du [expr {$c < $L ? [lindex $dbot $c] : 0.0}]
         if {$c == 0 || $c == $L} { set rh [expr {$dl + $du + 0.2}] } else {
-            set rh [expr {$dl + $du + (($dl > 0 || $du > 0) ? $C(ringgap) : 0.4)}]
+            # ring edges of the same kind need only tap spacing (p lines of a
+            # section share one n-well); n against p keeps n-well clearance
+            set kb [lindex $lines [expr {$c-1}] 0]; set ka [lindex $lines $c 0]
+            set sb [lindex $lines [expr {$c-1}] 1]; set sa [lindex $lines $c 1]
+            set secedge [expr {[lsearch -exact $secl1 [expr {$c-1}]] >= 0 || [lsearch -exact $secl0 $c] >= 0}]
+            if {$dl == 0 && $du == 0} { set g 0.4 } elseif {$kb eq $ka && $sb eq $sa && !$secedge} {
+                set g 0.4
+                if {$kb eq "p"} { set dl [expr {max(0,$dl-$C(nwov))}]; set du [expr {max(0,$du-$C(nwov))}] }
+            } else { set g $C(ringgap) }
+            set rh [expr {$dl + $du + $g}]
         }
         set h [r2 [expr {max($th, $rh)}]]
         # tracks centred in the channel when rings need more room
@@ -694,7 +806,7 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide} {
     dict for {sec si} $secinfo { if {[dict get $si ring]} { set x1 [expr {min($x1,[dict get $si x1])}]; set x2 [expr {max($x2,[dict get $si x2])}] } }
     foreach t $trunks { lassign $t net x w; set x1 [expr {min($x1,$x-$w/2)}]; set x2 [expr {max($x2,$x+$w/2)}] }
     dict for {c iv} $chiv { dict for {n v} $iv { set x1 [expr {min($x1,[lindex $v 0])}]; set x2 [expr {max($x2,[lindex $v 1])}] } }
-    return [dict create lines $lines pl $pl blocks $blocks secinfo $secinfo units $units dummies $dummies ties $ties \
+    return [dict create over $over overst $overst lines $lines pl $pl blocks $blocks secinfo $secinfo units $units dummies $dummies ties $ties \
         lower $lower upper $upper trunks $trunks chiv $chiv tys $tys chy $chy chH $chH ly $ly ytop $ytop \
         bbox [list $x1 0.0 $x2 $ytop] L $L]
 }
@@ -741,6 +853,13 @@ proc eng::draw {cell p D ports fault wide} {
         lassign $u dev k li x
         dict incr ucount $dev
         place "${dev}__[dict get $ucount $dev]" $k $x [lindex $ly $li]
+        dict for {role tm} [dict get [geo $k] terms] {
+            lassign $tm tx ty dir how
+            if {$how eq "li"} {
+                set cx [expr {$x+$tx}]; set cy [expr {[lindex $ly $li]+$ty+0.17}]
+                paint mcon [expr {$cx-0.085}] [expr {$cy-0.085}] [expr {$cx+0.085}] [expr {$cy+0.085}]
+            }
+        }
     }
     foreach dm $dummies {
         lassign $dm li x l hb
@@ -846,6 +965,29 @@ proc eng::draw {cell p D ports fault wide} {
                     paint m1 [expr {min([lindex $l 1],[lindex $u 1])-$hs}] [expr {$y-$hs-$C(vext)}] [expr {max([lindex $l 1],[lindex $u 1])+$hs}] [expr {$y+$hs+$C(vext)}]
                 }
             }
+        }
+    }
+    # ---- over-line tracks: met2 over the line, via1 onto the stripes
+    set hs [expr {$C(stub)/2}]
+    dict for {li ts} $over {
+        set yl [lindex $ly $li]
+        set ny {}
+        foreach t $ts {
+            lassign $t net y a b w
+            set Y [expr {$yl + $y}]
+            dict set ny $net $Y
+            paint m2 $a [expr {$Y-$w/2}] $b [expr {$Y+$w/2}]
+            dict lappend segs $net [list [expr {$li+1}] $Y $a $b $w]
+        }
+        foreach s [dict get $overst $li] {
+            lassign $s net x sl y0 sk
+            set Y [dict get $ny $net]
+            if {$sk eq "tie"} {
+                paint m1 [expr {$x-$hs}] [expr {$yl+$y0}] [expr {$x+$hs}] [expr {$Y+$hs+$C(vext)}]
+            } else {
+                paint m1 [expr {$x-$hs}] [expr {$Y-$hs-$C(vext)}] [expr {$x+$hs}] [expr {$Y+$hs+$C(vext)}]
+            }
+            paint via1 [expr {$x-$hs}] [expr {$Y-$hs}] [expr {$x+$hs}] [expr {$Y+$hs}]
         }
     }
     # ---- trunks (met3) with via2 on their net's tracks; pins

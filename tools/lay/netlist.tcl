@@ -93,6 +93,18 @@ proc nl::flatten {subs top {prefix ""} {map {}} {origin ""}} {
                 w [format %.2f $wi.$wf] l [nl::num [dict get $p l] $P] nf 1 \
                 m [expr {int([nl::num [dict get $p m] $P]*[nl::num [dict get $p mult] $P])}] \
                 origin $origin]
+        } elseif {[regexp {^sky130_fd_pr__pnp_05v5_w\dp\d+l\dp\d+$} $model]} {
+            # vertical PNP (fixed kit device): nodes c b e; collector is the
+            # substrate, so it is also the bulk (b) for the ring logic; the
+            # base is stored as bs
+            if {[llength $nodes] != 3} { error "nl: $name needs 3 nodes" }
+            set p [dict get $e params]
+            foreach k {m mult} { if {![dict exists $p $k]} { dict set p $k 1 } }
+            lassign $nodes c bs em
+            lappend devs [dict create name $prefix$name model $model type bjt c $c bs $bs e $em \
+                d $c g $bs s $em b $c w 0 l 0 nf 1 \
+                m [expr {int([nl::num [dict get $p m] $P]*[nl::num [dict get $p mult] $P])}] \
+                origin $origin]
         } elseif {[dict exists $subs $model]} {
             set ports [dict get $subs $model ports]
             if {[llength $ports] != [llength $nodes]} { error "nl: $name: pin count of $model" }
@@ -139,4 +151,19 @@ proc nl::groups {devs supplies} {
     }
     dict for {r names} $seen { if {[llength $names] >= 2} { lappend out $names } }
     return $out
+}
+
+# layout units of a device: {count unit_width}.  Each of m*nf fingers is one
+# unit of W/nf, folded into k equal parallel units when W/nf exceeds wmax.
+proc nl::units {d {wmax 1e9}} {
+    set n [expr {[dict get $d m]*int([dict get $d nf])}]
+    if {[dict get $d type] ne "fet"} { return [list $n [dict get $d w]] }
+    set uw [expr {[dict get $d w]/double([dict get $d nf])}]
+    set k [expr {max(1, int(ceil($uw/$wmax - 1e-9)))}]
+    # prefer a fold count that keeps the finger width on the 5 nm grid
+    for {set j $k} {$j < $k+4} {incr j} {
+        set q [expr {$uw*200.0/$j}]
+        if {abs($q - round($q)) < 1e-6} { set k $j; break }
+    }
+    return [list [expr {$n*$k}] [format %.3f [expr {$uw/$k}]]]
 }
