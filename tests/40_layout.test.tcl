@@ -1,59 +1,188 @@
 # Layout: DRC (Magic + KLayout full deck), LVS (netgen, unique match, no
-# property errors, finger counts), guard rings, PEX; and planted layout faults,
-# each of which must make its check fail.  Flow: tools/layout.tcl.
+# property errors, finger counts), guard rings, PEX; the area row; and
+# planted layout faults, each of which must make its check fail.  Flow:
+# tools/layout.tcl.  The layout runs of all selected tests are started
+# together, in parallel (LAYOUT_JOBS, default: processors, at most 8), the
+# first time a test needs one; each test then reads its run's output.
 set ::LC [file join $root tests cases layout]
-proc layout_run {cell args} {
+source [file join $root tools lay netlist.tcl]
+
+# ---- batch of layout runs -------------------------------------------------
+set ::layjobs {}   ;# tag -> {test cell args}
+set ::layout_res {} ;# tag -> {rc output}
+proc layjob {test tag cell args} { dict set ::layjobs $tag [list $test $cell $args] }
+proc layout_cmd {cell args} {
     set extra {}
     if {![file exists [file join $::root cells $cell $cell.tcl]]} {
         set extra [list -gen [file join $::LC $cell.tcl] -spice [file join $::LC $cell.spice]]
     }
-    run tclsh [file join $::root tools layout.tcl] $cell {*}$extra {*}$args
+    list tclsh [file join $::root tools layout.tcl] $cell {*}$extra {*}$args
 }
-proc layout_pass {cell args} {
-    lassign [layout_run $cell {*}$args] rc out
-    if {$rc} { error "layout flow of $cell failed:\n$out" }
+proc layout_batch {} {
+    if {[info exists ::layout_ran]} return
+    set ::layout_ran 1
+    set flt [expr {[info exists ::filter] ? $::filter : "*"}]
+    set queue {}
+    dict for {tag j} $::layjobs {
+        lassign $j test cell args
+        if {[string match $flt $test]} { lappend queue $tag }
+    }
+    set n 2
+    catch { set n [exec nproc] }
+    if {[info exists ::env(LAYOUT_JOBS)]} { set n $::env(LAYOUT_JOBS) }
+    set n [expr {max(1, min($n, 8))}]
+    set ::lay_running 0
+    while {[llength $queue] || $::lay_running} {
+        while {[llength $queue] && $::lay_running < $n} {
+            set tag [lindex $queue 0]; set queue [lrange $queue 1 end]
+            lassign [dict get $::layjobs $tag] test cell args
+            set ch [open |[concat [layout_cmd $cell {*}$args] [list 2>@1]] r]
+            fconfigure $ch -blocking 0
+            set ::lay_buf($ch) ""
+            fileevent $ch readable [list layout_collect $ch $tag]
+            incr ::lay_running
+        }
+        vwait ::lay_running
+    }
+}
+proc layout_collect {ch tag} {
+    append ::lay_buf($ch) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set rc [catch {close $ch}]
+    dict set ::layout_res $tag [list $rc $::lay_buf($ch)]
+    unset ::lay_buf($ch)
+    incr ::lay_running -1
+}
+proc layout_get {tag} {
+    layout_batch
+    if {![dict exists $::layout_res $tag]} {
+        # not in the batch (test selected by another name): run it now
+        lassign [dict get $::layjobs $tag] test cell args
+        dict set ::layout_res $tag [run {*}[layout_cmd $cell {*}$args]]
+    }
+    lassign [dict get $::layout_res $tag] rc out
+    append ::log "\$ layout run $tag\n$out\n(rc $rc)\n"
+    return [list $rc $out]
+}
+proc result_of {out key} {
+    if {[regexp "\n  $key +(\\S+)" $out -> v]} { return $v }
+    return ""
+}
+# a clean run: every check passes
+proc layout_pass {tag} {
+    lassign [layout_get $tag] rc out
+    if {$rc} { error "layout flow $tag failed:\n[string range $out end-3000 end]" }
     foreach {k v} {drc_magic 0 drc_klayout 0 lvs_match 1 lvs_property_errors 0 fingers_ok 1 rings_ok 1 pex_pins_ok 1} {
-        if {[regexp "\n  $k +(\\S+)" $out -> got]} { assert {$got == $v} "$cell: $k is $got\n$out" }
+        set got [result_of $out $k]
+        assert {$got ne "" && $got == $v} "$tag: $k is '$got', must be $v"
     }
     return $out
 }
 # a planted fault: the flow must fail, and the named result must show it
-proc layout_fault {cell fault steps key bad} {
-    lassign [layout_run $cell -fault $fault -steps $steps] rc out
-    if {!$rc} { error "fault $fault on $cell: flow passed but must fail\n$out" }
-    if {![regexp "\n  $key +(\\S+)" $out -> got] || !([string is double -strict $got] && [expr "$got $bad"])} {
-        error "fault $fault on $cell: $key must be $bad, got [expr {[info exists got] ? $got : {none}}]\n$out"
+proc layout_fault {tag key bad} {
+    lassign [layout_get $tag] rc out
+    if {!$rc} { error "fault $tag: flow passed but must fail\n[string range $out end-2000 end]" }
+    set got [result_of $out $key]
+    if {![string is double -strict $got] || !([expr "$got $bad"])} {
+        error "fault $tag: $key must be $bad, got '$got'\n[string range $out end-2000 end]"
     }
     return $out
 }
 
 # ---- the flow itself, on a small test cell (tests/cases/layout/lt_demo) ----
+layjob layout_demo_clean lt_demo lt_demo
+layjob layout_demo_fault_open_bias lt_demo+open lt_demo -fault open:bias -steps gen,lvs
+layjob layout_demo_fault_short lt_demo+short lt_demo -fault short:bias,out -steps gen,lvs
+layjob layout_demo_fault_spacing lt_demo+spacing lt_demo -fault spacing -steps gen,drc,klayout
+layjob layout_demo_fault_ring_removed lt_demo+ring_removed lt_demo -fault ring_removed -steps gen,rings
+layjob layout_demo_fault_ring_gap lt_demo+ring_gap lt_demo -fault ring_gap -steps gen,rings
+layjob layout_demo_fault_missize lt_demo+missize lt_demo -fault missize:xmo -steps gen,lvs
 test layout_demo_clean {
     set out [layout_pass lt_demo]
-    assert {[regexp {pex_res +([0-9]+)} $out -> n] && $n > 0} "PEX must carry resistors"
+    assert {[result_of $out pex_res] > 0} "PEX must carry resistors"
 }
-test layout_demo_fault_open_bias   { layout_fault lt_demo open:bias   gen,lvs lvs_match {== 0} }
-test layout_demo_fault_short       { layout_fault lt_demo short:bias,out gen,lvs lvs_match {== 0} }
+test layout_demo_fault_open_bias   { layout_fault lt_demo+open lvs_match {== 0} }
+test layout_demo_fault_short       { layout_fault lt_demo+short lvs_match {== 0} }
 test layout_demo_fault_spacing {
-    set out [layout_fault lt_demo spacing gen,drc,klayout drc_magic {> 0}]
-    assert {[regexp {drc_klayout +([0-9]+)} $out -> n] && $n > 0} "KLayout must see the spacing cut too"
+    set out [layout_fault lt_demo+spacing drc_magic {> 0}]
+    assert {[result_of $out drc_klayout] > 0} "KLayout must see the spacing cut too"
 }
-test layout_demo_fault_ring_removed { layout_fault lt_demo ring_removed gen,rings rings_ok {== 0} }
-test layout_demo_fault_ring_gap     { layout_fault lt_demo ring_gap gen,rings rings_ok {== 0} }
-test layout_demo_fault_missize      { layout_fault lt_demo missize:xmo gen,lvs lvs_property_errors {== 1} }
+test layout_demo_fault_ring_removed { layout_fault lt_demo+ring_removed rings_ok {== 0} }
+test layout_demo_fault_ring_gap     { layout_fault lt_demo+ring_gap rings_ok {== 0} }
+test layout_demo_fault_missize      { layout_fault lt_demo+missize lvs_property_errors {== 1} }
 
 # ---- the project's cells: every cell with a generator ----
 foreach c {shoji pfd bias cp opcrab} {
     if {![file exists [file join $root cells $c $c.tcl]]} continue
+    layjob layout_${c}_clean $c $c
     test layout_${c}_clean [list layout_pass $c]
 }
-# planted faults on the real layout: bias strap opened, key device mis-sized
+
+# ---- the whole block: area, PEX, planted faults on the real layout ----
 if {[file exists [file join $root cells opcrab opcrab.tcl]]} {
-    test layout_opcrab_area { spec_pass area }
-    test layout_opcrab_fault_bias_open { layout_fault opcrab open:bias gen,lvs lvs_match {== 0} }
-} elseif {[file exists [file join $root cells bias bias.tcl]]} {
-    test layout_bias_fault_bias_open { layout_fault bias open:bias gen,lvs lvs_match {== 0} }
+    # a net between two cells, and the pump's output device
+    set ::cpout_dev ""
+    foreach d [nl::flatten [nl::read [file join $root cells cp cp.spice]] cp] {
+        if {[dict get $d d] eq "cpout" && [string match *pfet* [dict get $d model]] && $::cpout_dev eq ""} { set ::cpout_dev xcp_[dict get $d name] }
+    }
+    layjob layout_opcrab_fault_bias_strap opcrab+open opcrab -fault open:iqp_up -steps gen,lvs
+    layjob layout_opcrab_fault_short opcrab+short opcrab -fault short:up,dn -steps gen,lvs
+    layjob layout_opcrab_fault_spacing opcrab+spacing opcrab -fault spacing -steps gen,drc,klayout
+    layjob layout_opcrab_fault_ring_removed opcrab+ring opcrab -fault ring_removed -steps gen,rings
+    layjob layout_opcrab_fault_missize opcrab+missize opcrab -fault missize:$::cpout_dev -steps gen,lvs
+    test layout_opcrab_area {
+        layout_pass opcrab
+        spec_pass area
+    }
+    test layout_opcrab_pex_op {
+        # the top PEX netlist simulates with the kit's combined lib: op
+        layout_pass opcrab
+        set wd [file join $::root build tests opcrab_pex_op]
+        file mkdir $wd
+        file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $wd .spiceinit]
+        set f [open [file join $wd deck.spice] w]
+        puts $f "* op of the opcrab PEX netlist\n.lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt"
+        puts $f ".include [file join $::root build layout opcrab opcrab_pex.spice]"
+        puts $f "vdd vdd 0 1.2\nvref ref 0 0\nvdiv div 0 0\nvo cpout 0 0.6\nx1 vdd 0 ref div cpout bias opcrab"
+        puts $f ".control\nop\nlet iq = -i(vdd)*1e6\necho \"RES iq_uA \$&iq\"\n.endc\n.end"
+        close $f
+        set out [must sh -c "cd '$wd' && ngspice -b deck.spice 2>&1"]
+        assert {[regexp {RES iq_uA (\S+)} $out -> iq]} "no op result"
+        assert {$iq > 20 && $iq < 2000} "supply current $iq uA out of range"
+    }
+    test layout_opcrab_fault_bias_strap { layout_fault opcrab+open lvs_match {== 0} }
+    test layout_opcrab_fault_short      { layout_fault opcrab+short lvs_match {== 0} }
+    test layout_opcrab_fault_spacing {
+        set out [layout_fault opcrab+spacing drc_magic {> 0}]
+        assert {[result_of $out drc_klayout] > 0} "KLayout must see the spacing cut too"
+    }
+    test layout_opcrab_fault_ring_removed { layout_fault opcrab+ring rings_ok {== 0} }
+    test layout_opcrab_fault_missize      { layout_fault opcrab+missize lvs_property_errors {== 1} }
 }
+
+# ---- post-layout figures of the pump, and its bias strap opened ----
+# The bench runner reads build/layout/cp/cp_pex.spice under its own root, so
+# the faulty PEX is simulated in a scratch root (copied tools, linked cells
+# and benches) under build/.
 if {[file exists [file join $root cells cp cp.tcl]]} {
-    test layout_cp_fault_missize { layout_fault cp missize:xm4u gen,lvs lvs_property_errors {== 1} }
+    layjob layout_cp_fault_bias_strap cp+open cp -fault open:iqp_up -steps gen,lvs,pex
+    test layout_cp_pex_spec {
+        layout_pass cp
+        bench cp_mismatch typ -view pex
+        spec_pass {mism_tt icp_tt} -view pex
+    }
+    test layout_cp_fault_bias_strap {
+        set out [layout_fault cp+open lvs_match {== 0}]
+        set px [file join $::root build layout cp+open_iqp_up cp_pex.spice]
+        assert {[file exists $px]} "no PEX of the faulty layout"
+        set R [file join $::root build faultroot]
+        file delete -force $R
+        file mkdir [file join $R tools] [file join $R build layout cp]
+        foreach f [glob [file join $::root tools *.tcl]] { file copy $f [file join $R tools] }
+        foreach d {bench cells spec models} { if {[file exists [file join $::root $d]]} { file link -symbolic [file join $R $d] [file join $::root $d] } }
+        file copy $px [file join $R build layout cp cp_pex.spice]
+        must tclsh [file join $R tools run_bench.tcl] cp_mismatch typ -view pex
+        spec_fail {mism_tt icp_tt} -view pex -results [file join $R build results]
+    }
 }

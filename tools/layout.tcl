@@ -26,7 +26,7 @@ source [file join $root tools lay config.tcl]
 proc die {m} { puts stderr "layout: $m"; exit 2 }
 if {![llength $argv]} { die "usage: layout.tcl CELL ?options?" }
 set cell [lindex $argv 0]
-array set o [list -gen "" -spice "" -fault "" -steps gen,drc,klayout,lvs,rings,pex -out ""]
+array set o [list -gen "" -spice "" -fault "" -steps gen,drc,klayout,lvs,rings,pex -out "" -rthresh 1 -cthresh 0.01]
 foreach {k v} [lrange $argv 1 end] { if {![info exists o($k)]} { die "unknown option $k" }; set o($k) $v }
 if {$o(-gen) eq ""} { set o(-gen) [file join $root cells $cell $cell.tcl] }
 if {$o(-spice) eq ""} { set o(-spice) [file join $root cells $cell $cell.spice] }
@@ -226,7 +226,7 @@ if {"pex" in $steps} {
         extresist tolerance 10
         extresist all
         ext2spice lvs
-        ext2spice cthresh 0 rthresh 0
+        ext2spice cthresh $o(-cthresh) rthresh $o(-rthresh)
         ext2spice hierarchy off
         ext2spice subcircuit top on
         ext2spice extresist on
@@ -236,6 +236,27 @@ if {"pex" in $steps} {
     if {![file exists $px]} { fail "no PEX netlist"; result pex_ok 0 } else {
         set f [open $px]; set t [read $f]; close $f
         regsub -all {\n\+} $t " " t
+        # Floating conductors (the dummy poly stripes) appear only in
+        # capacitors: nodes without any DC path make ngspice's DC solution
+        # ill-defined (seen: cp_mismatch off by several % with them, exact
+        # without).  Each gets a 1 Tohm leak to vss; its capacitances stay.
+        set dcn {}; set capn {}
+        foreach l [split $t \n] {
+            if {[regexp {^\.subckt\s+\S+\s+(.*)$} $l -> ps]} { foreach p $ps { dict set dcn $p 1 } }
+            if {[regexp {^[RrXx]\S*\s+(.*)$} $l -> rest]} { foreach n [lrange $rest 0 end] { if {[string first = $n] >= 0} break; dict set dcn $n 1 } }
+            if {[regexp {^[Cc]\S*\s+(\S+)\s+(\S+)} $l -> a b]} { dict set capn $a 1; dict set capn $b 1 }
+        }
+        set fl {}
+        foreach n [dict keys $capn] { if {![dict exists $dcn $n]} { lappend fl $n } }
+        set sch [dict get [nl::read $o(-spice)] $cell ports]
+        set gnd [expr {"vss" in $sch ? "vss" : [lindex $sch end]}]
+        if {[llength $fl]} {
+            set i 0; set add ""
+            foreach n $fl { append add "Rfloat[incr i] $n $gnd 1e12\n" }
+            regsub -nocase -line {^\.ends} $t "${add}.ends" t
+            set f [open $px w]; puts -nonewline $f $t; close $f
+        }
+        result pex_floating [llength $fl]
         set sch [dict get [nl::read $o(-spice)] $cell ports]
         set okp [regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $t -> nm pins]
         set pins [string tolower [string trim $pins]]
@@ -243,7 +264,7 @@ if {"pex" in $steps} {
         if {!$pok} { fail "PEX subckt header '$nm $pins' differs from schematic '$cell $sch'" }
         result pex_pins_ok $pok
         result pex_caps [regexp -all -line {^[cC]\S*\s} $t]
-        result pex_res [regexp -all -line {^[rR]\S*\s} $t]
+        result pex_res [regexp -all -line {^[rR](?!float)\S*\s} $t]
         result pex_devices [regexp -all -line {^[xX]\S*\s} $t]
     }
 }

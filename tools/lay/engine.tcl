@@ -1007,6 +1007,7 @@ proc eng::draw {cell p D ports fault wide} {
         set y1 [expr {[lindex $ys 0] - 0.35}]
         set y2 [expr {$thi == $NC ? $ytop : [lindex $ys end] + 0.35}]
         paint m3 [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2
+        dict lappend tspan $net [list $x $w $y1 $y2]
         if {$thi == $NC && ![info exists pinned($net)]} {
             set pinned($net) 1
             box values [u [expr {$x-$w/2}]] [u [expr {$ytop-$C(pinh)}]] [u [expr {$x+$w/2}]] [u $ytop]
@@ -1053,6 +1054,24 @@ proc eng::draw {cell p D ports fault wide} {
             }
         }
         if {!$cut} { error "eng: open:$net: nothing to cut" }
+    }
+    if {[regexp {^short:([^,]+),(.+)$} $fault -> n1 n2] && [info exists tspan] && [dict exists $tspan $n1] && [dict exists $tspan $n2]} {
+        # both nets have met3 trunks: via3 on each at a common height, joined
+        # by met4 (met4 carries nothing else)
+        set done 0
+        foreach t1 [dict get $tspan $n1] {
+            foreach t2 [dict get $tspan $n2] {
+                if {$done} break
+                lassign $t1 xa wa ya1 ya2; lassign $t2 xb wb yb1 yb2
+                set lo [expr {max($ya1,$yb1)+0.5}]; set hi [expr {min($ya2,$yb2)-0.5}]
+                if {$hi < $lo} continue
+                set y [r2 [expr {($lo+$hi)/2}]]
+                foreach x [list $xa $xb] { paint via3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] }
+                paint m4 [expr {min($xa,$xb)-0.4}] [expr {$y-0.4}] [expr {max($xa,$xb)+0.4}] [expr {$y+0.4}]
+                set done 1
+            }
+        }
+        if {$done} { set fault "" }
     }
     if {[regexp {^short:([^,]+),(.+)$} $fault -> n1 n2]} {
         # via2 + met3 pad + via3 on one track of each net (away from every
