@@ -46,7 +46,7 @@ namespace eval eng {
     array set C {
         gap 0.34 dgap 0.30 ringm 0.35 ringw 0.5 nwov 0.2 secgap 0.7 blkgap 0.6 ringgap 0.7
         tw 0.30 tww 0.6 tsp 0.18 tmarg 0.40 minsep 0.41 ext 0.3 vext 0.04
-        trw 0.6 trww 1.6 trsp 0.4 pinh 1.0 stub 0.26 strapsp 30.0 newline 4.0
+        trw 0.6 trww 1.6 trbw 1.0 trsp 0.4 pinh 1.0 stub 0.26 strapsp 30.0 newline 4.0
     }
 }
 
@@ -397,9 +397,10 @@ proc eng::tracks_le {iv below ch} {
 # ---------------------------------------------------------------- build
 proc eng::build {cell spice args} {
     variable C
-    array set o {-sections {} -fault "" -out "" -supplies {vdd vss} -wide {vdd vss} -dummies 1 -width {} -aspect 2.5}
+    array set o {-sections {} -fault "" -out "" -supplies {vdd vss} -wide {vdd vss} -dummies 1 -width {} -aspect 2.5 -straps {}}
     set o(-digital) $lay::digital
     array set o $args
+    set ::eng::strapnets $o(-straps)
     set subs [nl::read $spice]
     set ports [dict get $subs $cell ports]
     set devs [nl::flatten $subs $cell]
@@ -635,7 +636,7 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf} {
             set span [expr {[lindex $xs end]-[lindex $xs 0]}]
             set n [expr {max(1, int(round($span / $C(strapsp))))}]
             set w $C(trww)
-        } else { set n 1; set w $C(trw) }
+        } elseif {$net in $::eng::strapnets} { set n 1; set w $C(trbw) } else { set n 1; set w $C(trw) }
         for {set i 0} {$i < $n} {incr i} {
             set xw [lindex $xs [expr {int(($i+0.5)/$n*[llength $xs])}]]
             lappend want [list $net $xw $w $lo $hi]
@@ -1111,6 +1112,8 @@ proc eng::draw {cell p D ports fault wide} {
     select top cell
     set bb [box values]
     puts "ENG cell $cell bbox [expr {([lindex $bb 2]-[lindex $bb 0])/200.0}] x [expr {([lindex $bb 3]-[lindex $bb 1])/200.0}] um; lines $L; units [llength $units]; trunks [llength $trunks]"
+    set tsum {}; foreach t $trunks { dict lappend tsum [lindex $t 0] [lindex $t 2] }
+    foreach n [concat $wide $::eng::strapnets] { if {[dict exists $tsum $n]} { puts "ENG trunks $n: [llength [dict get $tsum $n]] x [lindex [dict get $tsum $n] 0] um" } }
     set f [open [file join [pwd] $cell.rings] w]
     foreach r $rings { puts $f $r }
     close $f
