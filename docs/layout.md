@@ -1,67 +1,142 @@
 # OPCRAB layout
 
-## Flow (`tools/layout.tcl CELL`, `make layout`)
+## Flow (`tools/layout.tcl CELL`, `make [-j8] layout`)
 | step | what | pass mark |
 |---|---|---|
-| gen | Magic (`-dnull`, kit magicrc) runs `cells/CELL/CELL.tcl`; writes `build/layout/CELL/CELL.mag` (+ device cells), `.gds`, `.lef` | GDS written |
+| gen | Magic (`-dnull`, kit magicrc) runs `cells/CELL/CELL.tcl` on the schematic; writes `build/layout/CELL/CELL.mag` (+ device cells), `.gds`, `.lef` | GDS written |
 | drc | Magic `drc(full)` in the same run | `drc list count total` = 0 |
 | klayout | `sky130A_mr.drc` with feol, beol, offgrid | 0 `<item>` |
-| lvs | extraction in a separate Magic run (`extract all; ext2spice lvs; hierarchy off; subcircuit top on`), netgen with `sky130A_setup.tcl` against `cells/CELL/CELL.spice` | "Circuits match uniquely", no "Property errors" |
-| fingers | extracted single-finger devices per (model, L, W/nf) equal the schematic's sum of m*nf (netgen does not compare nf) | equal counts |
+| lvs | extraction in a separate Magic run (`extract all; ext2spice lvs; hierarchy off; subcircuit top on`), netgen with `sky130A_setup.tcl` against the schematic | "Circuits match uniquely", no "Property errors" |
+| fingers | extracted devices per (model, L, finger W) equal the schematic's expected units (m*nf, folded above 12 um, see below); poly resistors per (model, L); PNPs per model. Run on the extraction of its own session (a `drc check` before `extract all` has dropped res_xhigh_po) | equal counts |
 | rings | `tools/check_guardrings.tcl` | GUARDRINGS PASS |
-| pex | separate Magic run: `extract do resistance … extresist all; ext2spice lvs; cthresh 0 rthresh 0; extresist on` → `CELL_pex.spice` | subckt name and pin order = schematic |
+| pex | separate Magic run: `extract do resistance; extract all; ext2sim; extresist tolerance 10; extresist all; ext2spice lvs; cthresh 0.01 rthresh 1; extresist on` → `CELL_pex.spice`; floating conductors (dummy poly) get a 1 Tohm leak to vss | subckt name and pin order = schematic |
+
+A cell built from other cells (the top `opcrab`) is generated and checked
+against a **combined schematic**, `build/layout/opcrab/opcrab_sch.spice`:
+the concatenation of `cells/{pfd,shoji,cp,bias}/*.spice` and
+`cells/opcrab/opcrab.spice`, i.e. exactly the netlists the benches include.
+Nothing is black-boxed: a subcircuit that is neither a kit device nor a cell
+stops the flow.
 
 Results: `build/results/layout_cells/CELL[+FAULT].res`; for the top cell
-`build/results/layout/layout.res` (`area_mm2`, spec row `area`).
-Options: `-fault F`, `-steps gen,drc,klayout,lvs,rings,pex`, `-gen`, `-spice`, `-out`.
+(no fault) `build/results/layout/layout.res` with `area_mm2` (spec row
+`area`; area = bounding box of the top cell) and the sign-off counts
+(`drc_magic drc_klayout lvs_match lvs_property_errors fingers_ok rings_ok
+pex_pins_ok pass`).
+Options: `-fault F`, `-steps gen,drc,klayout,lvs,rings,pex`, `-gen`,
+`-spice`, `-out`, `-rthresh`, `-cthresh`.
 
 ## Generators: one engine, driven by the schematic
-`cells/CELL/CELL.tcl` calls `eng::build` (`tools/lay/engine.tcl`), which
-reads the cell's netlist (`tools/lay/netlist.tcl`, flattening own subckts,
-`.param` values), so layouts follow schematic changes without edits:
-* each device becomes m*nf single-finger kit devices
-  (`magic::gencell sky130::sky130_fd_pr__…`, guard 0) of width W/nf;
-* matched groups (same model, L, finger W and bulk, sharing a gate or a
-  non-supply source) get their own row, units in common-centroid order
-  (folded serpentine into lines when long), a dummy gate (floating poly stripe
-  of the group's L) at each line end, and their own closed tap guard ring
-  (p+ around nfets, n+ in n-well around pfets), tied to the bulk net;
-* other devices share rows by kind, each row in a ring; digital cells
-  (`tools/lay/config.tcl`: pfd, shoji) are not matched; in a mixed cell the
-  digital and analog parts get separate section rings;
-* routing: vertical met1 stubs to met2 tracks (gate channel under, S/D channel
-  over each line), met3 trunks per column, met4 buses across columns; vdd/vss
-  tracks, trunks and buses are wide straps; pins are met4 ports numbered in
-  schematic order.
-Dummies are poly stripes, not transistors, because netgen counts a shorted
-transistor as a device.
+`cells/CELL/CELL.tcl` calls `eng::build` (`tools/lay/engine.tcl`) on the
+schematic (`tools/lay/netlist.tcl` reads and flattens it, with `.param`), so
+a changed schematic needs a re-run, not a hand fix.
 
-## Guard-ring check
+**Units.** Every device becomes m*nf single-finger kit devices
+(`magic::gencell`, guard 0).  A finger wider than 12 um (`lay::wfold`,
+`tools/lay/config.tcl`) is folded into k equal parallel fingers (k chosen so
+the width stays on the 5 nm grid; bias: W 24 -> 2 x 12, the 40/10 MOS cap ->
+4 x 10); netgen merges parallel devices, so LVS compares the summed W, and the
+finger check expects the folded count.  Poly resistors (`res_high_po_*`,
+`res_xhigh_po_*`) come from the kit generator at their fixed width and the
+netlist L, rotated to lie flat, with an implant keep-out.  The vertical PNP
+(`pnp_05v5_W3p40L3p40`) is the kit's fixed device placed by its generator
+(instantiated from the PDK library, not copied), with mcon taps on its base
+and collector rings.
+
+**Blocks and rings.** Matched groups (same model, L, finger W and bulk,
+sharing a gate or a non-supply source) get a block each: common-centroid
+unit order, serpentine over lines, a dummy gate (floating poly stripe of the
+group's L) at both ends of every line, and a closed tap ring (p+ around
+nfets/resistors/PNP, n+ in the n-well around pfets) tied to the bulk.  Other
+analog devices share one ringed block per kind and bulk.  Digital cells
+(`pfd`, `shoji`) are built standard-cell style: N line / P line pairs, each P
+line in the shared n-well with its n+ tie ring, a p+ tap bar under each N line
+(latch-up, LU.2), and one p+ ring (section ring) around the whole digital
+group.  In the top, digital (pfd + chains) and analog (pump + bias) each sit
+in their own section ring.
+
+**Placement.** Blocks are packed into lines of one kind (skyline first fit,
+tallest first, cost = area left empty); the line width is chosen among about
+a dozen candidates (x three packing weights) for the smallest bounding box
+(aspect at most 2.5, softly).
+
+**Routing.** Between consecutive lines runs a channel of horizontal met2
+tracks: gate pads are wired by met1 stubs down into the channel below their
+line, source/drain stripes and resistor heads up into the channel above.
+Nets share a track when their x intervals are disjoint (left-edge packing
+with vertical constraints, so opposite stubs of different nets never meet).
+A net whose source/drain stubs all come from one line runs over that line
+instead (met2 over the devices, via1 straight onto the stripes), which
+empties most channels.  A net in several channels, and every port, has a
+vertical met3 trunk over the array; vdd/vss have 0.6 um tracks and 1.6 um
+trunks repeated about every 30 um (the supply straps); in the top the bias
+straps (`iqp_*`, `ism_*`, `isrc_*`, `bias`) are 1.0 um trunks.  Ports are
+met3 pins at the top edge, numbered in schematic order.
+
+## Guard-ring check (`tools/check_guardrings.tcl`)
 Requirements come from the schematic (matched groups as above, every device,
-digital/analog split); the layout `.mag` files give instance boxes and all
-tap rectangles; a flood fill over the tap-free area (grid from the tap edges)
-decides whether a ring is closed: a group passes when no tap-free path leads
-from 1.5 um + L outside it to the group.
+digital/analog split); the layout `.mag` files (and kit cells from the PDK
+library) give instance boxes and all tap rectangles; a flood fill over the
+tap-free area (grid from the tap edges, window = all instances and taps + 5
+um) decides whether a ring is closed: a group passes when no tap-free path
+leads from 1.5 um + L outside it to the group; each part of a mixed cell must
+be closed off within 1.25 um of its devices, and no tap-free path may join
+the parts.
 
-## Planted layout faults (tests/40_layout.test.tcl)
+## Status
+Measured on the current schematics (bias: the revised, temperature-
+compensated netlist with the PNP and 11 resistors, present in the working
+tree).  Area = bounding box.
+
+| cell | DRC Magic / KLayout | LVS | fingers | rings | area um2 |
+|---|---|---|---|---|---|
+| lt_demo (test cell) | 0 / 0 | unique | ok | pass | 164 |
+| shoji | 0 / 0 | unique | ok | pass | 161 (11.0 x 14.7) |
+| pfd | 0 / 0 | unique | ok | pass | 1 166 (31.8 x 36.7) |
+| cp | 0 / 0 | unique, no property errors | ok | 16 groups pass | 4 033 (41.2 x 97.9) |
+| bias | 0 / 0 | unique, no property errors | ok (11 res, 1 PNP) | 8+ groups pass | 11 992 (84.3 x 142.3) |
+| **opcrab** (flat: pfd, 2 x shoji, cp, bias) | 0 / 0 | unique against the combined schematic | ok | pass, digital/analog separated | **17 586 (97.4 x 180.6) = 0.0176 mm2** (limit 0.025) |
+
+The bias is two thirds of the block (its devices alone, 22 W=24 L=4 PMOS and
+the 40/10 MOS cap among them, cover about 4 500 um2).
+
+PEX: every cell and the top (`build/layout/opcrab/opcrab_pex.spice`, subckt
+`opcrab`, pins `vdd vss ref div cpout bias`; about 2 600 C, 800 R, 428
+devices) simulate with the kit's combined lib; `tools/run_bench.tcl BENCH
+CORNERS -view pex` swaps them in.  Post-layout `cp_mismatch typ -view pex`:
+mismatch 0.47 %, 75.5 uA, equal to the schematic (before the floating-node
+fix, dummy-poly nodes that had only capacitors made ngspice's DC solution
+wander by several %).
+
+## Tests (`tests/40_layout.test.tcl`, `make check T='layout*'`)
+All layout runs of the selected tests start together (LAYOUT_JOBS parallel,
+default the processor count, at most 8); about 2.5 min wall on 8 cores,
+about 5 min of CPU in all (so about 3 min on 2 cores).
+
+| test | checks |
+|---|---|
+| layout_demo_* | the flow on the test cell and its six planted faults |
+| layout_{shoji,pfd,bias,cp,opcrab}_clean | DRC 0/0, LVS unique, no property errors, fingers, rings, PEX pins |
+| layout_opcrab_area | `spec_pass area` |
+| layout_opcrab_pex_op | op of the top PEX netlist converges, supply current sane |
+| layout_cp_pex_spec | `cp_mismatch typ -view pex`, rows mism_tt, icp_tt pass |
+
+Planted faults on the real layout:
+
 | fault | option | caught by |
 |---|---|---|
-| bias strap opened | `open:bias` (gap in the bias trunk/bus) | LVS no match |
-| two nets shorted | `short:bias,out` (met3 patch + via2) | LVS no match |
-| met1 spacing cut | `spacing` (slab 0.10 um from a strap) | Magic and KLayout DRC |
-| guard ring removed / opened | `ring_removed`, `ring_gap` | guard-ring check |
-| key device mis-sized | `missize:DEV` (+20 % W) | LVS property error (and finger check) |
+| bias strap opened (top: iqp_up, bias -> pump) | `open:iqp_up` on opcrab | LVS no match |
+| bias strap opened (pump: iqp_up inside cp) | `open:iqp_up` on cp | LVS no match, **and** post-layout `cp_mismatch typ -view pex` fails mism_tt (37.6 %) / icp_tt (65.0 uA), run on the faulty PEX in a scratch root |
+| two nets shorted (up, dn between the chains and the pump) | `short:up,dn` (via3 on both trunks + met4) | LVS no match |
+| met1 spacing cut | `spacing` (met1 slab 0.10 um from a bulk-tie stub) | Magic and KLayout DRC |
+| guard ring removed | `ring_removed` (first matched group's ring) | guard-ring check |
+| key device mis-sized | `missize:xcp_<pump output PMOS>` (+20 % W) | LVS property error |
 
-## Status (this commit)
-| cell | DRC Magic/KLayout | LVS | rings | area um2 |
-|---|---|---|---|---|
-| lt_demo (test cell) | 0 / 0 | unique match | pass | ~780 |
-| cp | 0 / 0 | unique match, no property errors | 16 groups pass | ~14 700 |
-| pfd | 0 / 0 | unique match | pass | ~10 600 |
-| bias | not yet: `res_high_po` not supported by the engine | | | |
-| shoji | no schematic yet | | | |
-| opcrab | not yet (needs shoji, bias and a combined schematic for LVS) | | | |
+(The test cell also plants `ring_gap`, an opening in a ring.)
 
-Area is the open problem: cp + pfd alone use about 25 000 um2 against the
-25 000 um2 limit; channel routing (one track per net per row) dominates.
-Layout tests run in about 50 s.
+## Left to do
+* ring sharing between vertically adjacent blocks of one kind and bulk
+  (about 1.5 um per channel) if more area is needed;
+* post-layout figures of the other benches (`-view pex`) belong to their
+  cells' owners; the top PEX is flat R+C with cthresh 0.01 fF / rthresh 1
+  ohm, light enough for the lock bench.
