@@ -94,7 +94,7 @@ tree).  Area = bounding box.
 | shoji | 0 / 0 | unique | ok | pass | 161 (11.0 x 14.7) |
 | pfd | 0 / 0 | unique | ok | pass | 1 166 (31.8 x 36.7) |
 | cp | 0 / 0 | unique, no property errors | ok | 16 groups pass | 4 033 (41.2 x 97.9) |
-| bias | 0 / 0 | unique, no property errors | ok (11 res, 1 PNP) | 8+ groups pass | 11 992 (84.3 x 142.3) |
+| bias | 0 / 0 | unique, no property errors | ok (11 res, 1 PNP) | 14 groups pass | 11 992 (84.3 x 142.3) |
 | **opcrab** (flat: pfd, 2 x shoji, cp, bias) | 0 / 0 | unique against the combined schematic | ok | pass, digital/analog separated | **17 586 (97.4 x 180.6) = 0.0176 mm2** (limit 0.025) |
 
 The bias is two thirds of the block (its devices alone, 22 W=24 L=4 PMOS and
@@ -110,8 +110,8 @@ wander by several %).
 
 ## Tests (`tests/40_layout.test.tcl`, `make check T='layout*'`)
 All layout runs of the selected tests start together (LAYOUT_JOBS parallel,
-default the processor count, at most 8); about 2.5 min wall on 8 cores,
-about 5 min of CPU in all (so about 3 min on 2 cores).
+default the processor count, at most 8): 21 tests in 2.5 min wall on 8 cores,
+2.9 min when pinned to 2 cores (LAYOUT_JOBS=2, taskset -c 0,1).
 
 | test | checks |
 |---|---|
@@ -139,4 +139,4 @@ Planted faults on the real layout:
   (about 1.5 um per channel) if more area is needed;
 * post-layout figures of the other benches (`-view pex`) belong to their
   cells' owners; the top PEX is flat R+C with cthresh 0.01 fF / rthresh 1
-  ohm, light enough for the lock bench.
+  ohm; the lock bench on it (100 us transient) was not run here.
