@@ -121,13 +121,24 @@ foreach c {shoji pfd bias cp opcrab} {
 
 # ---- the whole block: area, PEX, planted faults on the real layout ----
 if {[file exists [file join $root cells opcrab opcrab.tcl]]} {
-    # a net between two cells, and the pump's output device
-    set ::cpout_dev ""
+    # Fault targets from the schematics (they change): a bias strap = a net
+    # between the bias and pump instances; two nets between the chains and
+    # the pump; the pump's output device (drives cpout; else its widest).
+    set top [nl::read [file join $root cells opcrab opcrab.spice]]
+    set inst {}
+    foreach e [dict get $top opcrab elems] { dict lappend inst [dict get $e model] {*}[dict get $e nodes] }
+    proc ::shared {a b} { set o {}; foreach n $a { if {$n in $b && $n ni {vdd vss} && $n ni $o} { lappend o $n } }; return $o }
+    set ::strap_top [lindex [shared [dict get $inst bias] [dict get $inst cp]] 0]
+    set ::short_top [lrange [shared [dict get $inst shoji] [dict get $inst cp]] 0 1]
+    set ::cpout_dev ""; set wmax 0
     foreach d [nl::flatten [nl::read [file join $root cells cp cp.spice]] cp] {
-        if {[dict get $d d] eq "cpout" && [string match *pfet* [dict get $d model]] && $::cpout_dev eq ""} { set ::cpout_dev xcp_[dict get $d name] }
+        if {[dict get $d d] eq "cpout" && [string match *pfet* [dict get $d model]] && ![string match xcp_* $::cpout_dev]} { set ::cpout_dev xcp_[dict get $d name] }
+        set tw [expr {[dict get $d w]*[dict get $d m]}]
+        if {$::cpout_dev eq "" || (![string match xcp_* $::cpout_dev] && $tw > $wmax)} { set wmax $tw; set ::cpout_dev [dict get $d name] }
     }
-    layjob layout_opcrab_fault_bias_strap opcrab+open opcrab -fault open:iqp_up -steps gen,lvs
-    layjob layout_opcrab_fault_short opcrab+short opcrab -fault short:up,dn -steps gen,lvs
+    if {![string match xcp_* $::cpout_dev]} { set ::cpout_dev xcp_$::cpout_dev }
+    layjob layout_opcrab_fault_bias_strap opcrab+open opcrab -fault open:$::strap_top -steps gen,lvs
+    layjob layout_opcrab_fault_short opcrab+short opcrab -fault short:[join $::short_top ,] -steps gen,lvs
     layjob layout_opcrab_fault_spacing opcrab+spacing opcrab -fault spacing -steps gen,drc,klayout
     layjob layout_opcrab_fault_ring_removed opcrab+ring opcrab -fault ring_removed -steps gen,rings
     layjob layout_opcrab_fault_missize opcrab+missize opcrab -fault missize:$::cpout_dev -steps gen,lvs
@@ -166,7 +177,17 @@ if {[file exists [file join $root cells opcrab opcrab.tcl]]} {
 # the faulty PEX is simulated in a scratch root (copied tools, linked cells
 # and benches) under build/.
 if {[file exists [file join $root cells cp cp.tcl]]} {
-    layjob layout_cp_fault_bias_strap cp+open cp -fault open:iqp_up -steps gen,lvs,pex
+    # the pump's first bias input (a port the bias instance drives in the
+    # top), else its first port that is no supply, logic input or output
+    set cpports [dict get [nl::read [file join $root cells cp cp.spice]] cp ports]
+    set ::strap_cp ""
+    catch {
+        set top [nl::read [file join $root cells opcrab opcrab.spice]]
+        set inst {}; foreach e [dict get $top opcrab elems] { dict set inst [dict get $e model] [dict get $e nodes] }
+        foreach n [dict get $inst cp] p $cpports { if {$::strap_cp eq "" && $n in [dict get $inst bias] && $n ni {vdd vss}} { set ::strap_cp $p } }
+    }
+    if {$::strap_cp eq ""} { foreach p $cpports { if {$::strap_cp eq "" && $p ni {vdd vss up upb dn dnb cpout}} { set ::strap_cp $p } } }
+    layjob layout_cp_fault_bias_strap cp+open cp -fault open:$::strap_cp -steps gen,lvs,pex
     test layout_cp_pex_spec {
         layout_pass cp
         bench cp_mismatch typ -view pex
@@ -174,7 +195,7 @@ if {[file exists [file join $root cells cp cp.tcl]]} {
     }
     test layout_cp_fault_bias_strap {
         set out [layout_fault cp+open lvs_match {== 0}]
-        set px [file join $::root build layout cp+open_iqp_up cp_pex.spice]
+        set px [file join $::root build layout cp+open_$::strap_cp cp_pex.spice]
         assert {[file exists $px]} "no PEX of the faulty layout"
         set R [file join $::root build faultroot]
         file delete -force $R

@@ -127,7 +127,7 @@ Planted faults on the real layout:
 |---|---|---|
 | bias strap opened (top: iqp_up, bias -> pump) | `open:iqp_up` on opcrab | LVS no match |
 | bias strap opened (pump: iqp_up inside cp) | `open:iqp_up` on cp | LVS no match, **and** post-layout `cp_mismatch typ -view pex` fails mism_tt (37.6 %) / icp_tt (65.0 uA), run on the faulty PEX in a scratch root |
-| two nets shorted (up, dn between the chains and the pump) | `short:up,dn` (via3 on both trunks + met4) | LVS no match |
+| two nets shorted (the first two nets between the chains and the pump: up, upb) | `short:up,upb` (via3 on both trunks + met4) | LVS no match |
 | met1 spacing cut | `spacing` (met1 slab 0.10 um from a bulk-tie stub) | Magic and KLayout DRC |
 | guard ring removed | `ring_removed` (first matched group's ring) | guard-ring check |
 | key device mis-sized | `missize:xcp_<pump output PMOS>` (+20 % W) | LVS property error |
@@ -140,3 +140,7 @@ Planted faults on the real layout:
 * post-layout figures of the other benches (`-view pex`) belong to their
   cells' owners; the top PEX is flat R+C with cthresh 0.01 fF / rthresh 1
   ohm; the lock bench on it (100 us transient) was not run here.
+
+The fault targets are derived from the schematics when the tests load (a
+net shared by the bias and pump instances; two nets shared by a chain and
+the pump; the pump device driving cpout), so they follow schematic changes.
