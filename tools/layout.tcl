@@ -28,6 +28,8 @@ if {![llength $argv]} { die "usage: layout.tcl CELL ?options?" }
 set cell [lindex $argv 0]
 array set o [list -gen "" -spice "" -fault "" -steps gen,drc,klayout,lvs,rings,pex -out "" -rthresh 1 -cthresh 0.01]
 foreach {k v} [lrange $argv 1 end] { if {![info exists o($k)]} { die "unknown option $k" }; set o($k) $v }
+# a run on another schematic, generator or output dir is not the block of record
+set custom [expr {$o(-gen) ne "" || $o(-spice) ne "" || $o(-out) ne ""}]
 if {$o(-gen) eq ""} { set o(-gen) [file join $root cells $cell $cell.tcl] }
 if {$o(-spice) eq ""} { set o(-spice) [file join $root cells $cell $cell.spice] }
 foreach f [list $o(-gen) $o(-spice)] { if {![file exists $f]} { die "missing $f" } }
@@ -270,9 +272,9 @@ if {"pex" in $steps} {
 }
 result runtime_s [expr {[clock seconds]-$T0}]
 result pass $::ok
-# the whole block (top cell opcrab, no fault): build/results/layout/layout.res
+# the whole block (top cell opcrab, no fault, default inputs): layout.res
 # for the spec checker (row area: key area_mm2) with the sign-off counts
-if {$cell eq "opcrab" && $o(-fault) eq "" && [dict exists $::res area_um2]} {
+if {$cell eq "opcrab" && $o(-fault) eq "" && !$custom && [dict exists $::res area_um2]} {
     file mkdir [file join $root build results layout]
     set f [open [file join $root build results layout layout.res] w]
     puts $f "area_mm2 [format %.6f [expr {[dict get $::res area_um2]/1e6}]]"
