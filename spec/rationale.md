@@ -13,7 +13,7 @@ row was revised**. Rows the brief implies were added with their reasons.
 | mism_tt | < 2 % at tt, 0.25–0.95 V | 2 % | see headroom and Pelgrom below |
 | mism_corners | < 5 % at corners | 5 %, corners **and** every MC sample | as above |
 | deadzone | gain within 10 % for \|φ\| < 10 ps | 10 % | a reset pulse of ≥ 0.3 ns lets both sources fully switch on, so the transfer is continuous through zero |
-| transfer | within 1 % FS over ±0.9π | 1 % of FS = I·0.9 (average current at 0.9π) | fixed-width reset pulses cancel between up and down; residual is mismatch × pulse fraction |
+| transfer | within 1 % FS over ±0.9π | 1 % of FS; FS = average current at ±0.9π = 0.45·I = 33.75 uA | fixed-width reset pulses cancel between up and down; residual is mismatch × pulse fraction |
 | qlock | < 20 fC | 20 fC | 75 uA × 0.5 ns = 37.5 fC per pulse; 20 fC needs < 53 % pulse-charge imbalance at the worst span end — met by the mismatch rows plus bleed-driven fast turn-off |
 | skew | < 20 ps | 20 ps | Shoji balancing; one inverter delay at 1.1 V ss is ~40–80 ps, 20 ps is a quarter of that |
 | bias_supply | within 5 % over 1.1–1.3 V | 5 % | constant-gm is first-order supply-independent; long-L devices keep λ error below 5 % |
