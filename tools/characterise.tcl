@@ -7,7 +7,14 @@ exec tclsh [file join $root analysis loop.tcl] >@stdout 2>@stderr
 foreach f [lsort [glob -nocomplain [file join $root bench *.spice]]] {
     set b [file rootname [file tail $f]]
     if {$b in {selftest}} continue
+    if {[string match va_* $b] && ![info exists fitted]} {
+        set fitted 1
+        catch {exec tclsh [file join $root tools fit_va.tcl]} m; puts $m
+    }
     catch {exec tclsh [file join $root tools run_bench.tcl] $b $set >@stdout 2>@stderr}
 }
+# the pump noise bench feeds the phase-noise figures: print them again
+exec tclsh [file join $root analysis loop.tcl] >@stdout 2>@stderr
+exec tclsh [file join $root tools plots.tcl] >@stdout 2>@stderr
 puts ""
 catch {exec tclsh [file join $root tools check_spec.tcl] >@stdout 2>@stderr}
