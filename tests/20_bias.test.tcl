@@ -1,24 +1,27 @@
-# Bias network (issue 4): supply rejection, start-up, line steps, MC, faults.
+# Bias network (issue 4): supply rejection, temperature, start-up, line steps,
+# Monte Carlo, planted faults.
 # Results go to build/results_bias/ so they never mix with other runs.
 proc bias_res {{sub ""}} { file join $::root build results_bias {*}$sub }
-proc bias_read {bench corner} {
-    set f [open [file join [bias_res] $bench $corner.res]]; set d [read $f]; close $f
+proc bias_read {bench corner {dir ""}} {
+    if {$dir eq ""} { set dir [bias_res] }
+    set f [open [file join $dir $bench $corner.res]]; set d [read $f]; close $f
     return $d
 }
 proc bias_files {bench} { lsort [glob -directory [file join [bias_res] $bench] *.res] }
 set ::bias_outs {iqp_up iqp_dn ism_up ism_dn isrc_up isrc_dn}
 set ::bias_nom  {iqp_up 40 iqp_dn 40 ism_up 5 ism_dn 5 isrc_up 5 isrc_dn 5}
+# temperature keys of bias_temp (12 points -40..125 C)
+set ::bias_temps {m40 m25 m10 5 20 35 50 65 80 95 110 125}
 
 test bias_supply_short {
-    # short set plus tt at both temperature extremes (spread report only)
-    bench bias_supply short tt_1v2_m40 tt_1v2_125 -out [bias_res]
+    bench bias_supply short -out [bias_res]
     spec_pass {bias_supply} -results [bias_res]
     set r [bias_read bias_supply tt_1v2_27]
     foreach o $::bias_outs {
         set v [dict get $r ${o}_uA]; set n [dict get $::bias_nom $o]
-        assert {abs($v - $n) / $n < 0.10} "$o = $v uA at tt, nominal $n"
+        assert {abs($v - $n) / $n < 0.05} "$o = $v uA at tt, nominal $n"
     }
-    assert {[dict get $r iq_ref_uA] < 30} "reference Iq [dict get $r iq_ref_uA] uA"
+    assert {[dict get $r iq_ref_uA] < 45} "reference Iq [dict get $r iq_ref_uA] uA"
     set tr [dict get $r trim_ratio]
     assert {$tr > 1.7 && $tr < 2.2} "5 uA into pin bias must about double the outputs: $tr"
     puts ""
@@ -30,24 +33,51 @@ test bias_supply_short {
             [dict get $r dev_pct] [dict get $r iq_ref_uA]]
     }
 }
-test bias_supply_mc {
-    # 8 fixed seeds (tt_mm, about 5 s each); spread of each output reported
-    bench bias_supply mc8 -out [bias_res mc]
-    set files [glob -directory [file join [bias_res mc] bias_supply] mc*.res]
-    assert {[llength $files] == 8} "expected 8 MC results"
+test bias_temp_short {
+    # -40..125 C at each short corner's process and supply.  Limits (cell
+    # targets, not spec rows): pump references within +-3 % of their mean over
+    # temperature at tt (tc_pct < 6), every value within +-10 % of 40 uA at
+    # every corner (process spread; the bias pin trims).
+    bench bias_temp short -out [bias_res]
+    puts ""
+    foreach f [bias_files bias_temp] {
+        set c [file rootname [file tail $f]]
+        set r [bias_read bias_temp $c]
+        set tc [dict get $r tc_pct]
+        if {[string match tt_* $c]} { assert {$tc < 6} "$c: tc_pct $tc (limit 6, i.e. +-3 %)" }
+        set lo 1e9; set hi 0
+        foreach o {iqp_up iqp_dn} {
+            foreach t $::bias_temps {
+                set v [dict get $r ${o}_uA_$t]
+                if {$v < $lo} { set lo $v }; if {$v > $hi} { set hi $v }
+                assert {abs($v - 40) / 40 < 0.10} "$c $o at $t C: $v uA (40 uA +-10 %)"
+            }
+        }
+        puts [format "      %-12s tc %4.2f %%  iqp_up -40/27/125 C %5.2f %5.2f %5.2f  range %5.2f..%5.2f uA" $c $tc \
+            [dict get $r iqp_up_uA_m40] [dict get $r iqp_up_uA_20] [dict get $r iqp_up_uA_125] $lo $hi]
+    }
+}
+test bias_mc30 {
+    # 30 mismatch samples (tt_mm, seed 1) in one deck
+    bench bias_mc mc1 -out [bias_res mc]
+    set r [bias_read bias_mc mc1 [bias_res mc]]
+    assert {[dict get $r n_samples] == 30} "expected 30 MC samples"
+    assert {[dict get $r dev_pct_max] < 5} "MC supply deviation [dict get $r dev_pct_max] %"
+    assert {[dict get $r tc_pct_max] < 8} "MC temperature spread [dict get $r tc_pct_max] %"
     puts ""
     foreach o $::bias_outs {
-        set xs {}
-        foreach f $files {
-            set fh [open $f]; set r [read $fh]; close $fh
-            lappend xs [dict get $r ${o}_uA]
-            assert {[dict get $r dev_pct] < 5} "[file tail $f] dev_pct [dict get $r dev_pct]"
+        set n [dict get $::bias_nom $o]
+        set s [dict get $r ${o}_sigma_pct]
+        assert {$s < 5} "$o MC sigma $s %"
+        foreach k {min max} {
+            set v [dict get $r ${o}_${k}_uA]
+            assert {abs($v - $n) / $n < 0.15} "$o MC $k $v uA"
         }
-        set m [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
-        set s 0; foreach x $xs { set s [expr {$s + ($x-$m)**2}] }
-        set s [expr {sqrt($s / ([llength $xs]-1))}]
-        puts [format "      MC %-8s mean %6.2f uA  sigma %5.2f %%  (8 samples)" $o $m [expr {100*$s/$m}]]
+        puts [format "      MC %-8s mean %6.2f uA  sigma %4.2f %%  min %6.2f max %6.2f  (30 samples)" $o \
+            [dict get $r ${o}_mean_uA] $s [dict get $r ${o}_min_uA] [dict get $r ${o}_max_uA]]
     }
+    puts [format "      MC worst supply dev %4.2f %%, worst tc (iqp, -40/27/125 C) %4.2f %%" \
+        [dict get $r dev_pct_max] [dict get $r tc_pct_max]]
 }
 test bias_startup_short {
     bench bias_startup short -out [bias_res]
@@ -86,4 +116,11 @@ test bias_fault_nostart {
 test bias_fault_nocasc {
     bench bias_supply tt_1v2_27 -fault bias_nocasc -out [bias_res fault]
     spec_fail {bias_supply} -results [bias_fault_tree bias_supply bias_nocasc]
+}
+test bias_fault_noctat {
+    # the CTAT half removed: the temperature check above must catch it
+    bench bias_temp tt_1v2_27 -fault bias_noctat -out [bias_res fault]
+    set r [bias_read bias_temp tt_1v2_27 [bias_fault_tree bias_temp bias_noctat]]
+    assert {[dict get $r tc_pct] >= 6} "CTAT removed but tc_pct [dict get $r tc_pct] < 6"
+    puts [format "\n      noctat: tc %4.1f %%, iqp_up at 27 C %5.2f uA" [dict get $r tc_pct] [dict get $r iqp_up_uA_20]]
 }

@@ -1,20 +1,22 @@
-# bias — constant-gm reference and current distribution (issue 4)
+# bias — temperature-compensated reference and current distribution (issue 4)
 
 `bias.spice`: `.subckt bias vdd vss bias iqp_up iqp_dn ism_up ism_dn isrc_up isrc_dn`.
-SKY130 `sky130_fd_pr` devices only (lvt MOS, `res_high_po_0p35`), 1.2 V (1.1–1.3 V), −40…125 °C.
+SKY130 `sky130_fd_pr` devices only (lvt MOS, `res_high_po_0p35`, vertical
+PNP `pnp_05v5_W3p40L3p40`), 1.2 V (1.1–1.3 V), −40…125 °C.  No ideal elements.
 
 ## Outputs (interface with cells/cp)
 
-Each pin is one cascoded mirror branch.  Polarities and compliance follow `cells/cp/NEEDS.md` (issue 5 -> 4).
+Each pin is one mirror branch of the 5 uA unit.  Polarities and compliance
+follow `cells/cp/NEEDS.md` (issue 5 -> 4).
 
-| pin       | direction                        | value (tt) | devices (unit × m)            | compliance |
+| pin       | direction                        | value (tt, 27 °C) | devices (unit × m)        | compliance |
 |-----------|----------------------------------|-----------:|-------------------------------|-----------|
-| `iqp_up`  | PMOS **source** (into pump)      | 40 uA | xoqu/xcqu, PMOS unit m=8          | V ≤ vdd−0.35 V |
-| `iqp_dn`  | NMOS **sink** (from pump)        | 40 uA | xoqd/xcqd, NMOS unit m=8          | V ≥ 0.35 V |
-| `ism_up`  | NMOS sink                        | 5 uA  | xosu/xcsu, NMOS unit m=1          | V ≥ 0.35 V |
-| `ism_dn`  | PMOS source                      | 5 uA  | xosd/xcsd, PMOS unit m=1          | V ≤ vdd−0.35 V |
-| `isrc_up` | PMOS source                      | 5 uA  | xoru/xcru, PMOS unit m=1          | V ≤ vdd−0.35 V |
-| `isrc_dn` | PMOS source, **not cascoded** | 5 uA | xord, PMOS unit m=4 at 5 uA (weak inversion), own diode MPW m=4 | −2 % at vdd−0.3 V, −4 % at vdd−0.2 V, −15 % at vdd−0.1 V (tt, vdd 1.1 V) |
+| `iqp_up`  | PMOS **source** (into pump)      | 40.4 uA | xoqu/xcqu, PMOS unit m=8          | V ≤ vdd−0.35 V |
+| `iqp_dn`  | NMOS **sink** (from pump)        | 40.4 uA | xoqd/xcqd, NMOS unit m=8          | V ≥ 0.35 V |
+| `ism_up`  | NMOS sink                        | 5.05 uA | xosu/xcsu, NMOS unit m=1          | V ≥ 0.35 V |
+| `ism_dn`  | PMOS source                      | 5.05 uA | xosd/xcsd, PMOS unit m=1          | V ≤ vdd−0.35 V |
+| `isrc_up` | PMOS source                      | 5.05 uA | xoru/xcru, PMOS unit m=1          | V ≤ vdd−0.35 V |
+| `isrc_dn` | PMOS source, **not cascoded**    | 5.05 uA | xord, PMOS W=24 L=4 m=4, own diode MPW m=4 | vs. its value at 0.5 V: −2 % at vdd−0.3 V, −4 % at vdd−0.2 V, −15 % at vdd−0.1 V (tt 27 °C, vdd 1.1 V; ss 125 °C −19 %, ff −40 °C −13 % at vdd−0.1 V) |
 
 Unit = 5 uA.  NMOS unit: `nfet_01v8_lvt` W=8 L=4 (mirror) + W=8 L=1 (cascode,
 gate `vnc`).  PMOS unit: `pfet_01v8_lvt` W=24 L=4 + W=24 L=1 (cascode, gate
@@ -22,93 +24,169 @@ gate `vnc`).  PMOS unit: `pfet_01v8_lvt` W=24 L=4 + W=24 L=1 (cascode, gate
 cascode** (value = m × 5 uA).  A polarity change is a swap of the branch to the
 other device list.  Ask by writing `cells/cp/NEEDS.md`.
 
+All outputs are copies of one unit current, so they share its temperature
+behaviour (below); `iqp_up`/`iqp_dn` are the pump references.
+
 ## Pin `bias` (reference input / trim)
 
-`bias` is the gate/drain of the distribution diode MND (about 0.57 V at tt).
-Left open, the internal constant-gm reference (5 uA into MND) sets every
-output.  A current Iext sourced into the pin adds to the 5 uA, so every output
-scales by (5 uA + Iext)/5 uA (bench: 5 uA in → ×1.95, key `trim_ratio`);
-sinking current lowers them; a large external current overrides the internal
-reference for test.  Tying it to vss turns all outputs off.
+`bias` is the gate/drain of the distribution diode MND (about 0.55 V at tt).
+Left open, the internal reference (5 uA into MND: PTAT half + CTAT half) sets
+every output.  A current Iext sourced into the pin adds to the 5 uA, so every
+output scales by (5 uA + Iext)/5 uA (bench: 5 uA in → ×1.93, key
+`trim_ratio`); sinking current lowers them; a large external current
+overrides the internal reference.  Tying it to vss turns all outputs off.
+This is the trim for the resistor spread (below).
 
 ## Topology
 
-1. **Core** (beta multiplier, K = 4): MN1 (diode, `vn`) and MN2 (m=4) with
-   source resistor R1 = `res_high_po_0p35` l=13.3 um (13.9 kOhm);
-   PMOS mirror MP3/MP4.  All core devices L = 4 um.
+1. **PTAT core** (beta multiplier, K = 4): MN1 (diode, `vn`) and MN2 (m=4)
+   with source resistor R1 = one `res_high_po_0p35` segment, l = 12.7 um;
+   PMOS mirror MP3/MP4.  All core devices L = 4 um.  Core current about
+   5.5 uA at 27 °C, rising with temperature (4.4 / 5.5 / 6.6 uA at −40 / 27 / 125 °C).
 2. **Low-voltage cascodes** for supply rejection within 1.1 V: PMOS cascodes
    (L=1, gate `vpc`) on MP3, MP4 and every PMOS copy; NMOS cascode MC2 (gate
    `vnc`) on MN2 and on every NMOS copy.  `vpc` = high-overdrive PMOS diode
-   MBP (W=1 L=4) fed by MBN (W=2 L=4, ~1.2 uA); `vnc` = NMOS diode MBN2
-   (W=0.42 L=4) fed by a cascoded 1/4-unit PMOS copy.  The mirror devices sit at
-   Vds ≈ 0.25 V independent of vdd; without MC2 the supply deviation is 26–95 %
-   (fault `bias_nocasc`).
-3. **Start-up**: MSU (PMOS W=0.42 L=20, gate `vn`) pulls node `x` high while
-   the core is off (vn = 0); MS1 and MS2 then pull `vp` and `vpc` low (pulling
-   only `vp` is not enough: with `vpc` at vdd the cascodes block the core).
-   Once the core runs, MSD (a core copy, up to 5 uA) holds `x` at vss, MS1/MS2
-   are off, and only MSU's sub-µA current (gate at vn ≈ 0.56 V, L=20) remains.
+   MBP (W=1 L=4) fed by MBN (W=2 L=4); `vnc` = NMOS diode MBN2 (W=0.42 L=4)
+   fed by a cascoded 1/4-unit PMOS copy.  Without MC2 the supply deviation is
+   26–95 % (fault `bias_nocasc`).
+3. **CTAT branch**: I_c = V_EB/R2.  A vertical PNP Q
+   (`pnp_05v5_W3p40L3p40`, base and collector at vss) is biased by an
+   uncascoded 1/4-unit PMOS core copy MPQ (about 1.3 uA, PTAT, which
+   straightens V_EB(T)); V_EB = 0.81 / 0.69 / 0.50 V at −40 / 27 / 125 °C.
+   A 5-transistor OTA (NMOS pair MA1/MA2 W=2 L=4, PMOS mirror MA3/MA4 W=4
+   L=2, tail MT = core NMOS copy W=2 L=4, about 1.3 uA) forces node `f` to
+   V_EB through PMOS MR (W=24 L=2 m=2) into R2 = **10 series segments of the
+   same `res_high_po_0p35` l = 12.7 um** (about 150 kOhm): I_c ≈ 4.4 uA at
+   27 °C.  `f` is on the OTA's diode side, so the loop through MR is negative.
+   Compensation: PMOS gate capacitor MCC (W=40 L=10, gate `o`, inverted) on
+   the OTA output.  Loop gain 32–59 dB, unity gain 2.0–8.6 MHz, **phase margin
+   ≥ 66°** over tt/ss/ff/sf/fs × −40/125 °C × 1.1/1.2/1.3 V (ac, loop broken at
+   MA1's gate).  MR is wide (VSG low) so the OTA output keeps its pair out of
+   triode at 1.1 V, −40 °C, slow PMOS; OTA error f − V_EB ≤ 6.5 mV there,
+   ≤ 2 mV elsewhere.
+4. **Unit current** into MND (pin `bias`) = PTAT half copy (MPC, W=12 L=4 of
+   the W=24 core device, cascoded) + CTAT half copy (MRC, W=24 L=2 m=1 of the
+   m=2 MR, cascoded).  The weights (about 0.53 PTAT : 0.47 CTAT) were set for
+   zero first-order tempco at the middle of the range: R1 sets the PTAT part,
+   R2 = 10 × R1 segments the CTAT part.
+5. **Start-up**: MSU (PMOS W=0.42 L=20, gate `vn`) pulls node `x` high while
+   the core is off (vn = 0); MS1 and MS2 then pull `vp` and `vpc` low.  Once
+   the core runs, MSD (a core copy) holds `x` at vss and MS1/MS2 are off.
    The zero-current state cannot persist: in it vn = 0, so MSU is fully on and
-   nothing pulls `x` down.  With MSU held off (fault `bias_nostart`) the cell
-   stays at zero current (start_ok 0), which shows the start-up is needed.
-4. **Distribution**: cascoded PMOS copy → NMOS diode MND (pin `bias`) → NMOS
-   outputs; cascoded NMOS copy → cascoded PMOS diode (`vpd`) → PMOS outputs.
+   nothing pulls `x` down (fault `bias_nostart`: start_ok 0).  The CTAT loop
+   needs no start-up of its own: its tail and the PNP bias come from the core,
+   and with MR off (`f` = 0) MA1 is off, the whole tail flows in MA2 and pulls
+   `o` low, which turns MR on; from the all-zero state `o` starts low (MR on).
+6. **Distribution**: MND (NMOS diode, pin `bias`) → NMOS outputs and a
+   cascoded NMOS copy → cascoded PMOS diode (`vpd`) → PMOS outputs;
+   a second NMOS copy → PMOS diode MPW (`vpw`) → uncascoded `isrc_dn`.
 
-## Resistor choice and tempco
+### Resistors (layout)
+All 11 resistors are the same kit device, `sky130_fd_pr__res_high_po_0p35`,
+**l = 12.7 um each**, body at vss: R1 = 1 segment (`xr1`), R2 = 10 in series
+(`xr2_1`…`xr2_10`).  Equal segments make R2/R1 a matched integer ratio
+(heads included).  Measured tempco of `res_high_po_0p35` (l = 13.3, tt, 0.5 V):
+13.81 / 14.20 / 15.02 kOhm at −40 / 27 / 125 °C, **+516 ppm/K**.
+`res_xhigh_po_0p35` simulated at 97.88 / 97.88 / 97.84 kOhm: **≈ 0 ppm/K** —
+the ngspice model does not apply the card's tempco, so a design tuned on it
+would not hold in silicon; it is not used.
 
-`res_high_po_0p35` (325 Ohm/sq, l = 13.3 um): its positive tempco partly
-offsets the PTAT tendency of a constant-gm current (I ∝ T/R in weak inversion,
-1/(µR²) in strong), and 13 um is long enough that end (head) resistance and
-width variation do not dominate.  Measured (tt, op at 0.1 V): 13.52 k (−40 °C),
-13.90 k (27 °C), 14.71 k (125 °C): **+520 ppm/K**.  `res_xhigh_po_0p35` would
-need only l ≈ 2.2 um for the same R (head-dominated, poor matching); in this
-ngspice model it simulated at ≈ −15 ppm/K (its behavioural body resistor does
-not apply the model card's tc1), which would make the current still more PTAT.
+## Temperature behaviour (bench `bias_temp`, 12 points −40…125 °C)
 
-## Measured (schematic, `make check T='bias_*'`)
+`tc_pct` = (max − min)/mean × 100 over temperature (so ±tc/2 about the mean).
+
+| corner (process, vdd) | iqp_up −40 / 27 / 125 °C (uA) | range over T (uA) | tc_pct |
+|---|---|---|---|
+| tt 1.2 V | 39.19 / 40.38 / 39.37 | 39.19..40.41 | **3.06 %** (±1.5 %) |
+| tt 1.1 / 1.3 V | | 39.17..40.46 / 39.03..40.29 | 3.24 / 3.16 % |
+| ss 1.1 / 1.2 / 1.3 V | | 40.87..42.26 / 40.79..42.28 / 40.62..42.16 | 3.33 / 3.57 / 3.70 % |
+| ff 1.1 / 1.2 / 1.3 V | | 37.55..38.67 / 37.59..38.59 / 37.44..38.48 | 3.08 / 2.76 / 2.74 % |
+| sf 1.1 / 1.2 / 1.3 V | | 38.56..40.17 / 38.84..40.18 / 38.69..40.05 | 4.05 / 3.38 / 3.44 % |
+| fs 1.1 / 1.2 / 1.3 V | | 39.68..40.61 / 39.50..40.63 / 39.34..40.63 | 2.32 / 2.81 / 3.19 % |
+
+The residual is a bow (maximum near 35 °C, ends about 1.5 % lower): the
+constant-gm current is concave in T, V_EB/R2 nearly linear.  The previous
+(uncompensated) reference was ±21 % (31.9 / 40.0 / 48.5 uA).
+
+**Process** (MOS corners, nominal resistors): every output over all 15
+process × supply corners and −40…125 °C lies in **37.4…42.3 uA, −6.4 % /
++5.7 %** about 40 uA (ss high: slower mobility raises the constant-gm part).
+**Resistor corners** (the corner set has nominal resistors; measured
+separately with the kit's `hh`/`ll` libraries, ±13.8 % sheet resistance of
+`res_high_po`): tt-MOS mean over T **33.7 uA (hh, −16 %) / 49.4 uA (ll,
++24 %)**, tc 3.8 / 4.5 %.  Any resistor-defined reference moves like this;
+the `bias` pin (trim) or the pump's calibration covers it.
+
+**Monte Carlo** (bench `bias_mc`, 30 mismatch samples, tt_mm, seed 1):
+sigma 2.85 % (iqp_up), 2.91 % (iqp_dn), 2.7–4.0 % (5 uA outputs), range
+iqp_up 38.65…42.07 uA; worst per-sample temperature spread (−40/27/125 °C)
+4.05 %; worst per-sample supply deviation 0.82 %.  Most of the sigma is
+common to all outputs (core pair and mirror, MR/MRC copy, MND).
+
+## Measured (schematic, `make check T='bias*'`; full grid run by hand)
 
 | figure | value |
 |--------|-------|
-| outputs at tt_1v2_27 | 40.0 / 40.0 / 5.00 ×4 uA |
-| supply deviation, 1.1–1.3 V (`dev_pct`, limit 5 %) | 1.60 % tt; worst 2.00 % tt_1v2_m40, 1.92 % ff_1v3_m40 (set by the uncascoded isrc_dn; the cascoded outputs are ≤ 1.5 %) |
-| start-up, 1 ns and 1 ms ramps to 1.1 and 1.3 V (limit 10 us) | worst 1.05 us (sf_1v2_27); start_ok 1 at all short corners |
-| line step ±100 mV (10 ns edge) | peak 5.1 % tt, 6.3 % ff_1v3_m40 (isrc_dn); settles (1 %) in ≤ 0.21 us |
-| reference Iq (supply current minus PMOS outputs) | 27.8 uA tt, 35.4 uA ss_1v1_125 (incl. the extra 5 uA isrc_dn diode branch) |
-| whole block from vdd incl. output branches | ≈ 28 + 55 uA (PMOS sources); NMOS sinks draw 45 uA more through the pump |
-| temperature, tt 1.2 V | iqp 31.9 uA (−40 °C), 40.0 (27), 48.5 (125): ±21 % (PTAT) |
-| process (corners, 27 °C) | sf/fs within 0.1 % of tt |
-| MC, 8 fixed seeds (tt_mm) | sigma ≈ 3.5–4.4 % per output (mostly common to all outputs: the reference) |
+| outputs at tt_1v2_27 | 40.4 / 40.4 / 5.05 ×4 uA |
+| supply deviation, 1.1–1.3 V (`dev_pct`, limit 5 %) | 0.77 % tt; **worst 1.31 %** over all 45 corners (fs_1v1_125) |
+| start-up, 1 ns and 1 ms ramps to 1.1 and 1.3 V (limit 10 us) | **worst 1.69 us** (ss_*_125) over all 45 corners; start_ok 1 at all 45 |
+| line step ±100 mV (10 ns edge) | peak 5.1 % tt, 7.7 % ss_1v1_125; settles (1 %) in ≤ 0.11 us |
+| reference Iq (supply current minus PMOS outputs) | **36.3 uA** tt (32.5…38.6 uA over 45 corners) |
+| whole block from vdd incl. output branches | ≈ 36 + 55 uA (PMOS sources); the NMOS sinks draw 45 uA more through the pump |
 
-The corner's own supply is used by `bias_supply` only for naming; the sweep
-always covers 1.1–1.3 V.  `bias_startup` and `bias_linestep` apply fixed
-supply waveforms (the corner sets process and temperature).
+Iq of the reference, by branch (tt): core 2 × 5.5, cascode biases 2.5, PNP
+bias 1.3, OTA 1.3, CTAT branch 4.4, unit sum (MND) 5, `vpd` diode 5, `vpw`
+diode 5 uA.
+
+`bias_supply` uses the corner only for process and temperature; the sweep
+always covers 1.1–1.3 V.  `bias_temp` uses the corner's process and supply;
+its own temperature is ignored.  `bias_startup`, `bias_linestep` apply fixed
+supply waveforms.
 
 ## Benches
 
 - `bias_supply`: dc sweep vdd 1.1..1.3 V (10 mV), sinks at 0.4 V, sources at
-  0.7 V.  Keys: `dev_pct` (max over outputs of (max−min)/mean·100),
-  `<out>_uA` at 1.2 V, `<out>_dev_pct`, `iq_ref_uA`, `trim_ratio`.  Also run
-  at `mc` corners (`.option seed=@SEED@`, tt_mm).
-- `bias_startup`: four copies from the zero state (`uic`): 0→1.1 and 0→1.3 V in
-  1 ns and in 1 ms (the full 1 ms; gear integration, about 10 s CPU).
-  `tstart_us` = worst over copies and outputs of (last time the output is
-  outside ±2 % of its final value) − (time the ramp reaches its final value),
-  clipped at 0.  `start_ok` = 1 only if all 24 outputs end above 50 % of
-  nominal and settled before the last 2 us.
-- `bias_linestep`: 1.2→1.3→1.2→1.1→1.2 V steps at 10/30/50/70 us.  Keys
-  `<out>_pk_pct`, `<out>_ts_us`, `ls_pk_pct`, `ls_ts_us`.
+  0.7 V.  Keys: `dev_pct`, `<out>_uA` at 1.2 V, `<out>_dev_pct`,
+  `iq_ref_uA`, `trim_ratio`.
+- `bias_temp`: operating points at −40, −25, …, 125 °C (`option temp`) in one
+  deck.  Keys: `<out>_uA_<T>` (T = m40 … 125), `<out>_tc_pct`,
+  `<out>_mean_uA`, `iq_ref_uA_<T>`, `tc_pct` (worst of iqp_up, iqp_dn).
+- `bias_mc`: 30 instances in one deck (tt_mm draws per instance at parse,
+  `.option seed=@SEED@`), values from transients (27 °C at 1.2/1.1/1.3 V,
+  then −40 and 125 °C at 1.2 V).  Keys: `<out>_uA_s<k>`, `<out>_mean_uA`,
+  `<out>_sigma_pct`, `<out>_min_uA`, `<out>_max_uA`, `dev_pct_max`,
+  `tc_pct_max`, `n_samples`.  About 25–45 s CPU.
+- `bias_startup`: four copies from the zero state (`uic`): 0→1.1 and 0→1.3 V
+  in 1 ns and in 1 ms.  `tstart_us`, `start_ok`, `n_out_ok`.
+- `bias_linestep`: 1.2→1.3→1.2→1.1→1.2 V steps.  `<out>_pk_pct`,
+  `<out>_ts_us`, `ls_pk_pct`, `ls_ts_us`.
 
-Tests: `tests/20_bias.test.tcl` (about 41 s on 8 cores, about 160 s CPU, so about 80–90 s on 2 cores).
+Tests (`tests/20_bias.test.tcl`): `bias_supply_short`, `bias_temp_short`
+(tc_pct < 6 at tt, every iqp value within 40 uA ± 10 % at every short
+corner), `bias_mc30`, `bias_startup_short`, `bias_linestep`, and the faults
+`bias_fault_nostart`, `bias_fault_nocasc`, `bias_fault_noctat` (CTAT copy
+off: tc_pct 42 %, must fail the tc_pct < 6 check).  About 140 s CPU, so
+about 70–80 s on 2 cores.
+
+## Simulator note (for decks that include this cell)
+
+The CTAT loop sits behind the core, and ngspice's Newton iteration converges
+slowly on the combination: an operating point from scratch needs gmin
+stepping (about 1 500 iterations, +0.5 s for one instance), and every point
+of a `dc` sweep does too (the predictor of the sweep starts far off).
+Transients are unaffected (normal step counts).  Decks with many instances
+(MC) should take DC values from a transient, as `bias_mc` does.
 
 ## Open points
 
-- The currents are PTAT (±21 % over −40…125 °C at tt).  The pump's `icp_tt`
-  row (±5 % at every tt corner, incl. −40 and 125 °C) cannot be met from this
-  reference alone; a CTAT (VGS/R) component added to the unit current, or a
-  trimmed ratio in the pump, is needed.
-- isrc_dn compliance: NEEDS.md asks for saturation up to vdd−0.1 V; measured −15 %
-  there (−4 % at vdd−0.2 V).  More width (deeper weak inversion) or a lower
-  unit current on that branch would help.
-- NEEDS.md asks iqp_up within ±4 % at tt: met at 27 °C (40.0 uA) but not
-  over temperature (PTAT, above).
-- Layout (`bias.tcl`), LVS and PEX are not done.
+- isrc_dn compliance: NEEDS.md asks for saturation up to vdd−0.1 V; measured
+  −15 % there (−4 % at vdd−0.2 V).  Shorter L is worse (DIBL: −26 % at L=1);
+  L=8 with twice the width gives −10 % at four times the area.  The limit is
+  weak/moderate inversion physics at 0.1 V (≈ 3 U_T at 125 °C); a pump-side
+  fix (tail from a cascoded source or an input CM ≤ vdd − 0.2 V) is cheaper.
+- Resistor corners (±14 % sheet) move all outputs −16 % / +24 %: trim through
+  the `bias` pin or the pump's calibration loop.
+- Area: the layout engineer measures the bias at two thirds of the block
+  (22 PMOS W=24 L=4, the 40/10 MOS capacitor).  If the pump's needs shrink
+  (e.g. one up source and one down sink plus small tails), the output and
+  distribution devices go with them.
