@@ -144,6 +144,11 @@ proc report {ok what} { if {!$ok} { incr ::nfail }; puts [format "  %-4s %s" [ex
 set devs [nl::flatten [nl::read $o(-spice)] $cell]
 set D {}; foreach d $devs { dict set D [dict get $d name] $d }
 proc units_of {dev} { set out {}; dict for {n b} $::insts { if {[string match "${dev}__*" $n]} { lappend out $b } }; return $out }
+# MIM capacitors (met3/met4 over field) are no substrate devices: no ring
+set capinst {}
+foreach d $devs { if {[dict get $d type] eq "cap"} { foreach n [dict keys $::insts] { if {[string match "[dict get $d name]__*" $n]} { dict set capinst $n 1 } } } }
+set devs [lmap d $devs { if {[dict get $d type] eq "cap"} continue; set d }]
+foreach n [dict keys $capinst] { dict unset ::insts $n }
 set digital $lay::digital
 if {$cell in $digital} { foreach d $devs { lappend digital [dict get $d origin] } }
 set an {}; set dg {}

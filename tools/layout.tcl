@@ -189,6 +189,12 @@ if {"lvs" in $steps} {
                 dict incr have "$mdl [format %.3f $ll] [format %.3f $wi.$wf]"
                 continue
             }
+            # MIM capacitors: count per model, L and W
+            if {[regexp {^x\S*\s+\S+\s+\S+\s+(sky130_fd_pr__cap_mim_m3_\d)\s+(.*)$} $l -> mdl pr]} {
+                regexp {(?:^|\s)l=(\S+)} $pr -> ll; regexp {(?:^|\s)w=(\S+)} $pr -> w
+                dict incr have "$mdl [format %.3f $ll] [format %.3f $w]"
+                continue
+            }
             # fixed bipolar devices: count per model
             if {[regexp {^x\S*\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__pnp_\S+)} $l -> mdl]} {
                 dict incr have "$mdl 0.000 0.000"

@@ -47,6 +47,7 @@ namespace eval eng {
         gap 0.34 dgap 0.30 ringm 0.35 ringw 0.5 nwov 0.2 secgap 0.7 blkgap 0.6 ringgap 0.7
         tw 0.30 tww 0.6 tsp 0.18 tmarg 0.40 minsep 0.41 ext 0.3 vext 0.04
         trw 0.6 trww 1.6 trbw 1.0 trsp 0.4 pinh 1.0 stub 0.26 strapsp 30.0 newline 4.0
+        nwsp 1.4 capsp 1.2 cw 0.6 lane0 0.8 lanep 1.0 lumax 22.0 tapchh 1.4
     }
 }
 
@@ -121,6 +122,20 @@ proc eng::resgeom {R} {
     # keep-out around the body (implant spacing: rpm.3/rpm.6/poly.9)
     return [dict create w [expr {($by2-$by1)/200.0 + 2*$px}] h [expr {($bx2-$bx1)/200.0 + 2*$py}] terms $terms rot 90 pad [list $px $py]]
 }
+# MIM capacitor (kit generator): bbox, bottom plate (met3) and top-plate
+# contact (mimcapcontact, under the met4 top plate), in microns from the
+# lower-left of the bbox
+proc eng::capgeom {R} {
+    set all {}; dict for {k v} $R { lappend all {*}$v }
+    lassign [rbbox $all] bx1 by1 bx2 by2
+    set rel {}
+    foreach k {metal3 mimcapcontact} {
+        lassign [rbbox [dict get $R $k]] a b c d
+        dict set rel $k [list [expr {($a-$bx1)/200.0}] [expr {($b-$by1)/200.0}] [expr {($c-$bx1)/200.0}] [expr {($d-$by1)/200.0}]]
+    }
+    return [dict create w [expr {($bx2-$bx1)/200.0}] h [expr {($by2-$by1)/200.0}] terms {} rot 0 \
+        m3 [dict get $rel metal3] plate [dict get $rel mimcapcontact]]
+}
 # fixed kit devices (placed by the kit generator, not parametrised): generator
 # name, size, and stub points {x y0 dir ?li?} per terminal in microns from
 # the lower-left; "li" terminals get an mcon on the device's li ring at
@@ -132,10 +147,17 @@ namespace eval eng {
             terms {e {3.35 3.35 up} bs {4.61 5.405 up li} c {1.99 6.14 up li}}}
     }
 }
+# line kind of a block: n, p (n-well on the main supply) or p:BULK (its own
+# n-well)
+proc eng::linekind {kind bulk supplies} {
+    if {$kind ne "p" || $bulk eq [lindex $supplies 0]} { return $kind }
+    return "p:$bulk"
+}
 proc eng::isfixed {model} { variable fixed; return [dict exists $fixed $model] }
 proc eng::key {d} {
     if {[dict get $d type] eq "res"} { return [list [dict get $d model] [dict get $d w] [dict get $d l]] }
     if {[dict get $d type] eq "bjt"} { return [list [dict get $d model] 0 0] }
+    if {[dict get $d type] eq "cap"} { return [list [dict get $d model] [dict get $d w] [dict get $d l]] }
     return [list [dict get $d model] [lindex [nl::units $d $lay::wfold] 1] [dict get $d l]]
 }
 proc eng::gen {name key} {
@@ -143,6 +165,8 @@ proc eng::gen {name key} {
     variable fixed
     if {[isfixed $model]} {
         magic::gencell sky130::[dict get $fixed $model gen] $name
+    } elseif {[nl::iscap $model]} {
+        magic::gencell sky130::$model $name w $w l $l m 1 nx 1 ny 1
     } elseif {[nl::isres $model]} {
         magic::gencell sky130::$model $name w $w l $l m 1 nx 1 guard 0
     } else {
@@ -174,6 +198,7 @@ proc eng::probe {keys top tmpdir} {
         select clear
         set R [cellrects $child _probe $tmpdir]
         load _probe
+        if {[nl::iscap [lindex $k 0]]} { dict set gcache $k [capgeom $R]; continue }
         dict set gcache $k [expr {[nl::isres [lindex $k 0]] ? [resgeom $R] : [fetgeom $R]}]
     }
     load $top
@@ -290,7 +315,7 @@ proc eng::pack {blocks order D Wc X0 nlf} {
     set lines {}; set fill {}; set pl {}
     foreach {sec kind} $order {
         set mine {}
-        dict for {bid b} $blocks { if {[dict get $b sec] eq $sec && [dict get $b kind] eq $kind && ![dict get $b digital]} { lappend mine $bid } }
+        dict for {bid b} $blocks { if {[dict get $b sec] eq $sec && [dict get $b lk] eq $kind && ![dict get $b digital]} { lappend mine $bid } }
         if {![llength $mine]} continue
         set info {}
         foreach bid $mine {
@@ -415,7 +440,12 @@ proc eng::build {cell spice args} {
     set digital $o(-digital)
     if {$cell in $digital} { foreach d $devs { lappend digital [dict get $d origin] } }
     set an {}; set dg {}
-    foreach d [dict values $D] { if {[dict get $d origin] in $digital} { lappend dg $d } else { lappend an $d } }
+    # MIM capacitors sit in a column beside the array (met3/met4 only)
+    set caps {}
+    foreach d [dict values $D] {
+        if {[dict get $d type] eq "cap"} { lappend caps [dict get $d name]; continue }
+        if {[dict get $d origin] in $digital} { lappend dg $d } else { lappend an $d }
+    }
     set mixed [expr {[llength $an] && [llength $dg]}]
     proc ::eng::nunits {d} { lindex [nl::units $d $lay::wfold] 0 }
     proc ::eng::kindof {d} { expr {[dict get $d type] in {res bjt} ? "n" : [nl::kind [dict get $d model]]} }
@@ -425,6 +455,7 @@ proc eng::build {cell spice args} {
     proc ::eng::mkblock {args} {
         set b [dict create ring 1 matched 0 digital 0 even 0 dl 0 dummies 0 strip 0]
         foreach {k v} $args { dict set b $k $v }
+        if {![dict exists $b lk]} { dict set b lk [dict get $b kind] }
         return $b
     }
     set groups [nl::groups $an $o(-supplies)]
@@ -434,18 +465,22 @@ proc eng::build {cell spice args} {
         foreach n $g { lappend counts [list $n [nunits [dict get $D $n]]] }
         set d0 [dict get $D [lindex $g 0]]
         dict set blocks [incr bi] [mkblock sec analog kind [kindof $d0] bulk [dict get $d0 b] matched 1 \
-            units [cc_order $counts] dl [dict get $d0 l] name [join $g _] dummies $o(-dummies)]
+            units [cc_order $counts] dl [dict get $d0 l] name [join $g _] dummies $o(-dummies) \
+            lk [linekind [kindof $d0] [dict get $d0 b] $o(-supplies)]]
     }
     set rest {}
     foreach d $an {
         if {[dict get $d name] in $grouped} continue
-        dict lappend rest "[kindof $d] [dict get $d b]" [dict get $d name]
+        # thick-oxide (3.3/5 V) devices get blocks of their own
+        set ox [expr {[regexp {_0[35]v[0-9]_} [dict get $d model]] ? "mv" : "lv"}]
+        dict lappend rest "[kindof $d] [dict get $d b] $ox" [dict get $d name]
     }
     foreach kb [lsort [dict keys $rest]] {
-        lassign $kb k b
+        lassign $kb k b ox
         set units {}
         foreach n [dict get $rest $kb] { for {set i 0} {$i < [nunits [dict get $D $n]]} {incr i} { lappend units $n } }
-        dict set blocks [incr bi] [mkblock sec analog kind $k bulk $b units $units name misc_${k}_$b]
+        dict set blocks [incr bi] [mkblock sec analog kind $k bulk $b units $units name misc_${k}_${b}[expr {$ox eq "mv" ? "_mv" : ""}] \
+            lk [linekind $k $b $o(-supplies)]]
     }
     set dgN {}; set dgP {}; set dbulk {}
     foreach d $dg {
@@ -466,7 +501,7 @@ proc eng::build {cell spice args} {
     foreach s $sections { dict set secring $s [expr {$mixed || $s eq "digital"}] }
     set X0 [expr {[llength $dg] ? $C(secgap) + $C(ringw) : 0.0}]
     set area 0.0
-    foreach d [dict values $D] { set g [geo [key $d]]; set area [expr {$area + [nunits $d]*([dict get $g w]+0.5)*([dict get $g h]+0.5)}] }
+    foreach d [dict values $D] { if {[dict get $d type] eq "cap"} continue; set g [geo [key $d]]; set area [expr {$area + [nunits $d]*([dict get $g w]+0.5)*([dict get $g h]+0.5)}] }
     set minw 0.0
     dict for {bid b} $blocks {
         foreach u [dict get $b units] { set minw [expr {max($minw, [dict get [geo [key [dict get $D $u]]] w] + 2*[bmargin $b] + 2*([dict get $b dl]+$C(dgap)))}] }
@@ -481,7 +516,7 @@ proc eng::build {cell spice args} {
     foreach Wc $cands {
       foreach nlf {0.0 0.3 0.6} {
         # a plan whose channel constraints are cyclic is dropped
-        if {[catch {plan $blocks $D $ports $sections $secring $dgN $dgP $dbulk $Wc $X0 $o(-wide) $nlf} p]} {
+        if {[catch {plan $blocks $D $ports $sections $secring $dgN $dgP $dbulk $Wc $X0 $o(-wide) $nlf $caps} p]} {
             if {![string match "*cyclic vertical*" $p]} { error $p $::errorInfo }
             puts [format "ENG plan width %.1f/%.1f: dropped (%s)" $Wc $nlf $p]
             continue
@@ -515,7 +550,7 @@ proc eng::build {cell spice args} {
 }
 
 # full placement and routing plan for cell width Wc (no drawing)
-proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf} {
+proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf {caps {}}} {
     variable C
     # ---- lines
     set lines {}; set pl {}
@@ -553,7 +588,13 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf} {
                 }
             }
         } else {
-            lassign [pack $blocks [list $sec n $sec p] $D $Wc $X0 $nlf] ls p
+            # line kinds: n, p (n-well on the main supply), then one kind per
+            # other p bulk (own n-well, at n-well spacing from the others)
+            set ks {}
+            dict for {bid b} $blocks { if {[dict get $b sec] eq $sec && ![dict get $b digital]} { dict set ks [dict get $b lk] 1 } }
+            set order [list $sec n $sec p]
+            foreach k [lsort [dict keys $ks]] { if {$k ni {n p}} { lappend order $sec $k } }
+            lassign [pack $blocks $order $D $Wc $X0 $nlf] ls p
             set off [llength $lines]
             foreach l $ls { lappend lines $l }
             dict for {bid v} $p { dict set v line0 [expr {[dict get $v line0]+$off}]; dict set pl $bid $v }
@@ -625,12 +666,18 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf} {
         dict for {c ss} $side { foreach s $ss { dict set nch [lindex $s 0] $c 1; dict lappend nxs [lindex $s 0] [lindex $s 1] } }
     }
     # ---- trunks {net x w lo hi}
+    set capnets {}
+    foreach n $caps { dict set capnets [dict get $D $n d] 1; dict set capnets [dict get $D $n s] 1 }
     set want {}
     foreach net [dict keys $nch] {
         set cs [lsort -integer [dict keys [dict get $nch $net]]]
         set isport [expr {$net in $ports}]
-        if {[llength $cs] < 2 && !$isport} continue
+        # a net of a MIM cap: its trunk is reserved over the full height
+        # (met4 wires to the cap column leave it at any height)
+        set iscap [dict exists $capnets $net]
+        if {[llength $cs] < 2 && !$isport && !$iscap} continue
         set lo [lindex $cs 0]; set hi [expr {$isport ? $NC : [lindex $cs end]}]
+        if {$iscap} { set lo 0; set hi $NC }
         set xs [lsort -real [dict get $nxs $net]]
         if {$net in $wide} {
             set span [expr {[lindex $xs end]-[lindex $xs 0]}]
@@ -643,6 +690,7 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf} {
         }
     }
     foreach p $ports { if {![dict exists $nch $p]} { error "eng: port $p is not connected to any device" } }
+    foreach n [dict keys $capnets] { if {![dict exists $nch $n]} { error "eng: net $n connects only capacitors" } }
     # wide trunks first, then by x
     set want [lsort -real -index 1 $want]
     set want [lsort -real -decreasing -index 2 $want]
@@ -746,6 +794,24 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf} {
         dict set chtracks $c [tracks_le $iv $below $c]
         dict set chiv $c $iv
     }
+    # ---- latch-up: in a tall block (several lines) tap bars run through
+    # interior channels so that no diffusion is farther than about 12 um
+    # from a tap (LU.2/LU.3: 15 um); tapch: channel -> {kind x1 x2}
+    set tapch {}
+    dict for {bid v} $pl {
+        set b [dict get $blocks $bid]
+        if {![dict get $b ring] || [dict get $v nlines] < 2} continue
+        set l0 [dict get $v line0]; set l1 [expr {$l0+[dict get $v nlines]-1}]
+        set run 0.0
+        for {set j $l0} {$j <= $l1} {incr j} {
+            set lh [lindex $lines $j 2]
+            if {$j > $l0 && $run + $lh + 1.5 > $C(lumax)} {
+                dict set tapch $j [list [dict get $b kind] [dict get $v x0] [expr {[dict get $v x0]+[dict get $v w]}]]
+                set run 0.0
+            }
+            set run [expr {$run + $lh + 1.5}]
+        }
+    }
     # ---- vertical: channel heights, line positions
     # ring depth above/below each line
     set dtop [lrepeat $L 0.0]; set dbot [lrepeat $L 0.0]; set rung [lrepeat $L 0]
@@ -783,11 +849,15 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf} {
             set secedge [expr {[lsearch -exact $secl1 [expr {$c-1}]] >= 0 || [lsearch -exact $secl0 $c] >= 0}]
             if {$dl == 0 && $du == 0} { set g 0.4 } elseif {$kb eq $ka && $sb eq $sa && !$secedge} {
                 set g 0.4
-                if {$kb eq "p"} { set dl [expr {max(0,$dl-$C(nwov))}]; set du [expr {max(0,$du-$C(nwov))}] }
+                if {[string match p* $kb]} { set dl [expr {max(0,$dl-$C(nwov))}]; set du [expr {max(0,$du-$C(nwov))}] }
+            } elseif {[string match p* $kb] && [string match p* $ka] && $kb ne $ka} {
+                # n-wells on different nets (nwell.2a 1.27)
+                set g $C(nwsp)
             } else { set g $C(ringgap) }
             set rh [expr {$dl + $du + $g}]
         }
         set h [r2 [expr {max($th, $rh)}]]
+        if {[dict exists $tapch $c]} { set h [expr {max($h, $C(tapchh))}] }
         # tracks centred in the channel when rings need more room
         set off [r2 [expr {($h - $th)/2.0}]]
         dict for {n y} $ty { dict set ty $n [expr {$y + $off}] }
@@ -807,9 +877,77 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf} {
     dict for {sec si} $secinfo { if {[dict get $si ring]} { set x1 [expr {min($x1,[dict get $si x1])}]; set x2 [expr {max($x2,[dict get $si x2])}] } }
     foreach t $trunks { lassign $t net x w; set x1 [expr {min($x1,$x-$w/2)}]; set x2 [expr {max($x2,$x+$w/2)}] }
     dict for {c iv} $chiv { dict for {n v} $iv { set x1 [expr {min($x1,[lindex $v 0])}]; set x2 [expr {max($x2,[lindex $v 1])}] } }
+    # ---- MIM caps: a row below the array, under met4 lanes (one per cap
+    # net) at y < 0.  A cap net's trunk (reserved over the full height) runs
+    # down to its lane (via3); from the lane a met3 stub (via3) drops to
+    # the cap: onto its met3 bottom plate, or, for the top plate, to a via3
+    # just above the cap whose met4 runs onto the plate.
+    # capl {unit key x y}; capr: lanes {net y xa xb}, stubs {net role x ylane}, trext {net x w ylane}
+    set capl {}; set ybot 0.0; set capr {}
+    if {[llength $caps]} {
+        set cnets {}
+        foreach n $caps { foreach r {d s} { set nn [dict get $D $n $r]; if {$nn ni $cnets} { lappend cnets $nn } } }
+        set lane {}; set i 0
+        foreach nn $cnets { dict set lane $nn [expr {-($C(lane0) + $i*$C(lanep))}]; incr i }
+        set yL [expr {-($C(lane0) + ($i-1)*$C(lanep))}]
+        set yct [r2 [expr {$yL - 2.5}]]
+        # cap units left to right
+        set x [expr {$x1 + 0.5}]; set hmax 0.0; set cu {}
+        foreach n $caps {
+            set d [dict get $D $n]; set k [key $d]; set g [geo $k]
+            for {set i 1} {$i <= [nunits $d]} {incr i} {
+                lappend capl [list ${n}__$i $k [r2 $x] [r2 [expr {$yct - [dict get $g h]}]]]
+                lappend cu [list $n [r2 $x] $g]
+                set x [expr {$x + [dict get $g w] + $C(capsp)}]
+                set hmax [expr {max($hmax, [dict get $g h])}]
+            }
+        }
+        set x2 [expr {max($x2, $x - $C(capsp))}]
+        set ybot [r2 [expr {$yct - $hmax}]]
+        # each cap net's trunk: the one nearest its caps
+        set trx {}
+        foreach nn $cnets {
+            set xs {}
+            foreach c $cu { lassign $c n cx g; if {$nn in [list [dict get $D $n d] [dict get $D $n s]]} { lappend xs [expr {$cx + [dict get $g w]/2}] } }
+            set xm [expr {[tcl::mathop::+ {*}$xs]/[llength $xs]}]
+            set best ""
+            foreach t $trunks { lassign $t tn tx tw; if {$tn eq $nn && ($best eq "" || abs($tx-$xm) < abs([lindex $best 0]-$xm))} { set best [list $tx $tw] } }
+            if {$best eq ""} { error "eng: cap net $nn has no trunk" }
+            dict set trx $nn $best
+            lappend capr [list trext $nn {*}$best [dict get $lane $nn]]
+        }
+        # stub x: inside the terminal's range, clear of the cap-net trunks
+        # and of the other stubs
+        set used {}
+        foreach c $cu {
+            lassign $c n cx g
+            lassign [dict get $g plate] px1 py1 px2 py2
+            lassign [dict get $g m3] mx1 my1 mx2 my2
+            foreach role {d s} lo [list [expr {$cx+$px1+0.6}] [expr {$cx+$mx1+0.6}]] hi [list [expr {$cx+$px2-0.6}] [expr {$cx+$mx2-0.6}]] pref [list [expr {$cx+$px1+0.6}] [expr {$cx+$mx2-0.6}]] {
+                set nn [dict get $D $n $role]
+                set best ""
+                for {set xx $lo} {$xx <= $hi + 1e-6} {set xx [expr {$xx + 0.05}]} {
+                    set ok 1
+                    dict for {tn tv} $trx { lassign $tv tx tw; if {abs($xx-$tx) < $tw/2 + 0.9} { set ok 0; break } }
+                    if {$ok} { foreach u $used { if {abs($xx-$u) < 1.5} { set ok 0; break } } }
+                    if {$ok && ($best eq "" || abs($xx-$pref) < abs($best-$pref))} { set best $xx }
+                }
+                if {$best eq ""} { error "eng: cap $n: no free stub position for $role" }
+                set best [r2 $best]
+                lappend used $best
+                lappend capr [list stub $nn $role $best [dict get $lane $nn] $yct]
+            }
+        }
+        # lanes span their trunk and stubs
+        foreach nn $cnets {
+            set xs [list [lindex [dict get $trx $nn] 0]]
+            foreach s $capr { if {[lindex $s 0] eq "stub" && [lindex $s 1] eq $nn} { lappend xs [lindex $s 3] } }
+            lappend capr [list lane $nn [dict get $lane $nn] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+    }
     return [dict create over $over overst $overst lines $lines pl $pl blocks $blocks secinfo $secinfo units $units dummies $dummies ties $ties \
         lower $lower upper $upper trunks $trunks chiv $chiv tys $tys chy $chy chH $chH ly $ly ytop $ytop \
-        bbox [list $x1 0.0 $x2 $ytop] L $L]
+        bbox [list $x1 $ybot $x2 $ytop] L $L caps $capl capr $capr tapch $tapch]
 }
 
 # ---------------------------------------------------------------- drawing
@@ -898,7 +1036,8 @@ proc eng::draw {cell p D ports fault wide} {
         if {[dict get $b kind] eq "p"} {
             # one n-well per run of p lines of a section
             set key "[dict get $b sec] $l0"
-            for {set j $l0} {$j >= 0 && [lindex $lines $j 0] eq "p" && [lindex $lines $j 1] eq [dict get $b sec]} {incr j -1} { set key "[dict get $b sec] $j" }
+            set lk [lindex $lines $l0 0]
+            for {set j $l0} {$j >= 0 && [lindex $lines $j 0] eq $lk && [lindex $lines $j 1] eq [dict get $b sec]} {incr j -1} { set key "[dict get $b sec] $j" }
             set r [list [expr {$x1-$C(nwov)}] [expr {$y1-$C(nwov)}] [expr {$x2+$C(nwov)}] [expr {$y2+$C(nwov)}]]
             if {[dict exists $nw $key]} {
                 lassign [dict get $nw $key] a bb c d
@@ -908,6 +1047,12 @@ proc eng::draw {cell p D ports fault wide} {
         }
     }
     dict for {k r} $nw { paint nwell {*}$r }
+    # ---- tap bars through tall blocks (joined to the ring's sides)
+    dict for {c tb} $tapch {
+        lassign $tb kind xa xb
+        set yc [expr {[lindex $chy $c] + [lindex $chH $c]/2.0}]
+        tapbar $kind $xa [expr {$yc-$C(ringw)/2}] $xb [expr {$yc+$C(ringw)/2}]
+    }
     # ---- section rings
     set secr {}
     dict for {sec si} $secinfo {
@@ -954,7 +1099,11 @@ proc eng::draw {cell p D ports fault wide} {
             lassign $s net x li y0
             set y [dict get $ty $net]
             paint m1 [expr {$x-$hs}] [expr {$y-$hs-$C(vext)}] [expr {$x+$hs}] [expr {[lindex $ly $li]+$y0}]
-            paint via1 [expr {$x-$hs}] [expr {$y-$hs}] [expr {$x+$hs}] [expr {$y+$hs}]
+            # a via1 of the same net from below closer than the via spacing:
+            # the bridge below joins them, one via is enough
+            set near 0
+            foreach l $lo { if {[lindex $l 0] eq $net && abs([lindex $l 1]-$x) > 0.001 && abs([lindex $l 1]-$x) < $C(stub)+0.17} { set near 1 } }
+            if {!$near} { paint via1 [expr {$x-$hs}] [expr {$y-$hs}] [expr {$x+$hs}] [expr {$y+$hs}] }
         }
         # same net from both sides, close together: bridge the gap
         foreach l $lo {
@@ -1009,12 +1158,46 @@ proc eng::draw {cell p D ports fault wide} {
         set y2 [expr {$thi == $NC ? $ytop : [lindex $ys end] + 0.35}]
         paint m3 [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2
         dict lappend tspan $net [list $x $w $y1 $y2]
-        if {$thi == $NC && ![info exists pinned($net)]} {
+        if {$thi == $NC && $net in $ports && ![info exists pinned($net)]} {
             set pinned($net) 1
             box values [u [expr {$x-$w/2}]] [u [expr {$ytop-$C(pinh)}]] [u [expr {$x+$w/2}]] [u $ytop]
             label $net c metal3
             port make [expr {[lsearch $ports $net]+1}]
             port use [expr {$net eq "vdd" ? "power" : $net eq "vss" ? "ground" : "signal"}]
+        }
+    }
+    # ---- MIM caps (row below the array, see plan)
+    foreach cu $caps { lassign $cu name k cx cy; place $name $k $cx $cy }
+    set cw $C(cw)
+    foreach r $capr {
+        switch [lindex $r 0] {
+            trext {
+                lassign $r - net tx tw yl
+                set ys {}
+                foreach s [dict get $tspan $net] { lassign $s sx sw sy1 sy2; if {abs($sx-$tx) < 1e-6} { lappend ys $sy1 } }
+                set yb [expr {[llength $ys] ? [tcl::mathfunc::min {*}$ys] + 0.5 : 0.5}]
+                paint m3 [expr {$tx-$tw/2}] [expr {$yl-0.3}] [expr {$tx+$tw/2}] $yb
+                paint via3 [expr {$tx-0.2}] [expr {$yl-0.2}] [expr {$tx+0.2}] [expr {$yl+0.2}]
+            }
+            lane {
+                lassign $r - net yl xa xb
+                paint m4 [expr {$xa-0.3}] [expr {$yl-$cw/2}] [expr {$xb+0.3}] [expr {$yl+$cw/2}]
+            }
+            stub {
+                lassign $r - net role x yl yct
+                set h 0.3
+                paint via3 [expr {$x-0.2}] [expr {$yl-0.2}] [expr {$x+0.2}] [expr {$yl+0.2}]
+                if {$role eq "s"} {
+                    # down into the met3 bottom plate
+                    paint m3 [expr {$x-$h}] [expr {$yct-0.5}] [expr {$x+$h}] [expr {$yl+0.3}]
+                } else {
+                    # down to a via3 above the cap, met4 onto the top plate
+                    # (unrelated met3 1.2 um from the bottom plate: capm.2b_a)
+                    paint m3 [expr {$x-$h}] [expr {$yct+1.25}] [expr {$x+$h}] [expr {$yl+0.3}]
+                    paint via3 [expr {$x-0.2}] [expr {$yct+1.35}] [expr {$x+0.2}] [expr {$yct+1.75}]
+                    paint m4 [expr {$x-$h}] [expr {$yct-1.2}] [expr {$x+$h}] [expr {$yct+1.85}]
+                }
+            }
         }
     }
     # ---- faults

@@ -105,6 +105,17 @@ proc nl::flatten {subs top {prefix ""} {map {}} {origin ""}} {
                 d $c g $bs s $em b $c w 0 l 0 nf 1 \
                 m [expr {int([nl::num [dict get $p m] $P]*[nl::num [dict get $p mult] $P])}] \
                 origin $origin]
+        } elseif {[regexp {^sky130_fd_pr__cap_mim_m3_[12]$} $model]} {
+            # MIM capacitor: nodes c0 (top plate, met4) c1 (bottom plate,
+            # met3), stored as d=c0 s=c1; no bulk (it sits over field)
+            if {[llength $nodes] != 2} { error "nl: $name needs 2 nodes" }
+            set p [dict get $e params]
+            foreach k {m mult} { if {![dict exists $p $k]} { dict set p $k 1 } }
+            lassign $nodes c0 c1
+            lappend devs [dict create name $prefix$name model $model type cap d $c0 g "" s $c1 b "" \
+                w [nl::num [dict get $p w] $P] l [nl::num [dict get $p l] $P] nf 1 \
+                m [expr {int([nl::num [dict get $p m] $P]*[nl::num [dict get $p mult] $P])}] \
+                origin $origin]
         } elseif {[dict exists $subs $model]} {
             set ports [dict get $subs $model ports]
             if {[llength $ports] != [llength $nodes]} { error "nl: $name: pin count of $model" }
@@ -167,3 +178,4 @@ proc nl::units {d {wmax 1e9}} {
     }
     return [list [expr {$n*$k}] [format %.3f [expr {$uw/$k}]]]
 }
+proc nl::iscap {model} { return [string match *__cap_mim_* $model] }
