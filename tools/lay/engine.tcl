@@ -147,11 +147,11 @@ namespace eval eng {
             terms {e {3.35 3.35 up} bs {4.61 5.405 up li} c {1.99 6.14 up li}}}
     }
 }
-# line kind of a block: n, p (n-well on the main supply) or p:BULK (its own
-# n-well)
+# line kind of a block: n, p (n-well on the main supply) or px (p devices on
+# another bulk: each block its own n-well, 1.8 um apart)
 proc eng::linekind {kind bulk supplies} {
     if {$kind ne "p" || $bulk eq [lindex $supplies 0]} { return $kind }
-    return "p:$bulk"
+    return "px"
 }
 proc eng::isfixed {model} { variable fixed; return [dict exists $fixed $model] }
 proc eng::key {d} {
@@ -340,7 +340,7 @@ proc eng::pack {blocks order D Wc X0 nlf} {
                 set x0 $X0; set cost 0.0
                 for {set j $i} {$j < $i+$nl} {incr j} {
                     set f [lindex $fill $j]
-                    if {$f > $X0} { set x0 [expr {max($x0, $f + $C(blkgap))}] }
+                    if {$f > $X0} { set x0 [expr {max($x0, $f + ($kind eq "px" ? $C(nwsp) + 2*$C(nwov) : $C(blkgap)))}] }
                     set H [lindex $lines $j 2]
                     set cost [expr {$cost + ($h <= $H ? $w*($H-$h) : ($f-$X0)*($h-$H))}]
                 }
@@ -847,10 +847,10 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf {ca
             set kb [lindex $lines [expr {$c-1}] 0]; set ka [lindex $lines $c 0]
             set sb [lindex $lines [expr {$c-1}] 1]; set sa [lindex $lines $c 1]
             set secedge [expr {[lsearch -exact $secl1 [expr {$c-1}]] >= 0 || [lsearch -exact $secl0 $c] >= 0}]
-            if {$dl == 0 && $du == 0} { set g 0.4 } elseif {$kb eq $ka && $sb eq $sa && !$secedge} {
+            if {$dl == 0 && $du == 0} { set g 0.4 } elseif {$kb eq $ka && $kb ne "px" && $sb eq $sa && !$secedge} {
                 set g 0.4
                 if {[string match p* $kb]} { set dl [expr {max(0,$dl-$C(nwov))}]; set du [expr {max(0,$du-$C(nwov))}] }
-            } elseif {[string match p* $kb] && [string match p* $ka] && $kb ne $ka} {
+            } elseif {[string match p* $kb] && [string match p* $ka] && ($kb ne $ka || $kb eq "px")} {
                 # n-wells on different nets (nwell.2a 1.27)
                 set g $C(nwsp)
             } else { set g $C(ringgap) }
@@ -1038,6 +1038,7 @@ proc eng::draw {cell p D ports fault wide} {
             set key "[dict get $b sec] $l0"
             set lk [lindex $lines $l0 0]
             for {set j $l0} {$j >= 0 && [lindex $lines $j 0] eq $lk && [lindex $lines $j 1] eq [dict get $b sec]} {incr j -1} { set key "[dict get $b sec] $j" }
+            if {[dict get $b lk] eq "px"} { set key "px $bid" }
             set r [list [expr {$x1-$C(nwov)}] [expr {$y1-$C(nwov)}] [expr {$x2+$C(nwov)}] [expr {$y2+$C(nwov)}]]
             if {[dict exists $nw $key]} {
                 lassign [dict get $nw $key] a bb c d
