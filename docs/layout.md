@@ -43,6 +43,24 @@ netlist L, rotated to lie flat, with an implant keep-out.  The vertical PNP
 (instantiated from the PDK library, not copied), with mcon taps on its base
 and collector rings.
 
+**MIM capacitors** (`cap_mim_m3_1/2`, kit generator at the netlist W/L, m
+copies) sit in a row **below** the array (y < 0), away from every met3 trunk:
+each cap net gets a horizontal met4 lane under the array; its trunk (reserved
+over the full height) runs down to the lane (via3); from the lane a met3
+stub drops to the cap, onto the met3 bottom plate, or (top plate) to a via3
+1.25 um above the cap whose met4 runs onto the plate (unrelated met3 1.2 um
+from the bottom plate: KLayout capm.2b_a; Magic capm.11).  Stubs keep clear
+of the cap-net trunks.  LVS compares W and L of the caps; the finger check
+counts caps per (model, W, L); caps need no tap ring.
+
+**Thick-oxide devices** (`nfet_03v3_nvt`) form blocks of their own (matched
+groups are per model anyway); the kit generator's mv layers are DRC clean
+next to 1.8 V blocks at the normal block spacing.  **PMOS on another bulk**
+(cp: `XHD` body dump, `XHDR` body cpout) go to `px` lines: every such block
+has its own n-well, 1.8 um from the next block and n-well spacing (1.4 um)
+from other well lines (nwell.2a).  **Latch-up:** a ringed block taller than
+about 22 um gets tap bars through its interior channels (LU.2/LU.3, 15 um).
+
 **Blocks and rings.** Matched groups (same model, L, finger W and bulk,
 sharing a gate or a non-supply source) get a block each: common-centroid
 unit order, serpentine over lines, a dummy gate (floating poly stripe of the
@@ -83,7 +101,35 @@ leads from 1.5 um + L outside it to the group; each part of a mixed cell must
 be closed off within 1.25 um of its devices, and no tap-free path may join
 the parts.
 
-## Status
+## Status (2026-12-16, redesigned pump: MIM caps, nvt followers)
+Measured on the working-tree schematics at 03:13 (cp: output-steered pump,
+pins `vdd vss up upb dn dnb cpout ibp ibn ian iap`, 469 units incl. 3 MIM
+caps; bias as committed).
+
+| cell | DRC Magic / KLayout | LVS | fingers | rings | area um2 | flow s |
+|---|---|---|---|---|---|---|
+| lt_demo | 0 / 0 | unique | ok | pass | 146 | 12 |
+| shoji | 0 / 0 | unique | ok | pass | 161 | 11 |
+| pfd | 0 / 0 | unique | ok | pass | 1 166 | 14 |
+| cp (new) | 0 / 0 | unique, no property errors (cap W/L compared) | ok (3 caps, 101 nvt) | 13 groups pass | 12 949 | 41 |
+| bias | 0 / 0 | unique, no property errors | ok | pass | 10 930 | 20 |
+| opcrab | **not buildable from the files of record**: `cells/opcrab/opcrab.spice` still instantiates the old 13-pin cp; the flow stops at flattening (pin count) until its owner updates it | | | | | |
+| opcrab, scratch top (new cp wired to the present bias outputs, `build/scratch/opcrab.spice`, not of record) | 0 / 0 | unique | ok | pass (27 groups, digital/analog separated) | **29 413 (138.3 x 212.7) > 25 000 limit** | 56 |
+
+Post-layout `tclsh tools/run_bench.tcl cp_mismatch typ -view pex` runs
+(about 110 s): mismatch 2.17 %, Icp 75.7 uA: `icp_tt` passes, `mism_tt`
+(< 2 %) fails post-layout (schematic: 1.88 %, passes; the bench file
+is being changed in the working tree).
+
+**Area.** The new pump is about 3 x the old one (469 single-finger units:
+71 PMOS W=10 L=2, 44 NMOS W=10 L=2, 200 PMOS W=1, 101 nvt W=1, 3 MIM caps)
+and the top grows from 17 586 to about 29 400 um2.  Ways down, not done
+yet: shared-diffusion multi-finger units for same-net fingers (about 25 % of
+the W=10 lines), caps over the array (the cap row costs about 19 um x the
+block width, the caps themselves 420 um2), digital section beside analog
+blocks instead of full-width lines.
+
+### Previous status (old pump, 13 pins)
 Measured on the current schematics (bias: the revised, temperature-
 compensated netlist with the PNP and 11 resistors, present in the working
 tree).  Area = bounding box.
