@@ -7,7 +7,8 @@
 * operating point of 30 coupled high-gain loops (gmin stepping).
 *   27 C: vdd 1.2 V to 10 us, 1.1 V to 15 us, 1.3 V to 20 us; values at the
 *         end of each window.   -40 C and 125 C: vdd 1.2 V, value at 10 us.
-* Pump side as in bias_supply (sinks 0.4 V, sources 0.7 V).
+* Pump side as in bias_supply (iqp_dn 0.55 V, ism_up 0.25 V, iqp_up 0.55 V,
+* isrc_up 0.7 V).
 *   <out>_uA_s<k>     output of sample k at 1.2 V, 27 C   (k = 1..30)
 *   <out>_mean_uA, <out>_sigma_pct, <out>_min_uA, <out>_max_uA  (27 C, 1.2 V)
 *   dev_pct_max       worst supply deviation over samples and outputs
@@ -20,12 +21,10 @@
 .option method=gear
 .include "@NET:bias@"
 .subckt tb vdd
-xb vdd 0 nb qu qd su sd ru rd bias
-vqd qd 0 0.4
-vsu su 0 0.4
-vrd rd 0 0.7
-vqu qu 0 0.7
-vsd sd 0 0.7
+xb vdd 0 nb qu qd su ru bias
+vqd qd 0 0.55
+vsu su 0 0.25
+vqu qu 0 0.55
 vru ru 0 0.7
 .ends
 vdd vdd 0 pwl(0 0 1n 1.2 10u 1.2 10.01u 1.1 15u 1.1 15.01u 1.3 20u 1.3)
@@ -61,7 +60,7 @@ x29 vdd tb
 x30 vdd tb
 .control
 set ks = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 )
-set ps = ( qu qd su sd ru rd )
+set ps = ( qu qd su ru )
 let ns = 30
 * a_<p>: 27 C 1.2 V; l_<p>: 1.1 V; h_<p>: 1.3 V; c_/w_ (iqp only): -40 / 125 C
 foreach p $ps
@@ -139,10 +138,8 @@ echo "RES tc_pct_max $&tcmax"
 let s_iqp_up = a_qu
 let s_iqp_dn = a_qd
 let s_ism_up = a_su
-let s_ism_dn = a_sd
 let s_isrc_up = a_ru
-let s_isrc_dn = a_rd
-foreach o iqp_up iqp_dn ism_up ism_dn isrc_up isrc_dn
+foreach o iqp_up iqp_dn ism_up isrc_up
   let v = s_{$o}
   let m = mean(v)
   let sd = sqrt(mean((v - m)^2) * ns / (ns - 1)) / m * 100

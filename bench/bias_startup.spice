@@ -1,13 +1,13 @@
 * bias_startup: start-up of the bias cell from the zero-current state (uic,
 * every node at 0 V).  Four copies, each with its own supply ramp from 0 V:
 *   a: 0->1.1 V in 1 ns   b: 0->1.3 V in 1 ns   c: 0->1.1 V in 1 ms   d: 0->1.3 V in 1 ms
-* Pump side held by sources (sinks 0.4 V, sources 0.7 V; isrc_dn is a source).
+* Pump side held by sources at the worst compliance ends of cells/cp/NEEDS.md
+* (iqp_dn 0.55 V, ism_up 0.25 V, iqp_up 0.55 V, isrc_up 0.7 V).
 * tstart (us) = for each copy and output: last time the output is outside
 * +-2 % of its final value (value at tstop), minus the time the ramp reaches
 * its final value (clipped at 0); worst over copies and outputs.
-* start_ok = 1 if every output of every copy ends above 50 % of its nominal
-* and within the band.  iq_start_uA: start-up leg current is not separable;
-* the supply current of copy a at the end is reported (incl. PMOS outputs).
+* start_ok = 1 if every output of every copy (16) ends above 50 % of its
+* nominal and settled before the last 2 us.  n_out_ok = outputs above 50 %.
 @LIB@
 .option seed=@SEED@
 * gear: trapezoidal rings in source branch currents at large steps
@@ -15,12 +15,10 @@
 .temp @TEMP@
 .include "@NET:bias@"
 .subckt tb vdd
-xb vdd 0 nb qu qd su sd ru rd bias
-vqd qd 0 0.4
-vsu su 0 0.4
-vrd rd 0 0.7
-vqu qu 0 0.7
-vsd sd 0 0.7
+xb vdd 0 nb qu qd su ru bias
+vqd qd 0 0.55
+vsu su 0 0.25
+vqu qu 0 0.55
 vru ru 0 0.7
 .ends
 vda da 0 pwl(0 0 1n 1.1)
@@ -35,8 +33,6 @@ xd dd tb
 tran 0.1u 1.04m 0 2u uic
 let tw = 0
 let npass = 0
-let f = -1
-let tl = 1
 let w = i(v.xa.vqu)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
@@ -44,11 +40,9 @@ let tl = vecmax(time * m) - 1e-9
 if tl > tw
   let tw = tl
 end
-if f > 20.0
+if f > 5.0
   let npass = npass + 1
 end
-let f = -1
-let tl = 1
 let w = -i(v.xa.vqd)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
@@ -56,11 +50,9 @@ let tl = vecmax(time * m) - 1e-9
 if tl > tw
   let tw = tl
 end
-if f > 20.0
+if f > 5.0
   let npass = npass + 1
 end
-let f = -1
-let tl = 1
 let w = -i(v.xa.vsu)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
@@ -71,20 +63,6 @@ end
 if f > 2.5
   let npass = npass + 1
 end
-let f = -1
-let tl = 1
-let w = i(v.xa.vsd)*1e6
-let f = w[length(w)-1]
-let m = abs(w - f) gt 0.02*abs(f)
-let tl = vecmax(time * m) - 1e-9
-if tl > tw
-  let tw = tl
-end
-if f > 2.5
-  let npass = npass + 1
-end
-let f = -1
-let tl = 1
 let w = i(v.xa.vru)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
@@ -95,20 +73,6 @@ end
 if f > 2.5
   let npass = npass + 1
 end
-let f = -1
-let tl = 1
-let w = i(v.xa.vrd)*1e6
-let f = w[length(w)-1]
-let m = abs(w - f) gt 0.02*abs(f)
-let tl = vecmax(time * m) - 1e-9
-if tl > tw
-  let tw = tl
-end
-if f > 2.5
-  let npass = npass + 1
-end
-let f = -1
-let tl = 1
 let w = i(v.xb.vqu)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
@@ -116,11 +80,9 @@ let tl = vecmax(time * m) - 1e-9
 if tl > tw
   let tw = tl
 end
-if f > 20.0
+if f > 5.0
   let npass = npass + 1
 end
-let f = -1
-let tl = 1
 let w = -i(v.xb.vqd)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
@@ -128,11 +90,9 @@ let tl = vecmax(time * m) - 1e-9
 if tl > tw
   let tw = tl
 end
-if f > 20.0
+if f > 5.0
   let npass = npass + 1
 end
-let f = -1
-let tl = 1
 let w = -i(v.xb.vsu)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
@@ -143,20 +103,6 @@ end
 if f > 2.5
   let npass = npass + 1
 end
-let f = -1
-let tl = 1
-let w = i(v.xb.vsd)*1e6
-let f = w[length(w)-1]
-let m = abs(w - f) gt 0.02*abs(f)
-let tl = vecmax(time * m) - 1e-9
-if tl > tw
-  let tw = tl
-end
-if f > 2.5
-  let npass = npass + 1
-end
-let f = -1
-let tl = 1
 let w = i(v.xb.vru)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
@@ -167,20 +113,6 @@ end
 if f > 2.5
   let npass = npass + 1
 end
-let f = -1
-let tl = 1
-let w = i(v.xb.vrd)*1e6
-let f = w[length(w)-1]
-let m = abs(w - f) gt 0.02*abs(f)
-let tl = vecmax(time * m) - 1e-9
-if tl > tw
-  let tw = tl
-end
-if f > 2.5
-  let npass = npass + 1
-end
-let f = -1
-let tl = 1
 let w = i(v.xc.vqu)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
@@ -188,11 +120,9 @@ let tl = vecmax(time * m) - 1e-3
 if tl > tw
   let tw = tl
 end
-if f > 20.0
+if f > 5.0
   let npass = npass + 1
 end
-let f = -1
-let tl = 1
 let w = -i(v.xc.vqd)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
@@ -200,11 +130,9 @@ let tl = vecmax(time * m) - 1e-3
 if tl > tw
   let tw = tl
 end
-if f > 20.0
+if f > 5.0
   let npass = npass + 1
 end
-let f = -1
-let tl = 1
 let w = -i(v.xc.vsu)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
@@ -215,20 +143,6 @@ end
 if f > 2.5
   let npass = npass + 1
 end
-let f = -1
-let tl = 1
-let w = i(v.xc.vsd)*1e6
-let f = w[length(w)-1]
-let m = abs(w - f) gt 0.02*abs(f)
-let tl = vecmax(time * m) - 1e-3
-if tl > tw
-  let tw = tl
-end
-if f > 2.5
-  let npass = npass + 1
-end
-let f = -1
-let tl = 1
 let w = i(v.xc.vru)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
@@ -239,20 +153,6 @@ end
 if f > 2.5
   let npass = npass + 1
 end
-let f = -1
-let tl = 1
-let w = i(v.xc.vrd)*1e6
-let f = w[length(w)-1]
-let m = abs(w - f) gt 0.02*abs(f)
-let tl = vecmax(time * m) - 1e-3
-if tl > tw
-  let tw = tl
-end
-if f > 2.5
-  let npass = npass + 1
-end
-let f = -1
-let tl = 1
 let w = i(v.xd.vqu)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
@@ -260,11 +160,9 @@ let tl = vecmax(time * m) - 1e-3
 if tl > tw
   let tw = tl
 end
-if f > 20.0
+if f > 5.0
   let npass = npass + 1
 end
-let f = -1
-let tl = 1
 let w = -i(v.xd.vqd)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
@@ -272,11 +170,9 @@ let tl = vecmax(time * m) - 1e-3
 if tl > tw
   let tw = tl
 end
-if f > 20.0
+if f > 5.0
   let npass = npass + 1
 end
-let f = -1
-let tl = 1
 let w = -i(v.xd.vsu)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
@@ -287,33 +183,7 @@ end
 if f > 2.5
   let npass = npass + 1
 end
-let f = -1
-let tl = 1
-let w = i(v.xd.vsd)*1e6
-let f = w[length(w)-1]
-let m = abs(w - f) gt 0.02*abs(f)
-let tl = vecmax(time * m) - 1e-3
-if tl > tw
-  let tw = tl
-end
-if f > 2.5
-  let npass = npass + 1
-end
-let f = -1
-let tl = 1
 let w = i(v.xd.vru)*1e6
-let f = w[length(w)-1]
-let m = abs(w - f) gt 0.02*abs(f)
-let tl = vecmax(time * m) - 1e-3
-if tl > tw
-  let tw = tl
-end
-if f > 2.5
-  let npass = npass + 1
-end
-let f = -1
-let tl = 1
-let w = i(v.xd.vrd)*1e6
 let f = w[length(w)-1]
 let m = abs(w - f) gt 0.02*abs(f)
 let tl = vecmax(time * m) - 1e-3
@@ -326,7 +196,7 @@ end
 * a copy that settles only in the last microseconds has not started
 let tend = time[length(time)-1]
 let ok = 0
-if npass = 24
+if npass = 16
   let ok = 1
 end
 if tw > tend - 1.002m

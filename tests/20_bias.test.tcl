@@ -8,8 +8,8 @@ proc bias_read {bench corner {dir ""}} {
     return $d
 }
 proc bias_files {bench} { lsort [glob -directory [file join [bias_res] $bench] *.res] }
-set ::bias_outs {iqp_up iqp_dn ism_up ism_dn isrc_up isrc_dn}
-set ::bias_nom  {iqp_up 40 iqp_dn 40 ism_up 5 ism_dn 5 isrc_up 5 isrc_dn 5}
+set ::bias_outs {iqp_up iqp_dn ism_up isrc_up}
+set ::bias_nom  {iqp_up 10 iqp_dn 10 ism_up 5 isrc_up 5}
 # temperature keys of bias_temp (12 points -40..125 C)
 set ::bias_temps {m40 m25 m10 5 20 35 50 65 80 95 110 125}
 
@@ -27,16 +27,16 @@ test bias_supply_short {
     puts ""
     foreach f [bias_files bias_supply] {
         set r [bias_read bias_supply [file rootname [file tail $f]]]
-        puts [format "      %-12s iqp_up %5.1f iqp_dn %5.1f ism %4.2f/%4.2f isrc %4.2f/%4.2f uA  dev %4.2f %%  Iq_ref %4.1f uA" \
+        puts [format "      %-12s iqp_up %5.2f iqp_dn %5.2f ism_up %4.2f isrc_up %4.2f uA  dev %4.2f %%  Iq_ref %4.1f uA" \
             [file rootname [file tail $f]] [dict get $r iqp_up_uA] [dict get $r iqp_dn_uA] \
-            [dict get $r ism_up_uA] [dict get $r ism_dn_uA] [dict get $r isrc_up_uA] [dict get $r isrc_dn_uA] \
+            [dict get $r ism_up_uA] [dict get $r isrc_up_uA] \
             [dict get $r dev_pct] [dict get $r iq_ref_uA]]
     }
 }
 test bias_temp_short {
     # -40..125 C at each short corner's process and supply.  Limits (cell
     # targets, not spec rows): pump references within +-3 % of their mean over
-    # temperature at tt (tc_pct < 6), every value within +-10 % of 40 uA at
+    # temperature at tt (tc_pct < 6), every value within +-10 % of nominal (10 uA) at
     # every corner (process spread; the bias pin trims).
     bench bias_temp short -out [bias_res]
     puts ""
@@ -50,10 +50,10 @@ test bias_temp_short {
             foreach t $::bias_temps {
                 set v [dict get $r ${o}_uA_$t]
                 if {$v < $lo} { set lo $v }; if {$v > $hi} { set hi $v }
-                assert {abs($v - 40) / 40 < 0.10} "$c $o at $t C: $v uA (40 uA +-10 %)"
+                assert {abs($v - 10) / 10 < 0.10} "$c $o at $t C: $v uA (10 uA +-10 %)"
             }
         }
-        puts [format "      %-12s tc %4.2f %%  iqp_up -40/27/125 C %5.2f %5.2f %5.2f  range %5.2f..%5.2f uA" $c $tc \
+        puts [format "      %-12s tc %4.2f %%  iqp_up -40/27/125 C %6.3f %6.3f %6.3f  range %6.3f..%6.3f uA" $c $tc \
             [dict get $r iqp_up_uA_m40] [dict get $r iqp_up_uA_20] [dict get $r iqp_up_uA_125] $lo $hi]
     }
 }

@@ -11,12 +11,11 @@
 *                          reference sets every output.  A current Iext sourced
 *                          into the pin adds to the 5 uA unit (all outputs scale
 *                          by (5u+Iext)/5u); sinking current lowers them.
-*       NMOS sinks (cascoded; drain >= 0.35 V):
-*         iqp_dn 40 uA (m=8), ism_up 5 uA (m=1)
+*       NMOS sinks (cascoded; drain >= 0.25 V):
+*         iqp_dn 10 uA (m=2, pump ibp), ism_up 5 uA (m=1, pump iap)
 *       PMOS sources (cascoded; drain <= vdd-0.35 V):
-*         iqp_up 40 uA (m=8), ism_dn 5 uA (m=1), isrc_up 5 uA (m=1)
-*       PMOS source, NOT cascoded (drain up to vdd-0.1 V): isrc_dn 5 uA (m=1)
-*       (polarities follow cells/cp/NEEDS.md)
+*         iqp_up 10 uA (m=2, pump ibn), isrc_up 5 uA (m=1, pump ian)
+*       (polarities and values follow cells/cp/NEEDS.md)
 *
 * Unit current I0 = 5 uA = PTAT half (core copy) + CTAT half (V_EB/R2 copy).
 * NMOS unit: nfet_01v8_lvt W=8 L=4 (+ cascode W=8 L=1).  PMOS unit:
@@ -24,7 +23,7 @@
 * x 5 uA: change m of the output device and of its cascode to change it.
 * Resistors: all res_high_po_0p35 segments of equal length l=12.7 um
 * (R1 = 1 segment, R2 = 10 segments in series).
-.subckt bias vdd vss bias iqp_up iqp_dn ism_up ism_dn isrc_up isrc_dn
+.subckt bias vdd vss bias iqp_up iqp_dn ism_up isrc_up
 * ---- constant-gm core: K=4, R = res_high_po ----
 xmn1  vn  vn  vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
 xmn2  d2  vn  nr  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=4
@@ -87,24 +86,15 @@ xmnc  anc bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
 xmncc vpd vnc anc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1
 xmcd  vpd vpc ad  vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=1
 xmpd  ad  vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=1
-* ---- outputs (polarities as cells/cp/cp.spice expects them) ----
-* NMOS sinks, cascoded (gate vnc): iqp_dn 40 uA, ism_up 5 uA
-xoqd  nqd     bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=8
-xcqd  iqp_dn  vnc  nqd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=8
+* ---- outputs (polarities and values as cells/cp/NEEDS.md asks) ----
+* NMOS sinks, cascoded (gate vnc): iqp_dn 10 uA (m=2), ism_up 5 uA (m=1)
+xoqd  nqd     bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=2
+xcqd  iqp_dn  vnc  nqd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=2
 xosu  nsu     bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
 xcsu  ism_up  vnc  nsu vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1
-* PMOS sources, cascoded (gate vpc): iqp_up 40 uA, ism_dn 5 uA, isrc_up 5 uA
-xoqu  pqu     vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=8
-xcqu  iqp_up  vpc pqu vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=8
-xosd  psd     vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=1
-xcsd  ism_dn  vpc psd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=1
+* PMOS sources, cascoded (gate vpc): iqp_up 10 uA (m=2), isrc_up 5 uA (m=1)
+xoqu  pqu     vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=2
+xcqu  iqp_up  vpc pqu vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=2
 xoru  pru     vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=1
 xcru  isrc_up vpc pru vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 m=1
-* isrc_dn: PMOS source WITHOUT cascode (cells/cp/NEEDS.md: must stay in
-* saturation up to vdd-0.1 V).  Low current density (4 PMOS units at 5 uA, so
-* weak inversion, Vdsat ~0.1 V), own diode MPW fed by a cascoded NMOS copy.
-xnwc  anw  bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
-xnwcc vpw  vnc  anw vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1
-xmpw  vpw  vpw  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=4
-xord  isrc_dn vpw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=4
 .ends bias
