@@ -9,5 +9,5 @@ xpfd  vdd vss ref div up_p dn_p pfd
 xshu  vdd vss up_p up upb shoji
 xshd  vdd vss dn_p dn dnb shoji
 xcp   vdd vss up upb dn dnb cpout ibp ibn ian iap cp
-xbias vdd vss bias ibn ibp iap nc_ism_dn ian nc_isrc_dn bias
+xbias vdd vss bias ibn ibp iap ian bias
 .ends opcrab
