@@ -1,22 +1,24 @@
 # bias — temperature-compensated reference and current distribution (issue 4)
 
-`bias.spice`: `.subckt bias vdd vss bias iqp_up iqp_dn ism_up ism_dn isrc_up isrc_dn`.
+`bias.spice`: `.subckt bias vdd vss bias iqp_up iqp_dn ism_up isrc_up`.
 SKY130 `sky130_fd_pr` devices only (lvt MOS, `res_high_po_0p35`, vertical
 PNP `pnp_05v5_W3p40L3p40`), 1.2 V (1.1–1.3 V), −40…125 °C.  No ideal elements.
 
 ## Outputs (interface with cells/cp)
 
-Each pin is one mirror branch of the 5 uA unit.  Polarities and compliance
-follow `cells/cp/NEEDS.md` (issue 5 -> 4).
+Each pin is one cascoded mirror branch of the 5 uA unit.  Values, polarities
+and compliance follow `cells/cp/NEEDS.md` (output-steered pump with
+calibration loop, commit cb57153): `ism_dn` and `isrc_dn` were removed on
+its request, `iqp_up`/`iqp_dn` went from 40 to 10 uA.
+**`cells/opcrab/opcrab.spice` must drop the two unused nets:**
+`xbias vdd vss bias ibn ibp iap ian bias`.
 
-| pin       | direction                        | value (tt, 27 °C) | devices (unit × m)        | compliance |
-|-----------|----------------------------------|-----------:|-------------------------------|-----------|
-| `iqp_up`  | PMOS **source** (into pump)      | 40.4 uA | xoqu/xcqu, PMOS unit m=8          | V ≤ vdd−0.35 V |
-| `iqp_dn`  | NMOS **sink** (from pump)        | 40.4 uA | xoqd/xcqd, NMOS unit m=8          | V ≥ 0.35 V |
-| `ism_up`  | NMOS sink                        | 5.05 uA | xosu/xcsu, NMOS unit m=1          | V ≥ 0.35 V |
-| `ism_dn`  | PMOS source                      | 5.05 uA | xosd/xcsd, PMOS unit m=1          | V ≤ vdd−0.35 V |
-| `isrc_up` | PMOS source                      | 5.05 uA | xoru/xcru, PMOS unit m=1          | V ≤ vdd−0.35 V |
-| `isrc_dn` | PMOS source, **not cascoded**    | 5.05 uA | xord, PMOS W=24 L=4 m=4, own diode MPW m=4 | vs. its value at 0.5 V: −2 % at vdd−0.3 V, −4 % at vdd−0.2 V, −15 % at vdd−0.1 V (tt 27 °C, vdd 1.1 V; ss 125 °C −19 %, ff −40 °C −13 % at vdd−0.1 V) |
+| pin       | direction                   | pump pin | value (tt, 27 °C) | devices (unit × m) | compliance (tested) |
+|-----------|-----------------------------|----------|-----------:|--------------------|-----------|
+| `iqp_dn`  | NMOS **sink**               | `ibp` (sets Icp = 7.6 ×) | 10.10 uA | xoqd/xcqd, NMOS unit m=2 | V ≥ 0.25 V (benches at 0.55 V) |
+| `iqp_up`  | PMOS **source**             | `ibn` | 10.11 uA | xoqu/xcqu, PMOS unit m=2 | V ≤ vdd−0.35 V (benches at 0.55 V) |
+| `ism_up`  | NMOS sink                   | `iap` | 5.02 uA | xosu/xcsu, NMOS unit m=1 | −0.6 % at 0.25 V (tt), −1.8 % (ss 125 °C, 1.1 V) vs. 0.6 V; benches at 0.25 V |
+| `isrc_up` | PMOS source                 | `ian` | 5.05 uA | xoru/xcru, PMOS unit m=1 | benches at 0.7 V (vdd−0.4 V at 1.1 V) |
 
 Unit = 5 uA.  NMOS unit: `nfet_01v8_lvt` W=8 L=4 (mirror) + W=8 L=1 (cascode,
 gate `vnc`).  PMOS unit: `pfet_01v8_lvt` W=24 L=4 + W=24 L=1 (cascode, gate
@@ -25,14 +27,15 @@ cascode** (value = m × 5 uA).  A polarity change is a swap of the branch to the
 other device list.  Ask by writing `cells/cp/NEEDS.md`.
 
 All outputs are copies of one unit current, so they share its temperature
-behaviour (below); `iqp_up`/`iqp_dn` are the pump references.
+behaviour (below); `iqp_dn` (→ `ibp`) sets the pump current, `iqp_up` tracks
+it (MC sigma of the difference is small: both from MND).
 
 ## Pin `bias` (reference input / trim)
 
 `bias` is the gate/drain of the distribution diode MND (about 0.55 V at tt).
 Left open, the internal reference (5 uA into MND: PTAT half + CTAT half) sets
 every output.  A current Iext sourced into the pin adds to the 5 uA, so every
-output scales by (5 uA + Iext)/5 uA (bench: 5 uA in → ×1.93, key
+output scales by (5 uA + Iext)/5 uA (bench: 5 uA in → ×1.94, key
 `trim_ratio`); sinking current lowers them; a large external current
 overrides the internal reference.  Tying it to vss turns all outputs off.
 This is the trim for the resistor spread (below).
@@ -78,8 +81,7 @@ This is the trim for the resistor spread (below).
    and with MR off (`f` = 0) MA1 is off, the whole tail flows in MA2 and pulls
    `o` low, which turns MR on; from the all-zero state `o` starts low (MR on).
 6. **Distribution**: MND (NMOS diode, pin `bias`) → NMOS outputs and a
-   cascoded NMOS copy → cascoded PMOS diode (`vpd`) → PMOS outputs;
-   a second NMOS copy → PMOS diode MPW (`vpw`) → uncascoded `isrc_dn`.
+   cascoded NMOS copy → cascoded PMOS diode (`vpd`) → PMOS outputs.
 
 ### Resistors (layout)
 All 11 resistors are the same kit device, `sky130_fd_pr__res_high_po_0p35`,
@@ -94,60 +96,62 @@ would not hold in silicon; it is not used.
 ## Temperature behaviour (bench `bias_temp`, 12 points −40…125 °C)
 
 `tc_pct` = (max − min)/mean × 100 over temperature (so ±tc/2 about the mean).
+Range = min…max of `iqp_up` and `iqp_dn` over the 12 temperatures.
 
-| corner (process, vdd) | iqp_up −40 / 27 / 125 °C (uA) | range over T (uA) | tc_pct |
+| corner (process, vdd) | iqp_dn −40 / 20 / 125 °C (uA) | range over T (uA) | tc_pct |
 |---|---|---|---|
-| tt 1.2 V | 39.19 / 40.38 / 39.37 | 39.19..40.41 | **3.06 %** (±1.5 %) |
-| tt 1.1 / 1.3 V | | 39.17..40.46 / 39.03..40.29 | 3.24 / 3.16 % |
-| ss 1.1 / 1.2 / 1.3 V | | 40.87..42.26 / 40.79..42.28 / 40.62..42.16 | 3.33 / 3.57 / 3.70 % |
-| ff 1.1 / 1.2 / 1.3 V | | 37.55..38.67 / 37.59..38.59 / 37.44..38.48 | 3.08 / 2.76 / 2.74 % |
-| sf 1.1 / 1.2 / 1.3 V | | 38.56..40.17 / 38.84..40.18 / 38.69..40.05 | 4.05 / 3.38 / 3.44 % |
-| fs 1.1 / 1.2 / 1.3 V | | 39.68..40.61 / 39.50..40.63 / 39.34..40.63 | 2.32 / 2.81 / 3.19 % |
+| tt 1.2 V | 9.82 / 10.10 / 9.84 | 9.81…10.11 | **3.00 %** (±1.5 %) |
+| tt 1.1 / 1.3 V | | 9.84…10.15 / 9.77…10.08 | 3.04 / 3.10 % |
+| ss 1.1 / 1.2 / 1.3 V | | 10.24…10.60 / 10.21…10.58 / 10.17…10.55 | 3.33 / 3.50 / 3.63 % |
+| ff 1.1 / 1.2 / 1.3 V | | 9.40…9.69 / 9.39…9.66 / 9.36…9.63 | 3.06 / 2.73 / 2.68 % |
+| sf 1.1 / 1.2 / 1.3 V | | 9.66…10.08 / 9.72…10.06 / 9.69…10.02 | 4.01 / 3.32 / 3.37 % |
+| fs 1.1 / 1.2 / 1.3 V | | 9.94…10.18 / 9.89…10.17 / 9.83…10.16 | 2.41 / 2.77 / 3.15 % |
 
 The residual is a bow (maximum near 35 °C, ends about 1.5 % lower): the
 constant-gm current is concave in T, V_EB/R2 nearly linear.  The previous
-(uncompensated) reference was ±21 % (31.9 / 40.0 / 48.5 uA).
+(uncompensated) reference was ±21 % (31.9 / 40.0 / 48.5 uA for a 40 uA
+output).
 
-**Process** (MOS corners, nominal resistors): every output over all 15
-process × supply corners and −40…125 °C lies in **37.4…42.3 uA, −6.4 % /
-+5.7 %** about 40 uA (ss high: slower mobility raises the constant-gm part).
+**Process** (MOS corners, nominal resistors): iqp_up/iqp_dn over all 15
+process × supply corners and −40…125 °C lie in **9.36…10.60 uA, −6.4 % /
++6.0 %** about 10 uA (ss high: lower mobility raises the constant-gm part).
 **Resistor corners** (the corner set has nominal resistors; measured
 separately with the kit's `hh`/`ll` libraries, ±13.8 % sheet resistance of
-`res_high_po`): tt-MOS mean over T **33.7 uA (hh, −16 %) / 49.4 uA (ll,
+`res_high_po`): tt-MOS mean over T **8.44 uA (hh, −16 %) / 12.37 uA (ll,
 +24 %)**, tc 3.8 / 4.5 %.  Any resistor-defined reference moves like this;
 the `bias` pin (trim) or the pump's calibration covers it.
 
 **Monte Carlo** (bench `bias_mc`, 30 mismatch samples, tt_mm, seed 1):
-sigma 2.85 % (iqp_up), 2.91 % (iqp_dn), 2.7–4.0 % (5 uA outputs), range
-iqp_up 38.65…42.07 uA; worst per-sample temperature spread (−40/27/125 °C)
-4.05 %; worst per-sample supply deviation 0.82 %.  Most of the sigma is
+sigma 2.59 % (iqp_up), 2.32 % (iqp_dn), 2.12 % (ism_up), 2.38 % (isrc_up);
+iqp_dn 9.73…10.81 uA; worst per-sample temperature spread (−40/27/125 °C)
+4.23 %; worst per-sample supply deviation 0.81 %.  Most of the sigma is
 common to all outputs (core pair and mirror, MR/MRC copy, MND).
 
-## Measured (schematic, `make check T='bias*'`; full grid run by hand)
+## Measured (schematic, `make check T='bias*'`; full 45-corner grid run by hand)
 
 | figure | value |
 |--------|-------|
-| outputs at tt_1v2_27 | 40.4 / 40.4 / 5.05 ×4 uA |
-| supply deviation, 1.1–1.3 V (`dev_pct`, limit 5 %) | 0.77 % tt; **worst 1.31 %** over all 45 corners (fs_1v1_125) |
-| start-up, 1 ns and 1 ms ramps to 1.1 and 1.3 V (limit 10 us) | **worst 1.69 us** (ss_*_125) over all 45 corners; start_ok 1 at all 45 |
-| line step ±100 mV (10 ns edge) | peak 5.1 % tt, 7.7 % ss_1v1_125; settles (1 %) in ≤ 0.11 us |
-| reference Iq (supply current minus PMOS outputs) | **36.3 uA** tt (32.5…38.6 uA over 45 corners) |
-| whole block from vdd incl. output branches | ≈ 36 + 55 uA (PMOS sources); the NMOS sinks draw 45 uA more through the pump |
+| outputs at tt_1v2_27 | iqp_up 10.11, iqp_dn 10.11, ism_up 5.02, isrc_up 5.05 uA |
+| supply deviation, 1.1–1.3 V (`dev_pct`, limit 5 %) | 0.78 % tt; **worst 1.23 %** over all 45 corners (ff_*_m40) |
+| start-up, 1 ns and 1 ms ramps to 1.1 and 1.3 V (limit 10 us) | **worst 1.61 us** (ss_*_125) over all 45 corners; start_ok 1 at all 45 |
+| line step ±100 mV (10 ns edge) | peak 2.9 % tt, 8.9 % ss_1v1_125; settles (1 %) in ≤ 0.11 us |
+| reference Iq (supply current minus PMOS outputs) | **31.2 uA** tt (27.8…33.4 uA over 45 corners) |
+| whole block from vdd incl. output branches | ≈ 31 + 15 uA (PMOS sources); the NMOS sinks draw 15 uA more through the pump |
 
 Iq of the reference, by branch (tt): core 2 × 5.5, cascode biases 2.5, PNP
-bias 1.3, OTA 1.3, CTAT branch 4.4, unit sum (MND) 5, `vpd` diode 5, `vpw`
-diode 5 uA.
+bias 1.3, OTA 1.3, CTAT branch 4.4, unit sum (MND) 5, `vpd` diode 5 uA.
 
 `bias_supply` uses the corner only for process and temperature; the sweep
 always covers 1.1–1.3 V.  `bias_temp` uses the corner's process and supply;
 its own temperature is ignored.  `bias_startup`, `bias_linestep` apply fixed
-supply waveforms.
+supply waveforms.  All benches hold the pump pins at the worst ends of the
+NEEDS.md compliance ranges: `iqp_dn` 0.55 V, `ism_up` 0.25 V, `iqp_up`
+0.55 V, `isrc_up` 0.7 V.
 
 ## Benches
 
-- `bias_supply`: dc sweep vdd 1.1..1.3 V (10 mV), sinks at 0.4 V, sources at
-  0.7 V.  Keys: `dev_pct`, `<out>_uA` at 1.2 V, `<out>_dev_pct`,
-  `iq_ref_uA`, `trim_ratio`.
+- `bias_supply`: dc sweep vdd 1.1..1.3 V (10 mV).  Keys: `dev_pct`,
+  `<out>_uA` at 1.2 V, `<out>_dev_pct`, `iq_ref_uA`, `trim_ratio`.
 - `bias_temp`: operating points at −40, −25, …, 125 °C (`option temp`) in one
   deck.  Keys: `<out>_uA_<T>` (T = m40 … 125), `<out>_tc_pct`,
   `<out>_mean_uA`, `iq_ref_uA_<T>`, `tc_pct` (worst of iqp_up, iqp_dn).
@@ -157,15 +161,16 @@ supply waveforms.
   `<out>_sigma_pct`, `<out>_min_uA`, `<out>_max_uA`, `dev_pct_max`,
   `tc_pct_max`, `n_samples`.  About 25–45 s CPU.
 - `bias_startup`: four copies from the zero state (`uic`): 0→1.1 and 0→1.3 V
-  in 1 ns and in 1 ms.  `tstart_us`, `start_ok`, `n_out_ok`.
+  in 1 ns and in 1 ms.  `tstart_us`, `start_ok` (all 16 outputs above half
+  nominal and settled), `n_out_ok`.
 - `bias_linestep`: 1.2→1.3→1.2→1.1→1.2 V steps.  `<out>_pk_pct`,
   `<out>_ts_us`, `ls_pk_pct`, `ls_ts_us`.
 
 Tests (`tests/20_bias.test.tcl`): `bias_supply_short`, `bias_temp_short`
-(tc_pct < 6 at tt, every iqp value within 40 uA ± 10 % at every short
+(tc_pct < 6 at tt, every iqp value within 10 uA ± 10 % at every short
 corner), `bias_mc30`, `bias_startup_short`, `bias_linestep`, and the faults
 `bias_fault_nostart`, `bias_fault_nocasc`, `bias_fault_noctat` (CTAT copy
-off: tc_pct 42 %, must fail the tc_pct < 6 check).  About 140 s CPU, so
+off: tc_pct 42 %, must fail the tc_pct < 6 check).  About 120–140 s CPU, so
 about 70–80 s on 2 cores.
 
 ## Simulator note (for decks that include this cell)
@@ -173,20 +178,18 @@ about 70–80 s on 2 cores.
 The CTAT loop sits behind the core, and ngspice's Newton iteration converges
 slowly on the combination: an operating point from scratch needs gmin
 stepping (about 1 500 iterations, +0.5 s for one instance), and every point
-of a `dc` sweep does too (the predictor of the sweep starts far off).
-Transients are unaffected (normal step counts).  Decks with many instances
-(MC) should take DC values from a transient, as `bias_mc` does.
+of a `dc` sweep does too (the sweep's predictor starts far off).  Transients
+are unaffected.  Decks with many instances (MC) should take DC values from
+a transient, as `bias_mc` does.
 
 ## Open points
 
-- isrc_dn compliance: NEEDS.md asks for saturation up to vdd−0.1 V; measured
-  −15 % there (−4 % at vdd−0.2 V).  Shorter L is worse (DIBL: −26 % at L=1);
-  L=8 with twice the width gives −10 % at four times the area.  The limit is
-  weak/moderate inversion physics at 0.1 V (≈ 3 U_T at 125 °C); a pump-side
-  fix (tail from a cascoded source or an input CM ≤ vdd − 0.2 V) is cheaper.
 - Resistor corners (±14 % sheet) move all outputs −16 % / +24 %: trim through
   the `bias` pin or the pump's calibration loop.
-- Area: the layout engineer measures the bias at two thirds of the block
-  (22 PMOS W=24 L=4, the 40/10 MOS capacitor).  If the pump's needs shrink
-  (e.g. one up source and one down sink plus small tails), the output and
-  distribution devices go with them.
+- `cells/opcrab/opcrab.spice` (not this cell's file) still passes nine nets to
+  the bias; it needs `xbias vdd vss bias ibn ibp iap ian bias`.
+- Area: with the outputs down to 10/10/5/5 uA the cell lost 15 PMOS W=24 L=4
+  mirror devices (and 7 cascodes) and 7 NMOS units; the remaining large items
+  are the PMOS W=24 L=4 core/copies and
+  the 40/10 MOS compensation capacitor (W=20 gives phase margin about 55° if
+  area is needed).
