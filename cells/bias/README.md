@@ -10,8 +10,7 @@ Each pin is one cascoded mirror branch of the 5 uA unit.  Values, polarities
 and compliance follow `cells/cp/NEEDS.md` (output-steered pump with
 calibration loop, commit cb57153): `ism_dn` and `isrc_dn` were removed on
 its request, `iqp_up`/`iqp_dn` went from 40 to 10 uA.
-**`cells/opcrab/opcrab.spice` must drop the two unused nets:**
-`xbias vdd vss bias ibn ibp iap ian bias`.
+`cells/opcrab/opcrab.spice` wires them: `xbias vdd vss bias ibn ibp iap ian bias`.
 
 | pin       | direction                   | pump pin | value (tt, 27 °C) | devices (unit × m) | compliance (tested) |
 |-----------|-----------------------------|----------|-----------:|--------------------|-----------|
@@ -186,8 +185,6 @@ a transient, as `bias_mc` does.
 
 - Resistor corners (±14 % sheet) move all outputs −16 % / +24 %: trim through
   the `bias` pin or the pump's calibration loop.
-- `cells/opcrab/opcrab.spice` (not this cell's file) still passes nine nets to
-  the bias; it needs `xbias vdd vss bias ibn ibp iap ian bias`.
 - Area: with the outputs down to 10/10/5/5 uA the cell lost 15 PMOS W=24 L=4
   mirror devices (and 7 cascodes) and 7 NMOS units; the remaining large items
   are the PMOS W=24 L=4 core/copies and
