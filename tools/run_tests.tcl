@@ -47,6 +47,9 @@ proc assert {cond {msg ""}} {
 }
 
 foreach f [lsort [glob -nocomplain [file join $root tests *.test.tcl]]] { source $f }
+# A full run starts from no results, so a stale figure can never pass or fail
+# a row (a subset run keeps them: it may rely on earlier benches).
+if {$filter eq "*"} { file delete -force [file join $root build results] [file join $root build run] }
 file mkdir [file join $root build tests]
 set np 0; set nf 0; set failed {}; set t0 [clock seconds]; set i 0
 set sel {}
