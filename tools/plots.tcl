@@ -13,6 +13,7 @@ foreach f [lsort [glob -nocomplain [file join $root build run cp_mismatch * mism
     while {[gets $in l] >= 0} {
         set n [llength $l]
         if {$n >= 6} { lassign $l v - iu - id } elseif {$n >= 3} { lassign $l v iu id } else continue
+        if {![string is double -strict $v] || ![string is double -strict $iu] || ![string is double -strict $id]} continue
         set iu [expr {abs($iu)}]; set id [expr {abs($id)}]
         if {$iu + $id > 0} { puts $out "$v [expr {($iu-$id)/(($iu+$id)/2)*100}]" }
     }

@@ -39,7 +39,20 @@ at all five CI corners with a replica-bias amplifier, but failed Monte Carlo
 p-lvt) needs ~500 um² per mirror device for 1 % σ, and a mirror that large
 (≈ 12 pF of gate) cannot be switched in the 0.5 ns reset pulse. The port
 therefore keeps the paper's ingredients but moves the switching to the
-output (see the cp README for the final form and its measured figures).
+output: the up source (PMOS, W=10 L=2 units) and down sink are static and
+are never gate-switched; small differential switch pairs (the paper's input
+pairs, driven by the Shoji chains) steer each current to cpout or to a common
+dump node. With both switches at dump the same current flows up-source →
+dump → down-sink, and an amplifier comparing V(dump) with V(cpout) trims the
+down sink until the two balance at the actual output voltage: the real output
+devices are inside the calibration loop, so both the systematic (λ, triode
+edge) and the random mismatch are calibrated out. Gated source-follower
+"bleed" holders keep dump at V(cpout) while one side pulses. Measured
+(pulsed, cp_mismatch): tt 0.42 %, Monte Carlo samples 0.26–0.63 % (was up to
+54 %), ss_1v1_125 0.59 %, sf 0.53 %, ff 0.26 %; at fs_1v2_27 the trim range
+saturated (48 %) in the last run — open in issue 5. nvt devices are used only
+in the dump holder (native follower: it buys gate headroom at 1.1 V).
+Quiescent current of the whole block, locked: 142 uA (limit 250 uA).
 
 ## 4. Reset delay
 The paper's "minimum-width pulses" of about 0.5 ns are kept as the PFD reset
