@@ -30,8 +30,8 @@ XMNU pd  ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=440 l=2 m=1 ad=66 as=66 pd=44
 * or from vdd (gate ian, the reference): DN = 8.8 (10u - x 5u), x in 0..1,
 * i.e. 44 .. 88 uA: -41 % .. +17 % around 75 uA (asymmetric on purpose, README)
 XMTT tt  ian vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=4
-XMT1 ibn vca tt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=1
-XMT2 vdd ian tt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=1
+XMT1 ibn vca tt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 m=1
+XMT2 vdd ian tt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 m=1
 *
 * ---- steering switches (the paper's input pairs, moved to the output) ------
 XSUO cpout upb pu vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=2 ad=2.3 as=2.3 pd=16.6 ps=16.6
@@ -39,63 +39,126 @@ XSUD dump  up  pu vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=2 ad=2.3 as=2.3 p
 XSDO cpout dn  pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 ad=1.5 as=1.5 pd=10.6 ps=10.6
 XSDD dump  dnb pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 ad=1.5 as=1.5 pd=10.6 ps=10.6
 *
-* ---- dump holder ("bleed" followers): enabled while busy and for ~10 ns
-* after, they keep dump (and so pu/pd) at V(cpout) while one side pulses.
-* Pull-up: native NMOS follower XHU (gate gu = cpout + Vgs of replica XHUR).
-* Pull-down: PMOS follower XHD (gate gd = cpout - Vsg of replica XHDR).
-* Replica bias currents from tiny mirrors (~0.1 uA); mim caps tie gu/gd to cpout.
-XHUI gu  ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=1
-XHUR gu  gu  cpout vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=1
-XHUS hsd ce  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
-XHU  hsd gu  dump vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=100 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XHUC gu  cpout sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
-XHDI gd  ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 m=1
-XHDR gd  gd  cpout cpout sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1
-XHDS hdd ceb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 m=1
-XHD  hdd gd  dump dump sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=200 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XHDC gd  cpout sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
-* dump capacitor (small-phase charge sharing: C_dump >> C_pd)
-XCD  dump vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 m=1
+* ---- dump holder.  Enabled only after a LONG single-sided pulse (dirty,
+* below); it then keeps dump -- and through the idle side's switch its tail
+* node pu or pd -- near V(cpout) instead of letting it collapse:
+*  XHU  native NMOS source follower (pull-up).  Its gate gu is driven by the
+*       calibration amplifier while dirty (XGU; the amplifier then servoes
+*       dump to V(cpout) instead of trimming), and tied to cpout by XGC/XGD
+*       in the clean idle window (se): at Vgs = 0 the native device already
+*       carries about Icp, so it starts each dirty period near its set point.  nvt: its gate sits above dump only by a
+*       small Vgs, so it works up to the top of the span at 1.1 V (the one
+*       place where nvt buys headroom).
+*  XHS1, XHS2  switched sinks of about Icp each ("bleeds"): S1 while dirty and
+*       UP is not on, S2 while dirty and DN-only.  The follower then carries
+*       about Icp in every dirty state (UP-only: the DN sink; DN-only: S1+S2
+*       minus the UP source; idle: S1), so dump stays at its set point.
+* A PMOS pull-down follower cannot act below ~0.4 V at slow-P corners, hence
+* the pull-up-only holder with switched sinks.
+XGC  gu  se  cpout vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XGD  gu  seb cpout vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
+XHUS hsd dirtyb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=1
+XHU  hsd gu  dump vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=300 ad=0.3 as=0.3 pd=2.6 ps=2.6
+* holder bias vhb: 2.5 uA copied from the UP reference into its own diode (the
+* switched sinks kick vhb, never ibp or ibn)
+XHBP vhb ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=1
+XHBD vhb vhb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=1
+XHW1 dump s1  hs1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 m=1 ad=4 as=4 pd=17 ps=17
+XHS1 hs1  vhb vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 m=1
+XHW2 dump s2  hs2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 m=1 ad=4 as=4 pd=17 ps=17
+XHS2 hs2  vhb vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 m=1
+* dump capacitor 5 pF: C_dump >> C_pd, C_pu keeps small-phase charge sharing
+* at a few % and sets the calibration loop's crossover (README)
+XCD  dump vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=1
 *
-* ---- timing: busy = up | dn; ce rises ~10 ns after busy falls (holder off),
-* se rises ~15 ns after ce (calibration sample on); both fall with busy.
+* ---- timing logic (lvt, L=0.35) ----------------------------------------------
+* busy = up | dn
 XLN1 busy upb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
 XLN2 busy dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
 XLN3 busy upb ln  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
 XLN4 ln   dnb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLD0 ld1  ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=1
-XLD1 cd   busy ld1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
-XLD2 cd   busy vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=1
-XLDC vss  cd  vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=1
-XLI1 ceb  cd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLI2 ceb  cd  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLI3 ce   ceb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLI4 ce   ceb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLE0 le1  ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=1
-XLE1 cd2  ceb le1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
-XLE2 cd2  ceb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=1
-XLEC vss  cd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1.5 m=1
-XLJ1 seb  cd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLJ2 seb  cd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLJ3 se   seb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLJ4 se   seb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-* sample gate dump -> ds (the amp sees dump only in the quiet window)
-XGN  dump se  ds vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XGP  dump seb ds vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
+* sglb = NOT(up.dnb + dn.upb)  (AOI22: low while exactly one side is on)
+XLA1 la1  up  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLA2 la1  dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLA3 sglb dn  la1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLA4 sglb upb la1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLA5 sglb up  la2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLA6 la2  dnb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLA7 sglb dn  la3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLA8 la3  upb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+* dirty: a weak long-L PMOS charges node dt (~4 uA into ~20 fF) while single-
+* sided (sglb low); a ~50 nA leak (a mirror of the DN diode) discharges it.
+* dirty (dt above the inverter threshold) follows about 2.5 ns of single-sided
+* pulse and then holds for ~2 cycles; single-sided time of less than ~1.5 ns
+* per cycle on average (lock, dead-zone region) never sets it.  While dirty
+* the holder is on and the calibration is frozen; being sticky, it does not
+* toggle at phase errors near the threshold.
+XLC1 dt   sglb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=1
+XLCC vss  dt  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=1
+XLCL dt   ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.6 m=1
+XLD1 dirtyb dt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLD2 dirtyb dt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLD3 dirty dirtyb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLD4 dirty dirtyb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+* s2 = dirty . dn . upb (NAND3 + inverter): sink S2 during DN-only
+XLF1 ffb  dirty vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF2 ffb  dn    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF3 ffb  upb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF4 ffb  dirty lf4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF5 lf4  dn    lf5 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF6 lf5  upb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF7 s2   ffb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 m=1
+XLF8 s2   ffb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+* s1 = dirty . upb (NAND2 + inverter): sink S1 while dirty and UP is off
+XLG1 s1b  dirty vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLG2 s1b  upb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLG3 s1b  dirty lg3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLG4 lg3  upb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLG5 s1   s1b   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 m=1
+XLG6 s1   s1b   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+* se = NOR(busy, dirty): the amplifier drives vca only when idle and clean
+XLE1 le1  busy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLE2 se   dirty le1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLE3 se   busy vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLE4 se   dirty vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLE5 seb  se  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLE6 seb  se  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
 *
-* ---- calibration amplifier: vca = A (V(cpout) - V(ds)), complementary inputs
+* ---- calibration amplifier: output current into oa = gm (V(cpout) - V(dump)).
+* Two symmetric (three-mirror) OTAs, NMOS-input and PMOS-input, summed at oa,
+* so that the input covers 0.25..0.95 V at 1.1 V and oa swings rail to rail;
+* tails ~0.26 uA (gm ~3.5 uS per half).  oa drives vca through the gate
+* XGN/XGP only in the clean idle window (se), else vca holds on Ca.  PI
+* compensation Rz + Ca on vca.
 XMAB ian ian vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=4
-XMAT ta  ian vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=1
-XMA1 aa  cpout ta vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
-XMA2 vca ds    ta vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
-XMA3 aa  aa  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=1
-XMA4 vca aa  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=1
+XMAT ta  ian vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=1
+* tail boost x10 while dirty (the amplifier then drives the holder gate gu)
+XMAX tax ian vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=8 m=1
+XMAY ta  dirty tax vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=1
+XMA1 a1  cpout ta vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
+XMA2 a2  dump  ta vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
+XMA3 a1  a1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=1
+XMA4 a2  a2  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=1
+XMA5 oa  a1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=1
+XMA6 a3  a2  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=1
+XMA7 a3  a3  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=1
+XMA8 oa  a3  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=1
 XMBB iap iap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=4
-XMBT tb  iap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=1
-XMB1 ab  cpout tb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=1
-XMB2 vca ds    tb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=1
-XMB3 ab  ab  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=1
-XMB4 vca ab  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=1
-* integrating capacitor on vca: PMOS gate cap to vdd (inverted, ~1.7 pF)
-XMCA vdd vca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 m=1
+XMBT tb  iap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=1
+XMBX tbx iap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=8 m=1
+XMBY tb  dirtyb tbx vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1
+XMB1 b1  cpout tb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=1
+XMB2 b2  dump  tb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=1
+XMB3 b1  b1  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=1
+XMB4 b2  b2  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=1
+XMB5 oa  b1  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=1
+XMB6 b3  b2  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=1
+XMB7 b3  b3  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=1
+XMB8 oa  b3  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=1
+XGN  oa  se  vca vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XGP  oa  seb vca vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
+XGUN oa  dirty  gu vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XGUP oa  dirtyb gu vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
+XRZ  vca rz  vss sky130_fd_pr__res_xhigh_po_0p35 l=7.5
+XMCA vdd rz  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 m=1
 .ends cp
