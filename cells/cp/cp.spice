@@ -16,15 +16,16 @@
 .subckt cp vdd vss up upb dn dnb cpout ibp ibn ian iap
 *
 * ---- UP source M4u (static), PMOS at 0.125 uA per um of W (L=2) ----------
-* MPD diode (W=80, 10 uA) -> MPU output (W=610, 76 uA).  Matched devices are
+* MPD diode (W=40, 10 uA) -> MPU output (W=305, 76 uA), L=1: the calibration
+* loop trims out their random mismatch, so they are sized for headroom, not Pelgrom.  Matched devices are
 * written as single wide devices (the layout folds them): see README "MC".
-XMPD ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 m=1
-XMPU pu  ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=610 l=2 m=1 ad=92 as=92 pd=610 ps=610
+XMPD ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 m=1
+XMPU pu  ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=305 l=1 m=1 ad=46 as=46 pd=305 ps=305
 *
 * ---- DN sink M4d (static), NMOS L=2 ---------------------------------------
-* MND diode (W=50) carries ibn (10 uA) minus the trim (0..5 uA); MNU W=440
-XMND ibn ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 m=1
-XMNU pd  ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=440 l=2 m=1 ad=66 as=66 pd=440 ps=440
+* MND diode (W=25 L=1) carries ibn (10 uA) minus the trim (0..5 uA); MNU W=220
+XMND ibn ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 m=1
+XMNU pd  ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=220 l=1 m=1 ad=33 as=33 pd=220 ps=220
 *
 * ---- DN trim: NMOS pair steals a fraction x of MTT's 5 uA from the DN diode (gate vca)
 * or from vdd (gate ian, the reference): DN = 8.8 (10u - x 5u), x in 0..1,
@@ -67,9 +68,12 @@ XHW1 dump s1  hs1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 m=1 ad=4 as=4 pd=1
 XHS1 hs1  vhb vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 m=1
 XHW2 dump s2  hs2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 m=1 ad=4 as=4 pd=17 ps=17
 XHS2 hs2  vhb vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 m=1
-* dump capacitor 5 pF: C_dump >> C_pd, C_pu keeps small-phase charge sharing
-* at a few % and sets the calibration loop's crossover (README)
-XCD  dump vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=1
+* dump capacitor ~5 pF (C_dump >> C_pd, C_pu keeps small-phase charge sharing
+* at a few %; sets the calibration loop crossover).  MOS gate caps, not MIM
+* (2.5x denser): an NMOS to vss (inverted above ~0.45 V) in parallel with a
+* PMOS to vdd (inverted below VDD-0.4 V) keeps 4.8-5.5 pF over 0.1..1.1 V.
+XCDN vss dump vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=10 m=2
+XCDP vdd dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=10 m=2
 *
 * ---- timing logic (lvt, L=0.35) ----------------------------------------------
 * busy = up | dn
