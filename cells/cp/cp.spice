@@ -45,9 +45,9 @@ XSDD dump  dnb pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 ad=1.5 as=1.5 p
 * node pu or pd -- near V(cpout) instead of letting it collapse:
 *  XHU  native NMOS source follower (pull-up).  Its gate gu is driven by the
 *       calibration amplifier while dirty (XGU; the amplifier then servoes
-*       dump to V(cpout) instead of trimming), and tied to cpout by XGC/XGD
-*       in the clean idle window (se): at Vgs = 0 the native device already
-*       carries about Icp, so it starts each dirty period near its set point.  nvt: its gate sits above dump only by a
+*       dump to V(cpout) instead of trimming), and tied to DUMP (not cpout: the
+*       gate charge must never reach the loop filter) by XGC/XGD in the clean
+*       idle window (se).  nvt: its gate sits above dump only by a
 *       small Vgs, so it works up to the top of the span at 1.1 V (the one
 *       place where nvt buys headroom).
 *  XHS1, XHS2  switched sinks of about Icp each ("bleeds"): S1 while dirty and
@@ -56,10 +56,14 @@ XSDD dump  dnb pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 ad=1.5 as=1.5 p
 *       minus the UP source; idle: S1), so dump stays at its set point.
 * A PMOS pull-down follower cannot act below ~0.4 V at slow-P corners, hence
 * the pull-up-only holder with switched sinks.
-XGC  gu  se  cpout vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XGD  gu  seb cpout vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
+XGC  gu  se  dump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XGD  gu  seb dump vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
 XHUS hsd dirtyb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=1
 XHU  hsd gu  dump vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=300 ad=0.3 as=0.3 pd=2.6 ps=2.6
+* XCGU (~2 pF) slows the holder servo (amplifier gm / C_gu) below the amplifier
+* mirror poles; without it the servo limit-cycled, dump swung +-0.15 V and each
+* DN pulse after a sag carried ~100 fC extra (transfer error 2.3 % FS).
+XCGU vss gu vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=15 m=1
 * holder bias vhb: 2.5 uA copied from the UP reference into its own diode (the
 * switched sinks kick vhb, never ibp or ibn)
 XHBP vhb ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=1
