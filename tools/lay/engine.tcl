@@ -69,11 +69,16 @@ proc eng::cellrects {child top tmpdir} {
     set fn [file join $tmpdir $child.mag]
     set f [open $fn]; set txt [::read $f]; close $f
     file delete -force $fn
+    # a .mag file is written at the coarsest scale its coordinates allow:
+    # lambda (0.01 um) without a magscale line, else "magscale A B"
+    # (coordinates x B/A in 0.005 um units)
+    set sc 2.0
+    if {[regexp -line {^magscale (\d+) (\d+)} $txt -> ma mb]} { set sc [expr {2.0*$ma/$mb}] }
     set layer ""; set R {}
     foreach l [split $txt \n] {
         if {[regexp {^<< (\S+) >>} $l -> layer]} continue
         if {$layer eq "checkpaint"} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} { dict lappend R $layer [list $a $b $c $d] }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} { dict lappend R $layer [list [expr {int(round($a*$sc))}] [expr {int(round($b*$sc))}] [expr {int(round($c*$sc))}] [expr {int(round($d*$sc))}]] }
     }
     return $R
 }
@@ -493,6 +498,16 @@ proc eng::build {cell spice args} {
     set keys {}
     foreach d [dict values $D] { lappend keys [key $d] }
     probe [lsort -unique $keys] $cell $tmpdir
+    # unmatched blocks: units by height, tallest first (a device's units stay
+    # together), so that each line of the block holds units of similar height
+    dict for {bid b} $blocks {
+        if {[dict get $b matched]} continue
+        set hu {}
+        foreach u [dict get $b units] { lappend hu [list $u [dict get [geo [key [dict get $D $u]]] h]] }
+        set su {}
+        foreach x [lsort -real -decreasing -index 1 $hu] { lappend su [lindex $x 0] }
+        dict set blocks $bid units $su
+    }
     # ---- plan for several widths, keep the smallest bounding box
     set sections {}
     if {[llength $an]} { lappend sections analog }
@@ -509,14 +524,17 @@ proc eng::build {cell spice args} {
     if {[llength $o(-width)]} { set cands $o(-width) } else {
         set s0 [expr {sqrt($area*2.2)}]
         set cands {}
-        foreach f {0.5 0.6 0.7 0.8 0.9 1.0 1.15 1.3 1.5 1.75 2.0 2.4} { lappend cands [expr {max($minw, $s0*$f)}] }
+        foreach f {0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.07 1.15 1.22 1.3 1.4 1.5 1.75 2.0 2.4} { lappend cands [expr {max($minw, $s0*$f)}] }
         set cands [lsort -real -unique $cands]
     }
+    variable seen {}
     set best ""; set bestA 1e18
     foreach Wc $cands {
       foreach nlf {0.0 0.3 0.6} {
         # a plan whose channel constraints are cyclic is dropped
+        set t0 [tcl::clock::milliseconds]
         if {[catch {plan $blocks $D $ports $sections $secring $dgN $dgP $dbulk $Wc $X0 $o(-wide) $nlf $caps} p]} {
+            if {[string match "*duplicate placement*" $p]} continue
             if {![string match "*cyclic vertical*" $p]} { error $p $::errorInfo }
             puts [format "ENG plan width %.1f/%.1f: dropped (%s)" $Wc $nlf $p]
             continue
@@ -527,7 +545,7 @@ proc eng::build {cell spice args} {
         set asp [expr {max($W/$H, $H/$W)}]
         set lh 0; foreach l [dict get $p lines] { set lh [expr {$lh + [lindex $l 2]}] }
         set nt 0; foreach t [dict get $p tys] { incr nt [llength [lsort -unique [dict values $t]]] }
-        puts [format "ENG plan width %.1f/%.1f: %.1f x %.1f um = %.0f um2 (lines %d, %.1f um; channels %.1f um, %d tracks; trunks %d)" $Wc $nlf $W $H $A [dict get $p L] $lh [tcl::mathop::+ {*}[dict get $p chH]] $nt [llength [dict get $p trunks]]]
+        puts [format "ENG plan width %.1f/%.1f: %.1f x %.1f um = %.0f um2 (lines %d, %.1f um; channels %.1f um, %d tracks; trunks %d; %d ms)" $Wc $nlf $W $H $A [dict get $p L] $lh [tcl::mathop::+ {*}[dict get $p chH]] $nt [llength [dict get $p trunks]] [expr {[tcl::clock::milliseconds]-$t0}]]
         if {$asp > $o(-aspect)} { set A [expr {$A * (1 + ($asp - $o(-aspect)))}] }
         if {$A < $bestA} { set bestA $A; set best $p }
       }
@@ -549,9 +567,42 @@ proc eng::build {cell spice args} {
     return
 }
 
+# unmatched analog blocks, per cell width: each line of units (tallest
+# first, see build) becomes a ringed block of its own, and a line is cut
+# where the units get much lower than its first, so that the packer can put
+# the short remainders beside other blocks instead of leaving a rectangular
+# block's last line half empty
+proc eng::explode {blocks D Wc} {
+    variable C
+    set out {}
+    dict for {bid b} $blocks {
+        if {[dict get $b matched] || [dict get $b digital] || ![dict get $b ring] || [dict get $b strip]} { dict set out $bid $b; continue }
+        set Wi [expr {$Wc - 2*[bmargin $b]}]
+        set pieces {}; set cur {}; set h0 0.0
+        foreach u [dict get $b units] {
+            set h [dict get [geo [key [dict get $D $u]]] h]
+            set try [concat $cur [list $u]]
+            if {[llength $cur] && ($h < 0.6*$h0 || [slots_w $try $D 0] > $Wi)} {
+                lappend pieces $cur; set cur [list $u]; set h0 $h
+            } else {
+                if {![llength $cur]} { set h0 $h }
+                set cur $try
+            }
+        }
+        if {[llength $cur]} { lappend pieces $cur }
+        set i 0
+        foreach pc $pieces {
+            incr i
+            dict set out $bid.$i [dict replace $b units $pc name [dict get $b name]_$i]
+        }
+    }
+    return $out
+}
+
 # full placement and routing plan for cell width Wc (no drawing)
 proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf {caps {}}} {
     variable C
+    set blocks [explode $blocks $D $Wc]
     # ---- lines
     set lines {}; set pl {}
     foreach sec $sections {
@@ -600,6 +651,11 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf {ca
             dict for {bid v} $p { dict set v line0 [expr {[dict get $v line0]+$off}]; dict set pl $bid $v }
         }
     }
+    # the same placement from another packing weight: route it only once
+    variable seen
+    set sig [list $lines $pl]
+    if {[dict exists $seen $sig]} { error "eng: duplicate placement" }
+    dict set seen $sig 1
     set L [llength $lines]
     set NC [expr {$L+1}]
     # section extents (lines and x)

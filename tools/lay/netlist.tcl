@@ -172,10 +172,17 @@ proc nl::units {d {wmax 1e9}} {
     set uw [expr {[dict get $d w]/double([dict get $d nf])}]
     set k [expr {max(1, int(ceil($uw/$wmax - 1e-9)))}]
     # prefer a fold count that keeps the finger width on the 5 nm grid
-    for {set j $k} {$j < $k+4} {incr j} {
+    # exactly; else the fewest folds, each finger width rounded to the grid
+    # (the kit generator draws on that grid anyway; the summed W then
+    # differs by less than k x 2.5 nm, far inside netgen's 1 % tolerance,
+    # and the finger check compares the drawn width)
+    set k0 $k
+    for {set j $k0} {$j < $k0+4} {incr j} {
         set q [expr {$uw*200.0/$j}]
         if {abs($q - round($q)) < 1e-6} { set k $j; break }
     }
-    return [list [expr {$n*$k}] [format %.3f [expr {$uw/$k}]]]
+    set fw [expr {round($uw*200.0/$k)/200.0}]
+    if {$k > 1 && $fw > $wmax + 1e-9} { set fw [expr {floor($uw*200.0/$k)/200.0}] }
+    return [list [expr {$n*$k}] [format %.3f $fw]]
 }
 proc nl::iscap {model} { return [string match *__cap_mim_* $model] }
