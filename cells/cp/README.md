@@ -1,71 +1,61 @@
 # cp -- charge pump (issue 5)
 
-`cp.spice`: `.subckt cp vdd vss up upb dn dnb cpout iqp_up iqp_dn ism_up ism_dn isrc_up isrc_dn`
-(bias polarities: see `NEEDS.md`).  Status: **work in progress** -- DC matching at
-tt/corners passes; Monte Carlo matching fails (see "Open problems").
+`cp.spice`: `.subckt cp vdd vss up upb dn dnb cpout ibp ibn ian iap`
+(bias currents: see `NEEDS.md`; `cells/opcrab/opcrab.spice` maps the bias
+cell onto these pins).
 
-## Topology (paper Fig. 4, plus a replica loop -- porting change)
-* **UP**: NMOS pair M1u/M2u (lvt W=1 L=0.35 x4) steers the tail (1:1 mirror of
-  iqp_up, 40 uA, W=1 L=2 x16) into the PMOS diode M3u (W=4 L=0.5 x8) or to VDD.
-  Output M4u (W=4 L=0.5 x16) = 2 x M3u.  Bleed: M5u (diode, W=2 L=2 x8, takes
-  ism_up 5 uA) and M6u (x4, 2.5 uA) pull the mirror gate to VDD when steered
-  off.  I3 = 40 - 2.5 = 37.5 uA -> Iup = 75 uA.  The UP side is the absolute
-  current reference (set by the bias only).
-* **DN**: mirror image: PMOS pair M1d/M2d (W=2 L=0.35 x4), PMOS tail = fixed
-  part (8/16 of iqp_dn, 20 uA, W=1 L=2) + trim part XMTT (W=1 L=2 x12, gate
-  vca), NMOS diode M3d (W=1 L=0.5 x8), output M4d (x16), bleed M5d/M6d
-  (W=1 L=2 x8/x4).
-* **Replica + feedback (porting change)**: a copy of both ON paths at 1/4 of the
-  finger count (same unit devices, no narrow-width scaling) meets at node rx.
-  A complementary-input OTA (lvt NMOS pair W=8 L=2 with PMOS mirror load for
-  V >~ 0.45 V; lvt PMOS pair W=8 L=2 with NMOS mirror load for V <~ VDD-0.4 V;
-  both output branches summed at vca) drives vca = A(V(cpout) - V(rx)) onto the
-  DN trim devices of pump and replica, so the DN replica sinks exactly what the
-  UP replica sources *at the actual output voltage*.  This removes the
-  systematic (channel-length-modulation / triode) mismatch over the span, which
-  plain mirrors at L=0.5 cannot meet (measured 10-20 % without the loop).
-  Compensation: PMOS gate capacitor W=10 L=10 on vca.
-  A single NMOS- or PMOS-input amplifier cannot cover 0.25..0.95 V at 1.1 V;
-  a native (nvt) NMOS pair was tried and rejected: its source sits above the
-  amplifier output at mid-range (device reverses).
-* **nvt cascodes**: weighed for the output devices and rejected: at ss 1.1 V the
-  PMOS output has only 0.15 V at 0.95 V, the NMOS 0.25 V at 0.25 V; a cascode
-  needs a second ~4 UT (0.137 V at 125 C).  Matching is obtained by the replica
-  loop instead; no nvt device is used.
+## Topology: output-steered pump with a dump-node calibration loop (porting change)
 
-## Headroom (1.1 V, 0.95 V out): M4u has 0.15 V and runs into triode at ss/sf
-(Iup drops to ~57 uA at 0.95 V); the loop makes DN follow, so mismatch stays
-small while Icp at the span ends is lower than at 0.6 V (no spec on that).
+The paper's Fig. 4 switches the *gates* of the output mirrors (input pair
+steering Iqp into a diode, bleeds pulling the mirror gate off).  At 1.2 V and
+SKY130 mismatch this was built first and measured: DC mismatch passed at the
+corners, but Monte Carlo failed (worst sample 54 %): mirrors large enough for
+Pelgrom matching (2 % needs ~100 um² per device with sky130 pfet_01v8_lvt
+A_VT ~ 11 mV um) cannot switch inside the 0.5 ns reset pulse.  So:
 
-## Measured (cp_mismatch, bench-only ideal bias, DC-forced inputs)
-| corner | mism % (0.25..0.95) | span V | Icp(0.6) uA |
-|---|---|---|---|
-| tt_1v2_27 | 0.47 | 0.15..1.05 | 75.5 |
-| ss_1v1_125 | 3.18 | 0.20..0.975 | 73.2 |
-| ff_1v3_m40 | 0.28 | 0.10..1.10 | 79.6 |
-| sf_1v2_27 | 3.68 | 0.15..1.025 | 71.0 |
-| fs_1v2_27 | 0.96 | 0.175..1.10 | 80.3 |
-| mc1..mc30 | **up to 54 % (mc10) -- FAIL** | | 62..94 |
+* **Static sources.**  UP: PMOS diode MPD (W=40 L=1, 10 uA from the bias) and
+  output MPU (W=305 L=1, ~76 uA).  DN: NMOS diode MND (W=25 L=1) and output
+  MNU (W=220 L=1).  They never switch, so they can be wide (low Vdsat:
+  ~0.1 V, which is what lets the span reach 0.95 V at 1.1 V).
+* **Steering at the drains** (the paper's differential pairs, moved to the
+  output): XSUO/XSUD steer the UP current to cpout or to the **dump** node,
+  XSDO/XSDD the DN current likewise; driven differentially by the Shoji
+  chains.
+* **Calibration loop** (replaces Pelgrom area): in idle both currents flow
+  through the dump node, so V(dump) integrates Iup - Idn.  A complementary-input
+  OTA (NMOS- and PMOS-input halves summed, so it works from 0.25 to 0.95 V at
+  1.1 V) compares V(dump) with V(cpout) and, only in the clean idle window
+  (`se`), trims the DN reference by steering part of a 5 uA tail away from the
+  DN diode (range -41 %..+17 %).  It therefore nulls the mismatch of the *real
+  output devices at the actual output voltage*: random mismatch, channel-
+  length modulation and the triode entry of MPU at the top of the span.
+* **Dump holder ("bleed" branches)**: after a long single-sided pulse
+  (`dirty`, ~2.5 ns of UP-only or DN-only time, sticky for ~2 cycles) the
+  calibration freezes and the amplifier instead servoes dump to V(cpout)
+  through a native (nvt) source follower XHU, with switched sinks XHS1/XHS2 of
+  about Icp each.  Without it the idle side would drain dump to a rail and its
+  tail node would dump charge into cpout at the next switch.  nvt is used
+  only here, where the follower's gate must stay a small Vgs above dump at
+  the top of the span.  XCGU (2 pF) keeps that servo stable.
+* **Dump capacitor** 5 pF as NMOS (to vss) + PMOS (to vdd) gate caps: one of
+  the two is always inverted over 0.1..1.1 V, so C stays 4.8-5.5 pF.
 
-## Input capacitance (for the Shoji chains)
-Gate load per input, estimate from device area (Cox ~8.5 fF/um^2 plus overlap):
-up/upb: NMOS W=4 L=0.35 -> ~15 fF each; dn/dnb: PMOS W=8 L=0.35 -> ~30 fF each.
-(Not yet measured by simulation.)
+nvt cascodes on the outputs were weighed and rejected: at ss, 1.1 V the PMOS
+output has 0.15 V at 0.95 V out and the NMOS 0.25 V at 0.25 V; a cascode needs
+a second ~4 UT (0.137 V at 125 C) that the span does not leave.
 
-## Open problems (honest status)
-* **Monte Carlo mismatch fails badly** (sigma ~15-20 %).  sky130 tt_mm mismatch
-  is large (a PMOS 1:2 mirror W=1.5/0.35 x7:x15 gives 11 % sigma, W=6/2 2.5 %);
-  the replica loop only trims the replica, and random mismatch between the
-  switched devices and their replica (worst: NMOS mirror W=1 L=0.5 and the
-  1/4-size replica) is not corrected.  Fix options: (a) make the real output
-  devices part of the loop -- output-side steering with a dump node held at
-  V(cpout), the loop trimming DN from the dump-node current (corrects random
-  mismatch of the real devices, but changes the paper's gate-switched
-  topology); (b) much larger M3/M4 and replica (conflicts with sub-ns gate
-  switching and the 250 uA budget).
-* Benches cp_transfer, cp_deadzone, cp_locked, cp_noise not written yet; the
-  gate-switching speed (M3u+M4u ~ 200 fF charged by 37.5 uA) is expected to be
-  ~1 ns and is the main dead-zone risk with a 0.5 ns PFD pulse.
-* cp_bleed_shrunk fault is defined but untested (needs cp_locked/cp_transfer).
-* Bias polarity: cells/bias draft sinks iqp_up and ism_dn; cp needs them
-  sourced (NEEDS.md).  Benches use an ideal bias until that is settled.
+## Measured (cp_mismatch: cpout held, UP or DN held on 60 ns, ideal bias; short corners)
+See `docs/datasheet.md` for the current figures; at the time of writing
+(schematic): mismatch over 0.25..0.95 V tt 0.17 %, ff_1v3_m40 0.17 %,
+fs_1v2_27 0.56 %, sf_1v2_27 0.44 %, ss_1v1_125 1.22 %; Icp at 0.6 V 71.7
+(sf) .. 78.5 uA (fs).  Span with mismatch inside its limit: 0.15..1.1 V at
+tt, 0.15..0.95 V at ss_1v1_125 (MPU leaves saturation above 0.95 V at 1.1 V).
+
+## Debug history worth keeping
+* The holder servo limit-cycled (amplifier gm / C_gu above the OTA mirror
+  poles): dump swung +-0.15 V and each DN pulse after a sag carried ~100 fC
+  extra; fixed by XCGU and by clamping the holder gate to dump, not cpout, in
+  idle (its gate charge must never reach the loop filter).
+* Transfer is measured with a slow phase ramp (bench/cp_transfer.spice): the
+  calibration loop settles in ~1 us, so separate points started from the
+  operating point were not in steady state after 4 cycles.
