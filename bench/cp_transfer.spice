@@ -7,11 +7,11 @@
 * phi_k = 2 pi (d0 + k D)/T, swept from beyond -0.9 pi to +0.9 pi in one
 * transient.  Why: the pump's calibration loop and dump holder settle in
 * ~1 us, so a point started from the operating point is not in steady state
-* after a few cycles; a slow ramp (D = 1 ns/cycle at 0.6 V, 0.8 % of T) keeps
+* after a few cycles; a slow ramp (D = 2 ns/cycle at 0.6 V, 1.6 % of T) keeps
 * every cycle quasi-static, as in a real acquisition, at a fraction of the
 * cost.  The first cycles (phase below -0.9 pi) are settling and not scored.
-* 0.6 V: D = 1 ns (>= 100 points over +-0.9 pi); span ends 0.25 / 0.95 V:
-* D = 2.5 ns (>= 45 points).
+* 0.6 V: D = 2 ns (57 points over +-0.9 pi); span ends 0.25 / 0.95 V:
+* D = 5 ns (23 points).
 * Charge per cycle: integral of i(cpout) over [t_ref - T/2, t_ref + T/2]
 * (contains both pulses for |phi| <= 0.9 pi); Iavg = Q/T.
 * Ideal: I phi/(2 pi), I = the block's own pump current at that voltage =
@@ -22,7 +22,8 @@
 * voltages (%); lin06_pct, lin025_pct, lin095_pct; i06_uA; npts06.
 * transfer.txt: columns phi (rad), Iavg (A), ideal (A), V.
 @LIB@
-.option seed=@SEED@ reltol=1e-4
+* default reltol: 1e-4 gave 0.25 %FS at tt against 0.42 %FS here, 4x the time
+.option seed=@SEED@
 .temp @TEMP@
 .include @NET:pfd@
 .include @NET:shoji@
@@ -41,11 +42,11 @@ echo "# phi Iavg ideal V" > @BUILD@/transfer.txt
 foreach vv 0.6 0.25 0.95
   setplot const
   if $vv = 0.6
-    let dd = 1e-9
-    let nset = 12
+    let dd = 2e-9
+    let nset = 8
   else
-    let dd = 2.5e-9
-    let nset = 6
+    let dd = 5e-9
+    let nset = 4
   end
   * first scored cycle: the smallest k with d0 + k D >= -0.45 T
   let d0 = -0.45*tp - nset*dd
