@@ -207,3 +207,24 @@ if {[file exists [file join $root cells cp cp.tcl]]} {
         spec_fail {mism_tt icp_tt} -view pex -results [file join $R build results]
     }
 }
+
+# ---- finger folding (no layout run): every folded finger lies on the 5 nm
+# grid and within lay::wfold, and the summed W stays within 0.1 % of the
+# schematic's (netgen compares W at 1 %), for the schematics' own devices
+# and for awkward widths (305 = 26 x 11.73: not divisible on the grid)
+source [file join $root tools lay config.tcl]
+test layout_fold_grid {
+    set ws {305 220 40 25 24 23.92 60 12.001 15 11.96 100.005 0.42}
+    foreach c {cp bias pfd shoji} {
+        set f [file join $::root cells $c $c.spice]
+        if {![file exists $f]} continue
+        foreach d [nl::flatten [nl::read $f] $c] { if {[dict get $d type] eq "fet"} { lappend ws [expr {[dict get $d w]/double([dict get $d nf])}] } }
+    }
+    foreach w [lsort -real -unique $ws] {
+        lassign [nl::units [dict create type fet w $w nf 1 m 1] $lay::wfold] k fw
+        set q [expr {$fw*200.0}]
+        assert {abs($q-round($q)) < 1e-6} "W=$w: finger width $fw off the 5 nm grid"
+        assert {$fw <= $lay::wfold + 1e-9 || $k == 1} "W=$w: finger width $fw above $lay::wfold"
+        assert {abs($k*$fw - $w) <= 0.001*$w + 0.0025} "W=$w: $k x $fw = [expr {$k*$fw}]"
+    }
+}

@@ -498,15 +498,47 @@ proc eng::build {cell spice args} {
     set keys {}
     foreach d [dict values $D] { lappend keys [key $d] }
     probe [lsort -unique $keys] $cell $tmpdir
-    # unmatched blocks: units by height, tallest first (a device's units stay
-    # together), so that each line of the block holds units of similar height
+    # unmatched blocks: devices that share a gate net that is no supply
+    # (mirrors of unequal unit W: diode and output) form a cluster whose
+    # units stay together in netlist order, so that they sit side by side on
+    # one source rail (a mirror split over lines far apart showed a 1.3 %
+    # post-layout DN/UP error from the supply drop between them); clusters
+    # tallest first, so that each line holds units of similar height.
+    # ucl: cluster index of each unit (explode cuts lines by height only
+    # between clusters)
     dict for {bid b} $blocks {
         if {[dict get $b matched]} continue
-        set hu {}
-        foreach u [dict get $b units] { lappend hu [list $u [dict get [geo [key [dict get $D $u]]] h]] }
-        set su {}
-        foreach x [lsort -real -decreasing -index 1 $hu] { lappend su [lindex $x 0] }
+        set devl {}
+        foreach u [dict get $b units] { if {$u ni $devl} { lappend devl $u } }
+        set cl {}
+        foreach n $devl { dict set cl $n $n }
+        proc ::eng::_cl {cl n} { while {[dict get $cl $n] ne $n} { set n [dict get $cl $n] }; return $n }
+        foreach a $devl {
+            foreach c $devl {
+                if {$a eq $c} break
+                set ga [dict get $D $a g]
+                if {$ga eq "" || $ga in $o(-supplies) || $ga ne [dict get $D $c g]} continue
+                dict set cl [_cl $cl $a] [_cl $cl $c]
+            }
+        }
+        set members {}; set hmax {}
+        foreach n $devl {
+            set r [_cl $cl $n]
+            dict lappend members $r $n
+            set h [dict get [geo [key [dict get $D $n]]] h]
+            if {![dict exists $hmax $r] || $h > [dict get $hmax $r]} { dict set hmax $r $h }
+        }
+        set order {}
+        dict for {r h} $hmax { lappend order [list $r $h] }
+        set su {}; set ucl {}; set ci 0
+        foreach x [lsort -real -decreasing -index 1 $order] {
+            foreach n [dict get $members [lindex $x 0]] {
+                foreach u [dict get $b units] { if {$u eq $n} { lappend su $u; lappend ucl $ci } }
+            }
+            incr ci
+        }
         dict set blocks $bid units $su
+        dict set blocks $bid ucl $ucl
     }
     # ---- plan for several widths, keep the smallest bounding box
     set sections {}
@@ -529,6 +561,22 @@ proc eng::build {cell spice args} {
     }
     variable seen {}
     set best ""; set bestA 1e18
+    # two passes: the candidates, then widths within +-4 % (1 % steps) of
+    # the three best (the box area is a ragged function of the width)
+    set score {}
+    for {set pass 1} {$pass <= 2} {incr pass} {
+      if {$pass == 2} {
+        if {[llength $o(-width)] || ![dict size $score]} break
+        set top {}
+        dict for {w a} $score { lappend top [list $w $a] }
+        set cands {}
+        foreach t [lrange [lsort -real -index 1 $top] 0 2] {
+            foreach f {0.96 0.97 0.98 0.99 1.01 1.02 1.03 1.04} {
+                set w [expr {max($minw, [lindex $t 0]*$f)}]
+                if {![dict exists $score $w]} { lappend cands $w }
+            }
+        }
+      }
     foreach Wc $cands {
       foreach nlf {0.0 0.3 0.6} {
         # a plan whose channel constraints are cyclic is dropped
@@ -547,8 +595,10 @@ proc eng::build {cell spice args} {
         set nt 0; foreach t [dict get $p tys] { incr nt [llength [lsort -unique [dict values $t]]] }
         puts [format "ENG plan width %.1f/%.1f: %.1f x %.1f um = %.0f um2 (lines %d, %.1f um; channels %.1f um, %d tracks; trunks %d; %d ms)" $Wc $nlf $W $H $A [dict get $p L] $lh [tcl::mathop::+ {*}[dict get $p chH]] $nt [llength [dict get $p trunks]] [expr {[tcl::clock::milliseconds]-$t0}]]
         if {$asp > $o(-aspect)} { set A [expr {$A * (1 + ($asp - $o(-aspect)))}] }
+        if {![dict exists $score $Wc] || $A < [dict get $score $Wc]} { dict set score $Wc $A }
         if {$A < $bestA} { set bestA $A; set best $p }
       }
+    }
     }
     if {$best eq ""} { error "eng: no routable plan for $cell" }
     if {[info exists ::env(ENG_DEBUG)]} {
@@ -567,33 +617,43 @@ proc eng::build {cell spice args} {
     return
 }
 
-# unmatched analog blocks, per cell width: each line of units (tallest
-# first, see build) becomes a ringed block of its own, and a line is cut
-# where the units get much lower than its first, so that the packer can put
-# the short remainders beside other blocks instead of leaving a rectangular
-# block's last line half empty
+# unmatched analog blocks, per cell width: the units (clusters tallest
+# first, see build) are cut into lines; a line also ends, between clusters,
+# where the units get much lower than its first.  A run of full lines stays
+# one block; every other line becomes a ringed block of its own, so that the
+# packer can put short remainders beside other blocks instead of leaving a
+# rectangular block's last line half empty
 proc eng::explode {blocks D Wc} {
     variable C
     set out {}
     dict for {bid b} $blocks {
         if {[dict get $b matched] || [dict get $b digital] || ![dict get $b ring] || [dict get $b strip]} { dict set out $bid $b; continue }
         set Wi [expr {$Wc - 2*[bmargin $b]}]
-        set pieces {}; set cur {}; set h0 0.0
-        foreach u [dict get $b units] {
+        set pieces {}; set cur {}; set h0 0.0; set c0 -1
+        set ucl [expr {[dict exists $b ucl] ? [dict get $b ucl] : {}}]
+        foreach u [dict get $b units] c $ucl {
             set h [dict get [geo [key [dict get $D $u]]] h]
             set try [concat $cur [list $u]]
-            if {[llength $cur] && ($h < 0.6*$h0 || [slots_w $try $D 0] > $Wi)} {
-                lappend pieces $cur; set cur [list $u]; set h0 $h
+            set full [expr {[llength $cur] && [slots_w $try $D 0] > $Wi}]
+            if {[llength $cur] && (($h < 0.6*$h0 && $c ne $c0) || $full)} {
+                # a run of full lines stays one block (no rings between them)
+                if {[llength $pieces] && [lindex $pieces end 0] && $full} {
+                    lset pieces end 1 [concat [lindex $pieces end 1] $cur]
+                    lset pieces end 2 [expr {[lindex $pieces end 2] + 1}]
+                } else { lappend pieces [list $full $cur 1] }
+                set cur [list $u]; set h0 $h
             } else {
                 if {![llength $cur]} { set h0 $h }
                 set cur $try
             }
+            set c0 $c
         }
-        if {[llength $cur]} { lappend pieces $cur }
+        if {[llength $cur]} { lappend pieces [list 0 $cur 1] }
         set i 0
         foreach pc $pieces {
+            lassign $pc - us nl
             incr i
-            dict set out $bid.$i [dict replace $b units $pc name [dict get $b name]_$i]
+            dict set out $bid.$i [dict replace $b units $us ucl {} name [dict get $b name]_$i]
         }
     }
     return $out
