@@ -59,3 +59,18 @@ tt, 0.15..0.95 V at ss_1v1_125 (MPU leaves saturation above 0.95 V at 1.1 V).
 * Transfer is measured with a slow phase ramp (bench/cp_transfer.spice): the
   calibration loop settles in ~1 us, so separate points started from the
   operating point were not in steady state after 4 cycles.
+
+## Transfer (cp_transfer, whole block, phase ramp, default reltol; short corners)
+Worst |Iavg - I phi/2pi| / FS (FS = 0.45 I) over +-0.9 pi at 0.6 / 0.25 / 0.95 V:
+tt 0.42 %, ff_1v3_m40 0.28 %, fs_1v2_27 0.47 %, sf_1v2_27 0.50 %,
+**ss_1v1_125 1.49 % at 0.95 V (FAIL, limit 1 %)**; 0.43 % at 0.6 V there.
+At ss, 1.1 V, 0.95 V the UP source MPU is in triode (Iup 60 uA against 76 at
+0.6 V) and the transfer shows a constant offset of about -0.25 uA (-30 fC
+per cycle, DN excess) on both sides of zero.  Likely cause, not yet
+confirmed: only the NMOS half of the calibration OTA works at 0.95 V / 1.1 V,
+and its offset between dump and cpout is multiplied by the triode output
+conductance of MPU.  The locked-charge row at that corner is at risk for the
+same reason.
+
+## Monte Carlo (cp_mismatch, tt_mm, seeds 1-8 of the 30; the run was cut for time)
+mismatch 0.19-0.32 % (mean 0.24 %), span 0.10-0.15 .. 1.1 V, Icp 72.7-78.7 uA.
