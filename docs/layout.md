@@ -33,10 +33,17 @@ a changed schematic needs a re-run, not a hand fix.
 
 **Units.** Every device becomes m*nf single-finger kit devices
 (`magic::gencell`, guard 0).  A finger wider than 12 um (`lay::wfold`,
-`tools/lay/config.tcl`) is folded into k equal parallel fingers (k chosen so
-the width stays on the 5 nm grid; bias: W 24 -> 2 x 12, the 40/10 MOS cap ->
-4 x 10); netgen merges parallel devices, so LVS compares the summed W, and the
-finger check expects the folded count.  Poly resistors (`res_high_po_*`,
+`tools/lay/config.tcl`) is folded into k equal parallel fingers (`nl::units`:
+the fewest folds, or up to 3 more when that puts the width exactly on the 5 nm
+grid; bias: W 24 -> 2 x 12, the 40/10 MOS cap -> 4 x 10; else the finger
+width is rounded to the grid: cp W 305 -> 26 x 11.73 = 304.98, -0.007 %);
+netgen merges parallel devices, so LVS compares the summed W (1 % tolerance),
+and the finger check expects the folded count at the drawn width (test
+`layout_fold_grid`: on the grid, <= 12 um, sum within 0.1 %).  Unit sizes are
+measured from the kit cell's saved `.mag`, whose scale depends on its
+coordinates (no `magscale` line: lambda = 0.01 um, e.g. an NMOS of W 6.25;
+`magscale 1 2`: 5 nm); reading both as 5 nm once made such units half size
+and overlapping.  Poly resistors (`res_high_po_*`,
 `res_xhigh_po_*`) come from the kit generator at their fixed width and the
 netlist L, rotated to lie flat, with an implant keep-out.  The vertical PNP
 (`pnp_05v5_W3p40L3p40`) is the kit's fixed device placed by its generator
@@ -66,7 +73,10 @@ sharing a gate or a non-supply source) get a block each: common-centroid
 unit order, serpentine over lines, a dummy gate (floating poly stripe of the
 group's L) at both ends of every line, and a closed tap ring (p+ around
 nfets/resistors/PNP, n+ in the n-well around pfets) tied to the bulk.  Other
-analog devices share one ringed block per kind and bulk.  Digital cells
+analog devices (per kind, bulk and oxide) are sorted tallest first and cut,
+for each candidate width, into one-line blocks with a ring each (a line ends
+when it is full or when a unit is lower than 0.6 x the line's first), so that
+short remainders share lines with other blocks.  Digital cells
 (`pfd`, `shoji`) are built standard-cell style: N line / P line pairs, each P
 line in the shared n-well with its n+ tie ring, a p+ tap bar under each N line
 (latch-up, LU.2), and one p+ ring (section ring) around the whole digital
@@ -74,9 +84,10 @@ group.  In the top, digital (pfd + chains) and analog (pump + bias) each sit
 in their own section ring.
 
 **Placement.** Blocks are packed into lines of one kind (skyline first fit,
-tallest first, cost = area left empty); the line width is chosen among about
-a dozen candidates (x three packing weights) for the smallest bounding box
-(aspect at most 2.5, softly).
+tallest first, cost = area left empty); the line width is chosen among 20
+candidates (0.5 to 2.4 x the square root of 2.2 x the unit area, x three
+packing weights; a placement already routed is not routed again) for the
+smallest bounding box (aspect at most 2.5, softly).
 
 **Routing.** Between consecutive lines runs a channel of horizontal met2
 tracks: gate pads are wired by met1 stubs down into the channel below their
@@ -101,7 +112,42 @@ leads from 1.5 um + L outside it to the group; each part of a mixed cell must
 be closed off within 1.25 um of its devices, and no tap-free path may join
 the parts.
 
-## Status (2026-12-16, redesigned pump: MIM caps, nvt followers)
+## Status (2026-12-16 07:50, issue 6: pump at L=1, MOS dump/holder caps)
+Measured on the committed schematics (cp as of c472c76: XMPU/XMPD/XMND/XMNU
+at L=1, dump cap XCDN/XCDP 25/10 x 2, holder cap XCGU 15/15), `make -j8
+layout CELLS='cp opcrab pfd shoji bias'` in 2 min 38 s wall (8 cores, a
+loaded machine).
+
+| cell | DRC Magic / KLayout | LVS | fingers | rings | area um2 | flow s |
+|---|---|---|---|---|---|---|
+| shoji | 0 / 0 | unique | ok | pass | 161 | 27 |
+| pfd | 0 / 0 | unique | ok | pass | 1 166 | 43 |
+| bias | 0 / 0 | unique, no property errors | ok | pass | 6 302 | 44 |
+| cp | 0 / 0 | unique, no property errors | ok (XMPU 26 x 11.73) | 22 groups pass | 12 400 | 122 |
+| **opcrab** | 0 / 0 | unique, no property errors | ok | pass (35 groups, digital/analog separated) | **22 376 (96.5 x 231.8) = 0.0224 mm2** (limit 0.025) | 158 |
+
+`tclsh tools/run_tests.tcl 'layout*'`: 22 passed (20 min wall on the loaded
+machine; the planted faults are all caught).  Post-layout `cp_mismatch typ
+-view pex`: mismatch 0.99 % (0.25..0.95 V), Icp 75.3 uA: mism_tt and icp_tt
+pass.
+
+What was wrong and what changed (issue 6):
+* kit cells are measured from their saved `.mag`; an NMOS of W 6.25 (XMND,
+  XCDN folded) is written without `magscale` (lambda units) and was read as
+  5 nm units, so those units were placed at half their size and overlapped
+  (Magic DRC 87, KLayout 900+, LVS pin mismatch, a missing finger);
+* W 305 has no equal fold on the 5 nm grid (26 x 11.7308): the finger check
+  wanted 11.731, Magic drew 11.730; widths are now rounded to the grid;
+* area: unmatched blocks are cut into lines that pack as blocks of their own
+  (short remainders share lines), runs of full lines stay one block, the
+  width search is finer (20 candidates, then +-4 % around the three best):
+  25 854 -> 22 376 um2 at the same rules;
+* mirrors: devices of an unmatched block that share a gate (diode and output
+  of unequal unit W, e.g. XMND/XMNU) stay adjacent.  Sorted apart by height
+  they sat lines away, and post-layout mismatch went to 2.19 % (DN 1.3 % low
+  from the vss drop between diode and output); adjacent: 0.99 %.
+
+### Earlier status (redesigned pump: MIM caps, nvt followers)
 Measured on the working-tree schematics at 03:13 (cp: output-steered pump,
 pins `vdd vss up upb dn dnb cpout ibp ibn ian iap`, 469 units incl. 3 MIM
 caps; bias as committed).
@@ -157,13 +203,16 @@ wander by several %).
 ## Tests (`tests/40_layout.test.tcl`, `make check T='layout*'`)
 All layout runs of the selected tests start together (LAYOUT_JOBS parallel,
 default the processor count, at most 8): 21 tests in 2.5 min wall on 8 cores,
-2.9 min when pinned to 2 cores (LAYOUT_JOBS=2, taskset -c 0,1).
+2.9 min when pinned to 2 cores (LAYOUT_JOBS=2, taskset -c 0,1), measured with
+the old pump; with the present pump about 20 min wall on a loaded machine
+(the two post-layout pump benches take about 7 min each).
 
 | test | checks |
 |---|---|
 | layout_demo_* | the flow on the test cell and its six planted faults |
 | layout_{shoji,pfd,bias,cp,opcrab}_clean | DRC 0/0, LVS unique, no property errors, fingers, rings, PEX pins |
 | layout_opcrab_area | `spec_pass area` |
+| layout_fold_grid | folded finger widths on the 5 nm grid, <= 12 um, summed W within 0.1 % (no layout run) |
 | layout_opcrab_pex_op | op of the top PEX netlist converges, supply current sane |
 | layout_cp_pex_spec | `cp_mismatch typ -view pex`, rows mism_tt, icp_tt pass |
 
