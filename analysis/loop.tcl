@@ -67,21 +67,33 @@ set zeta [expr {$Rz/2.0*sqrt($I*$kvco*$Ct/(2*$pi*$N))}]
 set a [expr {1+2*$zeta*$zeta}]
 set f3_2 [expr {$wn/(2*$pi)*sqrt($a+sqrt($a*$a+1))}]
 # --- phase noise ---------------------------------------------------------
-# Pump noise: i_n^2 from ngspice .noise of the pump output at the locked
-# point if the bench has run, otherwise 4kT*gamma*gm of output device + mirror
-# diode for each side at an assumed gm/Id = 12 /V (gamma = 2 as the paper).
+# Pump noise: i_n^2 at each offset from ngspice .noise of the conducting pump
+# (both sources steered into cpout, 0.6 V, tt; bench cp_noise) if that bench
+# has run, otherwise 4kT*gamma*gm of output device + mirror diode for each
+# side at an assumed gm/Id = 12 /V (gamma = 2 as the paper), white.
+# Either way the pump conducts only during the reset pulse dt of each
+# reference cycle, so L_CP carries the paper's factor dt*fref (below).
 set nres [file join $root build results cp_noise tt_1v2_27.res]
-set in2 ""
+set in2_at {}
 if {[file exists $nres]} {
     set f [open $nres]
-    foreach l [split [read $f] \n] { if {[lindex $l 0] eq "in2_out"} { set in2 [lindex $l 1] } }
+    foreach l [split [read $f] \n] {
+        switch -- [lindex $l 0] {
+            in2_600k_A2Hz { dict set in2_at 600k [lindex $l 1] }
+            in2_3M_A2Hz   { dict set in2_at 3M [lindex $l 1] }
+        }
+    }
     close $f
 }
-if {$in2 eq ""} {
+if {[dict size $in2_at] == 2} {
+    set in2src "measured: ngspice .noise of the conducting pump, build/results/cp_noise/tt_1v2_27.res"
+} else {
     set gm [expr {12.0*$I}]
-    set in2 [expr {2*2*4*$kB*$T*2.0*$gm}]
-    set in2src "estimate: 4kT*gamma*gm, gamma=2, gm/Id=12/V, 4 devices"
-} else { set in2src "ngspice .noise on the pump output (bench cp_noise, tt)" }
+    set in2e [expr {2*2*4*$kB*$T*2.0*$gm}]
+    set in2_at [dict create 600k $in2e 3M $in2e]
+    set in2src "ESTIMATE (no cp_noise result): 4kT*gamma*gm, gamma=2, gm/Id=12/V, 4 devices"
+}
+set in2 [dict get $in2_at 600k]
 # S_phi(f) = in2 * dt*fref * |Hi(f)|^2  [rad^2/Hz], L = S_phi/2.  The paper's
 # i_n^2/dw form with 1/2 is this, written per rad/s.
 proc Hi {f} {   ;# pump current -> output phase [rad/A]
@@ -109,7 +121,7 @@ proc HR3 {f} {  ;# R3 noise voltage -> output phase (source in series with R3, s
 proc dB {x} { expr {10*log10($x)} }
 set out {}
 foreach foff {600e3 3e6} tag {600k 3M} {
-    set Lcp [expr {$in2*$dt*$fref*pow([cabs [Hi $foff]],2)/2}]
+    set Lcp [expr {[dict get $in2_at $tag]*$dt*$fref*pow([cabs [Hi $foff]],2)/2}]
     set LRz [expr {4*$kB*$T*$Rz*pow([cabs [HRz $foff]],2)/2}]
     set LR3 [expr {4*$kB*$T*$R3*pow([cabs [HR3 $foff]],2)/2}]
     # VCO: -118.5 dBc/Hz at 600 kHz (paper), 1/f^2, shaped by 1/(1+G)
@@ -157,7 +169,8 @@ puts [format "  closed-loop peaking           = %7.2f dB at %.1f kHz" [expr {20*
 puts [format "  2nd-order approx: wn = %.2f kHz, zeta = %.3f, -3 dB bandwidth = %.2f kHz" [expr {$wn/(2*$pi)/1e3}] $zeta [expr {$f3_2/1e3}]]
 puts "  paper: loop bandwidth 52 kHz = the closed-loop -3 dB bandwidth of the 2nd-order"
 puts "  approximation (Cp, C3 neglected); the full 4th-order loop has fc and f3dB above."
-puts "Phase noise (i_n^2 = [format %.3g $in2] A^2/Hz, $in2src)"
+puts "Phase noise: pump i_n^2 [format %.3g [dict get $in2_at 600k]] A^2/Hz at 600 kHz, [format %.3g [dict get $in2_at 3M]] A^2/Hz at 3 MHz"
+puts "  source: $in2src"
 puts [format "  dt*fref = %.4f  (dt = %.2g s, fref = %.3g Hz)" [expr {$dt*$fref}] $dt $fref]
 foreach tag {600k 3M} mask {-116 -132} {
     puts [format "  %-4s L_CP %7.1f  L_Rz %7.1f  L_R3 %7.1f  L_VCO %7.1f  total %7.1f dBc/Hz  (mask %d)" $tag \
@@ -176,5 +189,5 @@ set f [open [file join $rd hand.res] w]
 puts $f "bw2_kHz [expr {$f3_2/1e3}]\nzeta $zeta"
 puts $f "fc_kHz [expr {$fc/1e3}]\npm_deg $pm\npm_lo_deg $pm_lo\npm_hi_deg $pm_hi\nf3db_kHz [expr {$f3/1e3}]\npeak_dB [expr {20*log10($pk)}]"
 dict for {k v} $out { puts $f "$k $v" }
-puts $f "in2_A2Hz $in2\nfilter_area_mm2 $Acap\nvmin_weak_V $vmin_weak"
+puts $f "in2_A2Hz $in2\nin2_600k_A2Hz [dict get $in2_at 600k]\nin2_3M_A2Hz [dict get $in2_at 3M]\nin2_measured [expr {[string match measured* $in2src] ? 1 : 0}]\nfilter_area_mm2 $Acap\nvmin_weak_V $vmin_weak"
 close $f

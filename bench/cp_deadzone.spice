@@ -7,21 +7,22 @@
 * ref edge k (it holds both pulses).
 *
 * One transient from the operating point (idle, calibration settled in DC):
-*   edges 0..7   zero phase error: the block settles into lock from the DC
+*   edges 0..5   zero phase error: the block settles into lock from the DC
 *                operating point (the charge per cycle rings by ~0.05 fC and
-*                settles to ~0.01 fC within ~6 cycles); Q0a = Q(7),
-*                settle check q0_settle_fC = |Q(7) - Q(6)|
-*   edges 8..19  ABBA per magnitude: +t -t -t +t for t = 2, 5, 10 ps (the
-*                pattern cancels a linear drift of the locked charge)
-*   edge 20      zero again: Q0b (q0_drift_fC = Q0b - Q0a)
-*   edges 21,22  +1 ns, -1 ns
+*                settles to ~0.01 fC within ~5 cycles); Q0a = Q(5),
+*                settle check q0_settle_fC = |Q(5) - Q(4)|
+*   edges 6..9   +2 -2 -2 +2 ps (ABBA: cancels a linear drift of the locked
+*                charge, which matters most for the smallest charge)
+*   edges 10..13 +5 -5 +10 -10 ps
+*   edge 14      zero again: Q0b (q0_drift_fC = Q0b - Q0a)
+*   edges 15,16  +1 ns, -1 ns
 * Alternating signs keep the average single-sided charge into the dump node at
 * zero, so the slow calibration loop stays at its locked trim and every point
 * is measured in the same settled state (a steady phase error retrims the DN
 * sink over ~25 cycles, which changes the gain by the same few % at 10 ps and
 * at 1 ns; see tests/31_cp_dyn.test.tcl notes).  1 ns single-sided per cycle
 * is below the dirty-holder threshold (~1.5 ns average).
-* gain(t) = (Q(+t) - Q(-t)) / (2t), from the ABBA sum;  dz_dev_pct = worst 100 |gain(t)/gain(1ns) - 1|
+* gain(t) = (Q(+t) - Q(-t)) / (2t) (2 ps: from the ABBA sum);  dz_dev_pct = worst 100 |gain(t)/gain(1ns) - 1|
 * over t = 2, 5, 10 ps.  Also one-sided: (Q(+t) - Q0)/t and (Q0 - Q(-t))/t
 * against the same at 1 ns, Q0 linear between Q0a and Q0b (dz_onesided_pct, info).
 * Numerics: the small charges (0.15 fC at 2 ps) need tight tolerances.  With
@@ -29,7 +30,9 @@
 * 10-25 %; trapezoidal at reltol 1e-6 still jumped by 0.2 fC from cycle to cycle
 * at tt (trap ringing).  gear, reltol=1e-6, trtol=1 matched gear at reltol
 * 1e-5, trtol 1, chgtol 1e-16 within 0.001 fC per cycle (tt) and 0.1
-* percentage points of dz_dev (fs), at half the cost (~80 core-s at tt).
+* percentage points of dz_dev (fs), at half the cost (~2 core-min at tt).
+* Validity: dz_dev_pct is written only if the lock has settled (q0_settle_fC
+* < 0.05 fC, |q0_drift_fC| < 0.1 fC; dz_settled 1/0).
 * Figures: dz_dev_pct, dz_g2_pct, dz_g5_pct, dz_g10_pct (signed deviations),
 * g1n_uA, q0_fC, q0_drift_fC, q0_settle_fC, dz_onesided_pct.
 * deadzone.txt: columns dl (s), Q (C) for the measured edges.
@@ -49,24 +52,20 @@ x1 vdd 0 ref div cpout nbias opcrab
 .control
 let tp = 125e-9
 let vh = @VDD@
-let ncyc = 24
+let ncyc = 18
 let dl = vector(ncyc)*0
-* ABBA per magnitude: +t -t -t +t (cancels a linear drift of the locked charge)
-let mags = vector(3)
-let mags[0] = 2e-12
-let mags[1] = 5e-12
-let mags[2] = 10e-12
-let m = 0
-while m < 3
-  let j = 8 + 4*m
-  let dl[j] = mags[m]
-  let dl[j+1] = -mags[m]
-  let dl[j+2] = -mags[m]
-  let dl[j+3] = mags[m]
-  let m = m + 1
-end
-let dl[21] = 1e-9
-let dl[22] = -1e-9
+* 2 ps as ABBA (+ - - +: cancels a linear drift of the locked charge), 5 and
+* 10 ps as +/- pairs (drift error there ~0.4 %), then 1 ns
+let dl[6] = 2e-12
+let dl[7] = -2e-12
+let dl[8] = -2e-12
+let dl[9] = 2e-12
+let dl[10] = 5e-12
+let dl[11] = -5e-12
+let dl[12] = 10e-12
+let dl[13] = -10e-12
+let dl[15] = 1e-9
+let dl[16] = -1e-9
 * div: rising edge k at 70n + k tp + dl[k], 50 ps edges, high 62.45 ns
 let pw = vector(2 + 8*ncyc)
 let pw[0] = 0
@@ -86,51 +85,63 @@ while k < ncyc
   let k = k + 1
 end
 alter @vdiv[pwl] = pw
-let tstop = 70e-9 + 22.5*tp + 1e-9
+let tstop = 70e-9 + 16.5*tp + 1e-9
 tran 2n $&tstop
 let q = vector(ncyc)*0
-let k = 5
-while k < 23
+let k = 3
+while k < 17
   let ta = 70e-9 + (k-0.5)*tp
   let tb = ta + tp
   meas tran qk integ i(vo) from=$&ta to=$&tb
   let q[k] = qk
   let k = k + 1
 end
-* zero-phase reference, linear between edge 7 (Q0a) and edge 20 (Q0b)
+* zero-phase reference, linear between edge 5 (Q0a) and edge 14 (Q0b)
 let q0 = vector(ncyc)
 let k = 0
 while k < ncyc
-  let q0[k] = q[7] + (q[20] - q[7])*(k - 7)/13
+  let q0[k] = q[5] + (q[14] - q[5])*(k - 5)/9
   let k = k + 1
 end
-let g1 = (q[21] - q[22])/2e-9
-let gp1 = (q[21] - q0[21])/1e-9
-let gm1 = (q0[22] - q[22])/1e-9
+let g1 = (q[15] - q[16])/2e-9
+let gp1 = (q[15] - q0[15])/1e-9
+let gm1 = (q0[16] - q[16])/1e-9
+let g2 = (q[6] - q[7] - q[8] + q[9])/8e-12
+let g5 = (q[10] - q[11])/10e-12
+let g10 = (q[12] - q[13])/20e-12
 let dv = vector(3)
+let dv[0] = 100*(g2/g1 - 1)
+let dv[1] = 100*(g5/g1 - 1)
+let dv[2] = 100*(g10/g1 - 1)
 let os = vector(6)
-let m = 0
-while m < 3
-  let j = 8 + 4*m
-  let t = mags[m]
-  let g = (q[j] - q[j+1] - q[j+2] + q[j+3])/(4*t)
-  let dv[m] = 100*(g/g1 - 1)
-  let gp = (q[j] - q0[j] + q[j+3] - q0[j+3])/(2*t)
-  let gm = (q0[j+1] - q[j+1] + q0[j+2] - q[j+2])/(2*t)
-  let os[2*m] = 100*(gp/gp1 - 1)
-  let os[2*m+1] = 100*(gm/gm1 - 1)
-  let m = m + 1
-end
+let os[0] = 100*((q[6] - q0[6] + q[9] - q0[9])/4e-12/gp1 - 1)
+let os[1] = 100*((q0[7] - q[7] + q0[8] - q[8])/4e-12/gm1 - 1)
+let os[2] = 100*((q[10] - q0[10])/5e-12/gp1 - 1)
+let os[3] = 100*((q0[11] - q[11])/5e-12/gm1 - 1)
+let os[4] = 100*((q[12] - q0[12])/10e-12/gp1 - 1)
+let os[5] = 100*((q0[13] - q[13])/10e-12/gm1 - 1)
 let d2 = dv[0]
 let d5 = dv[1]
 let d10 = dv[2]
 let worst = vecmax(abs(dv))
 let osw = vecmax(abs(os))
 let g1u = g1*1e6
-let q0f = 0.5*(q[7] + q[20])*1e15
-let drf = (q[20] - q[7])*1e15
-let stf = abs(q[7] - q[6])*1e15
-echo "RES dz_dev_pct $&worst"
+let q0f = 0.5*(q[5] + q[14])*1e15
+let drf = (q[14] - q[5])*1e15
+let stf = abs(q[5] - q[4])*1e15
+* a gain from an unsettled lock is not a measurement: then dz_dev_pct is
+* left out (the spec row reads "missing", FAIL) and dz_settled says why
+let ok = 1
+if stf > 0.05
+  let ok = 0
+end
+if abs(drf) > 0.1
+  let ok = 0
+end
+if ok > 0
+  echo "RES dz_dev_pct $&worst"
+end
+echo "RES dz_settled $&ok"
 echo "RES dz_g2_pct $&d2"
 echo "RES dz_g5_pct $&d5"
 echo "RES dz_g10_pct $&d10"
@@ -140,8 +151,8 @@ echo "RES q0_drift_fC $&drf"
 echo "RES q0_settle_fC $&stf"
 echo "RES dz_onesided_pct $&osw"
 echo "# edge dl(s) Q(C)" > @BUILD@/deadzone.txt
-let k = 5
-while k < 23
+let k = 3
+while k < 17
   let a = dl[k]
   let b = q[k]
   echo "$&k $&a $&b" >> @BUILD@/deadzone.txt

@@ -18,7 +18,7 @@
 * at ss 1.1 V 125 C 0.25 V and fs 0.95 V.
 * Figures: qnet_fC = worst |Q| over the three voltages; q025_fC q06_fC q095_fC
 * (signed); q_settle_fC (worst); qshort_err_fC (process corners); iq_uA (worst
-* of the three), iq06_uA; ncyc.
+* of the three), iq06_uA; ncyc.  qcycles.txt: V, edge k, Q(k) (C).
 @LIB@
 .option seed=@SEED@ method=gear reltol=1e-4 klu
 .temp @TEMP@
@@ -50,6 +50,7 @@ let vl = vector(3)
 let ql = vector(3)
 let il = vector(3)
 let ix = 0
+echo "# V(cpout) edge k Q(k) (C)" > @BUILD@/qcycles.txt
 foreach vt 0.6 0.25 0.95
   alter vo dc = $vt
   tran 2n $&const.tstop
@@ -77,11 +78,10 @@ foreach vt 0.6 0.25 0.95
   set s_s = "$&sf"
   set s_e = "$&ef"
   set s_i = "$&iqv"
-  echo "# V = $vt V: edge k, Q(k) (C)" > @BUILD@/q_$vt.txt
   let k = 1
   while k <= n
     let a = q[k]
-    echo "$&k $&a" >> @BUILD@/q_$vt.txt
+    echo "$vt $&k $&a" >> @BUILD@/qcycles.txt
     let k = k + 1
   end
   destroy all

@@ -27,7 +27,7 @@
 * noise.txt: frequency (Hz), i_n^2 (A^2/Hz); contrib_600k.txt: per-device
 * contributions at 600 kHz (ngspice summary, A/sqrt(Hz)).
 @LIB@
-.option seed=@SEED@ klu
+.option seed=@SEED@
 .temp @TEMP@
 .include @NET:pfd@
 .include @NET:shoji@
@@ -59,13 +59,13 @@ set s_in = "$&inet"
 destroy all
 noise v(nout) vo lin 1 6e5 6e5 1
 setplot noise1
-let n600 = onoise_spectrum[0]^2
+let n600 = onoise_spectrum^2
 set s_n6 = "$&n600"
 print all > @BUILD@/contrib_600k.txt
 destroy all
 noise v(nout) vo lin 1 3e6 3e6
 setplot noise1
-let n3m = onoise_spectrum[0]^2
+let n3m = onoise_spectrum^2
 set s_n3 = "$&n3m"
 destroy all
 noise v(nout) vo dec 10 1e3 1e8

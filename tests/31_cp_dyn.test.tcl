@@ -1,0 +1,100 @@
+# Charge pump through the whole block, dynamic benches (issue 5): dead zone,
+# locked charge and quiescent current (corners and Monte Carlo), pump noise
+# for the hand analysis, and the planted faults that must break them.
+# Results go to the default tree (build/results/<bench>/), which the
+# whole-table check and the hand analysis read.
+
+# read build/results/<bench>/<corner>.res -> dict
+proc cpdyn_res {bench corner} {
+    set fn [file join $::root build results $bench $corner.res]
+    if {![file exists $fn]} { error "no result $fn" }
+    set f [open $fn]; set d {}
+    foreach l [split [read $f] \n] { if {[llength $l] == 2} { dict set d {*}$l } }
+    close $f
+    return $d
+}
+proc cpdyn_corners {bench} {
+    lmap fn [lsort [glob -nocomplain -directory [file join $::root build results $bench] *.res]] {
+        file rootname [file tail $fn]
+    }
+}
+
+test cp_deadzone_short {
+    # ~80-100 core-s per corner (tight tolerances: the 2 ps points are 0.15 fC)
+    bench cp_deadzone short
+    spec_pass {deadzone}
+    foreach c {tt_1v2_27 ss_1v1_125 ff_1v3_m40 sf_1v2_27 fs_1v2_27} {
+        set d [cpdyn_res cp_deadzone $c]
+        # the measurement is only meaningful if the locked charge has settled
+        # (the bench: |Q5-Q4| < 0.05 fC, a sixth of the +-2 ps signal, and
+        # |Q14-Q5| < 0.1 fC)
+        assert {[dict get $d dz_settled] == 1} "$c not settled: $d"
+        # the 1 ns reference gain is the pump current (within 15 %)
+        assert {[dict get $d g1n_uA] > 60 && [dict get $d g1n_uA] < 95} "$c: $d"
+    }
+}
+test cp_fault_pfd_nodelay_deadzone {
+    # reset delay removed: the UP/DN pulses at small phase error are runts and
+    # the small-error gain departs from the 1 ns gain (measured: about 2x)
+    bench cp_deadzone tt_1v2_27 -fault pfd_nodelay
+    spec_fail {deadzone} -fault pfd_nodelay
+    # ... and it fails on a settled measurement, not on a missing one
+    set d [cpdyn_res cp_deadzone+pfd_nodelay tt_1v2_27]
+    assert {[dict get $d dz_settled] == 1 && [dict get $d dz_dev_pct] > 10} $d
+}
+test cp_locked_short {
+    bench cp_locked short
+    spec_pass {qlock iq}
+    foreach c {tt_1v2_27 ss_1v1_125 ff_1v3_m40 sf_1v2_27 fs_1v2_27} {
+        set d [cpdyn_res cp_locked $c]
+        # settled (last 3 cycles against the 3 before: under 5 % of the limit)
+        assert {[dict get $d q_settle_fC] < 1.0} "$c not settled: $d"
+        # the Monte Carlo window (edges 8..10) is within 1 fC of the 3 us one
+        assert {[dict get $d qshort_err_fC] < 1.0} "$c: short window off: $d"
+    }
+}
+test cp_locked_mc {
+    # 30 Monte Carlo samples (tt_mm, fixed seeds), 1.25 us per voltage
+    bench cp_locked mc
+    spec_pass {qlock}
+    set stats {}
+    foreach k {q06_fC q025_fC q095_fC} {
+        set v {}
+        foreach c [cpdyn_corners cp_locked] {
+            if {![string match mc* $c]} continue
+            set d [cpdyn_res cp_locked $c]
+            assert {[dict get $d q_settle_fC] < 1.0} "$c not settled: $d"
+            lappend v [dict get $d $k]
+        }
+        assert {[llength $v] >= 30} "only [llength $v] MC samples"
+        set m [expr {[tcl::mathop::+ {*}$v]/double([llength $v])}]
+        set s 0.0; foreach x $v { set s [expr {$s + ($x-$m)**2}] }
+        set s [expr {sqrt($s/([llength $v]-1))}]
+        append stats [format "%s mean %.2f sd %.2f; " $k $m $s]
+    }
+    puts -nonewline "($stats) "
+}
+test cp_noise_short {
+    bench cp_noise short
+    foreach c {tt_1v2_27 ss_1v1_125 ff_1v3_m40 sf_1v2_27 fs_1v2_27} {
+        set d [cpdyn_res cp_noise $c]
+        foreach k {in2_600k_A2Hz in2_3M_A2Hz} {
+            # sanity bounds (measured ~1.2-1.9e-21): above 2e-23 (below the
+            # thermal noise of a single 75 uA output device), below 3e-19
+            assert {[dict get $d $k] > 2e-23 && [dict get $d $k] < 3e-19} "$c $k: $d"
+        }
+        # both sources on, the net DC current into cpout is the residual
+        # mismatch (under 5 % of 75 uA)
+        assert {abs([dict get $d inet_on_uA]) < 3.75} "$c: $d"
+    }
+    # the hand analysis must now use the measured noise
+    set out [must tclsh [file join $::root analysis loop.tcl]]
+    assert {[string match "*source: measured*" $out]} "loop.tcl did not use cp_noise"
+}
+test cp_fault_bleed_shrunk {
+    # dump-holder sinks (the bleeds) 4x too narrow: the transfer row must fail
+    # (the holder only engages beyond ~2.5 ns single-sided, so at lock -- the
+    # qlock row -- it is never enabled; see cells/cp/faults.tcl)
+    bench cp_transfer tt_1v2_27 -fault cp_bleed_shrunk
+    spec_fail {transfer} -fault cp_bleed_shrunk
+}
