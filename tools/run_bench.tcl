@@ -49,14 +49,6 @@ if {$jobs <= 0} {
     catch { set jobs [exec nproc] }
 }
 set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-# ngspice is built with OpenMP and starts one thread per processor in every
-# process; with several decks in parallel that oversubscribes the machine
-# (8 decks x 8 threads on 8 cores).  Share the cores instead.
-if {![info exists env(OMP_NUM_THREADS)]} {
-    set ncpu 2
-    catch { set ncpu [exec nproc] }
-    set env(OMP_NUM_THREADS) [expr {max(1, $ncpu / max(1, min($jobs, [llength $clist])))}]
-}
 
 # cells directory: the repository's, or a fault-patched copy
 set cellsdir [file join $root cells]
