@@ -1,7 +1,8 @@
 * Verilog-A model (models/opcrab.va) on the transfer and locked-charge
 * measurements of the transistor benches: ref/div 8 MHz pulses, div delayed by
 * the phase error, cpout held at 0.6 V, average current over the 3rd cycle.
-* Model parameters come from the transistor results (tools/fit_va.tcl writes
+* (max step 20 ps: at 50 ps one point in 29 carried a 38 fC integration
+* glitch.)  Model parameters come from the transistor results (tools/fit_va.tcl writes
 * build/models/opcrab_fit.inc).
 @LIB@
 .temp @TEMP@
@@ -22,17 +23,17 @@ while k < npt
   let phi = -0.9*pi + 1.8*pi*k/(npt-1)
   let dl = 70e-9 + phi/(2*pi)*tp
   alter @vdiv[pulse] = [ 0 @VDD@ $&dl 50p 50p 62.45n 125n ]
-  tran 20p 400n 0 50p
+  tran 10p 400n 0 20p
   meas tran q integ i(vo) from=250n to=375n
   let phis[k] = phi
   let iav[k] = q/tp
   let k = k + 1
 end
-let fs = 75e-6*0.9/2
+let fs = icpfit*0.9/2
 let err = 0
 let k = 0
 while k < npt
-  let e = abs(iav[k] - 75e-6*phis[k]/(2*pi))/fs*100
+  let e = abs(iav[k] - icpfit*phis[k]/(2*pi))/fs*100
   if e > err
     let err = e
   end
@@ -45,7 +46,7 @@ let qw = 0
 alter @vdiv[pulse] = [ 0 @VDD@ 70n 50p 50p 62.45n 125n ]
 foreach vv 0.25 0.6 0.95
   alter vo dc = $vv
-  tran 20p 400n 0 50p
+  tran 10p 400n 0 20p
   meas tran q integ i(vo) from=250n to=375n
   let qa = abs(q)*1e15
   if qa > qw

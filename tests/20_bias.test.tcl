@@ -1,7 +1,11 @@
 # Bias network (issue 4): supply rejection, temperature, start-up, line steps,
 # Monte Carlo, planted faults.
-# Results go to build/results_bias/ so they never mix with other runs.
-proc bias_res {{sub ""}} { file join $::root build results_bias {*}$sub }
+# plain benches go to the default tree (the whole-table check reads it);
+# Monte Carlo and fault runs to build/results_bias/ so they never mix
+proc bias_res {{sub ""}} {
+    if {$sub eq ""} { return [file join $::root build results] }
+    file join $::root build results_bias {*}$sub
+}
 proc bias_read {bench corner {dir ""}} {
     if {$dir eq ""} { set dir [bias_res] }
     set f [open [file join $dir $bench $corner.res]]; set d [read $f]; close $f

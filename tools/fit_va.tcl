@@ -67,5 +67,8 @@ set out [file join $root build models opcrab_fit.inc]
 set f [open $out w]
 puts $f "* fitted by tools/fit_va.tcl at $c from $npts mismatch points"
 puts $f ".model opm opcrab_va icp=$icp treset=$treset mis0=$a mis1=$b mis2=$cc"
+# the fitted current, for the bench's ideal line (as the transistor bench
+# scores against the block's own current, not the nominal 75 uA)
+puts $f ".csparam icpfit=$icp"
 close $f
 puts [format "fit_va: icp=%.2f uA treset=%.3f ns mismatch m(V)=%.4g%+.4g*x%+.4g*x^2 (%d pts) -> %s" [expr {$icp*1e6}] [expr {$treset*1e9}] $a $b $cc $npts $out]

@@ -45,8 +45,11 @@ if {![file exists $deckfile]} { die "no bench '$bench' (looked for $deckfile)" }
 if {[catch {corners::expand {*}$clist} clist]} { die $clist }
 if {$out eq ""} { set out [file join $root build results] }
 if {$jobs <= 0} {
-    set jobs 2
-    catch { set jobs [exec nproc] }
+    # ngspice (OpenMP build) keeps ~1.7 threads busy per deck: one deck per
+    # two cores (measured on 8 cores: 4 decks 2 min 43 s, 8 decks 13 min)
+    set n 2
+    catch { set n [exec nproc] }
+    set jobs [expr {max(1, ($n + 1) / 2)}]
 }
 set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 
