@@ -57,3 +57,41 @@ or a longer lvt delay with a slower-corner check).
 ## Fault
 `pfd_nodelay` (cells/pfd/faults.tcl): reset NAND fed from `qu qd` instead of the
 delayed `qud qdd`. Also used by the charge-pump dead-zone check.
+
+## Open issue: post-layout (build/layout/pfd/pfd_pex.spice) — not fixed
+Helper investigation (no cell change committed; figures from ngspice on the
+pex netlist, `pfd_pulse` bench, tt_1v2_27 unless stated).
+- This schematic, post-layout: tmin 1.5 ns tt, 3.55 ns ss_1v1_125 (gain_err
+  113 %), 2.3 ns ff_1v3_m40. Variants of the pex netlist (tt): all C removed
+  0.60–0.62 ns; only C to vdd/vss kept 0.87 ns; ad/as/pd/ps removed: still
+  broken; R shorted: no change. So **coupling capacitance between signal nets**
+  breaks the circuit, not only slows it: instance 0 at tt gave UP 2.3 ns after
+  the sync edge and a spurious second DN pulse with no div edge (the 0.42 um
+  master-latch gates, on 15–25 fF nets with 2–3.5 fF to div/ref/rstb, lose the
+  reset race).
+- Every net goes through the engine's channels and met3 trunks, so even a
+  stack-internal node carries 10–14 fF; rstb 37–41 fF, qu/qd 21–25 fF,
+  x 17–25 fF. Gate capacitance of the loop devices is 2–7 fF, so post-layout
+  each loop stage is 2–3x slower than in the schematic (stage timing probed:
+  schematic sbq->qu 180-200 ps, rstb->qu(fall) 220 ps; post-layout 400-500 and
+  380-690 ps).
+- Tried (schematic short / post-layout ext, tmin ns):
+
+| variant | sch ff / tt / ss | pex ff / tt / ss |
+|---|---|---|
+| one delay stage per side (lvt 1/1 L0.35 + nfet cap 2x1 + 01v8 inv), other gates unchanged | 0.36 / 0.52 / 0.76 | broken (tt tmin < 0) |
+| all gates >= 0.84/1.26, loop P 1.68–2, same delay | 0.45 / 0.65 / 0.94 | 1.18 / 1.67 / 2.35 |
+| loop x2 (q/rst NAND N 8 stacked, qb P 6, NAND3 P 4/N 3, delay lvt 4/4 + 4x1 cap, 2nd inv P 8) | 0.25 / 0.41 / 0.62 | 0.52 / 0.80 / 1.11 |
+| same, asymmetric P (only the rstb/sbq-gated P large), 01v8 delay | 0.28 / 0.41 / 0.63 | 0.56 / 0.86 / 1.19 |
+| same with nf (2 um fingers) | 0.29 / 0.41 / 0.66 | 0.64 / 0.98 / 1.40 |
+| same forced to 4 / 6 lines (-width 30 / 20) | — | ss 1.25 / 1.32 |
+
+  With gain_err <= 3 % in all of them once the latch gates were >= 0.84 um.
+  Post-layout adds 0.3–0.6 ns whatever the sizing (wire grows with the
+  devices), and sch ff_1v3_m40 to pex ss_1v1_125 spans > 4x against the 3.3x
+  window, so no sizing of this 7-gate flip-flop met both views. Fingers and
+  narrower cells made it worse (more units, longer routes).
+- Likely ways forward: a flip-flop with fewer nets in the reset loop (reset
+  acting on q directly), a reset delay with a smaller corner spread, or
+  local (abutted) routing inside the engine for digital gates — the last is a
+  tools/lay/engine.tcl change.

@@ -37,3 +37,15 @@ Limit 20 ps. Outside the short set: ff_1v3_125 16.4 ps, ss_1v1_27 29.5 ps,
 ss_1v1_m40 134 ps — **fails the full grid**; the falling-input edge (weak first
 stage PA1 = 1.1 driving 6 um) and the slow PFD edges at 1.1 V ss cold dominate.
 Open issue before `make signoff`.
+
+## Post-layout (build/layout/shoji/shoji_pex.spice) — open
+With the schematic PFD driving the extracted chains (tt): skew up_r -50,
+up_f -22, dn_r -55, dn_f -30 ps (fails). All C removed: -15/-11 ps; C and
+ad/as/pd/ps removed: -3.7/-0.2 ps; R shorted: unchanged. So the wire and
+coupling capacitance of the internal nodes (a1 6.7 fF; b1 7.2, b2 6.8 fF plus
+2.2 fF b1-b2 Miller coupling) slows the 3-chain, which has one node more, and
+the extracted junction areas add about -11 ps. The first-order balance rule
+above ignores both; a re-trim needs the wire load per node (e.g. equal
+1/I sums on both chains for a fixed per-node C) and stronger stages.
+Missing keys in the post-layout run come from the extracted PFD's 1.5–3.5 ns
+pulses (the DN falling edge leaves the 9 ns window).
