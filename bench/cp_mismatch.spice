@@ -34,16 +34,24 @@ strcmp cmpr "$pre" "tt_"
 if $cmpr = 0
   let lim = 2
 end
-let npt = 21
-let vv = vector(npt)
+* Voltages: corners 0.10..1.10 V in 50 mV (21).  Monte Carlo (mc*): 9 points
+* on the rows' grid (0.25 and 0.95 are the span limits, 0.6 the centre):
+* the mismatch is smooth in V, and the 30-sample run costs 9/21 as much.
+strslice p2 "$cname" 0 2
+strcmp cmc "$p2" "mc"
+if $cmc = 0
+  compose vv values 0.15 0.25 0.35 0.45 0.6 0.75 0.85 0.95 1.05
+else
+  compose vv start=0.1 stop=1.1001 step=0.05
+end
+let npt = length(vv)
 let iu = vector(npt)
 let idn = vector(npt)
 let mm = vector(npt)
 let k = 0
 while k < npt
   setplot const
-  let v = 0.1 + 0.05*k
-  let vv[k] = v
+  let v = vv[k]
   alter vo dc = $&v
   alter @vup[pulse] = [ 0 @VDD@ 5n 50p 50p 60n 1u ]
   alter @vupb[pulse] = [ @VDD@ 0 5n 50p 50p 60n 1u ]
@@ -67,7 +75,14 @@ while k < npt
   let k = k + 1
 end
 let worst = 0
-let i6 = 10
+let i6 = 0
+let k = 0
+while k < npt
+  if abs(vv[k] - 0.6) < 1e-6
+    let i6 = k
+  end
+  let k = k + 1
+end
 let k = 0
 while k < npt
   if vv[k] > 0.2499 and vv[k] < 0.9501
@@ -85,8 +100,8 @@ let hi = i6
 while hi < npt-1 and mm[hi+1] < lim
   let hi = hi + 1
 end
-let slo = 0.1 + 0.05*lo
-let shi = 0.1 + 0.05*hi
+let slo = vv[lo]
+let shi = vv[hi]
 if mm[i6] >= lim
   let slo = 0.6
   let shi = 0.6

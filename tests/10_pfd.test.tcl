@@ -1,9 +1,5 @@
 # PFD and Shoji chains (issue 3).  Benches at the short corner set.
-proc pfd_res {bench corner {dir ""}} {
-    if {$dir eq ""} { set dir [file join $::root build results] }
-    set f [open [file join $dir $bench $corner.res]]; set d [read $f]; close $f
-    return $d
-}
+proc pfd_res {bench corner {dir ""}} { resdict $bench $corner $dir }
 proc pfd_print {bench keys} {
     source [file join $::root tools corners.tcl]
     foreach c [corners::set_of short] {

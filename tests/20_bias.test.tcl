@@ -6,11 +6,7 @@ proc bias_res {{sub ""}} {
     if {$sub eq ""} { return [file join $::root build results] }
     file join $::root build results_bias {*}$sub
 }
-proc bias_read {bench corner {dir ""}} {
-    if {$dir eq ""} { set dir [bias_res] }
-    set f [open [file join $dir $bench $corner.res]]; set d [read $f]; close $f
-    return $d
-}
+proc bias_read {bench corner {dir ""}} { resdict $bench $corner [expr {$dir eq "" ? [bias_res] : $dir}] }
 proc bias_files {bench} { lsort [glob -directory [file join [bias_res] $bench] *.res] }
 set ::bias_outs {iqp_up iqp_dn ism_up isrc_up}
 set ::bias_nom  {iqp_up 10 iqp_dn 10 ism_up 5 isrc_up 5}

@@ -4,15 +4,7 @@
 # Results go to the default tree (build/results/<bench>/), which the
 # whole-table check and the hand analysis read.
 
-# read build/results/<bench>/<corner>.res -> dict
-proc cpdyn_res {bench corner} {
-    set fn [file join $::root build results $bench $corner.res]
-    if {![file exists $fn]} { error "no result $fn" }
-    set f [open $fn]; set d {}
-    foreach l [split [read $f] \n] { if {[llength $l] == 2} { dict set d {*}$l } }
-    close $f
-    return $d
-}
+proc cpdyn_res {bench corner} { resdict $bench $corner }
 proc cpdyn_corners {bench} {
     lmap fn [lsort [glob -nocomplain -directory [file join $::root build results $bench] *.res]] {
         file rootname [file tail $fn]

@@ -3,10 +3,7 @@
 # transistor transfer linearity and locked charge within stated errors:
 #   mismatch-fit residual < 0.5 %-points over 0.25-0.95 V (>= 10 points)
 #   transfer error difference < 0.5 % FS, locked charge difference < 5 fC
-proc resval {bench key {c tt_1v2_27}} {
-    set f [open [file join $::root build results $bench $c.res]]; set d [read $f]; close $f
-    return [dict get $d $key]
-}
+proc resval {bench key {c tt_1v2_27}} { dict get [resdict $bench $c] $key }
 test va_model_vs_transistor {
     must tclsh [file join $::root tools fit_va.tcl] tt_1v2_27
     assert {[resval va_fit fit_points] >= 10} "need the per-voltage mismatch data (cp_mismatch mism.txt)"

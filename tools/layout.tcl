@@ -14,7 +14,9 @@
 #         sum(m*nf) of the schematic (netgen does not compare nf) plus the
 #         dummies (devices with all terminals on one net)
 # rings   tools/check_guardrings.tcl
-# pex     R+C extraction (separate Magic run) to DIR/CELL_pex.spice; its
+# pex     R+C extraction (separate Magic run) to DIR/CELL_pex.spice, parallel
+#         fingers with identical nodes merged into one device with M (exact;
+#         3x faster benches on the pump: 485 -> 93 devices); its
 #         subckt must carry the schematic's name and pin order
 # DIR defaults to build/layout/CELL (build/layout/CELL+FAULT with -fault).
 # Results: build/results/layout_cells/CELL[+FAULT].res ("key value"); for
@@ -234,6 +236,7 @@ if {"pex" in $steps} {
         extresist tolerance 10
         extresist all
         ext2spice lvs
+        ext2spice merge conservative
         ext2spice cthresh $o(-cthresh) rthresh $o(-rthresh)
         ext2spice hierarchy off
         ext2spice subcircuit top on

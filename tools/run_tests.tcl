@@ -42,6 +42,17 @@ proc spec_fail {rows args} {
     if {$rc != 1} { error "spec check of {$rows} must FAIL (rc 1), got rc $rc\n$out" }
     return $out
 }
+# results of a bench at one corner as a dict (build/results/BENCH/CORNER.res
+# unless DIR); a missing file is an error naming it
+proc resdict {bench corner {dir ""}} {
+    if {$dir eq ""} { set dir [file join $::root build results] }
+    set fn [file join $dir $bench $corner.res]
+    if {![file exists $fn]} { error "no result $fn" }
+    set f [open $fn]; set d {}
+    foreach l [split [read $f] \n] { if {[llength $l] == 2} { dict set d {*}$l } }
+    close $f
+    return $d
+}
 proc assert {cond {msg ""}} {
     if {![uplevel 1 [list expr $cond]]} { error "assertion failed: $cond $msg" }
 }
