@@ -190,7 +190,8 @@ if {[file exists [file join $root cells cp cp.tcl]]} {
     layjob layout_cp_fault_bias_strap cp+open cp -fault open:$::strap_cp -steps gen,lvs,pex
     test layout_cp_pex_spec {
         layout_pass cp
-        bench cp_mismatch typ -view pex
+        # tt and both extremes; the post-layout table (tests/70) reads these
+        bench cp_mismatch ext -view pex
         spec_pass {mism_tt icp_tt} -view pex
     }
     test layout_cp_fault_bias_strap {

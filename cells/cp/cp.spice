@@ -138,31 +138,40 @@ XLE6 seb  se  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
 * tails ~0.26 uA (gm ~3.5 uS per half).  oa drives vca through the gate
 * XGN/XGP only in the clean idle window (se), else vca holds on Ca.  PI
 * compensation Rz + Ca on vca.
+* Systematic offset matters here: the calibration nulls Iup - Idn at V(dump),
+* the pulse sees V(cpout), and at ss/1.1 V/0.95 V MPU is in triode (gds ~230
+* uA/V), so every mV of offset is ~0.3 % mismatch.  Measured at that corner:
+* 5.2 mV with all-lvt L=4 mirrors (the NMOS mirror MA7/MA8 sees 0.35 vs 0.86 V
+* Vds: +7.5 % current; transfer 1.49 %FS).  Now 3.0 mV (transfer 0.86 %FS):
+* input pair regular-Vt (higher Vgs keeps it saturated at 0.95 V in, loads
+* w=8), long L=8 regular-Vt NMOS mirror.  Loads w=16 L=8 gave 2.0 mV but their
+* 2.3 pF mirror pole slowed the loop so much that the lock had not settled in
+* the dead-zone bench (drift 0.17 fC over 9 cycles).
 XMAB ian ian vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=4
 XMAT ta  ian vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=1
 * tail boost x10 while dirty (the amplifier then drives the holder gate gu)
 XMAX tax ian vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=8 m=1
 XMAY ta  dirty tax vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=1
-XMA1 a1  cpout ta vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
-XMA2 a2  dump  ta vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1
-XMA3 a1  a1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=1
-XMA4 a2  a2  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=1
-XMA5 oa  a1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=1
-XMA6 a3  a2  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=1
-XMA7 a3  a3  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=1
-XMA8 oa  a3  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=1
+XMA1 a1  cpout ta vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1
+XMA2 a2  dump  ta vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1
+XMA3 a1  a1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=1
+XMA4 a2  a2  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=1
+XMA5 oa  a1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=1
+XMA6 a3  a2  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=1
+XMA7 a3  a3  vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=1
+XMA8 oa  a3  vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=1
 XMBB iap iap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=4
 XMBT tb  iap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=1
 XMBX tbx iap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=8 m=1
 XMBY tb  dirtyb tbx vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1
 XMB1 b1  cpout tb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=1
 XMB2 b2  dump  tb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=1
-XMB3 b1  b1  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=1
-XMB4 b2  b2  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=1
-XMB5 oa  b1  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=1
-XMB6 b3  b2  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=1
-XMB7 b3  b3  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=1
-XMB8 oa  b3  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=1
+XMB3 b1  b1  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 m=1
+XMB4 b2  b2  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 m=1
+XMB5 oa  b1  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 m=1
+XMB6 b3  b2  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 m=1
+XMB7 b3  b3  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 m=1
+XMB8 oa  b3  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 m=1
 XGN  oa  se  vca vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
 XGP  oa  seb vca vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
 XGUN oa  dirty  gu vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1

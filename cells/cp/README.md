@@ -46,9 +46,9 @@ a second ~4 UT (0.137 V at 125 C) that the span does not leave.
 
 ## Measured (cp_mismatch: cpout held, UP or DN held on 60 ns, ideal bias; short corners)
 See `docs/datasheet.md` for the current figures; at the time of writing
-(schematic): mismatch over 0.25..0.95 V tt 0.17 %, ff_1v3_m40 0.17 %,
-fs_1v2_27 0.56 %, sf_1v2_27 0.44 %, ss_1v1_125 1.22 %; Icp at 0.6 V 71.7
-(sf) .. 78.5 uA (fs).  Span with mismatch inside its limit: 0.15..1.1 V at
+(schematic): mismatch over 0.25..0.95 V tt 0.22 %, worst corner fs_1v2_27
+0.59 % (ss_1v1_125 was 1.22 % before the amplifier fix); Icp at 0.6 V tt
+75.3 uA, up to 78.5 uA (fs).  Span with mismatch inside its limit: 0.15..1.1 V at
 tt, 0.15..0.95 V at ss_1v1_125 (MPU leaves saturation above 0.95 V at 1.1 V).
 
 ## Debug history worth keeping
@@ -61,16 +61,29 @@ tt, 0.15..0.95 V at ss_1v1_125 (MPU leaves saturation above 0.95 V at 1.1 V).
   operating point were not in steady state after 4 cycles.
 
 ## Transfer (cp_transfer, whole block, phase ramp, default reltol; short corners)
-Worst |Iavg - I phi/2pi| / FS (FS = 0.45 I) over +-0.9 pi at 0.6 / 0.25 / 0.95 V:
-tt 0.42 %, ff_1v3_m40 0.28 %, fs_1v2_27 0.47 %, sf_1v2_27 0.50 %,
-**ss_1v1_125 1.49 % at 0.95 V (FAIL, limit 1 %)**; 0.43 % at 0.6 V there.
-At ss, 1.1 V, 0.95 V the UP source MPU is in triode (Iup 60 uA against 76 at
-0.6 V) and the transfer shows a constant offset of about -0.25 uA (-30 fC
-per cycle, DN excess) on both sides of zero.  Likely cause, not yet
-confirmed: only the NMOS half of the calibration OTA works at 0.95 V / 1.1 V,
-and its offset between dump and cpout is multiplied by the triode output
-conductance of MPU.  The locked-charge row at that corner is at risk for the
-same reason.
+Worst |Iavg - I phi/2pi| / FS (FS = 0.45 I) over +-0.9 pi at 0.6 / 0.25 / 0.95 V
+(schematic, calibration amplifier of 16 Dec 2026): tt 0.45 %, ff_1v3_m40
+0.25 %, fs_1v2_27 0.38 %, sf_1v2_27 0.60 %, ss_1v1_125 0.86 % at 0.95 V
+(limit 1 %; margin 0.14).  Before: 1.49 % at ss 0.95 V (FAIL).
+
+Diagnosis (op of the pump at ss_1v1_125, cpout 0.95 V): V(dump) settled 5.2 mV
+below V(cpout); MPU is in triode there (Vds 0.11 V < Vdsat 0.126 V, gds 230
+uA/V), so the currents calibrated at V(dump) differ from those at V(cpout) by
+~1.2 uA (1.15 % static mismatch).  The offset was systematic: the amplifier's
+NMOS mirror MA7/MA8 runs at 0.35 vs 0.86 V Vds (+7.5 % current at L=4 lvt),
+MA4/MA6 +2.2 %.  Fix: L=8 regular-Vt NMOS mirror, L=8 PMOS-half mirrors, a
+regular-Vt NMOS input pair with w=8 loads (its higher Vgs keeps the pair
+saturated with 0.95 V in at 1.1 V): 3.0 mV.
+
+The residual at ss 0.95 V has a linear part (UP and DN ~1 % apart: the static
+mismatch left) and a -14 fC/cycle offset in DN-long cycles: the dump holder
+leaves dump ~35 mV below cpout (dynamic sag), and the tail node pd (~0.3 pF)
+recharges by that from cpout at each DN pulse.  Tried and dropped: a wider
+MPU (W/L x2: no gain; at 125 C the limit is the ~4 UT of weak inversion, not
+Vdsat), wider UP switches (+1 uA only), loads w=16 L=8 (2.0 mV, transfer
+0.53 %, but their 2.3 pF mirror pole slowed the calibration so that the lock
+drifted 0.17 fC in 9 cycles of the dead-zone bench), a x20 holder boost
+(the NMOS pair then leaves saturation: worse).
 
 ## Monte Carlo (cp_mismatch, tt_mm, seeds 1-8 of the 30; the run was cut for time)
 mismatch 0.19-0.32 % (mean 0.24 %), span 0.10-0.15 .. 1.1 V, Icp 72.7-78.7 uA.
