@@ -489,7 +489,7 @@ proc eng::build {cell spice args} {
     }
     set dgN {}; set dgP {}; set dbulk {}
     foreach d $dg {
-        if {[dict get $d type] ne "fet"} { error "eng: digital device [dict get $d name] is not a transistor" }
+        if {[dict get $d type] ni {fet res}} { error "eng: digital device [dict get $d name] is neither a transistor nor a poly resistor" }
         for {set i 0} {$i < [nunits $d]} {incr i} {
             if {[kindof $d] eq "n"} { lappend dgN [dict get $d name]; dict set dbulk n [dict get $d b] } else { lappend dgP [dict get $d name]; dict set dbulk p [dict get $d b] }
         }
@@ -611,6 +611,9 @@ proc eng::build {cell spice args} {
             puts [format "ENGDBG line %2d %s h %5.1f ch %5.1f units %6.0f um2  %s" $i [lindex $l 0] [lindex $l 2] [lindex [dict get $best chH] $i] $ua $bl]
             incr i
         }
+        set c 0
+        foreach ty [dict get $best tys] { puts "ENGDBG channel $c: $ty"; dict for {n v} [dict get $best chiv $c] { puts [format "ENGDBG   %-14s %6.2f %6.2f" $n [lindex $v 0] [lindex $v 1]] }; incr c }
+        foreach t [dict get $best trunks] { puts "ENGDBG trunk $t" }
     }
     # ---- draw
     draw $cell $best $D $ports $fault $o(-wide)
