@@ -13,6 +13,70 @@
 *
 * Junction areas (ad/as/pd/ps) are given on the devices of the switched nodes
 * pu, pd, dump (their charge sharing matters); LVS ignores them.
+* ---- cp_logic: the pump's timing logic, its own subcircuit so that the
+* layout engine puts it in a digital section with its own ring (tools/lay/
+* config.tcl): extracted, its full-swing nets (busy, dt) had coupled ~11 fF
+* each into the trim node vca when routed among the analog devices (DN
+* current -3 % for ~80 ns after each long-pulse edge, post-layout mismatch
+* 4 %).  Ports: supplies, the drive pair, the timing node dt (its leak stays
+* with the analog bias), and the control outputs.
+.subckt cp_logic vdd vss up upb dn dnb dt dirty dirtyb s1 s2 se seb
+* busy = up | dn
+XLN1 busy upb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
+XLN2 busy dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
+XLN3 busy upb ln  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLN4 ln   dnb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+* sglb = NOT(up.dnb + dn.upb)  (AOI22: low while exactly one side is on)
+XLA1 la1  up  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLA2 la1  dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLA3 sglb dn  la1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLA4 sglb upb la1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLA5 sglb up  la2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLA6 la2  dnb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLA7 sglb dn  la3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLA8 la3  upb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+* dirty: a weak long-L PMOS charges node dt (~4 uA into ~20 fF) while single-
+* sided (sglb low); a ~50 nA leak (a mirror of the DN diode) discharges it.
+* dirty (dt above the inverter threshold) follows about 2.5 ns of single-sided
+* pulse and then holds for ~2 cycles; single-sided time of less than ~1.5 ns
+* per cycle on average (lock, dead-zone region) never sets it.  While dirty
+* the holder is on and the calibration is frozen; being sticky, it does not
+* toggle at phase errors near the threshold.
+* Sized 4x (current, cap and leak) over the first cut: extraction adds ~25 fF
+* of wiring to dt, which had made dirty 13 ns late post-layout (24 vs 11.5 ns
+* into a long pulse), so its transition -- which kicks vca and ibn -- fell into
+* the measured part of the pulse.
+XLC1 dt   sglb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 m=1
+XLCC vss  dt  vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1
+XLD1 dirtyb dt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLD2 dirtyb dt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLD3 dirty dirtyb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLD4 dirty dirtyb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+* s2 = dirty . dn . upb (NAND3 + inverter): sink S2 during DN-only
+XLF1 ffb  dirty vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF2 ffb  dn    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF3 ffb  upb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF4 ffb  dirty lf4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF5 lf4  dn    lf5 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF6 lf5  upb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF7 s2   ffb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 m=1
+XLF8 s2   ffb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+* s1 = dirty . upb (NAND2 + inverter): sink S1 while dirty and UP is off
+XLG1 s1b  dirty vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLG2 s1b  upb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLG3 s1b  dirty lg3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLG4 lg3  upb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLG5 s1   s1b   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 m=1
+XLG6 s1   s1b   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+* se = NOR(busy, dirty): the amplifier drives vca only when idle and clean
+XLE1 le1  busy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLE2 se   dirty le1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLE3 se   busy vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLE4 se   dirty vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLE5 seb  se  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLE6 seb  se  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+.ends cp_logic
+
 .subckt cp vdd vss up upb dn dnb cpout ibp ibn ian iap
 *
 * ---- UP source M4u (static), PMOS at 0.125 uA per um of W (L=2) ----------
@@ -79,58 +143,9 @@ XHS2 hs2  vhb vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 m=1
 XCDN vss dump vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=10 m=2
 XCDP vdd dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=10 m=2
 *
-* ---- timing logic (lvt, L=0.35) ----------------------------------------------
-* busy = up | dn
-XLN1 busy upb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
-XLN2 busy dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
-XLN3 busy upb ln  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLN4 ln   dnb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-* sglb = NOT(up.dnb + dn.upb)  (AOI22: low while exactly one side is on)
-XLA1 la1  up  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLA2 la1  dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLA3 sglb dn  la1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLA4 sglb upb la1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLA5 sglb up  la2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLA6 la2  dnb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLA7 sglb dn  la3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLA8 la3  upb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-* dirty: a weak long-L PMOS charges node dt (~4 uA into ~20 fF) while single-
-* sided (sglb low); a ~50 nA leak (a mirror of the DN diode) discharges it.
-* dirty (dt above the inverter threshold) follows about 2.5 ns of single-sided
-* pulse and then holds for ~2 cycles; single-sided time of less than ~1.5 ns
-* per cycle on average (lock, dead-zone region) never sets it.  While dirty
-* the holder is on and the calibration is frozen; being sticky, it does not
-* toggle at phase errors near the threshold.
-XLC1 dt   sglb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=1
-XLCC vss  dt  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=1
-XLCL dt   ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.6 m=1
-XLD1 dirtyb dt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLD2 dirtyb dt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLD3 dirty dirtyb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLD4 dirty dirtyb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-* s2 = dirty . dn . upb (NAND3 + inverter): sink S2 during DN-only
-XLF1 ffb  dirty vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLF2 ffb  dn    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLF3 ffb  upb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLF4 ffb  dirty lf4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
-XLF5 lf4  dn    lf5 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
-XLF6 lf5  upb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
-XLF7 s2   ffb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 m=1
-XLF8 s2   ffb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
-* s1 = dirty . upb (NAND2 + inverter): sink S1 while dirty and UP is off
-XLG1 s1b  dirty vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLG2 s1b  upb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLG3 s1b  dirty lg3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
-XLG4 lg3  upb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
-XLG5 s1   s1b   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 m=1
-XLG6 s1   s1b   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
-* se = NOR(busy, dirty): the amplifier drives vca only when idle and clean
-XLE1 le1  busy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLE2 se   dirty le1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLE3 se   busy vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLE4 se   dirty vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLE5 seb  se  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLE6 seb  se  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+* ---- timing logic (cp_logic above; the dt leak XLCL mirrors the DN diode)
+XLOG vdd vss up upb dn dnb dt dirty dirtyb s1 s2 se seb cp_logic
+XLCL dt   ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=2.6 m=1
 *
 * ---- calibration amplifier: output current into oa = gm (V(cpout) - V(dump)).
 * Two symmetric (three-mirror) OTAs, NMOS-input and PMOS-input, summed at oa,
@@ -178,4 +193,8 @@ XGUN oa  dirty  gu vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
 XGUP oa  dirtyb gu vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
 XRZ  vca rz  vss sky130_fd_pr__res_xhigh_po_0p35 l=7.5
 XMCA vdd rz  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 m=1
+* vca itself is a high-impedance node behind Rz: post-layout it couples
+* ~10 fF to the holder-switch drives s1/s2 (1.2 V swing) and jumped 80 mV when
+* dirty set.  XCVA (~0.25 pF, Rz.C 10 ns, far above the loop crossover) holds it.
+XCVA vss vca vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 m=1
 .ends cp

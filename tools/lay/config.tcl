@@ -2,7 +2,7 @@
 namespace eval lay {
     # cells whose devices are digital: no matching, own section ring in a
     # mixed top cell
-    variable digital {pfd shoji}
+    variable digital {pfd shoji cp_logic}
     variable supplies {vdd vss}
 }
 # widest single-finger unit (um): a wider device finger is drawn as several
