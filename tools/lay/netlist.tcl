@@ -121,7 +121,10 @@ proc nl::flatten {subs top {prefix ""} {map {}} {origin ""}} {
             if {[llength $ports] != [llength $nodes]} { error "nl: $name: pin count of $model" }
             set m2 {}
             foreach p $ports n $nodes { dict set m2 $p $n }
-            set o [expr {$prefix eq "" ? $model : $origin}]
+            # a digital cell (tools/lay/config.tcl) nested in another keeps its own
+            # origin, so the engine still lays it out in the digital section
+            set dig [expr {[info exists ::lay::digital] ? $::lay::digital : {}}]
+            set o [expr {$prefix eq "" || $model in $dig ? $model : $origin}]
             lappend devs {*}[nl::flatten $subs $model "$prefix${name}_" $m2 $o]
         } else {
             error "nl: unsupported element $name (model $model) in $top"
