@@ -28,7 +28,7 @@ source [file join $root tools lay config.tcl]
 proc die {m} { puts stderr "layout: $m"; exit 2 }
 if {![llength $argv]} { die "usage: layout.tcl CELL ?options?" }
 set cell [lindex $argv 0]
-array set o [list -gen "" -spice "" -fault "" -steps gen,drc,klayout,lvs,rings,pex -out "" -rthresh 1 -cthresh 0.01]
+array set o [list -gen "" -spice "" -fault "" -steps gen,drc,klayout,lvs,rings,pex -out "" -rthresh 0 -cthresh 0]
 foreach {k v} [lrange $argv 1 end] { if {![info exists o($k)]} { die "unknown option $k" }; set o($k) $v }
 # a run on another schematic, generator or output dir is not the block of record
 set custom [expr {$o(-gen) ne "" || $o(-spice) ne "" || $o(-out) ne ""}]
