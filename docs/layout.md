@@ -232,9 +232,23 @@ Planted faults on the real layout:
 ## Left to do
 * ring sharing between vertically adjacent blocks of one kind and bulk
   (about 1.5 um per channel) if more area is needed;
-* post-layout figures of the other benches (`-view pex`) belong to their
-  cells' owners; the top PEX is flat R+C with cthresh 0.01 fF / rthresh 1
-  ohm; the lock bench on it (100 us transient) was not run here.
+* the lock bench on the top PEX (100 us transient) is not run in make check.
+
+## Extraction and the pump's logic (16 Dec 2026, third session)
+* PEX is R+C with `ext2spice cthresh 0 rthresh 0` (as the layout issue asks)
+  and `ext2spice merge conservative`: parallel fingers whose four nodes are
+  the same are one device with M.  Exact for simulation; the pump went from
+  485 to 94 devices and its benches run ~3x faster (cp_mismatch: 33 -> 11 s
+  for two voltages; cp_locked at tt on the top PEX 488 -> 182 s).
+* The pump's timing logic (busy, sglb, dirty timer, s1/s2/se drivers) is its
+  own subcircuit `cp_logic`, listed in `lay::digital`, so the engine puts it
+  in a digital section with its own ring inside the pump (and inside the
+  top: `nl::flatten` keeps a nested digital cell's origin).  Laid out among
+  the analog devices, the full-swing nets busy and dt had coupled 10.9 and
+  11.7 fF into the trim node vca: vca jumped ~30 mV at each long-pulse edge,
+  the DN current sagged 3 % for ~80 ns, and post-layout mismatch was 4.1 %
+  at tt.  After: tt 0.71 %, ss_1v1_125 1.77 %, ff_1v3_m40 within 5 %
+  (limits 2 / 5 %); pump 14 098 um2, top 0.02242 mm2.
 
 The fault targets are derived from the schematics when the tests load (a
 net shared by the bias and pump instances; two nets shared by a chain and
