@@ -4,6 +4,6 @@
 # resistor and the MOS capacitor -> the min UP/DN pulse collapses toward the
 # bare loop delay (dead zone risk). Also used by the charge-pump dead-zone
 # check.
-faults::def pfd_nodelay pfd/pfd.spice {^xlg rc a rcd rstb vdd vss pfd_rlog$} \
-    {xlg a a rcd rstb vdd vss pfd_rlog} \
+faults::def pfd_nodelay pfd/pfd.spice {^xlg rc rsn rcd rstb vdd vss pfd_rlog$} \
+    {xlg rsn rsn rcd rstb vdd vss pfd_rlog} \
     {reset delay removed: reset logic fed from the reset NAND, not the RC node}

@@ -2,6 +2,7 @@
 #
 #   eng::build CELL SPICE ?-out DIR? ?-fault F? ?-digital {origins}?
 #                         ?-width W? ?-wide {nets}? ?-dummies 0|1?
+#                         ?-digrows K? ?-digbreak {gates}?
 #
 # Devices.  Every schematic device becomes m*nf single-finger kit devices
 # (magic::gencell, guard 0) of width W/nf ("units"); poly resistors
@@ -47,7 +48,7 @@ namespace eval eng {
         gap 0.34 dgap 0.30 ringm 0.35 ringw 0.5 nwov 0.2 secgap 0.7 blkgap 0.6 ringgap 0.7
         tw 0.30 tww 0.6 tsp 0.18 tmarg 0.40 minsep 0.41 ext 0.3 vext 0.04
         trw 0.6 trww 1.6 trbw 1.0 trsp 0.4 pinh 1.0 stub 0.26 strapsp 30.0 newline 4.0
-        nwsp 1.4 capsp 1.2 cw 0.6 lane0 0.8 lanep 1.0 lumax 22.0 tapchh 1.4
+        nwsp 1.4 capsp 1.2 cw 0.6 lane0 0.8 lanep 1.0 lumax 22.0 tapchh 1.4 clgap 3.0
     }
 }
 
@@ -246,6 +247,11 @@ proc eng::line_xs {slots D dl} {
     variable C
     set x 0.0; set out {}; set last ""
     foreach s $slots {
+        if {[string match PAD:* $s]} {
+            # digital column padding (N and P lines of a gate kept aligned)
+            set x [expr {$x + [string range $s 4 end]}]
+            continue
+        }
         if {$s eq "DUMMY"} {
             if {$last ne ""} { set x [expr {$x - $C(gap) + $C(dgap)}] }
             lappend out [list $s $x]
@@ -294,7 +300,7 @@ proc eng::split_block {b D Wi} {
 }
 proc eng::lineh {slots D} {
     set h 0.0
-    foreach s $slots { if {$s ne "DUMMY"} { set h [expr {max($h, [dict get [geo [key [dict get $D $s]]] h])}] } }
+    foreach s $slots { if {$s ne "DUMMY" && ![string match PAD:* $s]} { set h [expr {max($h, [dict get [geo [key [dict get $D $s]]] h])}] } }
     return $h
 }
 # outer margin of a block: devices to the outer ring edge
@@ -424,13 +430,149 @@ proc eng::tracks_le {iv below ch} {
     return $tracks
 }
 
+# ---------------------------------------------------------------- digital
+# Standard-cell-like order of the digital devices: gates (devices of one
+# subcircuit instance) in netlist order, each gate's N units on the N line
+# and its P units on the P line in one column (the narrower side padded), so
+# that a gate's N and P devices sit on top of each other and neighbouring
+# gates are neighbours.  Within a gate the devices are permuted and turned
+# (source and drain swapped: a single-finger MOS is symmetric, and netgen
+# permutes them) so that as many adjacent units as possible face each other
+# with the same net: those stripes are joined by a met1 bridge (shared
+# diffusion-like) and need no channel stub (eng::bridges).
+# Returns a list of {Nslots Pslots gate}; swaps s/d in the caller's D.
+proc eng::dig_arrange {dg Dvar} {
+    upvar 1 $Dvar D
+    variable C
+    set gates {}; set gorder {}
+    foreach d $dg {
+        set n [dict get $d name]
+        set gid [regsub {_[^_]+$} $n ""]
+        if {![dict exists $gates $gid]} { lappend gorder $gid; dict set gates $gid n {}; dict set gates $gid p {} }
+        set k [kindof $d]
+        dict set gates $gid $k [concat [dict get $gates $gid $k] [list $n]]
+    }
+    set last {n "" p ""}
+    set out {}
+    foreach gid $gorder {
+        set sl {}
+        foreach k {n p} {
+            set devs [dict get $gates $gid $k]
+            lassign [dig_best $devs [dict get $last $k] D] seq flips
+            foreach n $devs f $flips { if {$f} { set s [dict get $D $n s]; dict set D $n s [dict get $D $n d]; dict set D $n d $s } }
+            set slots {}
+            foreach n $seq { for {set i 0} {$i < [nunits [dict get $D $n]]} {incr i} { lappend slots $n } }
+            if {[llength $slots]} {
+                set ln [lindex $slots end]
+                dict set last $k [expr {[dict get $D $ln type] eq "fet" ? [dict get $D $ln d] : ""}]
+            }
+            dict set sl $k $slots
+        }
+        set wn [slots_w [dict get $sl n] $D 0]
+        set wp [slots_w [dict get $sl p] $D 0]
+        set ns [dict get $sl n]; set ps [dict get $sl p]
+        if {![llength $ns]} { set wn [expr {-$C(gap)}] }
+        if {![llength $ps]} { set wp [expr {-$C(gap)}] }
+        if {$wn < $wp - 1e-6} { lappend ns "PAD:[r2 [expr {$wp - $wn}]]" }
+        if {$wp < $wn - 1e-6} { lappend ps "PAD:[r2 [expr {$wn - $wp}]]" }
+        lappend out [list $ns $ps $gid]
+    }
+    return $out
+}
+# best order and orientation of one gate's devices of one kind: the most
+# adjacent equal nets (the previous gate's last right-hand net counts);
+# returns {order flips(in the given device order)}
+proc eng::dig_best {devs prev Dvar} {
+    upvar 1 $Dvar D
+    set n [llength $devs]
+    if {!$n} { return [list {} {}] }
+    set perms [list $devs]
+    if {$n <= 4} { set perms [perms $devs] }
+    set best ""; set bs -1
+    foreach p $perms {
+        set nf [expr {$n <= 4 ? (1 << $n) : 1}]
+        for {set m 0} {$m < $nf} {incr m} {
+            set sc 0; set r $prev
+            set fl {}
+            foreach dn $p {
+                set i [lsearch -exact $devs $dn]
+                set f [expr {($m >> $i) & 1}]
+                set d [dict get $D $dn]
+                if {[dict get $d type] ne "fet"} { set r ""; continue }
+                set ls [expr {$f ? [dict get $d d] : [dict get $d s]}]
+                set rs [expr {$f ? [dict get $d s] : [dict get $d d]}]
+                set k [nunits $d]
+                if {$r ne "" && $ls eq $r} { incr sc 2 }
+                # units of one device in a row: each d faces the next unit s
+                if {$k > 1 && $ls eq $rs} { incr sc [expr {2*($k-1)}] }
+                set r $rs
+            }
+            # tie-break: supply on the outer left of the gate
+            if {$sc > $bs} {
+                set bs $sc; set fl {}
+                for {set i 0} {$i < $n} {incr i} { lappend fl [expr {($m >> $i) & 1}] }
+                set best [list $p $fl]
+            }
+        }
+    }
+    return $best
+}
+proc eng::perms {l} {
+    if {[llength $l] <= 1} { return [list $l] }
+    set out {}
+    foreach x $l {
+        set rest [lsearch -all -inline -not -exact $l $x]
+        foreach p [perms $rest] { lappend out [concat [list $x] $p] }
+    }
+    return $out
+}
+# adjacent units of a digital line whose facing source/drain stripes carry
+# the same net: {li xa xb ylo yhi net} bridges (met1 between the stripe
+# centres over the overlap of the two contacts) and the stubs they make
+# redundant, as {li x} of the right-hand unit's left stripe
+proc eng::bridges {units D lines} {
+    variable C
+    set byline {}
+    foreach u $units { lassign $u dev k li x; dict lappend byline $li [list $x $dev $k] }
+    set br {}; set drop {}
+    dict for {li us} $byline {
+        if {[lindex $lines $li 1] ne "digital"} continue
+        set us [lsort -real -index 0 $us]
+        for {set i 1} {$i < [llength $us]} {incr i} {
+            lassign [lindex $us $i-1] xa da ka
+            lassign [lindex $us $i] xb db kb
+            set A [dict get $D $da]; set B [dict get $D $db]
+            if {[dict get $A type] ne "fet" || [dict get $B type] ne "fet"} continue
+            set ga [geo $ka]; set gb [geo $kb]
+            # every unit has s on the left and d on the right (eng::fetgeom)
+            set na [dict get $A d]; set nb [dict get $B s]
+            if {$na ne $nb} continue
+            if {$xb - ($xa + [dict get $ga w]) > $C(gap) + 0.2} continue
+            lassign [dict get $ga sdr d] a1 a2
+            lassign [dict get $gb sdr s] b1 b2
+            set lo [expr {max($a1,$b1)}]; set hi [expr {min($a2,$b2)}]
+            if {$hi - $lo < 0.2} continue
+            set xl [expr {$xa + [lindex [dict get $ga terms d] 0]}]
+            set xr [expr {$xb + [lindex [dict get $gb terms s] 0]}]
+            # up to where the stubs start (a stub overhangs its stripe: a bridge
+            # ending at the contact top left a 0.01 um notch, met1.2)
+            set hi [expr {max([lindex [dict get $ga terms d] 1], [lindex [dict get $gb terms s] 1]) + 0.01}]
+            lappend br [list $li [r2 $xl] [r2 $xr] $lo $hi $na]
+            lappend drop [list $li [r2 $xr] $na]
+        }
+    }
+    return [list $br $drop]
+}
+
 # ---------------------------------------------------------------- build
 proc eng::build {cell spice args} {
     variable C
-    array set o {-sections {} -fault "" -out "" -supplies {vdd vss} -wide {vdd vss} -dummies 1 -width {} -aspect 2.5 -straps {}}
+    array set o {-sections {} -fault "" -out "" -supplies {vdd vss} -wide {vdd vss} -dummies 1 -width {} -aspect 2.5 -straps {} -digrows {} -digbreak {}}
     set o(-digital) $lay::digital
     array set o $args
     set ::eng::strapnets $o(-straps)
+    set ::eng::digrows $o(-digrows)
+    set ::eng::digbreak $o(-digbreak)
     set subs [nl::read $spice]
     set ports [dict get $subs $cell ports]
     set devs [nl::flatten $subs $cell]
@@ -498,6 +640,9 @@ proc eng::build {cell spice args} {
     set keys {}
     foreach d [dict values $D] { lappend keys [key $d] }
     probe [lsort -unique $keys] $cell $tmpdir
+    # digital: gate columns in logic order, S/D turned for shared stripes
+    set dgroups {}
+    if {[llength $dg]} { set dgroups [dig_arrange $dg D] }
     # unmatched blocks: devices that share a gate net that is no supply
     # (mirrors of unequal unit W: diode and output) form a cluster whose
     # units stay together in netlist order, so that they sit side by side on
@@ -581,7 +726,7 @@ proc eng::build {cell spice args} {
       foreach nlf {0.0 0.3 0.6} {
         # a plan whose channel constraints are cyclic is dropped
         set t0 [tcl::clock::milliseconds]
-        if {[catch {plan $blocks $D $ports $sections $secring $dgN $dgP $dbulk $Wc $X0 $o(-wide) $nlf $caps} p]} {
+        if {[catch {plan $blocks $D $ports $sections $secring $dgroups $dgP $dbulk $Wc $X0 $o(-wide) $nlf $caps} p]} {
             if {[string match "*duplicate placement*" $p]} continue
             if {![string match "*cyclic vertical*" $p]} { error $p $::errorInfo }
             puts [format "ENG plan width %.1f/%.1f: dropped (%s)" $Wc $nlf $p]
@@ -670,25 +815,34 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf {ca
     set lines {}; set pl {}
     foreach sec $sections {
         if {$sec eq "digital"} {
-            # N/P line pairs with equal unit counts (keeps gates aligned)
-            set bN [mkblock sec digital kind n bulk [dict get $dbulk n] ring 0 strip 1 digital 1 even 1 units $dgN name dig_n]
-            set bP [mkblock sec digital kind p bulk [dict get $dbulk p] ring 1 digital 1 even 1 units $dgP name dig_p]
+            # N/P line pairs of gate columns (eng::dig_arrange, passed in
+            # dgN): a line pair takes whole gates, in logic order, up to the
+            # width (or, with -digrows K, about 1/K of the total each)
+            set bN [mkblock sec digital kind n bulk [dict get $dbulk n] ring 0 strip 1 digital 1 even 1 units {} name dig_n]
+            set bP [mkblock sec digital kind p bulk [dict get $dbulk p] ring 1 digital 1 even 1 units {} name dig_p]
             set Wi [expr {$Wc - 2*[bmargin $bP]}]
-            set k 1
-            while 1 {
-                set ok 1
-                foreach b [list $bN $bP] {
-                    set u [dict get $b units]; set per [expr {int(ceil([llength $u]/double($k)))}]
-                    for {set i 0} {$i < [llength $u]} {incr i $per} { if {[slots_w [lrange $u $i [expr {$i+$per-1}]] $D 0] > $Wi} { set ok 0 } }
+            set gw {}; set tot 0.0
+            foreach g $dgN {
+                lassign $g ns ps
+                set w [expr {max([slots_w $ns $D 0], [slots_w $ps $D 0]) + $C(gap)}]
+                lappend gw $w; set tot [expr {$tot + $w}]
+            }
+            variable digrows
+            if {[llength $digrows]} { set Wi [expr {$tot / $digrows + 0.01}] }
+            set parts(n) {}; set parts(p) {}; set cn {}; set cp {}; set cw 0.0
+            foreach g $dgN w $gw {
+                lassign $g ns ps
+                # -digbreak GATES: a new line pair starts at each of these gates
+                variable digbreak
+                set brk [expr {[lindex $g 2] in $digbreak}]
+                if {[llength $cn$cp] && ($brk || (![llength $digbreak] && $cw + $w > $Wi + $C(gap) && !([llength $digrows] && [llength $parts(n)] >= $digrows - 1)))} {
+                    lappend parts(n) $cn; lappend parts(p) $cp
+                    set cn {}; set cp {}; set cw 0.0
                 }
-                if {$ok || $k >= [llength $dgN] + [llength $dgP]} break
-                incr k
+                set cn [concat $cn $ns]; set cp [concat $cp $ps]; set cw [expr {$cw + $w}]
             }
-            foreach b [list $bN $bP] kk {n p} {
-                set u [dict get $b units]; set per [expr {int(ceil([llength $u]/double($k)))}]
-                set parts($kk) {}
-                for {set i 0} {$i < [llength $u]} {incr i $per} { lappend parts($kk) [lrange $u $i [expr {$i+$per-1}]] }
-            }
+            if {[llength $cn$cp]} { lappend parts(n) $cn; lappend parts(p) $cp }
+            set k [llength $parts(n)]
             for {set i 0} {$i < $k} {incr i} {
                 foreach kk {n p} b [list $bN $bP] {
                     set ln [lindex $parts($kk) $i]
@@ -779,6 +933,71 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf {ca
         lappend ties $t
         dict lappend lower [expr {[dict get $si l1]+1}] $t
     }
+    # ---- digital bridges (eng::bridges): facing stripes of one net joined
+    # in met1, their stubs dropped; a net that the bridges join entirely
+    # (e.g. the node inside a NAND stack) needs no channel at all
+    lassign [bridges $units $D $lines] bridges bdrop
+    if {[llength $bdrop]} {
+        set dk {}
+        foreach d $bdrop { lassign $d li x net; dict set dk "[expr {$li+1}] $x $net" 1 }
+        set nl {}
+        dict for {c ss} $lower {
+            set keep {}
+            foreach s $ss { lassign $s net x; if {![dict exists $dk "$c $x $net"]} { lappend keep $s } }
+            dict set nl $c $keep
+        }
+        set lower $nl
+        set cnt {}
+        foreach side [list $lower $upper] { dict for {c ss} $side { foreach s $ss { dict lappend cnt [lindex $s 0] [list $c [lindex $s 1]] } } }
+        set bn {}; foreach b $bridges { dict set bn [lindex $b 5] 1 }
+        dict for {net l} $cnt {
+            if {[llength $l] == 1 && [dict exists $bn $net] && $net ni $ports} {
+                lassign [lindex $l 0] c x
+                set keep {}
+                foreach s [dict get $lower $c] { if {!([lindex $s 0] eq $net && [lindex $s 1] == $x)} { lappend keep $s } }
+                dict set lower $c $keep
+            }
+        }
+    }
+    # ---- digital nets whose terminals form clusters far apart (e.g. a
+    # flip-flop output used next to it and again at the reset logic): one
+    # trunk per cluster, and the clusters are joined by one track in a
+    # single channel (the spine, the channel with terminals in most
+    # clusters) instead of a track in every channel spanning them all.  The
+    # stubs of cluster k outside the spine are renamed NET@k; trunk NET@k
+    # reaches the spine and lands on NET's track there.
+    set cbase {}; set cspine {}
+    set occ {}
+    foreach side {lower upper} {
+        dict for {c ss} [set $side] {
+            set i 0
+            foreach s $ss { dict lappend occ [lindex $s 0] [list $side $c $i [lindex $s 1] [lindex $s 2]]; incr i }
+        }
+    }
+    dict for {net oc} $occ {
+        if {$net in $ports || $net in $wide || $net in $::eng::strapnets} continue
+        set dig 1
+        foreach o $oc { if {[lindex $lines [lindex $o 4] 1] ne "digital"} { set dig 0; break } }
+        if {!$dig} continue
+        set xs [lsort -real -unique [lmap o $oc {lindex $o 3}]]
+        set cl {}; set k 0; set prev ""
+        foreach x $xs { if {$prev ne "" && $x - $prev > $C(clgap)} { incr k }; dict set cl $x $k; set prev $x }
+        if {$k == 0} continue
+        set per {}
+        foreach o $oc { lassign $o side c i x; dict set per $c [dict get $cl $x] 1 }
+        set cs ""; set best -1
+        dict for {c ks} $per { set n [dict size $ks]; if {$n > $best} { set best $n; set cs $c } }
+        foreach o $oc {
+            lassign $o side c i x
+            if {$c == $cs} continue
+            set k [dict get $cl $x]
+            set l [dict get [set $side] $c]
+            lset l $i 0 "$net@$k"
+            dict set $side $c $l
+            dict set cbase "$net@$k" $net
+            dict set cspine "$net@$k" $cs
+        }
+    }
     # ---- nets: channels and stub xs
     set nch {}; set nxs {}
     foreach side [list $lower $upper] {
@@ -790,6 +1009,8 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf {ca
     set want {}
     foreach net [dict keys $nch] {
         set cs [lsort -integer [dict keys [dict get $nch $net]]]
+        # a cluster trunk (see above) also reaches its spine channel
+        if {[dict exists $cspine $net]} { set cs [lsort -integer -unique [concat $cs [dict get $cspine $net]]] }
         set isport [expr {$net in $ports}]
         # a net of a MIM cap: its trunk is reserved over the full height
         # (met4 wires to the cap column leave it at any height)
@@ -838,6 +1059,8 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf {ca
         set lh [lindex $lines $li 2]
         dict for {net ss} $cand {
             if {[dict exists $upn $net]} continue
+            # clustered nets keep their spine track in the channel
+            if {$net in [dict values $cbase]} continue
             set lo 0.45; set hi [expr {$lh - 0.45}]; set good 1
             set a 1e18; set b -1e18
             foreach s $ss {
@@ -897,6 +1120,7 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf {ca
         }
         foreach t $trunks {
             lassign $t net x w tlo thi
+            if {[dict exists $cbase $net] && $c == [dict get $cspine $net]} { set net [dict get $cbase $net] }
             if {![dict exists $iv $net] || $c < $tlo || $c > $thi} continue
             lassign [dict get $iv $net] a b tw
             set e [expr {max($C(ext), $w/2.0)}]
@@ -1064,7 +1288,7 @@ proc eng::plan {blocks D ports sections secring dgN dgP dbulk Wc X0 wide nlf {ca
             lappend capr [list lane $nn [dict get $lane $nn] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         }
     }
-    return [dict create over $over overst $overst lines $lines pl $pl blocks $blocks secinfo $secinfo units $units dummies $dummies ties $ties \
+    return [dict create over $over overst $overst lines $lines bridges $bridges cbase $cbase cspine $cspine pl $pl blocks $blocks secinfo $secinfo units $units dummies $dummies ties $ties \
         lower $lower upper $upper trunks $trunks chiv $chiv tys $tys chy $chy chH $chH ly $ly ytop $ytop \
         bbox [list $x1 $ybot $x2 $ytop] L $L caps $capl capr $capr tapch $tapch]
 }
@@ -1194,6 +1418,12 @@ proc eng::draw {cell p D ports fault wide} {
         set bx [expr {$x1 + $C(ringw)/2}]; set by [expr {[lindex $ly $l1] + 0.2}]
         paint mcon [expr {$bx-0.085}] [expr {$by-0.085}] [expr {$bx+0.085}] [expr {$by+0.085}]
     }
+    # ---- digital bridges between facing stripes of one net (eng::bridges)
+    foreach b $bridges {
+        lassign $b li xa xb lo hi
+        set y0 [lindex $ly $li]
+        paint m1 $xa [expr {$y0+$lo}] $xb [expr {$y0+$hi}]
+    }
     # ---- stubs, via1, tracks
     set segs {} ;# net -> list of {c y a b w}
     for {set c 0} {$c < $NC} {incr c} {
@@ -1265,7 +1495,12 @@ proc eng::draw {cell p D ports fault wide} {
     foreach t $trunks {
         lassign $t net x w tlo thi
         set ys {}
-        foreach sg [dict get $segs $net] {
+        # segments: its own, and for a cluster trunk its net's spine track
+        set sgl [expr {[dict exists $segs $net] ? [dict get $segs $net] : {}}]
+        if {[dict exists $cbase $net]} {
+            foreach sg [dict get $segs [dict get $cbase $net]] { if {[lindex $sg 0] == [dict get $cspine $net]} { lappend sgl $sg } }
+        }
+        foreach sg $sgl {
             lassign $sg c y a b tw
             if {$c < $tlo || $c > $thi} continue
             lappend ys $y
