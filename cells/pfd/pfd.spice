@@ -2,7 +2,7 @@
 * Two rising-edge D=1 flip-flops and a reset path: rsn = NAND(qu,qd)
 * discharges the gate of an NMOS capacitor (rc) through a poly resistor;
 * rcd = not rc (P-heavy inverter, switches early on the falling ramp) pulls
-* both flip-flop outputs q low directly (AOI q gate), and rstb = not rcd
+* both flip-flop outputs q low directly (AOI q gate), and rstb (rc buffered)
 * clears the master latches.  The RC sets part of the minimum UP/DN pulse at
 * zero phase error (~0.5 ns, paper Sec. III.b): the poly resistor does not
 * move with the MOS corner and the deliberate C (~35 fF gate) is most of the
@@ -83,13 +83,17 @@ xsq clk x sbq vdd vss pfd_nand2f
 xxb x rstb xb vdd vss pfd_nand2s
 xx  clk xb x vdd vss pfd_nand2s
 .ends
-* reset logic after the delay: rcd = not rc is the delayed reset (q
-* pull-downs), rstb = not rcd clears the masters; both are released when rc
-* has risen again, one RC after q fell.  Pin a (rsn) is used only by the
+* reset logic after the delay: rcd = not rc (high threshold) is the delayed
+* reset of q; rstb = rc buffered through a mid-threshold inverter clears the
+* masters: asserted a little after rcd (q is already being pulled low) and
+* released earlier, when rc has risen to mid-supply again (released with rcd,
+* the masters stayed cleared so long post-layout that a clock edge 1.5 ns
+* after a reset was lost).  Pin a (rsn) is used only by the
 * planted fault pfd_nodelay, which feeds the logic from rsn instead of rc.
 .subckt pfd_rlog rc a rcd rstb vdd vss
 xid rc rcd vdd vss pfd_invd
-xib rcd rstb vdd vss pfd_inv
+xic rc rcm vdd vss pfd_invo
+xib rcm rstb vdd vss pfd_inv
 .ends
 .subckt pfd vdd vss ref div up dn
 * instances in layout order (one gate row, cells/pfd/pfd.tcl): UP
