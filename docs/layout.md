@@ -80,7 +80,18 @@ short remainders share lines with other blocks.  Digital cells
 (`pfd`, `shoji`) are built standard-cell style: N line / P line pairs, each P
 line in the shared n-well with its n+ tie ring, a p+ tap bar under each N line
 (latch-up, LU.2), and one p+ ring (section ring) around the whole digital
-group.  In the top, digital (pfd + chains) and analog (pump + bias) each sit
+group.  Since 2026-12-16 (`eng::dig_arrange`, `eng::bridges`): the devices
+are grouped per gate (subcircuit instance) and the gates placed in netlist
+order as columns, a gate's N units on the N line under its P units (the
+narrower side padded); within a gate the devices are permuted and turned
+(source and drain swapped; netgen permutes them) so that adjacent units face
+each other with the same net, and those facing stripes are joined by a met1
+bridge instead of two channel stubs; a net joined entirely by bridges (the
+node inside a NAND stack) is not routed at all.  A line pair takes whole
+gates up to the width, or `-digrows K` (K pairs of about equal width) or
+`-digbreak {gates}` (a new pair at each listed gate); `pfd` uses
+`-digrows 1`.  Poly resistors may sit on a digital N line (pfd's reset
+delay).  In the top, digital (pfd + chains) and analog (pump + bias) each sit
 in their own section ring.
 
 **Placement.** Blocks are packed into lines of one kind (skyline first fit,
@@ -96,7 +107,11 @@ Nets share a track when their x intervals are disjoint (left-edge packing
 with vertical constraints, so opposite stubs of different nets never meet).
 A net whose source/drain stubs all come from one line runs over that line
 instead (met2 over the devices, via1 straight onto the stripes), which
-empties most channels.  A net in several channels, and every port, has a
+empties most channels.  In a digital section, a net whose terminals form
+clusters more than 3 um apart (`C(clgap)`) gets one trunk per cluster
+(renamed `NET@k` outside the spine), and the clusters are joined by a single
+track in one channel (the spine: the channel with terminals in most
+clusters) instead of a track in every channel spanning them all.  A net in several channels, and every port, has a
 vertical met3 trunk over the array; vdd/vss have 0.6 um tracks and 1.6 um
 trunks repeated about every 30 um (the supply straps); in the top the bias
 straps (`iqp_*`, `ism_*`, `isrc_*`, `bias`) are 1.0 um trunks.  Ports are
@@ -112,7 +127,27 @@ leads from 1.5 um + L outside it to the group; each part of a mixed cell must
 be closed off within 1.25 um of its devices, and no tap-free path may join
 the parts.
 
-## Status (2026-12-16 07:50, issue 6: pump at L=1, MOS dump/holder caps)
+## Status (2026-12-16 13:10, digital layout rework and the pfd redesign)
+`make -j4 layout` (working-tree cp.spice of the pump engineer), all cells:
+
+| cell | DRC Magic / KLayout | LVS | fingers | rings | area um2 |
+|---|---|---|---|---|---|
+| shoji | 0 / 0 | unique | ok | pass | 240 (was 161) |
+| pfd | 0 / 0 | unique | ok (1 res_high_po) | pass | 1 044 (was 1 166; new schematic) |
+| bias | 0 / 0 | unique, no property errors | ok | pass | unchanged |
+| cp | 0 / 0 | unique, no property errors | ok | pass | unchanged engine path |
+| **opcrab** | 0 / 0 | unique, no property errors | ok | pass | **0.02269 mm2** (limit 0.025) |
+
+Effect on the extracted pfd (per-net C incl. coupling): local nets 10..25 fF
+-> 5..9 fF, stack-internal nodes gone; the nets that travel between the
+flip-flops and the reset logic still 14..19 fF (they run the length of the
+76 um row in the channels).  pfd_pulse post-layout still fails (0.88 / 1.05 /
+1.22 ns ff/tt/ss against 0.3..1.0, cells/pfd/README.md); shoji skew
+post-layout 47..83 ps (cells/shoji/README.md).  Next step for the engine:
+poly gate straps between the N and P unit of a column and li1 local wiring,
+so that a gate's output and the next gate's input need no channel and trunk.
+
+### Status (2026-12-16 07:50, issue 6: pump at L=1, MOS dump/holder caps)
 Measured on the committed schematics (cp as of c472c76: XMPU/XMPD/XMND/XMNU
 at L=1, dump cap XCDN/XCDP 25/10 x 2, holder cap XCGU 15/15), `make -j8
 layout CELLS='cp opcrab pfd shoji bias'` in 2 min 38 s wall (8 cores, a

@@ -49,3 +49,24 @@ above ignores both; a re-trim needs the wire load per node (e.g. equal
 1/I sums on both chains for a fixed per-node C) and stronger stages.
 Missing keys in the post-layout run come from the extracted PFD's 1.5–3.5 ns
 pulses (the DN falling edge leaves the 9 ns window).
+
+## Layout engine change (2026-12-16) — post-layout skew still FAILS
+The netlist is unchanged.  The engine now lays digital cells out as gate
+columns in logic order (docs/layout.md), so the shoji layout changed:
+240 um2 (was 161), one N/P line pair.  Skew, shoji_skew bench:
+
+| corner | schematic (short) ps | post-layout (ext, PFD and chains extracted) ps |
+|---|---|---|
+| tt_1v2_27  | 3.7 | no result: the extracted PFD misses the 3 ns reference edge of this bench (its reset after the 0.2 ns sync pair is still slow) |
+| ss_1v1_125 | 6.6 | 83.4 (up_r -65, up_f -69, dn_r -68, dn_f -83) |
+| ff_1v3_m40 | 8.6 | 46.7 (up_r -47, up_f -9, dn_r -46, dn_f -10) |
+| sf_1v2_27  | 7.6 | — |
+| fs_1v2_27  | 8.1 | — |
+
+(schematic figures with the redesigned PFD of cells/pfd, 2026-12-16.)  The
+internal nodes carry about the same wiring as before (a1 6.1, b1 6.9, b2
+5.9 fF), so the 3-chain (one node more) is still 45..80 ps slow.  Not
+re-trimmed: the shift from schematic to extracted (50..80 ps) is larger than
+the 40 ps that a trim could split between both views; larger stages (so
+that the wiring is a smaller part of each node) and equal wiring per node
+are the way (open).
