@@ -1,9 +1,7 @@
 # PFD planted faults (see tools/faults.tcl).
-# pfd_nodelay: the reset logic after the delay (rcd inverter) takes
-# the reset NAND output directly instead of the RC node, bypassing the poly
-# resistor and the MOS capacitor -> the min UP/DN pulse collapses toward the
-# bare loop delay (dead zone risk). Also used by the charge-pump dead-zone
-# check.
-faults::def pfd_nodelay pfd/pfd.spice {^xlg rc rsn rcd rstb vdd vss pfd_rlog$} \
-    {xlg rsn rsn rcd rstb vdd vss pfd_rlog} \
-    {reset delay removed: reset logic fed from the reset NAND, not the RC node}
+# pfd_nodelay: the reset NAND takes the flip-flop outputs directly, bypassing
+# the slow inverters -> the min UP/DN pulse collapses toward the bare loop
+# delay (dead zone risk). Also used by the charge-pump dead-zone check.
+faults::def pfd_nodelay pfd/pfd.spice {^xrst qud qdd rstb vdd vss pfd_nand2x$} \
+    {xrst qu qd rstb vdd vss pfd_nand2x} \
+    {reset delay removed: reset NAND fed from the flip-flops, not the delay chain}

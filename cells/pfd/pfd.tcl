@@ -3,10 +3,8 @@
 # engine (tools/lay/engine.tcl), so it tracks schematic changes.
 # Digital cell (tools/lay/config.tcl): N and P devices in line pairs (shared
 # n-well with its n+ tie ring per P line, p+ tap bar under each N line), one
-# p+ section ring around the whole group; no matching.  Gates as columns in
-# netlist order (the schematic lists them in layout order), one N/P line pair
-# (-digrows 1): the flip-flops and the reset logic stay in one row.
+# p+ section ring around the whole group; no matching.
 # Run by tools/layout.tcl (env LAY_ROOT LAY_OUT LAY_FAULT).
 source $env(LAY_ROOT)/tools/lay/engine.tcl
 set spice [expr {[info exists env(LAY_SPICE)] && $env(LAY_SPICE) ne "" ? $env(LAY_SPICE) : "$env(LAY_ROOT)/cells/pfd/pfd.spice"}]
-eng::build pfd $spice -out $env(LAY_OUT) -fault $env(LAY_FAULT) -digrows 1
+eng::build pfd $spice -out $env(LAY_OUT) -fault $env(LAY_FAULT)

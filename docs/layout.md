@@ -89,8 +89,8 @@ each other with the same net, and those facing stripes are joined by a met1
 bridge instead of two channel stubs; a net joined entirely by bridges (the
 node inside a NAND stack) is not routed at all.  A line pair takes whole
 gates up to the width, or `-digrows K` (K pairs of about equal width) or
-`-digbreak {gates}` (a new pair at each listed gate); `pfd` uses
-`-digrows 1`.  Poly resistors may sit on a digital N line (pfd's reset
+`-digbreak {gates}` (a new pair at each listed gate); the RC-delay PFD of
+commit 6c2a1ff used `-digrows 1`.  Poly resistors may sit on a digital N line (that PFD's reset
 delay).  In the top, digital (pfd + chains) and analog (pump + bias) each sit
 in their own section ring.
 
@@ -127,25 +127,30 @@ leads from 1.5 um + L outside it to the group; each part of a mixed cell must
 be closed off within 1.25 um of its devices, and no tap-free path may join
 the parts.
 
-## Status (2026-12-16 13:10, digital layout rework and the pfd redesign)
-`make -j4 layout` (working-tree cp.spice of the pump engineer), all cells:
+## Status (2026-12-16 13:30, digital layout rework)
+`make -j4 layout` (working tree: pump as committed by its engineer, pfd the
+original schematic), all cells PASS:
 
 | cell | DRC Magic / KLayout | LVS | fingers | rings | area um2 |
 |---|---|---|---|---|---|
-| shoji | 0 / 0 | unique | ok | pass | 240 (was 161) |
-| pfd | 0 / 0 | unique | ok (1 res_high_po) | pass | 1 044 (was 1 166; new schematic) |
-| bias | 0 / 0 | unique, no property errors | ok | pass | unchanged |
-| cp | 0 / 0 | unique, no property errors | ok | pass | unchanged engine path |
-| **opcrab** | 0 / 0 | unique, no property errors | ok | pass | **0.02269 mm2** (limit 0.025) |
+| shoji | 0 / 0 | unique | ok | pass | 240 (was 161: one N/P pair of gate columns) |
+| pfd | 0 / 0 | unique | ok | pass | 1 159 (was 1 166) |
+| bias | 0 / 0 | unique, no property errors | ok | pass | unchanged path |
+| cp (cp_logic in a digital section) | 0 / 0 | unique, no property errors | ok | pass | |
+| **opcrab** | 0 / 0 | unique, no property errors | ok | pass | **0.02242 mm2** (limit 0.025) |
 
-Effect on the extracted pfd (per-net C incl. coupling): local nets 10..25 fF
--> 5..9 fF, stack-internal nodes gone; the nets that travel between the
-flip-flops and the reset logic still 14..19 fF (they run the length of the
-76 um row in the channels).  pfd_pulse post-layout still fails (0.88 / 1.05 /
-1.22 ns ff/tt/ss against 0.3..1.0, cells/pfd/README.md); shoji skew
-post-layout 47..83 ps (cells/shoji/README.md).  Next step for the engine:
-poly gate straps between the N and P unit of a column and li1 local wiring,
-so that a gate's output and the next gate's input need no channel and trunk.
+`tclsh tools/run_tests.tcl 'layout*'`: see the session report (22 passed
+with the same engine at 13:10).
+
+Effect on extracted digital nets: with the RC-delay PFD of commit 6c2a1ff
+(one line pair, gates in logic order) local nets went from 10..25 fF to
+5..9 fF and the nodes inside NAND stacks disappeared (bridges), but the nets
+that travel between the flip-flops and the reset logic still carried
+14..19 fF (two thirds coupling), so that PFD's post-layout pulse stayed about
+2x its schematic one (cells/pfd/README.md).  pfd_pulse and skew still fail
+post-layout.  Next step for the engine: poly gate straps between the N and P
+unit of a column and li1 local wiring, so that a gate's output and the next
+gate's input need no channel track and met3 trunk.
 
 ### Status (2026-12-16 07:50, issue 6: pump at L=1, MOS dump/holder caps)
 Measured on the committed schematics (cp as of c472c76: XMPU/XMPD/XMND/XMNU

@@ -4,105 +4,71 @@
 both high resets both after a deliberate delay, so at zero phase error UP and
 DN both give a minimum pulse of about 0.5 ns (paper Sec. III.b, no dead zone).
 
-## Topology (2026-12-16 redesign, 59 MOS + 1 poly resistor)
-- Two rising-edge D=1 flip-flops of 5 gates each: master `x = NAND(clk, xb)`,
-  `xb = NAND(x, rstb)` (x armed while clk is low, cleared by rstb);
-  `sbq = NAND(clk, x)`; slave `q = not((sbq and qb) or rcd)` (AOI gate
-  `pfd_aoi`), `qb = not q`.  The reset acts on q directly (AOI pull-down and
-  series pull-up on rcd, so it does not fight the latch); rstb only reaches
-  the two xb gates.
-- Reset path: `rsn = NAND(qu, qd)` (strong pull-down) discharges `rc` through
-  a poly resistor (`res_high_po_0p35`, L = 4 um, ~4.3 kOhm) into an NMOS gate
-  capacitor (W/L 1/2 x 2, ~35 fF, inverted over the part of the swing that
-  matters); `rcd = not rc` from a P-heavy inverter (P 4 / N 0.84, switches
-  early on the falling ramp) drives the q gates; `rstb` = rc buffered through
-  a mid-threshold inverter (asserted a little after rcd, released when rc is
-  back at mid-supply).  Three gates plus the RC in the loop.
-- Output buffers: inverter (0.84/0.42, light load on q) + inverter (N 1.0 / P 2.0).
-- The netlist lists the instances in layout order (UP flip-flop, UP buffer,
-  reset NAND, reset logic, DN buffer, DN flip-flop mirrored as `pfd_dffr`,
-  resistor, capacitor): the layout engine places digital gates in netlist
-  order (docs/layout.md).
+**State (2026-12-16 13:30): the committed schematic is the original design
+below (unchanged); its post-layout pfd_pulse still fails.**  An RC-delay
+redesign was built, passed every PFD bench in schematic and became
+functional post-layout, but made the pump's dead-zone row fail (next section),
+so it was reverted; it is in the history (commit 6c2a1ff, and the variants
+below).  The layout engine change of the same session (docs/layout.md) is
+kept.
+With it, this schematic post-layout (ext, PEX now at cthresh 0 / rthresh 0
+since e484115): tmin 1.25 / 1.93 / 2.98 ns ff/tt/ss, gain error 3 / 101 /
+115 % (malfunction as before), area 1 159 um2.
 
-Why (what was tried on the way, schematic unless stated):
-- A resistor in the loop: the poly resistor does not move with the MOS
-  process corner (the kit's res corners are nominal in tt/ss/ff; tc1 +0.5e-3),
-  so the RC part of the pulse spreads little (about 0.2 ns at every corner);
-  the lvt inverter delay of the old design spread 2.4x.
-- `res_xhigh_po` was tried first: its voltage-coefficient body model found a
-  spurious solution in a 2 ns transient step (rc at -7.7 kV, negative
-  resistance) and froze one bench instance; `res_high_po` is linear.
-- The loop is an odd loop, so its DC operating point sits at mid-supply. With
-  a q pull-down fighting the latch and a slow release the PFD sat there for
-  2.5 ns at sf and missed the first edge of pfd_transfer; with rstb from rc and
-  the 5-gate flip-flop it resolves at the first edge at every short corner
-  (checked at 1.1/1.2 V ss, ff, sf, fs; ss_1v1_m40 still misses it).
-- Fighting q pull-down (NMOS on q against the q NAND): the leading flip-flop
-  reset 60 ps later than the lagging one (transfer lin_err 0.126 %FS at ss).
-- Releasing rstb with rcd held the masters cleared so long post-layout that a
-  clock edge 1.5 ns after a reset (shoji_skew, pfd_transfer start) was lost.
+## RC-delay redesign (investigated, reverted)
+Topology (59 MOS + 1 poly resistor, commit 6c2a1ff):
+- flip-flop of 5 gates: master `x = NAND(clk, xb)`, `xb = NAND(x, rstb)`
+  (armed while clk is low, cleared by rstb); `sbq = NAND(clk, x)`; slave
+  `q = not((sbq and qb) or rcd)` (AOI: the reset acts on q directly, pull-down
+  plus a series pull-up so it does not fight the latch), `qb = not q`;
+- reset: `rsn = NAND(qu, qd)` discharges `rc` through `res_high_po_0p35`
+  (L 3..6 um) into an NMOS gate capacitor (W/L 1/2 x 2, ~35 fF);
+  `rcd = not rc` from a P-heavy inverter (P 4 / N 0.84) drives the AOI gates;
+  `rstb` = rc buffered through a mid-threshold inverter (two xb gates only);
+- instances listed in layout order, DN flip-flop mirrored, `-digrows 1`.
 
-## Measured, schematic (bench outputs loaded 20 fF), short set
-`tclsh tools/run_bench.tcl pfd_pulse|pfd_transfer|pfd_freqdet short`:
+Schematic, short set (commit 6c2a1ff, R 4 um): tmin 0.41 / 0.52 / 0.67 /
+0.55 / 0.50 ns (ff/tt/ss/sf/fs), pfd_nodelay (RC bypassed) 0.155 ns at ff
+(FAILS as required), transfer lin_err <= 0.06 %FS, mono 1, freqdet ok at
+every corner.  Post-layout ext: 0.88 / 1.05 / 1.22 ns ff/tt/ss, gain error
+<= 4 % (the old design: 1.5 / 3.55 / 2.3 ns with 113 % gain error), area
+1 044 um2.
 
-| corner | tmin ns | tmax ns | gain_err % | nodelay tmin ns | dz_gain | lin_err %FS | mono | freqdet |
-|---|---|---|---|---|---|---|---|---|
-| tt_1v2_27  | 0.524 | 0.524 | 1.7 | 0.299 | 1.225 | 0.025 | 1 | ok |
-| ss_1v1_125 | 0.670 | 0.673 | 1.9 | 0.479 | 1.174 | 0.037 | 1 | ok |
-| ff_1v3_m40 | 0.408 | 0.409 | 1.4 | 0.155 | 1.236 | 0.025 | 1 | ok |
-| sf_1v2_27  | 0.551 | 0.554 | 2.1 | 0.324 | 1.238 | 0.058 | 1 | ok |
-| fs_1v2_27  | 0.501 | 0.506 | 1.7 | 0.260 | 1.200 | 0.030 | 1 | ok |
+Why it was reverted: its small-error gain.  pfd_transfer dz_gain 1.17..1.24
+(old 1.06..1.18) and the pump's cp_deadzone (tt, current cp.spice) 11..13.5 %
+against the 10 % limit (old PFD 6.0 %).  Cause found: when the lagging q
+crosses the reset NAND's threshold, rsn falls and kicks that q back through
+the NAND's gate-drain capacitance, so the lagging pulse starts late by a few
+ps; dw = dt + delta(dt), gain > 1 over +-20 ps.  Measured fixes (dz_gain
+tt/fs/ff): symmetric NAND (two stacks, inputs swapped) and R 6 um
+1.16/1.11/1.20; AOI pull-up 6/6/6 1.12/1.07/1.19; q buffered by two
+inverters before the NAND 1.05/1.00/1.10 (but the bare loop then no longer
+fails pfd_nodelay: 0.35 ns at ff); symmetric NAND of 0.84 um devices
+1.08/1.03/1.15 -> with R 3 um tmin 0.44/0.63/0.90 ns ff/tt/ss, and
+cp_deadzone short 9.7 / 7.1 / 10.7 / 14.2 / 8.0 % (tt/ss/ff/sf/fs): still
+fails at ff and sf.  Post-layout the redesign stayed about 2x the schematic
+pulse (loop nets 14..19 fF of wiring against 5..15 fF of gates), so it would
+not have met pfd_pulse post-layout either; sch ff to pex ss spans 3.0x
+against the 3.3x window.
+Other findings on the way: `res_xhigh_po` (voltage-coefficient body model)
+found a spurious solution in a 2 ns transient step (rc at -7.7 kV) and froze
+a bench instance, `res_high_po` is linear; the reset loop is odd, so its DC
+operating point sits at mid-supply and a design whose latches are held by a
+mid-level rstb there missed the first edge for 2.5 ns (sf); a fighting q
+pull-down reset the leading flip-flop 60 ps later than the lagging one;
+releasing rstb late (with rcd) lost a clock edge 1.5 ns after a reset
+post-layout.
 
-pfd_pulse passes (0.3..1.0 ns) with 0.11 ns / 0.33 ns margin.  **dz_gain is
-1.17..1.24 against the test's 1 +- 0.25** (old design 1.06..1.18): thin; the
-small-error gain is higher with the AOI q gate (dw(-20 ps) = -28 ps,
-dw(+20 ps) = +20 ps at fs: an offset and a slope), not understood yet.
+Next attempt should keep the RC and the AOI q gate, isolate q from the reset
+NAND (a single strong buffer, or the NAND on the buffered outputs with the
+output path skewed to compensate), and needs the engine's next step (gate
+straps, li1 local wiring) for the post-layout side.
 
-## Fault
-`pfd_nodelay` (cells/pfd/faults.tcl): the reset logic (`xlg`, rcd and rstb)
-takes rsn instead of rc, i.e. the RC is bypassed.  tmin 0.155 ns at
-ff_1v3_m40 -> pfd_pulse FAILS as required.  Also used by the charge-pump
-dead-zone check (tests/31_cp_dyn, not rerun here).
-
-## Post-layout (ext corners, `-view pex`) — still FAILS
-`tclsh tools/layout.tcl pfd` then `run_bench.tcl pfd_pulse ext -view pex`:
-
-| corner | tmin ns | tmax ns | gain_err % |
-|---|---|---|---|
-| tt_1v2_27  | 1.051 | 1.068 | 1.9 |
-| ss_1v1_125 | 1.215 | 1.264 | 3.9 |
-| ff_1v3_m40 | 0.879 | 0.893 | 1.4 |
-
-(before this work: 1.5 / 3.55 / 2.3 ns with 113 % gain error at ss.)  The
-malfunction is gone (gain error <= 4 %, UP and DN within 50 ps) and the cell
-shrank from 1 166 to 1 044 um2, but the pulse is about 2x the schematic one:
-the loop nets still carry 14..19 fF of wiring (rstb 19, qd 17, rc 16, rcd 15,
-qu 15, rsn 14 fF; two thirds of it coupling) against 5..15 fF of gate load.
-Measured stage by stage (tt, pex vs schematic): q rise 618 vs 228 ps after
-the clock, rsn fall 542 vs 206 ps after q, rcd rise 417 vs 222 ps after rc,
-q fall 242 vs 46 ps after rcd.  The spread from schematic ff (0.41) to
-post-layout ss (1.22) is 3.0x against the 3.3x window, so no re-centring of
-the RC fits both views with margin.
-
-Tried and dropped (post-layout tt/ss unless stated): 2x loop devices (AOI
-P 6/4/4, NAND N 4, rcd inverter P 8): 0.80 / broken at ss (gain_err 100 %);
-rstb = NAND(rcd, not rsn): broken at tt or ss (the masters were released
-before x was cleared); two gate rows instead of one: all loop nets larger
-(channels 17.5 um); resistor and capacitor next to the reset NAND: 0.94 /
-0.79 with 28 % gain error at ss (DN rises late: qd 3x longer than qu).
-
-Ways forward: the remaining wire is in the channel router itself (every
-multi-channel net gets a met3 trunk and a met2 track per channel; the long
-flip-flop-to-reset nets run next to each other); a real standard-cell style
-(poly gate straps between N and P, li1 local wiring) is the next step, or
-fewer gates on the global nets; see docs/layout.md.
-
-## History: the previous design and its post-layout investigation
 `.subckt pfd vdd vss ref div up dn` — ref rising sets UP, div rising sets DN,
 both high resets both after a deliberate delay, so at zero phase error UP and
 DN both give a minimum pulse of about 0.5 ns (paper Sec. III.b, no dead zone).
 
-### Topology (76 transistors)
+## Topology (76 transistors)
 - Two resettable rising-edge D=1 flip-flops (`pfd_dff`), static NAND latches:
   master `x` set while clk is low, cleared by `rstb`; slave `q` set by clk·x
   (NAND3 `xsq`, which also takes `rstb` so reset clears `q` in 2 gate delays).
@@ -113,7 +79,7 @@ DN both give a minimum pulse of about 0.5 ns (paper Sec. III.b, no dead zone).
   pull-down (N 2.52 stacked, P 0.84), `qb` NAND strong pull-up (P 1.26, N 0.42),
   NAND3 strong pull-up (P 1.68, N 0.84); latch gates off the loop at 0.42.
 
-### Device family
+## Device family
 Logic: nfet/pfet_01v8, L = 0.15. Reset-delay inverters: 01v8_lvt, W 0.42, L 0.35.
 Measured while choosing (FO1 inverter chain, same W, ps per stage):
 
@@ -133,7 +99,7 @@ Measured while choosing (FO1 inverter chain, same W, ps per stage):
   the pulse stayed above 0.3 ns, so the dead-zone fault could not be caught.
   With 01v8 logic the bare loop is 0.09–0.28 ns.
 
-### Measured (schematic, outputs loaded 20 fF), `make check T='*pfd_*'`
+## Measured (schematic, outputs loaded 20 fF), `make check T='*pfd_*'`
 | corner | tmin ns (pfd_pulse) | tmax ns | skew (shoji) ps | lin_err ps | dz_gain | freqdet |
 |---|---|---|---|---|---|---|
 | tt_1v2_27  | 0.548 | 0.548 | 3.7 | 21 | 1.13 | ok |
@@ -152,11 +118,11 @@ Outside the short set (not in CI): ff_1v3_125 0.44 ns, ss_1v1_27 0.89 ns,
 issue: fix before `make signoff` (e.g. lvt for the latch gates in the loop,
 or a longer lvt delay with a slower-corner check).
 
-### Fault
+## Fault
 `pfd_nodelay` (cells/pfd/faults.tcl): reset NAND fed from `qu qd` instead of the
 delayed `qud qdd`. Also used by the charge-pump dead-zone check.
 
-### Open issue: post-layout (build/layout/pfd/pfd_pex.spice) — not fixed
+## Open issue: post-layout (build/layout/pfd/pfd_pex.spice) — not fixed
 Helper investigation (no cell change committed; figures from ngspice on the
 pex netlist, `pfd_pulse` bench, tt_1v2_27 unless stated).
 - This schematic, post-layout: tmin 1.5 ns tt, 3.55 ns ss_1v1_125 (gain_err

@@ -53,20 +53,21 @@ pulses (the DN falling edge leaves the 9 ns window).
 ## Layout engine change (2026-12-16) — post-layout skew still FAILS
 The netlist is unchanged.  The engine now lays digital cells out as gate
 columns in logic order (docs/layout.md), so the shoji layout changed:
-240 um2 (was 161), one N/P line pair.  Skew, shoji_skew bench:
+240 um2 (was 161), one N/P line pair; internal nodes a1 6.1, b1 6.9, b2
+5.9 fF (before: 6.7, 7.2, 6.8 fF).  shoji_skew, extracted PFD and chains
+(`run_bench.tcl shoji_skew ext -view pex`), with the committed (original)
+PFD:
 
-| corner | schematic (short) ps | post-layout (ext, PFD and chains extracted) ps |
-|---|---|---|
-| tt_1v2_27  | 3.7 | no result: the extracted PFD misses the 3 ns reference edge of this bench (its reset after the 0.2 ns sync pair is still slow) |
-| ss_1v1_125 | 6.6 | 83.4 (up_r -65, up_f -69, dn_r -68, dn_f -83) |
-| ff_1v3_m40 | 8.6 | 46.7 (up_r -47, up_f -9, dn_r -46, dn_f -10) |
-| sf_1v2_27  | 7.6 | — |
-| fs_1v2_27  | 8.1 | — |
+| corner | post-layout skew ps |
+|---|---|
+| ff_1v3_m40 | 45.8 (up_r -45.4, up_f -9.6, dn_r -45.8, dn_f -10.7) |
+| tt_1v2_27  | no result: the extracted PFD misbehaves (pfd README) |
+| ss_1v1_125 | no result: the same |
 
-(schematic figures with the redesigned PFD of cells/pfd, 2026-12-16.)  The
-internal nodes carry about the same wiring as before (a1 6.1, b1 6.9, b2
-5.9 fF), so the 3-chain (one node more) is still 45..80 ps slow.  Not
-re-trimmed: the shift from schematic to extracted (50..80 ps) is larger than
-the 40 ps that a trim could split between both views; larger stages (so
-that the wiring is a smaller part of each node) and equal wiring per node
-are the way (open).
+With the RC-delay PFD of commit 6c2a1ff (functional post-layout) it was
+46.7 ps at ff and 83.4 ps at ss (tt: that PFD missed the 3 ns reference
+edge after the 0.2 ns sync pair).  The 3-chain (one node more) is still
+45..80 ps slow after extraction, against 4..9 ps in the schematic; a trim of
+NA1 cannot split a 50..80 ps shift between the two views within 20 ps.  Ways:
+larger stages (wiring a smaller part of each node) and equal wiring per node
+(open).
