@@ -2,10 +2,11 @@
 #   make          characterise at the typical corner and print the table
 #   make check    all tests (what CI runs); ends "N passed, N failed"
 #   make signoff  every bench over the full 5x3x3 corner grid
+#   make postlayout  the block benches on the extracted layout (tests/signoff)
 TCLSH ?= tclsh
 T ?= *
 
-.PHONY: all envcheck analysis characterise check signoff layout datasheet clean
+.PHONY: all envcheck analysis characterise check signoff postlayout layout datasheet clean
 all: envcheck analysis characterise datasheet
 
 envcheck:
@@ -22,6 +23,9 @@ check: envcheck
 
 signoff: envcheck analysis
 	@$(TCLSH) tools/characterise.tcl full
+
+postlayout: envcheck layout
+	@$(TCLSH) tools/run_tests.tcl -dir tests/signoff '$(T)'
 
 datasheet:
 	@$(TCLSH) tools/datasheet.tcl

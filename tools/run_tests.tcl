@@ -3,8 +3,15 @@
 # tests with `test NAME BODY` (BODY passes if it raises no error).  Prints
 # progress per test and ends with "N passed, N failed".
 #   tclsh tools/run_tests.tcl ?GLOB?      run only tests whose name matches
+#   tclsh tools/run_tests.tcl -dir D ?GLOB?   tests from D/*.test.tcl instead
+#                                         (tests/signoff: make postlayout)
 set root [file normalize [file join [file dirname [info script]] ..]]
 set ::root $root
+set tdir [file join $root tests]
+if {[lindex $argv 0] eq "-dir"} {
+    set tdir [file normalize [lindex $argv 1]]; set argv [lrange $argv 2 end]
+    if {![file isdirectory $tdir]} { puts stderr "run_tests: no test directory $tdir"; exit 2 }
+}
 set filter [expr {[llength $argv] ? [lindex $argv 0] : "*"}]
 set ::tests {}
 proc test {name body} { lappend ::tests [list $name $body [info script]] }
@@ -57,10 +64,10 @@ proc assert {cond {msg ""}} {
     if {![uplevel 1 [list expr $cond]]} { error "assertion failed: $cond $msg" }
 }
 
-foreach f [lsort [glob -nocomplain [file join $root tests *.test.tcl]]] { source $f }
+foreach f [lsort [glob -nocomplain [file join $tdir *.test.tcl]]] { source $f }
 # A full run starts from no results, so a stale figure can never pass or fail
 # a row (a subset run keeps them: it may rely on earlier benches).
-if {$filter eq "*"} { file delete -force [file join $root build results] [file join $root build run] }
+if {$filter eq "*" && $tdir eq [file join $root tests]} { file delete -force [file join $root build results] [file join $root build run] }
 file mkdir [file join $root build tests]
 set np 0; set nf 0; set failed {}; set t0 [clock seconds]; set i 0
 set sel {}
