@@ -139,8 +139,8 @@ original schematic), all cells PASS:
 | cp (cp_logic in a digital section) | 0 / 0 | unique, no property errors | ok | pass | |
 | **opcrab** | 0 / 0 | unique, no property errors | ok | pass | **0.02242 mm2** (limit 0.025) |
 
-`tclsh tools/run_tests.tcl 'layout*'`: see the session report (22 passed
-with the same engine at 13:10).
+`tclsh tools/run_tests.tcl 'layout*'`: 22 passed, 0 failed (13:36, 317 s; also
+22 passed with the RC-delay PFD at 13:10).
 
 Effect on extracted digital nets: with the RC-delay PFD of commit 6c2a1ff
 (one line pair, gates in logic order) local nets went from 10..25 fF to
