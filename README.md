@@ -20,7 +20,15 @@ Everything generated goes under `build/` (git-ignored).
 
 Other targets: `make signoff` (every bench on the full 5×3×3 corner grid),
 `make layout` (GDS, LEF, DRC, LVS, extraction under `build/layout/`),
+`make postlayout` (the block benches -- PFD pulse, skew, transfer, dead zone,
+locked charge -- on the extracted layout at tt and both extremes, with the
+post-layout table; needs `make layout`; not part of `make check` because these
+rows do not yet hold after extraction, see `docs/layout.md` and issue 6),
 `make datasheet`, `make check T='glob'` (a subset of tests).
+
+`make check` runs its benches one ngspice deck per two cores (ngspice keeps
+~1.7 threads busy; on 2 pinned cores two decks at once took 2.4x as long as
+the same two in turn).
 
 ## Requirements
 ngspice 45 (with XSPICE code models and OSDI), Magic 8.3, Netgen 1.5,

@@ -87,3 +87,28 @@ drifted 0.17 fC in 9 cycles of the dead-zone bench), a x20 holder boost
 
 ## Monte Carlo (cp_mismatch, tt_mm, seeds 1-8 of the 30; the run was cut for time)
 mismatch 0.19-0.32 % (mean 0.24 %), span 0.10-0.15 .. 1.1 V, Icp 72.7-78.7 uA.
+
+## Post-layout (16 Dec 2026, third session)
+`cp_mismatch` on the pump's own extraction (R+C, cthresh/rthresh 0, fingers
+merged), corners tt / ss_1v1_125 / ff_1v3_m40: mismatch 0.71 % at tt (limit
+2), 1.77 % worst (ss, limit 5), span 0.15..0.95 V at ss, Icp 75.5 uA at tt.
+Getting there took three changes, all found by probing the extracted pump:
+* **cp_logic**: the timing logic is its own subcircuit, laid out in a digital
+  section.  Among the analog devices its full-swing nets busy and dt had
+  coupled 10.9 and 11.7 fF into the trim node vca, which jumped ~30 mV at
+  each long-pulse edge; the DN current then sagged 3 % for ~80 ns (mismatch
+  4.1 % at tt).
+* **dirty timer sized 4x** (XLC1 L=1, XLCC w=8, XLCL w=1.68: same nominal
+  time, a quarter of the parasitic share): extraction adds ~25 fF to dt, and
+  dirty had set 24 ns into a long pulse instead of 11.5 ns.
+* **XCVA** 0.25 pF on vca (Rz C = 10 ns, far above the loop crossover).
+Schematic after these: transfer worst 0.90 %FS (fs_1v2_27), dead zone 9.3 %
+(fs), qlock 3.3 fC (ss), iq 152 uA -- unchanged within the numerical spread.
+
+Still failing after extraction (`make postlayout`, top-level extraction at
+tt): transfer 1.4-2.0 %FS, a +-45 fC charge per long pulse in the pulse's
+direction (present with the schematic PFD and chains around the extracted
+pump, so it is the pump; with all extracted C removed it is gone, with only
+C to the supplies it is +-25 fC): most likely switching charge of the tail
+nodes pu/pd from wiring that couples the drive lines to them unequally;
+qlock 19-23 fC at tt (limit 20), not settled.  Not fixed.
