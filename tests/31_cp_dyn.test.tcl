@@ -30,9 +30,20 @@ test cp_fault_pfd_nodelay_deadzone {
     # the small-error gain departs from the 1 ns gain (measured: about 2x)
     bench cp_deadzone tt_1v2_27 -fault pfd_nodelay
     spec_fail {deadzone} -fault pfd_nodelay
-    # ... and it fails on a settled measurement, not on a missing one
+    # ... and it fails on the measured gain, not merely on a missing figure:
+    # settled, the deviation is over 10 %; if the lock is not settled (with
+    # runt pulses it can wander more than the bench's 0.05 fC), the 5 and 10 ps
+    # gains must miss by more than 10 % plus what the unsettled charge could
+    # explain (2 q0_settle against the +-5 ps pair's 2 I 5 ps)
     set d [cpdyn_res cp_deadzone+pfd_nodelay tt_1v2_27]
-    assert {[dict get $d dz_settled] == 1 && [dict get $d dz_dev_pct] > 10} $d
+    if {[dict get $d dz_settled] == 1} {
+        assert {[dict get $d dz_dev_pct] > 10} $d
+    } else {
+        set unc [expr {100.0 * 2 * [dict get $d q0_settle_fC] / (2 * [dict get $d g1n_uA] * 5e-3)}]
+        foreach k {dz_g5_pct dz_g10_pct} {
+            assert {abs([dict get $d $k]) > 10 + $unc} "$k vs 10 % + $unc %: $d"
+        }
+    }
 }
 test cp_locked_short {
     bench cp_locked short
