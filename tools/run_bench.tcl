@@ -45,11 +45,10 @@ if {![file exists $deckfile]} { die "no bench '$bench' (looked for $deckfile)" }
 if {[catch {corners::expand {*}$clist} clist]} { die $clist }
 if {$out eq ""} { set out [file join $root build results] }
 if {$jobs <= 0} {
-    # ngspice (OpenMP build) keeps ~1.7 threads busy per deck: one deck per
-    # two cores (measured on 8 cores: 4 decks 2 min 43 s, 8 decks 13 min)
-    set n 2
-    catch { set n [exec nproc] }
-    set jobs [expr {max(1, ($n + 1) / 2)}]
+    # one single-threaded deck per core (each deck's .spiceinit sets
+    # num_threads=1, below)
+    set jobs 2
+    catch { set jobs [exec nproc] }
 }
 set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 
@@ -97,6 +96,11 @@ proc launch {c} {
     set wd [file join $root build run $runname $c]
     file mkdir $wd
     file copy -force [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $wd .spiceinit]
+    # ngspice's OpenMP model evaluation: with its default thread count, two
+    # decks on two cores took 217 s where one alone took 12 s (threads spin
+    # against each other); single-threaded, two decks take 16 s together.
+    # (OMP_NUM_THREADS is ignored: ngspice reads its own num_threads.)
+    set f [open [file join $wd .spiceinit] a]; puts $f "set num_threads=1"; close $f
     set deck $tmpl
     while {[regexp {@NET:([A-Za-z0-9_]+)@} $deck -> cell]} {
         set deck [string map [list "@NET:$cell@" [netpath $cell]] $deck]
