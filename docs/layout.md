@@ -293,3 +293,26 @@ Planted faults on the real layout:
 The fault targets are derived from the schematics when the tests load (a
 net shared by the bias and pump instances; two nets shared by a chain and
 the pump; the pump device driving cpout), so they follow schematic changes.
+
+## Post-layout table (`make postlayout`, 16 Dec 2026, commit 164a664 design)
+Extracted netlists (R+C, thresholds 0, fingers merged); PFD and chains on
+their cells' extraction, pump benches on the flat top-level extraction.
+Corners tt_1v2_27 / ss_1v1_125 / ff_1v3_m40.  883 s on 6 cores.
+
+| row | limit | post-layout worst | corner | schematic worst | result |
+|---|---|---|---|---|---|
+| pfd_pulse | 0.3..1.0 ns | 2.98 ns (tt 1.93, ff 1.25) | ss | 0.40..0.87 ns | FAIL |
+| skew | < 20 ps | 45.8 ps (ff; tt 64, ss 49 on the rising edges) | ff | 8.6 ps | FAIL |
+| bias_supply | < 5 % | 1.23 % | ff | | PASS |
+| mism_tt | < 2 % | 0.54 % | tt | 0.17 % | PASS |
+| mism_corners | < 5 % | 0.54 % | tt | 0.60 % | PASS |
+| span | 0.25..0.95 V | 0.15..1.0 V | ss | 0.15..0.95 V | PASS |
+| icp | 71.25..78.75 uA | 75.3 uA tt, 76.4 worst | | 75.3 uA | PASS |
+| deadzone | < 10 % | not settled (g2/g5/g10: tt 21/13/12 %, ss 8/11/8 %, ff 29/17/18 %) | | 9.3 % | FAIL |
+| transfer | < 1 %FS | 2.25 %FS (tt 1.42, ff 0.97) | ss | 0.90 % | FAIL |
+| qlock | < 20 fC | 8.7 fC (0.25 V) | ff | 3.3 fC | PASS |
+| iq | < 250 uA | 158 uA | ss | 152 uA | PASS |
+
+The PFD latch race and its wire capacitance (`cells/pfd/README.md`), the
+chains' extra wiring on the three-inverter side (`cells/shoji/README.md`), and
+a +-45 fC charge per long pulse in the pump (`cells/cp/README.md`) are open.
