@@ -14,6 +14,9 @@ foreach f [lsort [glob -nocomplain [file join $root build run cp_mismatch * mism
         set n [llength $l]
         if {$n >= 6} { lassign $l v - iu - id } elseif {$n >= 3} { lassign $l v iu id } else continue
         if {![string is double -strict $v] || ![string is double -strict $iu] || ![string is double -strict $id]} continue
+        # 0.15..1.0 V: the span and a step beyond; past 1.0 V at ss the UP source
+        # collapses (-200 % at 1.1 V) and would flatten every curve
+        if {$v < 0.149 || $v > 1.001} continue
         set iu [expr {abs($iu)}]; set id [expr {abs($id)}]
         if {$iu + $id > 0} { puts $out "$v [expr {($iu-$id)/(($iu+$id)/2)*100}]" }
     }
@@ -21,7 +24,7 @@ foreach f [lsort [glob -nocomplain [file join $root build run cp_mismatch * mism
     lappend s -s [file join $pd mism_$c.dat] 0 1 $c
 }
 if {[llength $s]} {
-    plot -o [file join $pd mismatch.svg] -title "Up/down mismatch against output voltage" -x "V(cpout) (V)" -y "(Iup-Idn)/mean (%)" {*}$s -hline "5 +5 % corners" -hline "-5 -5 %" -hline "2 +2 % tt"
+    plot -o [file join $pd mismatch.svg] -title "Up/down mismatch against output voltage (0.15-1.0 V)" -x "V(cpout) (V)" -y "(Iup-Idn)/mean (%)" {*}$s -hline "5 +5 % corners" -hline "-5 -5 %" -hline "2 +2 % tt"
 }
 # transfer: transfer.txt columns phi(rad) Iavg(A) (wrdata pairs)
 foreach b {cp_transfer va_transfer} {
