@@ -45,8 +45,7 @@ if {![file exists $deckfile]} { die "no bench '$bench' (looked for $deckfile)" }
 if {[catch {corners::expand {*}$clist} clist]} { die $clist }
 if {$out eq ""} { set out [file join $root build results] }
 if {$jobs <= 0} {
-    # one single-threaded deck per core (each deck's .spiceinit sets
-    # num_threads=1, below)
+    # one deck per core (threads per deck: below)
     set jobs 2
     catch { set jobs [exec nproc] }
 }
@@ -87,6 +86,10 @@ foreach {- m} [regexp -all -inline {build/models/(\w+)\.osdi} $tmpl] {
 }
 set resdir [file join $out $runname]
 file mkdir $resdir
+# threads per deck: the cores shared among the decks that run at once
+set ncores $jobs
+catch { set ncores [exec nproc] }
+set nthreads [expr {max(1, $ncores / min($jobs, [llength $clist]))}]
 set queue $clist; set running 0; set nfail 0; set ndone 0; set total [llength $clist]
 set t0 [clock milliseconds]
 
@@ -99,8 +102,9 @@ proc launch {c} {
     # ngspice's OpenMP model evaluation: with its default thread count, two
     # decks on two cores took 217 s where one alone took 12 s (threads spin
     # against each other); single-threaded, two decks take 16 s together.
-    # (OMP_NUM_THREADS is ignored: ngspice reads its own num_threads.)
-    set f [open [file join $wd .spiceinit] a]; puts $f "set num_threads=1"; close $f
+    # (OMP_NUM_THREADS is ignored: ngspice reads its own num_threads.)  A run
+    # of fewer decks than cores gives each deck the spare cores.
+    set f [open [file join $wd .spiceinit] a]; puts $f "set num_threads=$::nthreads"; close $f
     set deck $tmpl
     while {[regexp {@NET:([A-Za-z0-9_]+)@} $deck -> cell]} {
         set deck [string map [list "@NET:$cell@" [netpath $cell]] $deck]
