@@ -16,5 +16,11 @@ foreach f [lsort [glob -nocomplain [file join $root bench *.spice]]] {
 # the pump noise bench feeds the phase-noise figures: print them again
 exec tclsh [file join $root analysis loop.tcl] >@stdout 2>@stderr
 exec tclsh [file join $root tools plots.tcl] >@stdout 2>@stderr
+# the area row comes from the layout of the top (about 2 min; `make layout`
+# does every cell); lay it out if it has not been
+if {![file exists [file join $root build results layout layout.res]]} {
+    puts "characterise: laying out the top cell for the area row (tools/layout.tcl opcrab)"
+    catch {exec tclsh [file join $root tools layout.tcl] opcrab > 2>@stderr}
+}
 puts ""
 catch {exec tclsh [file join $root tools check_spec.tcl] >@stdout 2>@stderr}
