@@ -20,7 +20,7 @@ exec tclsh [file join $root tools plots.tcl] >@stdout 2>@stderr
 # does every cell); lay it out if it has not been
 if {![file exists [file join $root build results layout layout.res]]} {
     puts "characterise: laying out the top cell for the area row (tools/layout.tcl opcrab)"
-    catch {exec tclsh [file join $root tools layout.tcl] opcrab > 2>@stderr}
+    catch {exec tclsh [file join $root tools layout.tcl] opcrab >@stdout 2>@stderr}
 }
 puts ""
 catch {exec tclsh [file join $root tools check_spec.tcl] >@stdout 2>@stderr}
