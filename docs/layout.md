@@ -316,3 +316,8 @@ Corners tt_1v2_27 / ss_1v1_125 / ff_1v3_m40.  883 s on 6 cores.
 The PFD latch race and its wire capacitance (`cells/pfd/README.md`), the
 chains' extra wiring on the three-inverter side (`cells/shoji/README.md`), and
 a +-45 fC charge per long pulse in the pump (`cells/cp/README.md`) are open.
+
+Closed-loop lock on the extracted top at tt (`tclsh tools/run_bench.tcl lock
+typ -view pex`, 2566 s on one core; not in make check): locks in 48.3 us
+(schematic 56.1 us, paper 150 us), static phase error -10 ps (schematic
++20 ps), reference spur -83.6 dBc (schematic -91.1 dBc), Iq 152 uA.
