@@ -44,11 +44,10 @@ set deckfile [file join $root bench $bench.spice]
 if {![file exists $deckfile]} { die "no bench '$bench' (looked for $deckfile)" }
 if {[catch {corners::expand {*}$clist} clist]} { die $clist }
 if {$out eq ""} { set out [file join $root build results] }
-if {$jobs <= 0} {
-    # one deck per core (threads per deck: below)
-    set jobs 2
-    catch { set jobs [exec nproc] }
-}
+set ncores 2
+catch { set ncores [exec nproc] }
+# one deck per core by default (threads per deck: below)
+if {$jobs <= 0} { set jobs $ncores }
 set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 
 # cells directory: the repository's, or a fault-patched copy
@@ -87,8 +86,6 @@ foreach {- m} [regexp -all -inline {build/models/(\w+)\.osdi} $tmpl] {
 set resdir [file join $out $runname]
 file mkdir $resdir
 # threads per deck: the cores shared among the decks that run at once
-set ncores $jobs
-catch { set ncores [exec nproc] }
 set nthreads [expr {max(1, $ncores / min($jobs, [llength $clist]))}]
 set queue $clist; set running 0; set nfail 0; set ndone 0; set total [llength $clist]
 set t0 [clock milliseconds]

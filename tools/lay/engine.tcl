@@ -507,7 +507,6 @@ proc eng::dig_best {devs prev Dvar} {
                 if {$k > 1 && $ls eq $rs} { incr sc [expr {2*($k-1)}] }
                 set r $rs
             }
-            # tie-break: supply on the outer left of the gate
             if {$sc > $bs} {
                 set bs $sc; set fl {}
                 for {set i 0} {$i < $n} {incr i} { lappend fl [expr {($m >> $i) & 1}] }
