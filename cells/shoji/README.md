@@ -71,3 +71,33 @@ edge after the 0.2 ns sync pair).  The 3-chain (one node more) is still
 NA1 cannot split a 50..80 ps shift between the two views within 20 ps.  Ways:
 larger stages (wiring a smaller part of each node) and equal wiring per node
 (open).
+
+## Post-layout sensitivity (measured 16 Dec 2026, fourth session; no cell change)
+Why a re-trim alone does not close the post-layout skew: the chains' stages
+are weak against the 4..7 fF of wiring the engine puts on each node.
+Schematic, tt, 5 fF added to one node (ideal 50 ps input ramp, outputs
+20 fF; skew rising / falling input, ps): none -12 / -2; a1 +56 / +108; b1
+-51 / -72; b2 -78 / -42; out +6 / +10; outb -22 / -20.  That is 8..22 ps per
+fF on the internal nodes, so 5 fF of wiring moves the skew by more than the
+whole 20 ps limit.
+
+Resized variants (N widths a1n, b1n, b2n, out; P = 2 N except a1p), laid
+out and extracted, schematic PFD driving (worst |skew| ps, sch 5 short
+corners / pex tt, ss, ff):
+
+| a1n / a1p | b1n | b2n | out | sch | pex |
+|---|---|---|---|---|---|
+| 0.62 / 1.1 (committed) | 1.0 | 1.0 | 2.0 | 8.6 | 53 / 109 / 85 |
+| 1.0 / 1.8 | 2.0 | 2.0 | 3.0 | 21 | 35 / 32 / 28 |
+| 1.2 / 2.4 | 2.4 | 2.4 | 3.0 | 16 | 59 / 56 / 57 |
+| 1.5 / 3.0 | 3.0 | 3.0 | 3.0 | 32 | 64 / 58 / 93 |
+| 0.62 / 1.1, cross-coupled inverters 0.5/1.0 on out/outb | 1.0 | 1.0 | 2.0 | 30 | 122 / 124 / 85 |
+
+In the better variants the rising-input edges hold post-layout (-15..+2 ps)
+and the DN chain's falling edge is the worst, ~20 ps behind the UP chain's:
+with the extracted chains the PFD-driven latency from `in` to the outputs
+is ~0.42 ns, as long as the PFD's minimum pulse (~0.45 ns), so the falling
+edge of a minimum DN pulse enters the 3-chain before its outputs have
+settled.  What is needed: stages sized for ~25 fF per node (wiring a small
+share), a chain latency well under the minimum pulse, and the trim done on
+both views; or compact digital wiring in the engine.
