@@ -7,4 +7,4 @@
 # Run by tools/layout.tcl (env LAY_ROOT LAY_OUT LAY_FAULT).
 source $env(LAY_ROOT)/tools/lay/engine.tcl
 set spice [expr {[info exists env(LAY_SPICE)] && $env(LAY_SPICE) ne "" ? $env(LAY_SPICE) : "$env(LAY_ROOT)/cells/pfd/pfd.spice"}]
-eng::build pfd $spice -out $env(LAY_OUT) -fault $env(LAY_FAULT) -digrows 1
+eng::build pfd $spice -out $env(LAY_OUT) -fault $env(LAY_FAULT)
