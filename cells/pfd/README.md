@@ -15,6 +15,73 @@ With it, this schematic post-layout (ext, PEX now at cthresh 0 / rthresh 0
 since e484115): tmin 1.25 / 1.93 / 2.98 ns ff/tt/ss, gain error 3 / 101 /
 115 % (malfunction as before), area 1 159 um2.
 
+**Update (2026-12-16 18:30): still the original schematic.**  A second RC
+redesign (next section, commit 4b4ae2b, reverted in 6d37678) met pfd_pulse
+in both views (schematic 0.33-0.55 ns, post-layout 0.61-0.99 ns, gain
+error <= 1.3 %) but its short schematic pulse made the pump's dead-zone row
+fail (19-21 % at ss and fs).  The two requirements pull the pulse in
+opposite directions while the engine's wiring doubles every loop stage; see
+"Why the windows do not meet".
+
+## Second RC redesign (2026-12-16 17:00-18:30, commit 4b4ae2b, reverted)
+Candidate that meets pfd_pulse in both views; reverted because the pump's
+dead-zone row fails at ss_1v1_125.  Topology (flat, gates in loop order,
+`-digrows 1`):
+- flip-flop as in 6c2a1ff: `x = NAND(clk, xb)`, `xb = NAND(x, rstb)`,
+  `sbq = NAND(clk, x)`, `q = not((sbq and qb) or rc)` (AOI), `qb = not q`;
+- reset detection `r = NOR(qbu, qbd)` on the flip-flops' own qb inverters,
+  so the reset gate's kickback lands on qb, not on q (q's rise starts the
+  pulse; qb only starts the common reset).  NOR pull-up two swapped 6/6
+  stacks (one stack made UP and DN differ by 0.1-0.5 ns at 3 ns error
+  post-layout: its inner node is precharged or not by the leading input);
+- `r` charges `rc` through `res_high_po_0p35` L 1 um; rc = NMOS gate 2 x 1/2
+  plus the two AOI reset gates (N 8 / P 8) and drives them directly (no
+  inverter between the RC and q);
+- `rstb = not r` (N 4 / P 1, low threshold) clears the masters at the start
+  of the reset, off the pulse path.  With a balanced inverter the odd reset
+  loop sat at its mid-supply DC point for ~8 ns at ff and lost the first div
+  edge (pfd_freqdet ff duty_fast +0.08, FAIL); N-heavy it passes;
+- sizes for the engine's wiring, which is ~15 fF on every net wherever the
+  gates sit (moving the output buffers out of the loop's way changed
+  nothing): AOI reset N 8, qb N 6, NOR P 6+6 per input, output inverter 3/2
+  and buffer 6/3 (smaller ones left the lagging q/up not fully risen when the
+  reset came: gain error 10-16 % post-layout at ss), sbq NAND P 3 and master
+  NAND P 1.68 (with P 0.84 the masters were cleared too late post-layout at
+  ss: 100 % gain error at R 1.5 um).
+- fault `pfd_nodelay` (three consecutive lines): the NOR drives rc directly and
+  the capacitor's gate goes to vss.
+
+Measured, schematic short (tt / ss / ff / sf / fs):
+tmin 0.472 / 0.552 / 0.331 / 0.531 / 0.421 ns (gain err <= 1.8 %);
+pfd_transfer (before the rstb inverter change) dz_gain 1.13 / 1.07 / 1.25 /
+1.17 / 1.09, lin_err_pct <= 0.015, mono 1; freqdet ok at all five (rstb
+N-heavy); shoji_skew 9.6 / 13.1 / 13.3 / 14.3 / 5.5 ps (before the rstb
+change).  pfd_nodelay (before the rstb change): tmin 0.31 tt, 0.37 ss, 0.21
+ff -> the row FAILS (ff), but not at every corner: the bare loop of these
+large gates is 0.2-0.37 ns (the dead-zone fault test was not run on it).
+Post-layout ext (pex at cthresh/rthresh 0): tmin 0.614 / 0.819 / 0.985 ns
+ff / tt / ss, gain_err 1.1 / 1.0 / 1.3 %; pfd 1 456 um2; opcrab with it
+PASS, 0.022858 mm2.
+**cp_deadzone ss_1v1_125: dz_dev 19.3 % (FAIL, limit 10 %)**, one-sided
+43 %; fs_1v2_27 20.8 % (FAIL), one-sided 32 %.  (tt, ff, sf: runs lost on the
+loaded machine; not measured.)  The R 4 um / C 1.5 variant (schematic
+tmin 0.52 / 0.65 / 0.80 ns ff / tt / ss, post-layout ss ~1.2 ns) was started
+at ss to check that the pulse length is the cause: see below.
+
+Why the windows do not meet: post-layout every loop stage is about 2x its
+schematic delay (probed at tt/ss: q->qb, NOR rise, rc->q fall each 1.7-2.2x),
+so the pulse grows by 0.3-0.45 ns; only the RC part grows less (~1.3x).  Over
+R 1-5 um the post-layout ss pulse moved 1.9x as much as the schematic ff one
+(e.g. R 4 um C 1, before the master-NAND change: sch ff 0.46, pex ss 1.25), so pfd_pulse in both views
+holds only for sch ff 0.30-0.34 ns, i.e. a schematic ss pulse of about
+0.55 ns; the pump probably needs more at ss (the original design, 0.87 ns
+there, passes; not yet proven for this topology).  Meeting both needs post-layout
+overhead at ss below ~0.2 ns, i.e. the engine change named in
+docs/layout.md (local li1/met1 wiring between neighbouring gates instead of
+channel tracks and met3 trunks for every net), or a delay that is longer at
+ss than at ff in schematic (none found in the time).
+
+
 ## RC-delay redesign (investigated, reverted)
 Topology (59 MOS + 1 poly resistor, commit 6c2a1ff):
 - flip-flop of 5 gates: master `x = NAND(clk, xb)`, `xb = NAND(x, rstb)`
