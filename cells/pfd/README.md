@@ -64,9 +64,9 @@ ff / tt / ss, gain_err 1.1 / 1.0 / 1.3 %; pfd 1 456 um2; opcrab with it
 PASS, 0.022858 mm2.
 **cp_deadzone ss_1v1_125: dz_dev 19.3 % (FAIL, limit 10 %)**, one-sided
 43 %; fs_1v2_27 20.8 % (FAIL), one-sided 32 %.  tt, ff, sf: no result -- the
-tt deck stalled at 1.8206 us of simulated time (twice: once ended without
-results at 710 s, once stopped by hand after 46 min and 87 CPU-min, while ss
-finished in 11 min); ff and sf ended without results in the first batch.  The
+first tt deck ended without results at 710 s, its log at 1.8206 us of
+simulated time; a second tt run was stopped by hand unfinished after 46 min
+(87 CPU-min) while ss had finished in 11 min; ff and sf ended without results in the first batch.  The
 R 4 um / C 1.5 variant (schematic tmin 0.52 / 0.65 / 0.80 ns ff / tt / ss),
 run at ss to test whether the pulse length is the cause, also stalled (46
 min, stopped): the cause of the dead-zone failure is not proven.
