@@ -20,27 +20,7 @@
 * current -3 % for ~80 ns after each long-pulse edge, post-layout mismatch
 * 4 %).  Ports: supplies, the drive pair, the timing node dt (its leak stays
 * with the analog bias), and the control outputs.
-.subckt cp_logic vdd vss up upb dn dnb dt dirty dirtyb s1 s2 se seb wu wub wd wdb
-* ---- local drivers of the steering-switch gates (post-layout fix, see
-* README "Post-layout: switch drive"): each switch gate is driven by one
-* inverter from the complementary chain output (wu = NOT up drives XSUO,
-* wub = NOT upb XSUD, wd = NOT dnb XSDO, wdb = NOT dn XSDD), so the Shoji
-* chains see ~10 fF of inverter input instead of 35 fF of switch gate plus
-* the wiring to the switches, and the switch gates get sharp full-swing edges.
-* Extracted, the chain's slow rise (PMOS w=4 into ~110 fF) never lifted dn
-* above pd + Vth (~1.0 V) inside the 0.5 ns reset pulse: the DN reset pulse
-* delivered ~0 fC while UP delivered ~24 fC (qlock +24 fC at tt).
-* Make-before-break skew: the NMOS switches conduct only near the top of the
-* swing, so their drivers rise fast and fall slower (crossing of wd/wdb high);
-* the PMOS switches conduct near the bottom, so theirs fall fast.
-XWU1 wu  up  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1
-XWU2 wu  up  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1
-XWB1 wub upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1
-XWB2 wub upb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1
-XWD1 wd  dnb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=1
-XWD2 wd  dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1
-XWE1 wdb dn  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=1
-XWE2 wdb dn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1
+.subckt cp_logic vdd vss up upb dn dnb dt dirty dirtyb s1 s2 se seb
 * busy = up | dn
 XLN1 busy upb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
 XLN2 busy dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
@@ -119,10 +99,10 @@ XMT1 ibn vca tt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 m=1
 XMT2 vdd ian tt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 m=1
 *
 * ---- steering switches (the paper's input pairs, moved to the output) ------
-XSUO cpout wu  pu vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=2 ad=2.3 as=2.3 pd=16.6 ps=16.6
-XSUD dump  wub pu vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=2 ad=2.3 as=2.3 pd=16.6 ps=16.6
-XSDO cpout wd  pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 ad=1.5 as=1.5 pd=10.6 ps=10.6
-XSDD dump  wdb pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 ad=1.5 as=1.5 pd=10.6 ps=10.6
+XSUO cpout upb pu vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=2 ad=2.3 as=2.3 pd=16.6 ps=16.6
+XSUD dump  up  pu vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=2 ad=2.3 as=2.3 pd=16.6 ps=16.6
+XSDO cpout dn  pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 ad=1.5 as=1.5 pd=10.6 ps=10.6
+XSDD dump  dnb pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 ad=1.5 as=1.5 pd=10.6 ps=10.6
 *
 * ---- dump holder.  Enabled only after a LONG single-sided pulse (dirty,
 * below); it then keeps dump -- and through the idle side's switch its tail
@@ -164,7 +144,7 @@ XCDN vss dump vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=10 m=2
 XCDP vdd dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=10 m=2
 *
 * ---- timing logic (cp_logic above; the dt leak XLCL mirrors the DN diode)
-XLOG vdd vss up upb dn dnb dt dirty dirtyb s1 s2 se seb wu wub wd wdb cp_logic
+XLOG vdd vss up upb dn dnb dt dirty dirtyb s1 s2 se seb cp_logic
 XLCL dt   ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=2.6 m=1
 *
 * ---- calibration amplifier: output current into oa = gm (V(cpout) - V(dump)).

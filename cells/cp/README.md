@@ -113,7 +113,7 @@ C to the supplies it is +-25 fC): most likely switching charge of the tail
 nodes pu/pd from wiring that couples the drive lines to them unequally;
 qlock 19-23 fC at tt (limit 20), not settled.  Not fixed.
 
-## Post-layout: switch drive (16 Dec 2026, fourth session) -- partly fixed
+## Post-layout: switch drive (16 Dec 2026, fourth session) -- diagnosed, NOT fixed
 Probed with the extracted pump cell (`build/layout/cp/cp_pex.spice`) between
 the schematic PFD, Shoji chains and bias (the PFD's own extraction is being
 reworked), tt, cpout 0.6 V; a scratch probe deck: 8 locked cycles, 4 cycles
@@ -121,10 +121,10 @@ of +40 ns (UP long), 4 of -40 ns (DN long); excess = Q - I x 40 ns.
 
 | pump netlist                          | locked Q/cycle | UP 40 ns excess | DN 40 ns excess |
 |---------------------------------------|---------------:|----------------:|----------------:|
-| schematic, with this change           | -1.3 fC        | -1.4 fC         | -2.8 fC         |
+| schematic, with the drivers (tried)   | -1.3 fC        | -1.4 fC         | -2.8 fC         |
 | extracted, as it was                  | +24 fC         | +46 fC          | (deck error)    |
 | extracted, every C deleted            | +0.3 fC        | +3.2 fC         | --              |
-| extracted, with this change           | +10.5 fC       | +16.7 fC        | -20 fC          |
+| extracted, with the drivers (tried)   | +10.5 fC       | +16.7 fC        | -20 fC          |
 
 Mechanism (waveforms of the locked edge): the Shoji output stage (PMOS w=4
 pull-up) drove dn through ~73 fF of extracted wiring (logic section and
@@ -137,20 +137,30 @@ conducts over the bottom ~30 % of its swing) delivered ~24 fC.  Not the
 drive lines coupling into pu/pd (0.3-0.8 fF each).  With all C deleted the
 edges are ~0.35 ns earlier and both sides conduct.
 
-Change: each switch gate is driven by one local inverter from the
-complementary chain output (cp_logic wu/wub/wd/wdb; DN drivers p8/n2, UP
-p4/n4, L=0.15).  Measured (tt): schematic qlock 2.86 fC, dead zone 4.4 %
-(settled), iq 146 uA; extracted pump with schematic PFD/chains/bias:
+Baseline, same hybrid (extracted pump as it is, schematic PFD/chains/bias,
+tt): cp_transfer 1.96 %FS (1.91 / 1.96 / 1.76 % at 0.6 / 0.25 / 0.95 V),
+cp_locked 33.0 fC worst (0.95 V; 24.7 at 0.6 V), cp_deadzone NOT settled
+(q0 24 fC, settle 0.15 fC).  Schematic cp_transfer ss_1v1_125 re-measured
+0.875 %FS.
+
+Tried (commit 611ab2c, REVERTED): each switch gate driven by one local
+inverter from the complementary chain output (cp_logic wu/wub/wd/wdb; DN
+drivers p8/n2, UP p4/n4, L=0.15).  Measured (tt): schematic qlock 2.86 fC,
+dead zone 4.4 % (settled), iq 146 uA, mismatch 0.17 %; extracted pump with
+schematic PFD/chains/bias:
 cp_transfer 1.20 %FS (0.77 % at 0.6 V, 1.20 % at 0.25 V, 1.14 % at 0.95 V;
 limit 1), cp_locked 18.4 fC worst (0.95 V; 10.9 fC at 0.6 V), cp_deadzone
 NOT settled (q0_settle 0.12 fC, drift 0.28 fC).  Layout cp and opcrab PASS,
-opcrab area 0.023198 mm2.  So: better, not done.
+opcrab area 0.023198 mm2.  But the schematic transfer got worse: tt 0.77 %FS
+(was 0.45), ss_1v1_125 1.32 %FS at 0.95 V (was 0.86; limit 1) -- a schematic
+FAIL, so the pump schematic is back to the version before this session.
 
 Tried and dropped (same probe, extracted): the logic reading its own small
 inverted copies so the four chain outputs carry equal light loads (+27 / +39.5
 / +5.9 fC), the same with all four drivers p4/n2 (+24 / +49 / -7 fC), and
-with the XSUD driver halved (+20 / +39 / +6 fC).  In schematic all of these
-were within 1 fC.  What remains is a timing balance between the PMOS and NMOS
+with the XSUD driver halved (+20 / +39 / +6 fC).  In schematic the last two
+gave probe charges within 1.6 fC (their transfer was not run).  What remains
+is a timing balance between the PMOS and NMOS
 steering pairs that depends on the extracted edge shapes at the ~50 ps level;
 a fix that does not depend on it would keep the NMOS pair from needing the
 top of the swing (e.g. the DN steering pair and its drivers on a boosted or
