@@ -155,6 +155,12 @@ opcrab area 0.023198 mm2.  But the schematic transfer got worse: tt 0.77 %FS
 (was 0.45), ss_1v1_125 1.32 %FS at 0.95 V (was 0.86; limit 1) -- a schematic
 FAIL, so the pump schematic is back to the version before this session.
 
+Also tried: the same drivers with the DN pair at p4/n2 (no fast-rise skew):
+schematic ss_1v1_125 transfer 0.985 %FS (passes, no margin), but the hybrid at
+tt barely moved from the baseline (transfer 1.88 %FS, qlock 27.8 fC, dead zone
+not settled): the strong DN rise was what helped, and also what cost the
+schematic its ss margin.
+
 Tried and dropped (same probe, extracted): the logic reading its own small
 inverted copies so the four chain outputs carry equal light loads (+27 / +39.5
 / +5.9 fC), the same with all four drivers p4/n2 (+24 / +49 / -7 fC), and
