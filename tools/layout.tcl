@@ -14,10 +14,12 @@
 #         sum(m*nf) of the schematic (netgen does not compare nf) plus the
 #         dummies (devices with all terminals on one net)
 # rings   tools/check_guardrings.tcl
-# pex     R+C extraction (separate Magic run) to DIR/CELL_pex.spice, parallel
-#         fingers with identical nodes merged into one device with M (exact;
-#         3x faster benches on the pump: 485 -> 93 devices); its
-#         subckt must carry the schematic's name and pin order
+# pex     R+C extraction (separate Magic run, `ext2spice merge none`) to
+#         DIR/CELL_pex.spice; parallel fingers with identical nodes are then
+#         merged into one device with M by tools/lay/pexmerge.tcl, which keeps
+#         every node's junction area (checked: pex_area_ok; 3x faster benches
+#         on the pump: 486 -> 94 devices); its subckt must carry the
+#         schematic's name and pin order
 # DIR defaults to build/layout/CELL (build/layout/CELL+FAULT with -fault).
 # Results: build/results/layout_cells/CELL[+FAULT].res ("key value"); for
 # the top cell opcrab also build/results/layout/layout.res (area_mm2).
@@ -25,6 +27,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools lay netlist.tcl]
 source [file join $root tools lay config.tcl]
+source [file join $root tools lay pexmerge.tcl]
 proc die {m} { puts stderr "layout: $m"; exit 2 }
 if {![llength $argv]} { die "usage: layout.tcl CELL ?options?" }
 set cell [lindex $argv 0]
@@ -236,7 +239,7 @@ if {"pex" in $steps} {
         extresist tolerance 10
         extresist all
         ext2spice lvs
-        ext2spice merge conservative
+        ext2spice merge none
         ext2spice cthresh $o(-cthresh) rthresh $o(-rthresh)
         ext2spice hierarchy off
         ext2spice subcircuit top on
@@ -247,6 +250,20 @@ if {"pex" in $steps} {
     if {![file exists $px]} { fail "no PEX netlist"; result pex_ok 0 } else {
         set f [open $px]; set t [read $f]; close $f
         regsub -all {\n\+} $t " " t
+        # parallel fingers merged here, keeping each node's junction area
+        # (tools/lay/pexmerge.tcl); the check below can fail
+        set a0 [pexarea $t]; set n0 [regexp -all -line {^[xX]\S*\s} $t]
+        set t [pexmerge $t]
+        set a1 [pexarea $t]; set aok 1
+        dict for {n v} $a0 {
+            set w [expr {[dict exists $a1 $n] ? [dict get $a1 $n] : 0}]
+            if {abs($v-$w) > 1e-6*max(1.0,$v)} { set aok 0; puts "  pex merge: node $n junction area $v -> $w" }
+        }
+        if {[dict size $a1] != [dict size $a0]} { set aok 0 }
+        result pex_area_ok $aok
+        result pex_devices_unmerged $n0
+        if {!$aok} { fail "PEX finger merge changed junction areas" }
+        set f [open $px w]; puts -nonewline $f $t; close $f
         # Floating conductors (the dummy poly stripes) appear only in
         # capacitors: nodes without any DC path make ngspice's DC solution
         # ill-defined (seen: cp_mismatch off by several % with them, exact

@@ -9,7 +9,7 @@
 | lvs | extraction in a separate Magic run (`extract all; ext2spice lvs; hierarchy off; subcircuit top on`), netgen with `sky130A_setup.tcl` against the schematic | "Circuits match uniquely", no "Property errors" |
 | fingers | extracted devices per (model, L, finger W) equal the schematic's expected units (m*nf, folded above 12 um, see below); poly resistors per (model, L); PNPs per model. Run on the extraction of its own session (a `drc check` before `extract all` has dropped res_xhigh_po) | equal counts |
 | rings | `tools/check_guardrings.tcl` | GUARDRINGS PASS |
-| pex | separate Magic run: `extract do resistance; extract all; ext2sim; extresist tolerance 10; extresist all; ext2spice lvs; cthresh 0.01 rthresh 1; extresist on` → `CELL_pex.spice`; floating conductors (dummy poly) get a 1 Tohm leak to vss | subckt name and pin order = schematic |
+| pex | separate Magic run: `extract do resistance; extract all; ext2sim; extresist tolerance 10; extresist all; ext2spice lvs; merge none; cthresh 0 rthresh 0; extresist on` → `CELL_pex.spice`; parallel fingers merged in Tcl keeping junction areas (`tools/lay/pexmerge.tcl`); floating conductors (dummy poly) get a 1 Tohm leak to vss | subckt name and pin order = schematic; junction area per node unchanged by the merge |
 
 A cell built from other cells (the top `opcrab`) is generated and checked
 against a **combined schematic**, `build/layout/opcrab/opcrab_sch.spice`:
@@ -280,6 +280,18 @@ Planted faults on the real layout:
   the same are one device with M.  Exact for simulation; the pump went from
   485 to 94 devices and its benches run ~3x faster (cp_mismatch: 33 -> 11 s
   for two voltages; cp_locked at tt on the top PEX 488 -> 182 s).
+  **Corrected 16 Dec 2026 (fourth session):** Magic's merge was not exact.
+  It writes the first finger's ad/as/pd/ps times M, and Magic gives a
+  shared diffusion's whole area to one finger, so merged nodes came out with
+  a multiple or a fraction of their junction area (pump, per node against
+  `merge none`: UP tail 288 against 103 um2, 2.8x; another internal node
+  4.7x; cpout 0.67x; vss 1.57x).  The flow now extracts with `merge none` and
+  merges in Tcl (`tools/lay/pexmerge.tcl`): ad/as/pd/ps summed per group and
+  written per device, so every node keeps its area (`pex_area_ok`, and the
+  unit test `pex_merge_keeps_area` plants the old merge).  Same device
+  counts (pump 486 -> 94, top 664 -> 243).  Post-layout `cp_mismatch` at ext
+  after the fix: 0.54 / 0.44 / 0.53 % (tt / ss_1v1_125 / ff_1v3_m40), Icp
+  75.3 uA at tt, span 0.15..1.0 V at ss.
 * The pump's timing logic (busy, sglb, dirty timer, s1/s2/se drivers) is its
   own subcircuit `cp_logic`, listed in `lay::digital`, so the engine puts it
   in a digital section with its own ring inside the pump (and inside the
