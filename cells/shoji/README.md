@@ -101,3 +101,43 @@ edge of a minimum DN pulse enters the 3-chain before its outputs have
 settled.  What is needed: stages sized for ~25 fF per node (wiring a small
 share), a chain latency well under the minimum pulse, and the trim done on
 both views; or compact digital wiring in the engine.
+
+## The real load (measured 16 Dec 2026, fourth session) -- open, issue 3
+The skew row is measured with each output on an ideal 20 fF capacitor.  The
+issue asks for the pump itself as load once it exists.  Deck used: the
+`shoji_skew` deck with the whole block (`xb vdd 0 r d cp nb opcrab`, cpout
+held at 0.6 V, same ref/div edges) and the skew taken at the chain outputs
+inside it (xb.up/upb, xb.dn/dnb).  The committed chains then measure (worst
+|skew| ps): ff_1v3_m40 22, tt_1v2_27 45, ss_1v1_125 74 -- **the row fails
+with the real load**.  Why: the UP chain drives the PMOS steering pair
+XSUO/XSUD (W 16 each, ~50 fF), the DN chain the NMOS pair (W 10, ~30 fF),
+and cp_logic puts 2.1 um more P and N gate on upb than on up (0.42 um more
+on dn than on dnb).
+
+A fix was built and measured (scratch, not landed):
+* dummy gate loads in the pump balancing cp_logic (inverters of lvt 2.1/2.1
+  on up and 0.42/0.42 on dnb, L 0.35);
+* two chain sizings, UP and DN, from the N-term / P-term rule with an
+  effective load fitted in simulation (about 24 um of L=0.15 gate for UP,
+  13 for DN), then A1 trimmed (N / P um):
+
+| stage | UP 2-chain | UP 3-chain | DN 2-chain | DN 3-chain |
+|---|---|---|---|---|
+| 1 | 1.52 / 2.86 | 2.5 / 5 | 1.45 / 2.9 | 2.5 / 5 |
+| 2 | 6 / 8 | 3.75 / 5 | 7 / 7 | 4.85 / 4.85 |
+| 3 | -- | 5 / 10 | -- | 3 / 6 |
+
+  Skew with the pump as load: tt 7, ss_1v1_125 9, ff_1v3_m40 7, sf_1v2_27 11,
+  fs_1v2_27 11 ps (limit 20); ss_1v1_27 12, ff_1v3_125 10, fs_1v1_m40 9, but
+  ss_1v1_m40 81 and sf_1v1_m40 99 ps.  The top laid out with it passes DRC,
+  LVS and the ring check at 0.02357 mm2 (limit 0.025).
+* **But the pump's transfer row then fails**: cp_transfer short, worst of
+  0.25 / 0.6 / 0.95 V: tt 0.52, ff 0.37, ss_1v1_125 1.01, sf_1v2_27 1.03,
+  fs_1v2_27 1.36 %FS (limit 1; with the committed chains 0.45 / 0.25 / 0.86 /
+  0.60 / 0.38).  The pump's switching charge and calibration were tuned
+  with the weak chains' slow edges; the post-layout study of the pump
+  (cells/cp/README.md) found the same trade: a fast DN switch drive helps
+  post-layout and costs the schematic its ss margin.
+So the chains and the pump's switch drive have to be designed together
+(edge rate at the switch gates as a pump input), which is the next step for
+both issue 3 (skew with the real load) and issue 6.
