@@ -138,6 +138,8 @@ A fix was built and measured (scratch, not landed):
   with the weak chains' slow edges; the post-layout study of the pump
   (cells/cp/README.md) found the same trade: a fast DN switch drive helps
   post-layout and costs the schematic its ss margin.
+  The dead-zone row also moved: 10.48 % at ff_1v3_m40 (limit 10); cp_locked
+  short still passed.
 So the chains and the pump's switch drive have to be designed together
 (edge rate at the switch gates as a pump input), which is the next step for
 both issue 3 (skew with the real load) and issue 6.
