@@ -333,3 +333,32 @@ Closed-loop lock on the extracted top at tt (`tclsh tools/run_bench.tcl lock
 typ -view pex`, 2566 s on one core; not in make check): locks in 48.3 us
 (schematic 56.1 us, paper 150 us), static phase error -10 ps (schematic
 +20 ps), reference spur -83.6 dBc (schematic -91.1 dBc), Iq 152 uA.
+
+## Issue 6 status (16 Dec 2026, fourth session): what still blocks the post-layout table
+Three studies this session, each with its figures in the cell's README:
+* **PFD** (cells/pfd/README.md): an RC-delay redesign with the reset NOR on
+  qb and loop gates upsized for the engine's ~15 fF per net met pfd_pulse in
+  both views (schematic 0.33 / 0.47 / 0.55 ns ff / tt / ss, post-layout
+  0.61 / 0.82 / 0.99 ns, gain error <= 1.3 %) but failed the pump's dead
+  zone (ss 19.3 %, fs 20.8 %); reverted.  Post-layout every loop stage is
+  ~2x slower than in the schematic; both windows hold only if the added
+  delay at ss stays under ~0.2 ns.
+* **Shoji chains** (cells/shoji/README.md): 8..22 ps of skew per fF on an
+  internal node; and with the pump itself as load (not the bench's 20 fF)
+  the schematic skew is 22 / 45 / 74 ps (ff / tt / ss).  Chains re-sized
+  for the real load reach 11 ps but move the pump's transfer to 1.36 %FS.
+* **Pump** (cells/cp/README.md): after extraction the DN reset pulse
+  delivers ~0 fC against ~24 fC for UP.  The NMOS DN switch conducts only
+  in the top sixth of the dn swing, and dn carries ~73 fF of top-level
+  wiring plus ~35 fF of switch gate, so it never rises far enough inside the
+  0.5 ns pulse.  Local switch drivers cut the hybrid post-layout error
+  (transfer 1.96 -> 1.20 %FS, qlock 33 -> 18.4 fC at tt) but took the
+  schematic ss transfer to 1.32 %FS; reverted.
+* **Extraction** fixed: parallel fingers are now merged without changing
+  junction areas (above).
+
+Common root: the engine's digital wiring (every net through a channel track
+and a met3 trunk) and the long routes from the chains to the pump switches.
+Next: an engine option that puts each Shoji chain beside the switches it
+drives, with local (li1/met1) wiring inside gate columns, and a chain/pump
+co-design in which the edge rate at the switch gates is a pump input.
