@@ -29,7 +29,11 @@ rows do not yet hold after extraction, see `docs/layout.md` and issue 6),
 `make check` runs its benches one ngspice deck per two cores (ngspice keeps
 ~1.7 threads busy; on 2 pinned cores two decks at once took 2.4x as long as
 the same two in turn).  A fresh clone ran `make check` in 2309 s (38.5 min),
-64 passed, on two pinned cores (`taskset -c 0,1`) of this machine.
+64 passed, on two pinned cores (`taskset -c 0,1`) of this machine; on
+16 Dec (fourth session) 2329 s on two pinned cores while other work loaded
+the remaining cores (the top's clean layout run was cut short in that run,
+so a full one is a few minutes longer), and 1189 s, 65 passed, 0 failed, on
+six pinned cores (`taskset -c 0-5`).
 
 ## Requirements
 ngspice 45 (with XSPICE code models and OSDI), Magic 8.3, Netgen 1.5,
