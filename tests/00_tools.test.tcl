@@ -78,14 +78,15 @@ test pex_merge_keeps_area {
     assert {[regexp -all -line {^X} $m] == 3} "3 devices expected:\n$m"
     assert {[regexp -line {^X0 t a y vss sky130_fd_pr__nfet_01v8 .* M=3$} $m]} $m
     assert {[regexp -line {^X4 t vss vss sky130_fd_pr__res_high_po_0p35 l=2$} $m]} $m
-    set a0 [pexarea $t]; set a1 [pexarea $m]
-    foreach n {y t vdd} {
-        assert {abs([dict get $a0 $n] - [dict get $a1 $n]) < 1e-6 * max(1, [dict get $a0 $n])} "$n: [dict get $a0 $n] -> [dict get $a1 $n]"
+    # the flow's own check (tools/layout.tcl: pex_area_ok)
+    assert {![llength [pexarea_diff $t $m]]} "areas changed: [pexarea_diff $t $m]"
+    set a1 [pexarea $m]
+    foreach {n want} {y 3.19 t 1200.29 vdd 1.74} {
+        assert {abs([dict get $a1 $n] - $want) < 1e-3} "$n area [dict get $a1 $n], want $want"
     }
-    assert {abs([dict get $a1 t] - 1200.29) < 1e-3} "t area [dict get $a1 t]"
     # the old merge: X0's values with M=3 -> t counted 3 x 1200
     regsub -line {^X0 (.*) w=3 l=0.15$} $t {X0 \1 w=3 l=0.15 M=3} bad
     regsub -all -line {^X[12] .*$} $bad "" bad
-    assert {abs([dict get [pexarea $bad] t] - [dict get $a0 t]) > 1} "area check cannot see the old merge"
+    assert {[lsearch -exact [pexarea_diff $t $bad] t] >= 0} "area check cannot see the old merge"
     assert {[catch {spnum 1.2x}]} "bad number must be an error"
 }

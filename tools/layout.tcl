@@ -252,14 +252,12 @@ if {"pex" in $steps} {
         regsub -all {\n\+} $t " " t
         # parallel fingers merged here, keeping each node's junction area
         # (tools/lay/pexmerge.tcl); the check below can fail
-        set a0 [pexarea $t]; set n0 [regexp -all -line {^[xX]\S*\s} $t]
+        set n0 [regexp -all -line {^[xX]\S*\s} $t]
+        set t0 $t
         set t [pexmerge $t]
-        set a1 [pexarea $t]; set aok 1
-        dict for {n v} $a0 {
-            set w [expr {[dict exists $a1 $n] ? [dict get $a1 $n] : 0}]
-            if {abs($v-$w) > 1e-6*max(1.0,$v)} { set aok 0; puts "  pex merge: node $n junction area $v -> $w" }
-        }
-        if {[dict size $a1] != [dict size $a0]} { set aok 0 }
+        set bad [pexarea_diff $t0 $t]
+        foreach {n v w} $bad { puts "  pex merge: node $n junction area $v -> $w" }
+        set aok [expr {![llength $bad]}]
         result pex_area_ok $aok
         result pex_devices_unmerged $n0
         if {!$aok} { fail "PEX finger merge changed junction areas" }
