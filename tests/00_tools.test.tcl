@@ -2,7 +2,7 @@
 set C [file join $root tests cases]
 test tools_envcheck { must tclsh [file join $::root tools envcheck.tcl] }
 test checker_good_passes {
-    set out [spec_pass {mism_tt mism_corners span_lo span_hi icp_tt loop_pm loop_bw} -results [file join $::C res_good]]
+    set out [spec_pass {mism_tt mism_corners span_lo span_hi icp_tt loop_pm loop_bw} -results [file join $::C res_good] -unmet none]
     assert {[regexp {mism_corners .* 4\.1 +mc3 } $out]} "worst case must be mc3: $out"
 }
 test checker_worst_sample_fails {
@@ -13,6 +13,39 @@ test checker_missing_is_fail {
     # tt row has no tt file at all; span_lo key absent: both must fail
     spec_fail {mism_tt} -results [file join $::C res_missing]
     spec_fail {span_lo} -results [file join $::C res_missing]
+}
+test checker_missing_corner_is_fail {
+    # a corner the bench was asked to run (its `corners` manifest) that left
+    # no key, or no file at all, fails the row, naming the corner
+    set o [spec_fail {deadzone} -results [file join $::C res_missing_key]]
+    assert {[regexp {deadzone .*missing +ss_1v1_125 .*FAIL +\(no dz_dev_pct\)} $o]} $o
+    set o [spec_fail {deadzone} -results [file join $::C res_missing_file]]
+    assert {[regexp {deadzone .*missing +ff_1v3_m40 .*FAIL +\(no result file\)} $o]} $o
+}
+# the list of unmet figures (spec/unmet.tcl) held against results: each case
+# in tests/cases/unmet/ says what it plants
+proc unmet_case {case res} {
+    tcl tools/check_spec.tcl -rows mism_corners -results [file join $::C $res] -unmet [file join $::C unmet $case.tcl]
+}
+test checker_unmet_list {
+    foreach {case res rc pat} {
+        listed          res_fail 0 {5\.6 +mc7 .* UNMET}
+        listed_edge     res_fail 0 {5\.6 +mc7 .* UNMET}
+        worse           res_fail 1 {WORSE +\(5\.6 against 5\.34 listed\)}
+        unlisted_corner res_fail 1 {FAIL +\(fails at unlisted mc7\)}
+        stale           res_fail 1 {STALE +\(now passes at mc3}
+        now_passes      res_good 1 {LISTED-PASS +\(meets its limit}
+        pex_view        res_fail 1 {5\.6 +mc7 .* FAIL$}
+        unknown_row     res_fail 2 {entry 'nosuchrow sch': unknown row}
+        unknown_view    res_fail 2 {entry 'mism_corners lay': unknown view}
+        unknown_corner  res_fail 2 {unknown corner 'xx_1v2_27'}
+    } {
+        lassign [unmet_case $case $res] got out
+        assert {$got == $rc && [regexp -line $pat $out]} "case $case: rc $got (want $rc), /$pat/:\n$out"
+    }
+    # the project's own list reads cleanly
+    lassign [tcl tools/check_spec.tcl -listreport 1 -results [file join $::C res_good]] got out
+    assert {$got == 0 && [regexp {^Unmet figures} $out]} $out
 }
 test checker_nan_is_error {
     lassign [tcl tools/check_spec.tcl -results [file join $::C res_nan]] rc out

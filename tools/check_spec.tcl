@@ -1,35 +1,79 @@
 #!/usr/bin/env tclsh
-# Hold measured figures against the specification table.
+# Hold measured figures against the specification table and the one list of
+# unmet figures (spec/unmet.tcl).
 #
 #   tclsh tools/check_spec.tcl ?-results DIR? ?-rows r1,r2? ?-view sch|pex?
-#                              ?-spec FILE? ?-out FILE? ?-fault NAME?
+#                              ?-spec FILE? ?-unmet FILE|none? ?-out FILE?
+#                              ?-tsv FILE? ?-fault NAME? ?-listreport 1?
 #
-# -fault NAME reads the planted-fault runs DIR/<bench>+NAME[+pex]/ instead.
-# Reads DIR/<bench>[+pex]/<corner>.res ("key value" per line) and prints one
-# line per row: brief figure, limit, worst measured, its corner, margin,
-# PASS/FAIL.  A missing measurement is a FAIL.  Exit 0 all pass, 1 any FAIL,
-# 2 bad input (unknown row, malformed file, NaN) with file and line named.
+# Reads DIR/<bench>[+fault][+pex]/<corner>.res ("key value" per line) and
+# prints one line per row: brief figure, limit, worst measured, its corner,
+# margin, status.  The corners of a row are those its bench was asked to run
+# (the runner's `corners` manifest) and those with a result file, within the
+# row's scope; a corner without its result file or without the row's key is
+# a failure naming the corner (a bench that cannot settle has not met its row).
+#
+# Status: PASS; FAIL; UNMET (on the list and failing only at listed corners);
+# LISTED-PASS (on the list but met where the list says it fails: take it off);
+# STALE (a listed corner now passes: take it off the entry); WORSE (more than
+# 5 % of the limit worse than the list's recorded figure).  Only PASS and UNMET
+# are good.  -fault NAME reads the planted-fault runs and ignores the list (a
+# fault must fail on its own).  -listreport 1 prints the list with this run's
+# figures for both views instead of the table.
+# Exit 0 all good, 1 any other status, 2 bad input (unknown row or view,
+# malformed file, NaN, bad list entry) with file and line named.
 set root [file normalize [file join [file dirname [info script]] ..]]
 proc die {msg} { puts stderr "check_spec: $msg"; exit 2 }
 
 set resdir [file join $root build results]; set rows {}; set view sch
 set specfile [file join $root spec spec.tcl]; set outfile ""; set fault ""
+set unmetfile [file join $root spec unmet.tcl]; set tsvfile ""; set listreport 0
 foreach {k v} $argv {
     switch -- $k {
         -results { set resdir $v }
         -rows    { set rows [split $v ,] }
         -view    { set view $v }
         -spec    { set specfile $v }
+        -unmet   { set unmetfile $v }
         -out     { set outfile $v }
+        -tsv     { set tsvfile $v }
         -fault   { set fault $v }
-        default  { die "unknown option '$k' (-results -rows -view -spec -out -fault)" }
+        -listreport { set listreport $v }
+        default  { die "unknown option '$k' (-results -rows -view -spec -unmet -out -tsv -fault -listreport)" }
     }
 }
 if {[llength $argv] % 2} { die "option '[lindex $argv end]' needs a value" }
-if {$view ni {sch pex}} { die "unknown view '$view'" }
+if {$view ni {sch pex}} { die "unknown view '$view' (sch or pex)" }
 if {[catch {source $specfile} err]} { die "cannot read spec $specfile: $err" }
 if {![llength $rows]} { set rows [dict keys $spec] }
 foreach r $rows { if {![dict exists $spec $r]} { die "unknown row '$r' (known: [dict keys $spec])" } }
+source [file join $root tools corners.tcl]
+
+# ---- the list: `unmet ROW VIEW -corners {..} -worst X -why "..."`
+set unmet {}
+proc unmet {row view args} {
+    global spec unmet unmetfile
+    set where "$unmetfile: entry '$row $view'"
+    if {![dict exists $spec $row]} { die "$where: unknown row '$row'" }
+    if {$view ni {sch pex}} { die "$where: unknown view '$view' (sch or pex)" }
+    if {[dict exists $unmet "$row $view"]} { die "$where: listed twice" }
+    if {[llength $args] % 2} { die "$where: options come in pairs" }
+    set e [dict create corners {} worst "" why ""]
+    foreach {k v} $args {
+        if {$k ni {-corners -worst -why}} { die "$where: unknown field '$k' (-corners -worst -why)" }
+        dict set e [string range $k 1 end] $v
+    }
+    if {![llength [dict get $e corners]]} { die "$where: no -corners" }
+    foreach c [dict get $e corners] { if {[catch {corners::parse $c} m]} { die "$where: $m" } }
+    if {![string is double -strict [dict get $e worst]]} { die "$where: -worst must be a number, got '[dict get $e worst]'" }
+    if {[string trim [dict get $e why]] eq ""} { die "$where: no -why" }
+    dict set unmet "$row $view" $e
+}
+if {$fault ne ""} { set unmetfile none }
+if {$unmetfile ne "none"} {
+    if {![file exists $unmetfile]} { die "no list of unmet figures $unmetfile" }
+    if {[catch {source $unmetfile} err]} { die "cannot read $unmetfile: $err" }
+}
 
 proc in_scope {scope corner} {
     switch -- $scope {
@@ -59,53 +103,132 @@ proc readres {fn} {
     close $f
     return $d
 }
+proc margin {lim v} {
+    lassign $lim kind a b
+    switch -- $kind {
+        max   { return [expr {$a - $v}] }
+        min   { return [expr {$v - $a}] }
+        range { return [expr {min($v - $a, $b - $v)}] }
+    }
+}
+proc limstr {s} {
+    lassign [dict get $s limit] kind a b
+    switch -- $kind {
+        max   { set l "< $a" }
+        min   { set l "> $a" }
+        range { set l "$a..$b" }
+        default { die "spec: bad limit '[dict get $s limit]'" }
+    }
+    return "$l [dict get $s unit]"
+}
+# one row in one view -> dict: corners (measured, in scope), fail (failing
+# corners), missing (corner -> why), worst value/corner/margin
+proc evalrow {r view} {
+    global spec resdir fault
+    set s [dict get $spec $r]
+    set bench [dict get $s bench]; set key [dict get $s key]; set lim [dict get $s limit]
+    set bdir $bench
+    if {$bench ni {analysis layout}} {
+        if {$fault ne ""} { append bdir "+$fault" }
+        if {$view eq "pex"} { append bdir "+pex" }
+    }
+    set dir [file join $resdir $bdir]
+    set cs {}
+    set mf [file join $dir corners]
+    if {[file exists $mf]} { set f [open $mf]; set cs [split [string trim [read $f]]]; close $f }
+    foreach fn [glob -nocomplain -directory $dir *.res] { lappend cs [file rootname [file tail $fn]] }
+    set res [dict create corners {} fail {} missing {} worst "" wc "" wm ""]
+    foreach c [lsort -unique $cs] {
+        if {$c eq "" || ![in_scope [dict get $s scope] $c]} continue
+        dict lappend res corners $c
+        set fn [file join $dir $c.res]
+        if {![file exists $fn]} { dict set res missing $c "no result file"; dict lappend res fail $c; continue }
+        set d [readres $fn]
+        if {![dict exists $d $key]} { dict set res missing $c "no $key"; dict lappend res fail $c; continue }
+        set v [dict get $d $key]; set m [margin $lim $v]
+        if {$m < 0} { dict lappend res fail $c }
+        if {[dict get $res wm] eq "" || $m < [dict get $res wm]} { dict set res worst $v; dict set res wc $c; dict set res wm $m }
+    }
+    return $res
+}
+# status of an evaluated row against the list -> {status note}
+proc judge {r view e} {
+    global spec unmet
+    set fail [dict get $e fail]
+    if {![llength [dict get $e corners]]} { return [list FAIL ""] }
+    if {![dict exists $unmet "$r $view"]} {
+        return [list [expr {[llength $fail] ? "FAIL" : "PASS"}] ""]
+    }
+    set u [dict get $unmet "$r $view"]; set lc [dict get $u corners]
+    set extra {}; foreach c $fail { if {$c ni $lc} { lappend extra $c } }
+    if {[llength $extra]} { return [list FAIL "fails at unlisted [join $extra ,]"] }
+    set run {}; foreach c $lc { if {$c in [dict get $e corners]} { lappend run $c } }
+    if {![llength $run]} { return [list UNMET "listed corners not run"] }
+    if {![llength $fail]} { return [list LISTED-PASS "meets its limit: take it off spec/unmet.tcl"] }
+    set now {}; foreach c $run { if {$c ni $fail} { lappend now $c } }
+    if {[llength $now]} { return [list STALE "now passes at [join $now ,]: take it off the entry"] }
+    set lim [dict get $spec $r limit]
+    set slack [expr {0.05 * abs([lindex $lim 1])}]
+    if {[dict get $e wm] ne "" && ![dict size [dict get $e missing]] && [dict get $e wm] < [margin $lim [dict get $u worst]] - $slack} {
+        return [list WORSE "[format %.4g [dict get $e worst]] against [dict get $u worst] listed"]
+    }
+    return [list UNMET ""]
+}
+proc good {st} { expr {$st in {PASS UNMET}} }
+proc fmtrow {r s e st note} {
+    if {[dict size [dict get $e missing]]} {
+        set c [lindex [dict keys [dict get $e missing]] 0]
+        set w "missing"; set wc $c; set m "-"
+        set note [string trim "[dict get $e missing $c]; $note" "; "]
+    } elseif {[dict get $e wc] eq ""} {
+        set w "missing"; set wc "-"; set m "-"; set note [string trim "not measured; $note" "; "]
+    } else {
+        set w [format %.4g [dict get $e worst]]; set wc [dict get $e wc]; set m [format %.3g [dict get $e wm]]
+    }
+    set l [format "%-13s %-22s %-18s %12s  %-12s %10s  %s" $r [dict get $s brief] [limstr $s] $w $wc $m $st]
+    if {$note ne ""} { append l "  ($note)" }
+    return $l
+}
 
-set npass 0; set nfail 0; set lines {}
+if {$listreport} {
+    # the list, each entry with the figure measured now
+    set lf [expr {[string first $root/ $unmetfile] == 0 ? [string range $unmetfile [string length $root/] end] : $unmetfile}]
+    puts "Unmet figures ($lf): [dict size $unmet] row(s)"
+    set bad 0
+    dict for {rv u} $unmet {
+        lassign $rv r v
+        set s [dict get $spec $r]
+        set e [evalrow $r $v]
+        lassign [judge $r $v $e] st note
+        if {![llength [dict get $e corners]]} { set st "not run"; set now "not measured in this run" } else {
+            set now [expr {[dict size [dict get $e missing]] ? "missing at [join [dict keys [dict get $e missing]] ,]" \
+                : "now [format %.4g [dict get $e worst]] at [dict get $e wc], fails at [llength [dict get $e fail]] of [llength [dict get $e corners]]"}]
+            if {![good $st]} { set bad 1 }
+        }
+        puts [format "  %-10s %-3s limit %-12s (brief %s)  listed %s at %d corner(s); %s  %s%s" $r $v [limstr $s] \
+            [dict get $s brief] [dict get $u worst] [llength [dict get $u corners]] $now $st [expr {$note ne "" ? " ($note)" : ""}]]
+        puts "             why: [dict get $u why]"
+    }
+    exit $bad
+}
+
+set npass 0; set nfail 0; set nun 0; set lines {}; set tsv {}
 set hdr [format "%-13s %-22s %-18s %12s  %-12s %10s  %s" row brief limit worst corner margin result]
 lappend lines $hdr [string repeat - [string length $hdr]]
 foreach r $rows {
     set s [dict get $spec $r]
-    set bench [dict get $s bench]; set key [dict get $s key]; set lim [dict get $s limit]
-    set bdir $bench
-    if {$fault ne "" && $bench ni {analysis layout}} { append bdir "+$fault" }
-    set dir [file join $resdir $bdir]
-    if {$view eq "pex" && $bench ni {analysis layout}} { set dir [file join $resdir $bdir+pex] }
-    set vals {}
-    foreach fn [lsort [glob -nocomplain -directory $dir *.res]] {
-        set c [file rootname [file tail $fn]]
-        if {![in_scope [dict get $s scope] $c]} continue
-        set d [readres $fn]
-        if {[dict exists $d $key]} { lappend vals [list [dict get $d $key] $c] }
-    }
-    lassign $lim kind a b
-    switch -- $kind {
-        max   { set lstr "< $a" }
-        min   { set lstr "> $a" }
-        range { set lstr "$a..$b" }
-        default { die "spec row $r: bad limit '$lim'" }
-    }
-    append lstr " [dict get $s unit]"
-    if {![llength $vals]} {
-        lappend lines [format "%-13s %-22s %-18s %12s  %-12s %10s  %s" $r [dict get $s brief] $lstr missing - - FAIL]
-        incr nfail; continue
-    }
-    # worst = least margin
-    set worst ""; set wm Inf
-    foreach vc $vals {
-        lassign $vc v c
-        switch -- $kind {
-            max   { set m [expr {$a - $v}] }
-            min   { set m [expr {$v - $a}] }
-            range { set m [expr {min($v - $a, $b - $v)}] }
-        }
-        if {$worst eq "" || $m < $wm} { set wm $m; set worst $vc }
-    }
-    lassign $worst wv wc
-    set ok [expr {$wm >= 0}]
-    if {$ok} { incr npass } else { incr nfail }
-    lappend lines [format "%-13s %-22s %-18s %12.4g  %-12s %10.3g  %s" $r [dict get $s brief] $lstr $wv "$wc" $wm [expr {$ok ? "PASS" : "FAIL"}]]
+    set e [evalrow $r $view]
+    lassign [judge $r $view $e] st note
+    if {$st eq "PASS"} { incr npass } elseif {$st eq "UNMET"} { incr nun } else { incr nfail }
+    lappend lines [fmtrow $r $s $e $st $note]
+    lappend tsv [join [list $r $view $st [dict get $e worst] [dict get $e wc] [dict get $e wm] [join [dict get $e fail] ,] [join [dict get $e corners] ,]] \t]
 }
-lappend lines "spec: $npass rows pass, $nfail fail ([expr {$view eq "pex" ? "post-layout" : "schematic"}])"
+lappend lines "spec: $npass rows pass, $nun unmet (listed), $nfail fail ([expr {$view eq "pex" ? "post-layout" : "schematic"}])"
 puts [join $lines \n]
 if {$outfile ne ""} { file mkdir [file dirname $outfile]; set f [open $outfile w]; puts $f [join $lines \n]; close $f }
+if {$tsvfile ne ""} {
+    file mkdir [file dirname $tsvfile]; set f [open $tsvfile w]
+    puts $f "# row\tview\tstatus\tworst\tcorner\tmargin\tfailing\tcorners"
+    puts $f [join $tsv \n]; close $f
+}
 exit [expr {$nfail ? 1 : 0}]
