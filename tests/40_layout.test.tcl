@@ -152,6 +152,7 @@ if {[file exists [file join $root cells opcrab opcrab.tcl]]} {
         set wd [file join $::root build tests opcrab_pex_op]
         file mkdir $wd
         file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $wd .spiceinit]
+        set f [open [file join $wd .spiceinit] a]; puts $f "set num_threads=1"; close $f
         set f [open [file join $wd deck.spice] w]
         puts $f "* op of the opcrab PEX netlist\n.lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt"
         puts $f ".include [file join $::root build layout opcrab opcrab_pex.spice]"

@@ -1,28 +1,30 @@
 #!/usr/bin/env tclsh
-# Run an ngspice bench over corners, in parallel, and collect its results.
+# Run ngspice benches over corners, in parallel, and collect their results.
 #
-#   tclsh tools/run_bench.tcl BENCH CORNER|SET ... ?-fault NAME? ?-view sch|pex?
-#                             ?-out DIR? ?-j N? ?-tag TAG?
+#   tclsh tools/run_bench.tcl BENCH[,BENCH...] CORNER|SET ... ?-fault NAME?
+#                             ?-view sch|pex? ?-out DIR? ?-j N? ?-tag TAG?
 #
 # bench/BENCH.spice is a template.  Tokens replaced per corner:
 #   @LIB@    the .lib line for the corner      @VDD@ @TEMP@ @SEED@ @CORNER@
 #   @NET:cell@  path of the cell's netlist (schematic, or extracted with -view pex)
 #   @BUILD@  the run's scratch directory       @ROOT@ repository root
 # The deck reports figures by printing lines "RES <key> <number>" (echo in
-# .control).  They are written to DIR/BENCH/CORNER.res (default build/results).
-# A run that crashes or reports nothing leaves no .res file, which the spec
-# checker then counts as a missing measurement (FAIL).
+# .control).  They are written to DIR/BENCH[+FAULT][+pex]/CORNER.res (default
+# build/results), beside a `corners` file listing every corner asked for: a
+# deck that crashes or reports nothing leaves no .res file, and the spec
+# checker fails that corner.  Several benches share one pool of decks (one
+# single-threaded deck per core, -j N), in the order given: longest first.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools corners.tcl]
 source [file join $root tools faults.tcl]
 
 proc usage {} {
-    puts stderr "usage: run_bench.tcl BENCH CORNER|SET ... ?-fault NAME? ?-view sch|pex? ?-out DIR? ?-j N? ?-tag TAG?"
+    puts stderr "usage: run_bench.tcl BENCH\[,BENCH...\] CORNER|SET ... ?-fault NAME? ?-view sch|pex? ?-out DIR? ?-j N? ?-tag TAG?"
     exit 2
 }
 proc die {msg} { puts stderr "run_bench: $msg"; exit 2 }
 
-set bench ""; set clist {}; set fault ""; set view sch; set out ""; set jobs 0; set tag ""
+set benches ""; set clist {}; set fault ""; set view sch; set out ""; set jobs 0; set tag ""
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
@@ -31,36 +33,37 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -out   { set out   [lindex $argv [incr i]] }
         -j     { set jobs  [lindex $argv [incr i]] }
         -tag   { set tag   [lindex $argv [incr i]] }
-        default { if {$bench eq ""} { set bench $a } else { lappend clist $a } }
+        default { if {$benches eq ""} { set benches [split $a ,] } else { lappend clist $a } }
     }
 }
-if {$bench eq "" || ![llength $clist]} usage
+if {![llength $benches] || ![llength $clist]} usage
 if {$view ni {sch pex}} { die "unknown view '$view' (sch or pex)" }
 if {[auto_execok ngspice] eq ""} { die "ngspice not found on PATH; install ngspice 45" }
 if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/sky130A]} {
     die "PDK_ROOT/sky130A not found; export PDK_ROOT (e.g. /opt/pdk)"
 }
-set deckfile [file join $root bench $bench.spice]
-if {![file exists $deckfile]} { die "no bench '$bench' (looked for $deckfile)" }
+foreach bench $benches {
+    if {![file exists [file join $root bench $bench.spice]]} { die "no bench '$bench' (looked for [file join $root bench $bench.spice])" }
+}
 if {[catch {corners::expand {*}$clist} clist]} { die $clist }
 if {$out eq ""} { set out [file join $root build results] }
 set ncores 2
 catch { set ncores [exec nproc] }
-# one deck per core by default (threads per deck: below)
+# one single-threaded deck per core by default
 if {$jobs <= 0} { set jobs $ncores }
 set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 
 # cells directory: the repository's, or a fault-patched copy
 set cellsdir [file join $root cells]
-set runname $bench
+set suffix ""
 if {$fault ne ""} {
     if {[catch {faults::apply $root $fault} cellsdir]} { die $cellsdir }
-    append runname "+$fault"
+    append suffix "+$fault"
 }
-if {$view eq "pex"} { append runname "+pex" }
-if {$tag ne ""} { append runname "+$tag" }
+if {$view eq "pex"} { append suffix "+pex" }
+if {$tag ne ""} { append suffix "+$tag" }
 
-proc netpath {cell} {
+proc netpath {bench cell} {
     global cellsdir view root
     if {$view eq "pex"} {
         set p [file join $root build layout $cell ${cell}_pex.spice]
@@ -68,43 +71,50 @@ proc netpath {cell} {
         return $p
     }
     set p [file join $cellsdir $cell $cell.spice]
-    if {![file exists $p]} { die "bench $::bench uses unknown cell '$cell' ($p)" }
+    if {![file exists $p]} { die "bench $bench uses unknown cell '$cell' ($p)" }
     return $p
 }
 
-set f [open $deckfile]; set tmpl [read $f]; close $f
-# compile Verilog-A models the deck loads (build/models/X.osdi from models/X.va)
-foreach {- m} [regexp -all -inline {build/models/(\w+)\.osdi} $tmpl] {
-    set va [file join $root models $m.va]; set osdi [file join $root build models $m.osdi]
-    if {![file exists $va]} { die "deck loads $m.osdi but models/$m.va does not exist" }
-    if {![file exists $osdi] || [file mtime $osdi] < [file mtime $va]} {
-        if {[auto_execok openvaf] eq ""} { die "openvaf not found on PATH; needed to compile models/$m.va" }
-        file mkdir [file dirname $osdi]
-        if {[catch {exec openvaf $va -o $osdi 2>@1} err]} { die "openvaf failed on models/$m.va: $err" }
+# per bench: template, run name, result directory; one queue of decks
+set queue {}
+foreach bench $benches {
+    set f [open [file join $root bench $bench.spice]]; set tmpl($bench) [read $f]; close $f
+    # compile Verilog-A models the deck loads (build/models/X.osdi from models/X.va)
+    foreach {- m} [regexp -all -inline {build/models/(\w+)\.osdi} $tmpl($bench)] {
+        set va [file join $root models $m.va]; set osdi [file join $root build models $m.osdi]
+        if {![file exists $va]} { die "deck loads $m.osdi but models/$m.va does not exist" }
+        if {![file exists $osdi] || [file mtime $osdi] < [file mtime $va]} {
+            if {[auto_execok openvaf] eq ""} { die "openvaf not found on PATH; needed to compile models/$m.va" }
+            file mkdir [file dirname $osdi]
+            if {[catch {exec openvaf $va -o $osdi 2>@1} err]} { die "openvaf failed on models/$m.va: $err" }
+        }
     }
+    set runname($bench) $bench$suffix
+    set resdir($bench) [file join $out $runname($bench)]
+    file mkdir $resdir($bench)
+    # the corners asked for: the checker fails a corner that left no result
+    set mf [file join $resdir($bench) corners]; set asked {}
+    if {[file exists $mf]} { set f [open $mf]; set asked [split [string trim [read $f]]]; close $f }
+    set f [open $mf w]; puts $f [join [lsort -unique [concat $asked $clist]] \n]; close $f
+    foreach c $clist { lappend queue [list $bench $c] }
 }
-set resdir [file join $out $runname]
-file mkdir $resdir
-# threads per deck: the cores shared among the decks that run at once
-set nthreads [expr {max(1, $ncores / min($jobs, [llength $clist]))}]
-set queue $clist; set running 0; set nfail 0; set ndone 0; set total [llength $clist]
+set running 0; set nfail 0; set ndone 0; set total [llength $queue]
 set t0 [clock milliseconds]
 
-proc launch {c} {
-    global tmpl lib root resdir running env runname
+proc launch {bench c} {
+    global tmpl lib root running env runname
     set d [corners::parse $c]
-    set wd [file join $root build run $runname $c]
+    set wd [file join $root build run $runname($bench) $c]
     file mkdir $wd
     file copy -force [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $wd .spiceinit]
-    # ngspice's OpenMP model evaluation: with its default thread count, two
-    # decks on two cores took 217 s where one alone took 12 s (threads spin
-    # against each other); single-threaded, two decks take 16 s together.
-    # (OMP_NUM_THREADS is ignored: ngspice reads its own num_threads.)  A run
-    # of fewer decks than cores gives each deck the spare cores.
-    set f [open [file join $wd .spiceinit] a]; puts $f "set num_threads=$::nthreads"; close $f
-    set deck $tmpl
+    # One thread per deck, one deck per core: ngspice's OpenMP threads spin
+    # against each other under load (two default decks on two cores: 217 s,
+    # one alone 12 s; the lock deck at 8 threads 7.9 min quiet, 39 min in a
+    # loaded make check).  OMP_NUM_THREADS is ignored: ngspice reads its own.
+    set f [open [file join $wd .spiceinit] a]; puts $f "set num_threads=1"; close $f
+    set deck $tmpl($bench)
     while {[regexp {@NET:([A-Za-z0-9_]+)@} $deck -> cell]} {
-        set deck [string map [list "@NET:$cell@" [netpath $cell]] $deck]
+        set deck [string map [list "@NET:$cell@" [netpath $bench $cell]] $deck]
     }
     set deck [string map [list @LIB@ ".lib \"$lib\" [dict get $d lib]" \
         @VDD@ [dict get $d vdd] @TEMP@ [dict get $d temp] @SEED@ [dict get $d seed] \
@@ -113,11 +123,11 @@ proc launch {c} {
     set ch [open |[list sh -c "cd '$wd' && exec ngspice -b deck.spice 2>&1"] r]
     fconfigure $ch -blocking 0
     set ::buf($ch) ""
-    fileevent $ch readable [list collect $ch $c $wd]
+    fileevent $ch readable [list collect $ch $bench $c $wd]
     incr running
 }
 
-proc collect {ch c wd} {
+proc collect {ch bench c wd} {
     global resdir running nfail ndone total t0 runname
     append ::buf($ch) [read $ch]
     if {![eof $ch]} return
@@ -129,17 +139,17 @@ proc collect {ch c wd} {
     foreach line [split $log \n] {
         if {[regexp {^RES\s+(\S+)\s+(\S+)\s*$} $line -> k v]} { lappend res "$k $v" }
     }
-    set rf [file join $resdir $c.res]
+    set rf [file join $resdir($bench) $c.res]
     file delete -force $rf
     incr ndone
     set dt [expr {([clock milliseconds]-$t0)/1000.0}]
     if {[llength $res]} {
         set f [open $rf w]; puts $f [join $res \n]; close $f
-        puts [format "  \[%d/%d %5.1fs\] %-28s %-14s %d figures" $ndone $total $dt $runname $c [llength $res]]
+        puts [format "  \[%d/%d %5.1fs\] %-28s %-14s %d figures" $ndone $total $dt $runname($bench) $c [llength $res]]
     } else {
         incr nfail
         set tail [join [lrange [split [string trim $log] \n] end-5 end] "\n      "]
-        puts [format "  \[%d/%d %5.1fs\] %-28s %-14s NO RESULTS (log %s)\n      %s" $ndone $total $dt $runname $c [file join $wd ngspice.log] $tail]
+        puts [format "  \[%d/%d %5.1fs\] %-28s %-14s NO RESULTS (log %s)\n      %s" $ndone $total $dt $runname($bench) $c [file join $wd ngspice.log] $tail]
     }
     incr running -1
     next
@@ -148,13 +158,13 @@ proc collect {ch c wd} {
 proc next {} {
     global queue running jobs
     while {$running < $jobs && [llength $queue]} {
-        set c [lindex $queue 0]; set queue [lrange $queue 1 end]
-        launch $c
+        set q [lindex $queue 0]; set queue [lrange $queue 1 end]
+        launch {*}$q
     }
     if {$running == 0 && ![llength $queue]} { set ::done 1 }
 }
 
-puts "run_bench: $runname on $total corner(s), $jobs job(s)"
+puts "run_bench: [join $benches ,]$suffix: $total deck(s), $jobs at a time"
 next
 vwait done
 exit [expr {$nfail ? 1 : 0}]

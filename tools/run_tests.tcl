@@ -3,15 +3,13 @@
 # tests with `test NAME BODY` (BODY passes if it raises no error).  Prints
 # progress per test and ends with "N passed, N failed".
 #   tclsh tools/run_tests.tcl ?GLOB?      run only tests whose name matches
-#   tclsh tools/run_tests.tcl -dir D ?GLOB?   tests from D/*.test.tcl instead
-#                                         (tests/signoff: make postlayout)
+# Every run ends with the list of unmet figures (spec/unmet.tcl), each with
+# this run's figure, and writes build/results/run.info (commit, filter and
+# counts: `make datasheet` names its source, `make release` needs a clean
+# complete run).
 set root [file normalize [file join [file dirname [info script]] ..]]
 set ::root $root
 set tdir [file join $root tests]
-if {[lindex $argv 0] eq "-dir"} {
-    set tdir [file normalize [lindex $argv 1]]; set argv [lrange $argv 2 end]
-    if {![file isdirectory $tdir]} { puts stderr "run_tests: no test directory $tdir"; exit 2 }
-}
 set filter [expr {[llength $argv] ? [lindex $argv 0] : "*"}]
 set ::tests {}
 proc test {name body} { lappend ::tests [list $name $body [info script]] }
@@ -40,12 +38,43 @@ proc mustfail {args} {
 }
 # run a bench over corners (extra run_bench options allowed)
 proc bench {name args} { must tclsh [file join $::root tools run_bench.tcl] $name {*}$args }
-proc spec_pass {rows args} {
-    must tclsh [file join $::root tools check_spec.tcl] -rows [join $rows ,] {*}$args
+# a long bench started in the background by one test and collected by a later
+# one (the single-deck lock bench would leave the other cores idle)
+proc bench_bg {tag args} {
+    if {[info exists ::bg($tag)]} return
+    set ch [open |[list tclsh [file join $::root tools run_bench.tcl] {*}$args 2>@1] r]
+    fconfigure $ch -blocking 0
+    set ::bg($tag) [list $ch $args ""]
+    fileevent $ch readable [list bench_bg_read $tag]
 }
-# a planted fault: the named rows must FAIL (exit 1, not a bad-input 2)
+proc bench_bg_read {tag} {
+    lassign $::bg($tag) ch a out
+    append out [read $ch]
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        set rc [catch {close $ch}]
+        set ::bgdone($tag) $rc
+    }
+    set ::bg($tag) [list $ch $a $out]
+}
+proc bench_wait {tag args} {
+    if {![info exists ::bg($tag)]} { bench_bg $tag {*}$args }
+    while {![info exists ::bgdone($tag)]} { vwait ::bgdone($tag) }
+    lassign $::bg($tag) - a out
+    append ::log "\$ run_bench $a (background)\n$out\n(rc $::bgdone($tag))\n"
+    if {$::bgdone($tag)} { error "command failed: run_bench $a\n[join [lrange [split $out \n] end-15 end] \n]" }
+    return $out
+}
+# rows must PASS, or be UNMET as spec/unmet.tcl lists them (printed)
+proc spec_pass {rows args} {
+    set out [must tclsh [file join $::root tools check_spec.tcl] -rows [join $rows ,] {*}$args]
+    foreach l [split $out \n] { if {[regexp {^(\S+) .* UNMET} $l]} { puts -nonewline "\n      [regsub -all { {2,}} $l { }]" } }
+    return $out
+}
+# a planted fault: the named rows must FAIL (exit 1, not a bad-input 2), on
+# their own: the list of unmet figures does not apply
 proc spec_fail {rows args} {
-    lassign [run tclsh [file join $::root tools check_spec.tcl] -rows [join $rows ,] {*}$args] rc out
+    lassign [run tclsh [file join $::root tools check_spec.tcl] -rows [join $rows ,] -unmet none {*}$args] rc out
     if {$rc != 1} { error "spec check of {$rows} must FAIL (rc 1), got rc $rc\n$out" }
     return $out
 }
@@ -67,7 +96,7 @@ proc assert {cond {msg ""}} {
 foreach f [lsort [glob -nocomplain [file join $tdir *.test.tcl]]] { source $f }
 # A full run starts from no results, so a stale figure can never pass or fail
 # a row (a subset run keeps them: it may rely on earlier benches).
-if {$filter eq "*" && $tdir eq [file join $root tests]} { file delete -force [file join $root build results] [file join $root build run] }
+if {$filter eq "*"} { file delete -force [file join $root build results] [file join $root build run] }
 file mkdir [file join $root build tests]
 set np 0; set nf 0; set failed {}; set t0 [clock seconds]; set i 0
 set sel {}
@@ -90,7 +119,23 @@ foreach t $sel {
         puts [format "ok   %6.1fs" $dt]
     }
 }
-puts "total time [expr {[clock seconds]-$t0}] s"
+set dt [expr {[clock seconds]-$t0}]
+puts "total time $dt s"
 if {[llength $failed]} { puts "failed: $failed" }
+# the one list of unmet figures, each entry with what this run measured
+lassign [run tclsh [file join $root tools check_spec.tcl] -listreport 1] rc out
+puts [string trimright [regsub {\nchild process exited abnormally$} $out ""]]
+# what the datasheet names as its source (tools/datasheet.tcl)
+set commit unknown
+catch {
+    set commit [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain] ne ""} { append commit "+dirty" }
+}
+set ncores 2; catch { set ncores [exec nproc] }
+file mkdir [file join $root build results]
+set f [open [file join $root build results run.info] w]
+puts $f [join [list "commit $commit" "date [clock format $t0 -format {%Y-%m-%dT%H:%MZ} -gmt 1]" \
+    "filter [list $filter]" "passed $np" "failed $nf" "seconds $dt" "cores $ncores"] \n]
+close $f
 puts "$np passed, $nf failed"
 exit [expr {$nf ? 1 : 0}]
