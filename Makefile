@@ -1,13 +1,18 @@
 # OPCRAB — charge pump, PFD and bias for SKY130 at 1.2 V.
-#   make          characterise at the typical corner and print the table
-#   make check    all tests (what CI runs); ends "N passed, N failed"
-#   make signoff  every bench over the full 5x3x3 corner grid
-#   make postlayout  the block benches on the extracted layout (tests/signoff)
+#   make            characterise at the typical corner, print the table, write
+#                   build/datasheet/datasheet.md (the committed one is left alone)
+#   make check      all tests (what CI runs); prints the unmet list, ends "N passed, N failed"
+#   make signoff    every bench over the full 5x3x3 corner grid
+#   make datasheet  docs/datasheet.md from a complete `make check` result set
+#   make release    deliverable views to build/release/; refused while spec/unmet.tcl holds a row
+#   make layout     every cell: GDS, LEF, DRC, LVS, extraction (mk/layout.mk)
+# `make`, `make signoff` and `make check` exit non-zero when a row fails that
+# is not on spec/unmet.tcl.
 TCLSH ?= tclsh
 T ?= *
 
-.PHONY: all envcheck analysis characterise check signoff postlayout layout datasheet clean
-all: envcheck analysis characterise datasheet
+.PHONY: all envcheck analysis characterise check signoff layout datasheet release clean
+all: envcheck analysis characterise
 
 envcheck:
 	@$(TCLSH) tools/envcheck.tcl
@@ -15,8 +20,10 @@ envcheck:
 analysis: envcheck
 	@$(TCLSH) analysis/loop.tcl
 
+# the datasheet is written even when a row fails; the exit code tells
 characterise: envcheck
-	@$(TCLSH) tools/characterise.tcl typ
+	@rc=0; $(TCLSH) tools/characterise.tcl typ || rc=$$?; \
+	$(TCLSH) tools/datasheet.tcl -o build/datasheet/datasheet.md || rc=$$?; exit $$rc
 
 check: envcheck
 	@$(TCLSH) tools/run_tests.tcl '$(T)'
@@ -24,11 +31,11 @@ check: envcheck
 signoff: envcheck analysis
 	@$(TCLSH) tools/characterise.tcl full
 
-postlayout: envcheck layout
-	@$(TCLSH) tools/run_tests.tcl -dir tests/signoff '$(T)'
-
 datasheet:
-	@$(TCLSH) tools/datasheet.tcl
+	@$(TCLSH) tools/datasheet.tcl -o docs/datasheet.md -release 1
+
+release: envcheck
+	@$(TCLSH) tools/release.tcl
 
 include mk/layout.mk
 

@@ -22,3 +22,17 @@ test datasheet_generates {
     source [file join $::root spec spec.tcl]
     dict for {r s} $spec { assert {[regexp "\n\\| $r \\|" $t]} "datasheet lacks row $r" }
 }
+test release_refuses_while_unmet {
+    # make release copies the views only when spec/unmet.tcl is empty: a list
+    # with one row must refuse (rc 1) and print the list; a bad list is rc 2
+    set C [file join $::root tests cases unmet]
+    lassign [tcl tools/release.tcl -unmet [file join $C listed.tcl] -out [file join $::root build release_test]] rc out
+    assert {$rc == 1 && [regexp {refused: 1 figure} $out] && [regexp {mism_corners sch} $out]} $out
+    assert {![file exists [file join $::root build release_test]]} "a refused release wrote files"
+    lassign [tcl tools/release.tcl -unmet [file join $C unknown_row.tcl]] rc out
+    assert {$rc == 2 && [regexp {unknown row 'nosuchrow'} $out]} $out
+    # and the project's own list: refuses while it holds a row
+    set f [open [file join $::root spec unmet.tcl]]; set n [regexp -all -line {^\s*unmet\s} [read $f]]; close $f
+    lassign [tcl tools/release.tcl -out [file join $::root build release_test]] rc out
+    if {$n} { assert {$rc == 1 && [regexp "refused: $n figure" $out]} $out }
+}

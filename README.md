@@ -10,30 +10,45 @@ layout, netgen LVS, and a tclsh specification checker. No Python.
 ## The two commands
 
 ```sh
-make          # characterise at the typical corner, print the spec table, write docs/datasheet.md
-make check    # all tests (what CI runs, via .ci/run); ends with "N passed, N failed"
+make          # characterise at the typical corner, print the spec table, write build/datasheet/datasheet.md
+make check    # all tests (what CI runs, via .ci/run); prints the unmet list, ends with "N passed, N failed"
 ```
 
 Both first check that `ngspice`, `magic`, `netgen`, `klayout`, `tclsh` and
 `$PDK_ROOT/sky130A` are present and stop with a one-line error if not.
-Everything generated goes under `build/` (git-ignored).
+Everything generated goes under `build/` (git-ignored).  `make`, `make check`
+and `make signoff` exit non-zero when a row of the table fails that is not
+on the list of unmet figures.
 
 Other targets: `make signoff` (every bench on the full 5×3×3 corner grid),
 `make layout` (GDS, LEF, DRC, LVS, extraction under `build/layout/`),
-`make postlayout` (the block benches -- PFD pulse, skew, transfer, dead zone,
-locked charge -- on the extracted layout at tt and both extremes, with the
-post-layout table; needs `make layout`; not part of `make check` because these
-rows do not yet hold after extraction, see `docs/layout.md` and issue 6),
-`make datasheet`, `make check T='glob'` (a subset of tests).
+`make datasheet` (rewrites the committed `docs/datasheet.md` from a complete
+`make check` result set, naming its commit and run), `make release` (copies
+GDS, LEF, extracted netlist, datasheet and Verilog-A model to
+`build/release/`; refused while the unmet list holds a row),
+`make check T='glob'` (a subset of tests).
 
-`make check` runs its benches one ngspice deck per two cores (ngspice keeps
-~1.7 threads busy; on 2 pinned cores two decks at once took 2.4x as long as
-the same two in turn).  A fresh clone ran `make check` in 2309 s (38.5 min),
-64 passed, on two pinned cores (`taskset -c 0,1`) of this machine; on
-16 Dec (fourth session) 2329 s on two pinned cores while other work loaded
-the remaining cores (the top's clean layout run was cut short in that run,
-so a full one is a few minutes longer), and 1189 s, 65 passed, 0 failed, on
-six pinned cores (`taskset -c 0-5`).
+## One honest table
+
+Every row of `spec/spec.tcl` is measured in `make check` in two views: the
+schematic and the extracted layout (R+C, `build/layout/<cell>/<cell>_pex.spice`).
+`pfd_pulse` and `skew` run over the full 45-corner grid in both views; the
+other rows at the short set plus 30 Monte Carlo samples (schematic) and at
+tt / ss_1v1_125 / ff_1v3_m40 (extracted).  The skew row is measured at the
+pump's inputs inside the whole block (`bench/block_skew.spice`), the pump and
+its logic being the chains' real load.
+
+A figure not yet met is on **one list**, `spec/unmet.tcl` (row, view, the
+corners where it fails, its worst figure, why).  Nothing else is skipped.
+The checker (`tools/check_spec.tcl`) holds the list to the measurements: a
+failure at a corner the list does not name, a listed corner or row that now
+passes, a figure more than 5 % of the limit worse than listed, or a corner
+that left no figure (a bench that did not settle) each fail `make check`.
+The runner prints the list with this run's figures before its last line.
+
+`make check` runs one single-threaded ngspice deck per core (ngspice's
+threads spin against each other under load).  Times: see the end of this
+file.
 
 ## Requirements
 ngspice 45 (with XSPICE code models and OSDI), Magic 8.3, Netgen 1.5,
@@ -41,7 +56,10 @@ KLayout 0.30, tclsh 8.6, OpenVAF (for the Verilog-A model), ImageMagick
 (optional, for PNG plots; SVG is always written), and the sky130A PDK under
 `$PDK_ROOT` (`PDK=sky130A`). Models are loaded from
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. Nothing from the kit is
-copied into this repository.
+copied into this repository.  `.ci/run` installs with apt (one
+`apt-get update`) what a fresh machine of this kind may lack (make, tcl, git,
+ImageMagick), prints the EDA tool versions and stops with a one-line error
+when one is missing or of another version; it passes with an empty `HOME`.
 
 ## Layout of the repository
 
@@ -49,11 +67,12 @@ copied into this repository.
 |---|---|
 | `spec/spec.tcl` | the specification table as data (fixed at milestone 1) |
 | `spec/rationale.md` | why each limit is what it is |
+| `spec/unmet.tcl` | the one list of figures not yet met (row, view, corners, worst, why) |
 | `analysis/loop.tcl` | hand analysis: loop gain, PM, bandwidth, phase noise, headroom, filter area |
 | `cells/<cell>/` | one folder per cell: `<cell>.spice` schematic, `<cell>.tcl` Magic generator, `faults.tcl`, README |
 | `bench/` | ngspice bench templates (tokens listed in `docs/CONVENTIONS.md`) |
 | `models/opcrab.va` | Verilog-A model of PFD + pump (OpenVAF) |
-| `tools/` | `run_bench.tcl` (parallel corner runner), `check_spec.tcl`, `run_tests.tcl`, `corners.tcl`, `faults.tcl`, `datasheet.tcl`, `plot.tcl` |
+| `tools/` | `run_bench.tcl` (parallel corner runner), `check_spec.tcl`, `run_tests.tcl`, `corners.tcl`, `faults.tcl`, `datasheet.tcl`, `release.tcl`, `plot.tcl` |
 | `tests/` | `*.test.tcl` test files; `cases/` inputs the project wrote; `fixtures/` inputs from elsewhere |
 | `docs/` | datasheet (generated), porting note, layout notes |
 
