@@ -37,7 +37,20 @@ proc mustfail {args} {
     return $out
 }
 # run a bench over corners (extra run_bench options allowed)
-proc bench {name args} { must tclsh [file join $::root tools run_bench.tcl] $name {*}$args }
+# (a dot per finished deck: the long pools show progress)
+proc bench {name args} {
+    set cmd [list tclsh [file join $::root tools run_bench.tcl] $name {*}$args]
+    set ch [open |[concat $cmd [list 2>@1]] r]
+    set out ""
+    while {[gets $ch l] >= 0} {
+        append out $l \n
+        if {[regexp {^\s+\[\d+/\d+ } $l]} { puts -nonewline .; flush stdout }
+    }
+    set rc [catch {close $ch}]
+    append ::log "\$ $cmd\n${out}(rc $rc)\n"
+    if {$rc} { error "command failed: $cmd\n[join [lrange [split $out \n] end-15 end] \n]" }
+    return $out
+}
 # a long bench started in the background by one test and collected by a later
 # one (the single-deck lock bench would leave the other cores idle)
 proc bench_bg {tag args} {
