@@ -38,7 +38,7 @@ test checker_unmet_list {
         pex_view        res_fail 1 {5\.6 +mc7 .* FAIL$}
         unknown_row     res_fail 2 {entry 'nosuchrow sch': unknown row}
         unknown_view    res_fail 2 {entry 'mism_corners lay': unknown view}
-        unknown_corner  res_fail 2 {unknown corner 'xx_1v2_27'}
+        unknown_corner  res_fail 2 {unknown corner or set 'xx_1v2_27'}
     } {
         lassign [unmet_case $case $res] got out
         assert {$got == $rc && [regexp -line $pat $out]} "case $case: rc $got (want $rc), /$pat/:\n$out"

@@ -64,7 +64,14 @@ proc unmet {row view args} {
         dict set e [string range $k 1 end] $v
     }
     if {![llength [dict get $e corners]]} { die "$where: no -corners" }
-    foreach c [dict get $e corners] { if {[catch {corners::parse $c} m]} { die "$where: $m" } }
+    # a corner name (mc7 is the sample, not the set of seven), else a set
+    set cs {}
+    foreach c [dict get $e corners] {
+        if {![catch {corners::parse $c}]} { lappend cs $c } \
+        elseif {![catch {corners::set_of $c} l]} { lappend cs {*}$l } \
+        else { die "$where: unknown corner or set '$c'" }
+    }
+    dict set e corners $cs
     if {![string is double -strict [dict get $e worst]]} { die "$where: -worst must be a number, got '[dict get $e worst]'" }
     if {[string trim [dict get $e why]] eq ""} { die "$where: no -why" }
     dict set unmet "$row $view" $e
