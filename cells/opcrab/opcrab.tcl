@@ -8,9 +8,12 @@
 # wide tracks and several 1.6 um met3 straps; the bias straps (bias -> pump
 # currents iqp_*, ism_*, isrc_*, and the bias pin) run on 1.0 um met3 trunks.
 # Pins vdd vss ref div cpout bias
-# (schematic order) are met3 at the top edge.  Run by tools/layout.tcl (env
-# LAY_ROOT LAY_OUT LAY_FAULT LAY_SPICE).
+# (schematic order) are met3 at the top edge.  The timing nets up_p dn_p up
+# upb dn dnb carry plain met2 labels (not pins) so that LVS and PEX keep
+# their names for the block benches (bench/block_skew.spice).  Run by
+# tools/layout.tcl (env LAY_ROOT LAY_OUT LAY_FAULT LAY_SPICE).
 source $env(LAY_ROOT)/tools/lay/engine.tcl
 set spice [expr {[info exists env(LAY_SPICE)] && $env(LAY_SPICE) ne "" ? $env(LAY_SPICE) : "$env(LAY_ROOT)/cells/opcrab/opcrab.spice"}]
 eng::build opcrab $spice -out $env(LAY_OUT) -fault $env(LAY_FAULT) \
-    -straps {iqp_up iqp_dn ism_up ism_dn isrc_up isrc_dn bias}
+    -straps {iqp_up iqp_dn ism_up ism_dn isrc_up isrc_dn bias} \
+    -labels {up_p dn_p up upb dn dnb}

@@ -2,7 +2,7 @@
 #
 #   eng::build CELL SPICE ?-out DIR? ?-fault F? ?-digital {origins}?
 #                         ?-width W? ?-wide {nets}? ?-dummies 0|1?
-#                         ?-digrows K? ?-digbreak {gates}?
+#                         ?-digrows K? ?-digbreak {gates}? ?-labels {nets}?
 #
 # Devices.  Every schematic device becomes m*nf single-finger kit devices
 # (magic::gencell, guard 0) of width W/nf ("units"); poly resistors
@@ -33,6 +33,9 @@
 # port, gets a vertical met3 trunk over the array; supply nets get wide
 # tracks and several wide trunks (straps).  Ports are met3 pins at the top
 # edge, numbered in schematic order.
+#
+# Labels (-labels): each named internal net gets a plain met2 label (no
+# port), so that extraction keeps its name and benches can probe it.
 #
 # Faults (-fault): open:NET (gap in NET's trunk, else track), short:N1,N2
 # (met3 patch with via2 on both tracks), spacing (met1 slab 0.10 um from a
@@ -566,10 +569,11 @@ proc eng::bridges {units D lines} {
 # ---------------------------------------------------------------- build
 proc eng::build {cell spice args} {
     variable C
-    array set o {-sections {} -fault "" -out "" -supplies {vdd vss} -wide {vdd vss} -dummies 1 -width {} -aspect 2.5 -straps {} -digrows {} -digbreak {}}
+    array set o {-sections {} -fault "" -out "" -supplies {vdd vss} -wide {vdd vss} -dummies 1 -width {} -aspect 2.5 -straps {} -digrows {} -digbreak {} -labels {}}
     set o(-digital) $lay::digital
     array set o $args
     set ::eng::strapnets $o(-straps)
+    set ::eng::labelnets $o(-labels)
     set ::eng::digrows $o(-digrows)
     set ::eng::digbreak $o(-digbreak)
     set subs [nl::read $spice]
@@ -1519,6 +1523,61 @@ proc eng::draw {cell p D ports fault wide} {
             port make [expr {[lsearch $ports $net]+1}]
             port use [expr {$net eq "vdd" ? "power" : $net eq "vss" ? "ground" : "signal"}]
         }
+    }
+    # ---- labels (-labels): at the net's main load, i.e. on its track where
+    # the gate stub of its widest gate load lands (the pump's steering switch
+    # for up/upb/dn/dnb, the 3-inverter chain input for up_p/dn_p); else mid
+    # longest track.  Beside the vias, so that plain met2 lies under it.
+    foreach net $::eng::labelnets {
+        set tg ""; set gw 0
+        dict for {n d} $D {
+            if {[dict get $d type] ne "fet" || [dict get $d g] ne $net} continue
+            set w [expr {[dict get $d w]*[dict get $d m]}]
+            if {$w > $gw} { set gw $w; set tg $n }
+        }
+        set pick ""
+        dict for {c ss} $upper {
+            foreach s $ss {
+                lassign $s sn x li
+                if {$pick ne "" || ($sn ne $net && ![string match $net@* $sn])} continue
+                foreach u $units {
+                    lassign $u dev k uli ux
+                    if {$dev ne $tg || $uli != $li || $x < $ux || $x > $ux + [dict get [geo $k] w]} continue
+                    if {![dict exists $segs $sn]} continue
+                    foreach sg [dict get $segs $sn] { if {[lindex $sg 0] == $c} { set pick [list $sn $x $sg] } }
+                }
+            }
+        }
+        if {$pick eq ""} {
+            set bl -1
+            foreach sn [dict keys $segs] {
+                if {$sn ne $net && ![string match $net@* $sn]} continue
+                foreach sg [dict get $segs $sn] {
+                    lassign $sg c y a b
+                    if {$b - $a > $bl} { set bl [expr {$b-$a}]; set pick [list $sn [expr {($a+$b)/2}] $sg] }
+                }
+            }
+        }
+        if {$pick eq ""} { error "eng: label: net $net has no track" }
+        lassign $pick sn x0 sg
+        lassign $sg c y a b
+        # vias on this track: its stubs and the trunks crossing it
+        set vx {}
+        foreach side [list $lower $upper] { if {[dict exists $side $c]} { foreach s [dict get $side $c] { if {[lindex $s 0] eq $sn} { lappend vx [lindex $s 1] } } } }
+        foreach t $trunks { if {[lindex $t 0] eq $net || [string match $net@* [lindex $t 0]]} { lappend vx [lindex $t 1] } }
+        set lx ""
+        for {set i 0} {$i < 200 && $lx eq ""} {incr i} {
+            foreach x [list [expr {$x0 + $i*0.05}] [expr {$x0 - $i*0.05}]] {
+                if {$lx ne "" || $x < $a + 0.15 || $x > $b - 0.15} continue
+                set ok 1
+                foreach v $vx { if {abs($v - $x) < 0.5} { set ok 0 } }
+                if {$ok} { set lx [r2 $x] }
+            }
+        }
+        if {$lx eq ""} { error "eng: label: no via-free spot on the track of $net" }
+        box values [u $lx] [u $y] [u $lx] [u $y]
+        label $net c metal2
+        puts [format "ENG label %s at %.3f %.3f (channel %d, track %s, load %s)" $net $lx $y $c $sn [expr {$tg eq "" ? "-" : $tg}]]
     }
     # ---- MIM caps (row below the array, see plan)
     foreach cu $caps { lassign $cu name k cx cy; place $name $k $cx $cy }
