@@ -1,11 +1,15 @@
-* shoji_skew: PFD -> two Shoji chains (on UP and on DN), each output loaded
-* with CL = 20 fF, an ideal capacitor standing in for the charge pump's input
-* pair gate (cells/cp/cp.spice: up/upb drive 4 x nfet_01v8_lvt 1/0.35 ~ 13 fF,
-* dn/dnb 4 x pfet_01v8_lvt 2/0.35 ~ 25 fF; 20 fF is the middle).  Ideal
+* shoji_skew: cell-level diagnostic of the chains alone; it no longer feeds
+* the spec row skew, which is measured on the real load (the pump inside the
+* whole block, both views) by bench/block_skew.spice.  The ideal load below
+* reads low: tt 3.7 ps here against 45 ps at the pump's inputs (schematic).
+* PFD -> two Shoji chains (on UP and on DN), each output loaded
+* with CL = 20 fF, an ideal capacitor standing in for the first pump design's
+* input-pair gates (13..25 fF; the present pump is heavier and unbalanced:
+* cells/shoji/README.md, "The real load").  Ideal
 * ref/div PWL sources: sync pair at 0.2 ns, then ref at 3 ns, div at 5 ns
 * (UP ~2.5 ns wide, DN ~0.5 ns = min pulse).  Skew = t(out) - t(outb) at VDD/2.
 * RES skew_<chain>_<edge>_ps   up/dn chain, r (in rising) / f (in falling)
-* RES skew_ps                  worst |skew| (spec row skew)
+* RES skew_ps                  worst |skew| (diagnostic)
 @LIB@
 .temp @TEMP@
 .include @NET:pfd@

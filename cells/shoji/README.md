@@ -143,3 +143,26 @@ A fix was built and measured (scratch, not landed):
 So the chains and the pump's switch drive have to be designed together
 (edge rate at the switch gates as a pump input), which is the next step for
 both issue 3 (skew with the real load) and issue 6.
+
+### The bench for the real load: bench/block_skew.spice (issue 10)
+The skew at the pump's inputs inside the whole block, in both views (the
+top's layout labels up_p dn_p up upb dn dnb).  From the idle operating point
+ref leads div by 2 ns; skew at VDD/2 on both edges of UP and DN.  Committed
+chains and pump, worst |skew| in ps (limit 20), schematic / extracted:
+
+| corner | sch | pex |
+|---|---|---|
+| tt_1v2_27 | 44.7 | 171.6 |
+| ss_1v1_125 | 73.3 | 241.8 |
+| ff_1v3_m40 | 22.4 | 97.2 |
+| sf_1v2_27 | 36.0 | 180.3 |
+| fs_1v2_27 | 60.0 | 186.0 |
+| worst of 45 | 165.0 (ss_1v1_m40) | 972.2 (ss_1v1_m40) |
+
+No corner passes in either view (best: ff_1v3_m40).  The worst edge is
+nearly always up falling (upb late).  Post-layout the top's wiring adds
+27 / 42 fF to up / upb and 57 / 43 fF to dn / dnb, and the PFD's pulses
+stretch (minimum DN pulse at dn_p 2.27 ns at tt against 0.55 schematic).
+shoji_skew (the chains alone on 20 fF) reads 3.7 / 6.7 / 8.6 ps at
+tt / ss_1v1_125 / ff_1v3_m40 on the same chains: it is kept as a cell
+diagnostic only.
