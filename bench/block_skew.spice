@@ -45,8 +45,6 @@ x1 vdd 0 ref div cpout nbias opcrab
 .ic v(x1.up_p)=0 v(x1.dn_p)=0
 .control
 set noaskquit
-* one thread whatever the runner sets (threads spin against other decks)
-set num_threads=1
 tran 1p 30n 0 20p
 let vh = @VDD@/2
 meas tran s1 when v(x1.up)=vh rise=1 td=0.5n

@@ -40,8 +40,8 @@ set spec {
     what "Net locked charge per reference cycle, |Q|, over span"
     brief "< 20 fC" limit {max 20} unit fC scope all bench cp_locked key qnet_fC }
   skew {
-    what "Complementary-clock skew (Shoji chains)"
-    brief "< 20 ps" limit {max 20} unit ps scope corners bench shoji_skew key skew_ps }
+    what "Complementary-clock skew at the pump's inputs, whole block"
+    brief "< 20 ps" limit {max 20} unit ps scope corners bench block_skew key skew_ps }
   pfd_pulse {
     what "PFD minimum (reset) pulse width at zero phase error"
     brief "about 0.5 ns (paper)" limit {range 0.3 1.0} unit ns scope corners bench pfd_pulse key tmin_ns }

@@ -12,3 +12,16 @@
 # that now meets its limit, or a figure more than 5 % of the limit worse than
 # -worst, each fails CI.  The list only shrinks by real progress; a row that
 # passes today never joins it.  `make release` refuses while it holds a row.
+
+# ---- schematic
+unmet skew sch -corners full -worst 165.0 \
+    -why "measured at the pump's inputs in the whole block the chains see the pump and its logic, not the 20 fF they were sized for: UP falling edge, upb late (tt 44.7, ff_1v3_m40 22.4, ss_1v1_m40 165 ps); issue 11"
+# ---- extracted (R+C) layout
+unmet pfd_pulse pex -corners full -worst 3.10 \
+    -why "every PFD stage ~2x slower with the engine's wiring (tt 1.9, ss_1v1_125 3.0 ns); at ss/sf/fs 1.1 V -40 C no DN pulse inside the bench's 145 ns window (no tmin_ns); issues 11-12"
+unmet skew pex -corners full -worst 972.2 \
+    -why "chain internal nodes and the routes to the steering switches carry 20-70 fF of engine wiring (tt 172, ss_1v1_m40 972 ps); issues 11-12"
+unmet deadzone pex -corners {tt_1v2_27 ff_1v3_m40} -worst 22.07 \
+    -why "the DN steering pair barely switches inside the short reset pulse once dn carries the top's wiring: small-error gain 16-22 % high (ss 8.0 % passes); issue 11"
+unmet transfer pex -corners {tt_1v2_27 ss_1v1_125} -worst 1.88 \
+    -why "same timing path: UP/DN pulses of unequal width and charge per long pulse at the switches (tt 1.29, ss 1.88, ff 0.69 %FS); issue 11"

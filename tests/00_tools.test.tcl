@@ -18,9 +18,9 @@ test checker_missing_corner_is_fail {
     # a corner the bench was asked to run (its `corners` manifest) that left
     # no key, or no file at all, fails the row, naming the corner
     set o [spec_fail {deadzone} -results [file join $::C res_missing_key]]
-    assert {[regexp {deadzone .*missing +ss_1v1_125 .*FAIL +\(no dz_dev_pct\)} $o]} $o
+    assert {[regexp {deadzone .* 3\.1 +tt_1v2_27 .*FAIL +\(no dz_dev_pct at ss_1v1_125\)} $o]} $o
     set o [spec_fail {deadzone} -results [file join $::C res_missing_file]]
-    assert {[regexp {deadzone .*missing +ff_1v3_m40 .*FAIL +\(no result file\)} $o]} $o
+    assert {[regexp {deadzone .* 3\.1 +tt_1v2_27 .*FAIL +\(no result at ff_1v3_m40\)} $o]} $o
 }
 # the list of unmet figures (spec/unmet.tcl) held against results: each case
 # in tests/cases/unmet/ says what it plants

@@ -1,4 +1,5 @@
-# PFD and Shoji chains (issue 3).  Benches at the short corner set.
+# PFD and Shoji chains (issue 3).  The cheap rows (pfd_pulse, skew) over the
+# full 45-corner grid, the rest at the short corner set.
 proc pfd_res {bench corner {dir ""}} { resdict $bench $corner $dir }
 proc pfd_print {bench keys} {
     source [file join $::root tools corners.tcl]
@@ -9,9 +10,17 @@ proc pfd_print {bench keys} {
         append ::log "RES $bench $c $l\n"
         puts "      $bench $c: $l"
     }
+    # and the worst of the first key over every corner run
+    set k [lindex $keys 0]; set w ""
+    foreach fn [glob -directory [file join $::root build results $bench] *.res] {
+        set d [resdict $bench [file rootname [file tail $fn]]]
+        if {[dict exists $d $k] && ($w eq "" || abs([dict get $d $k]) > abs([lindex $w 0]))} { set w [list [dict get $d $k] [file rootname [file tail $fn]]] }
+    }
+    puts "      $bench worst |$k| over [llength [glob -directory [file join $::root build results $bench] *.res]] corners: [lindex $w 0] at [lindex $w 1]"
 }
-test pfd_pulse_short {
-    bench pfd_pulse short
+test pfd_pulse_full {
+    # a cheap bench: every corner of the 5x3x3 grid
+    bench pfd_pulse full
     spec_pass {pfd_pulse}
     pfd_print pfd_pulse {tmin_ns tmax_ns gain_err_pct}
 }
@@ -35,10 +44,17 @@ test pfd_freqdet_short {
     }
     pfd_print pfd_freqdet {duty_slow duty_fast}
 }
-test pfd_shoji_skew_short {
+test shoji_skew_standin {
+    # cell-level diagnostic: the chains on an ideal 20 fF stand-in load; the
+    # skew row is measured in the whole block (block_skew_full)
     bench shoji_skew short
-    spec_pass {skew}
     pfd_print shoji_skew {skew_ps skew_up_r_ps skew_up_f_ps}
+}
+test block_skew_full {
+    # the skew row: crossings at the pump's inputs inside the whole block
+    bench block_skew full
+    spec_pass {skew}
+    pfd_print block_skew {skew_ps skew_up_r_ps skew_up_f_ps skew_dn_r_ps skew_dn_f_ps}
 }
 test pfd_fault_nodelay {
     # reset delay removed: min pulse collapses below 0.3 ns -> pfd_pulse FAILS

@@ -163,6 +163,17 @@ if {[file exists [file join $root cells opcrab opcrab.tcl]]} {
         assert {[regexp {RES iq_uA (\S+)} $out -> iq]} "no op result"
         assert {$iq > 20 && $iq < 2000} "supply current $iq uA out of range"
     }
+    test layout_opcrab_timing_labels {
+        # the top's timing nets keep their names through LVS extraction and
+        # PEX, so block_skew probes the same nodes in both views
+        layout_pass opcrab
+        foreach f {opcrab_lvs.spice opcrab_pex.spice} {
+            set h [open [file join $::root build layout opcrab $f]]; set t [read $h]; close $h
+            foreach n {up_p dn_p up upb dn dnb} {
+                assert {[regexp "\[ \t\]$n\[ \t\n\]" $t]} "$f has no node named $n"
+            }
+        }
+    }
     test layout_opcrab_fault_bias_strap { layout_fault opcrab+open lvs_match {== 0} }
     test layout_opcrab_fault_short      { layout_fault opcrab+short lvs_match {== 0} }
     test layout_opcrab_fault_spacing {

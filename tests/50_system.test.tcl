@@ -7,8 +7,9 @@ test lock_va_locks {
     assert {abs([dict get $d ferr_end_Hz]) < 20e3} $d
 }
 test lock_transistor_level {
-    # whole opcrab block at transistor level (tt), ~5 min of one core
-    bench lock typ
+    # whole opcrab block at transistor level (tt), ~10 min of one core,
+    # started in the background by lock_start (tests/05_background.test.tcl)
+    bench_wait lock lock typ
     set f [open [file join $::root build results lock tt_1v2_27.res]]; set d [read $f]; close $f
     puts -nonewline "(lock [format %.1f [dict get $d tlock_us]] us, paper 150 us; static phase [dict get $d static_phase_ps] ps; spur [format %.1f [dict get $d spur_dBc]] dBc) "
     assert {[dict get $d tlock_us] > 0 && [dict get $d tlock_us] < 95} "block must lock inside the run: $d"

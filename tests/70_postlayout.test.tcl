@@ -1,10 +1,21 @@
-# Post-layout in make check: the static rows on the extracted netlists
-# (build/layout/<cell>/<cell>_pex.spice, R+C, written by the layout tests) at
-# tt and the two extreme corners.  cp_mismatch ran in tests/40
-# (layout_cp_pex_spec).  The block benches (PFD pulse, skew, transfer, dead
-# zone, locked charge) on the extracted top are `make postlayout`
-# (tests/signoff/): they do not yet meet the table (issue 6, docs/layout.md).
-test postlayout_static {
-    bench bias_supply ext -view pex
-    spec_pass {bias_supply mism_tt mism_corners span_lo span_hi icp_tt icp_corners} -view pex
+# Post-layout in make check: every row of the table on the extracted (R+C)
+# netlists that the layout tests wrote (build/layout/<cell>/<cell>_pex.spice):
+# the PFD pulse on the PFD's extraction, the bias on the bias cell's, the skew
+# and the pump benches on the flat extraction of the whole block
+# (opcrab_pex.spice: the real wiring between PFD, chains and pump), the pump's
+# mismatch on its own extraction (tests/40, layout_cp_pex_spec).  pfd_pulse
+# and skew over the full 45-corner grid, the rest at tt and both extremes
+# (ext).  Each row is then held against the table on its own (-view pex);
+# spec/unmet.tcl lists the rows that do not meet it yet.
+set ::pex_rows {pfd_pulse skew bias_supply bias_start mism_tt mism_corners span_lo span_hi
+    icp_tt icp_corners deadzone transfer qlock iq}
+test postlayout_benches {
+    # one pool of decks, the longest first; every bench runs even if one
+    # fails (a corner without its figure then fails its row below)
+    set errs {}
+    foreach {set bl} {ext {cp_deadzone cp_transfer cp_locked bias_startup bias_supply} full {block_skew pfd_pulse}} {
+        if {[catch {bench [join $bl ,] $set -view pex} e]} { lappend errs $e }
+    }
+    if {[llength $errs]} { error [join $errs \n] }
 }
+foreach r $::pex_rows { test postlayout_$r [list spec_pass [list $r] -view pex] }

@@ -176,23 +176,29 @@ proc judge {r view e} {
     if {[llength $now]} { return [list STALE "now passes at [join $now ,]: take it off the entry"] }
     set lim [dict get $spec $r limit]
     set slack [expr {0.05 * abs([lindex $lim 1])}]
-    if {[dict get $e wm] ne "" && ![dict size [dict get $e missing]] && [dict get $e wm] < [margin $lim [dict get $u worst]] - $slack} {
+    if {[dict get $e wm] ne "" && [dict get $e wm] < [margin $lim [dict get $u worst]] - $slack} {
         return [list WORSE "[format %.4g [dict get $e worst]] against [dict get $u worst] listed"]
     }
     return [list UNMET ""]
 }
 proc good {st} { expr {$st in {PASS UNMET}} }
+# what is missing, in one phrase: "no KEY at C1,C2"
+proc missing_str {e} {
+    set by {}
+    dict for {c why} [dict get $e missing] { dict lappend by $why $c }
+    set l {}
+    dict for {why cs} $by { lappend l "[string map {{no result file} {no result}} $why] at [join $cs ,]" }
+    return [join $l "; "]
+}
 proc fmtrow {r s e st note} {
-    if {[dict size [dict get $e missing]]} {
-        set c [lindex [dict keys [dict get $e missing]] 0]
-        set w "missing"; set wc $c; set m "-"
-        set note [string trim "[dict get $e missing $c]; $note" "; "]
-    } elseif {[dict get $e wc] eq ""} {
-        set w "missing"; set wc "-"; set m "-"; set note [string trim "not measured; $note" "; "]
+    if {[dict size [dict get $e missing]]} { set note [string trim "[missing_str $e]; $note" "; "] }
+    if {[dict get $e wc] eq ""} {
+        set w "missing"; set wc "-"; set m "-"
+        if {![llength [dict get $e corners]]} { set note [string trim "not measured; $note" "; "] }
     } else {
         set w [format %.4g [dict get $e worst]]; set wc [dict get $e wc]; set m [format %.3g [dict get $e wm]]
     }
-    set l [format "%-13s %-22s %-18s %12s  %-12s %10s  %s" $r [dict get $s brief] [limstr $s] $w $wc $m $st]
+    set l [format "%-13s %-22s %-18s %12s  %-12s %10s  %s" $r [string range [dict get $s brief] 0 21] [limstr $s] $w $wc $m $st]
     if {$note ne ""} { append l "  ($note)" }
     return $l
 }
@@ -208,8 +214,9 @@ if {$listreport} {
         set e [evalrow $r $v]
         lassign [judge $r $v $e] st note
         if {![llength [dict get $e corners]]} { set st "not run"; set now "not measured in this run" } else {
-            set now [expr {[dict size [dict get $e missing]] ? "missing at [join [dict keys [dict get $e missing]] ,]" \
-                : "now [format %.4g [dict get $e worst]] at [dict get $e wc], fails at [llength [dict get $e fail]] of [llength [dict get $e corners]]"}]
+            set now "fails at [llength [dict get $e fail]] of [llength [dict get $e corners]]"
+            if {[dict get $e wc] ne ""} { set now "now [format %.4g [dict get $e worst]] at [dict get $e wc], $now" }
+            if {[dict size [dict get $e missing]]} { append now " ([missing_str $e])" }
             if {![good $st]} { set bad 1 }
         }
         puts [format "  %-10s %-3s limit %-12s (brief %s)  listed %s at %d corner(s); %s  %s%s" $r $v [limstr $s] \

@@ -15,7 +15,7 @@ row was revised**. Rows the brief implies were added with their reasons.
 | deadzone | gain within 10 % for \|φ\| < 10 ps | 10 % | a reset pulse of ≥ 0.3 ns lets both sources fully switch on, so the transfer is continuous through zero |
 | transfer | within 1 % FS over ±0.9π | 1 % of FS; FS = average current at ±0.9π = 0.45·I = 33.75 uA | fixed-width reset pulses cancel between up and down; residual is mismatch × pulse fraction |
 | qlock | < 20 fC | 20 fC | 75 uA × 0.5 ns = 37.5 fC per pulse; 20 fC needs < 53 % pulse-charge imbalance at the worst span end — met by the mismatch rows plus bleed-driven fast turn-off |
-| skew | < 20 ps | 20 ps | Shoji balancing; one inverter delay at 1.1 V ss is ~40–80 ps, 20 ps is a quarter of that |
+| skew | < 20 ps | 20 ps | Shoji balancing; one inverter delay at 1.1 V ss is ~40–80 ps, 20 ps is a quarter of that. Measured where it matters, at the pump's inputs inside the whole block (`bench/block_skew.spice`: the pump and its logic are the chains' load), not on a stand-in capacitor |
 | bias_supply | within 5 % over 1.1–1.3 V | 5 % | constant-gm is first-order supply-independent; long-L devices keep λ error below 5 % |
 | iq | ≤ 250 uA | 250 uA | 2 × Iqp with a ≥ 2:1 output mirror plus bleeds (~100–150 uA) + reference (~20 uA) + logic |
 | area | < 0.025 mm² | 0.025 mm² | Pelgrom area below needs < 5 000 um² of matched devices |
