@@ -222,8 +222,8 @@ if {[dict size $runinfo]} {
 if {[dict size $runinfo] && [dict get $runinfo filter] eq "*" && $fresh} {
     set src "**Source: the complete `make check` run** of $run."
 } elseif {[dict size $runinfo] && [dict get $runinfo filter] eq "*"} {
-    set src "**Source: a partial run.** The results changed after the complete `make check` run of $run\
-        (`[file tail $pn]` in `[file tail [file dirname $pn]]` is newer): later runs are mixed in. Not a release datasheet (`make datasheet`)."
+    set src "**Source: a partial run:** later runs changed the results of the complete `make check` run of $run\
+        (newest: `[file tail [file dirname $pn]]/[file tail $pn]`). Not a release datasheet (`make datasheet`)."
 } elseif {[dict size $runinfo]} {
     set src "**Source: a partial run:** `make check` of the tests '[dict get $runinfo filter]' only, $run, on top of whatever\
         earlier results were there. Not a release datasheet (`make datasheet`)."
