@@ -31,7 +31,10 @@ check: envcheck
 signoff: envcheck analysis
 	@$(TCLSH) tools/characterise.tcl full
 
+# from the results of a complete make check, untouched since (no bench run
+# in between: the release mode refuses when a result is newer than run.info)
 datasheet:
+	@$(TCLSH) tools/plots.tcl
 	@$(TCLSH) tools/datasheet.tcl -o docs/datasheet.md -release 1
 
 release: envcheck
