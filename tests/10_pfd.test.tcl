@@ -10,13 +10,17 @@ proc pfd_print {bench keys} {
         append ::log "RES $bench $c $l\n"
         puts "      $bench $c: $l"
     }
-    # and the worst of the first key over every corner run
-    set k [lindex $keys 0]; set w ""
-    foreach fn [glob -directory [file join $::root build results $bench] *.res] {
-        set d [resdict $bench [file rootname [file tail $fn]]]
-        if {[dict exists $d $k] && ($w eq "" || abs([dict get $d $k]) > abs([lindex $w 0]))} { set w [list [dict get $d $k] [file rootname [file tail $fn]]] }
+    # and the spread of the first key over every corner run
+    set k [lindex $keys 0]; set lo {}; set hi {}
+    set fs [glob -directory [file join $::root build results $bench] *.res]
+    foreach fn $fs {
+        set c [file rootname [file tail $fn]]; set d [resdict $bench $c]
+        if {![dict exists $d $k]} continue
+        set v [dict get $d $k]
+        if {$lo eq "" || $v < [lindex $lo 0]} { set lo [list $v $c] }
+        if {$hi eq "" || $v > [lindex $hi 0]} { set hi [list $v $c] }
     }
-    puts "      $bench worst |$k| over [llength [glob -directory [file join $::root build results $bench] *.res]] corners: [lindex $w 0] at [lindex $w 1]"
+    puts "      $bench $k over [llength $fs] corners: [join $lo { at }] .. [join $hi { at }]"
 }
 test pfd_pulse_full {
     # a cheap bench: every corner of the 5x3x3 grid

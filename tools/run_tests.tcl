@@ -81,7 +81,9 @@ proc bench_wait {tag args} {
 # rows must PASS, or be UNMET as spec/unmet.tcl lists them (printed)
 proc spec_pass {rows args} {
     set out [must tclsh [file join $::root tools check_spec.tcl] -rows [join $rows ,] {*}$args]
-    foreach l [split $out \n] { if {[regexp {^(\S+) .* UNMET} $l]} { puts -nonewline "\n      [regsub -all { {2,}} $l { }]" } }
+    set un {}
+    foreach l [split $out \n] { if {[regexp {^(\S+) .* UNMET} $l]} { lappend un "      [regsub -all { {2,}} $l { }]" } }
+    if {[llength $un]} { puts "\n[join $un \n]" }
     return $out
 }
 # a planted fault: the named rows must FAIL (exit 1, not a bad-input 2), on
