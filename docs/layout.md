@@ -272,7 +272,8 @@ Planted faults on the real layout:
 ## Left to do
 * ring sharing between vertically adjacent blocks of one kind and bulk
   (about 1.5 um per channel) if more area is needed;
-* the lock bench on the top PEX (100 us transient) is not run in make check.
+* the lock bench on the top PEX (100 us transient, ~43 min of one core) is
+  not run in make check.
 
 ## Extraction and the pump's logic (16 Dec 2026, third session)
 * PEX is R+C with `ext2spice cthresh 0 rthresh 0` (as the layout issue asks)
@@ -306,28 +307,29 @@ The fault targets are derived from the schematics when the tests load (a
 net shared by the bias and pump instances; two nets shared by a chain and
 the pump; the pump device driving cpout), so they follow schematic changes.
 
-## Post-layout table (`make postlayout`, 16 Dec 2026, commit 164a664 design)
-Extracted netlists (R+C, thresholds 0, fingers merged); PFD and chains on
-their cells' extraction, pump benches on the flat top-level extraction.
-Corners tt_1v2_27 / ss_1v1_125 / ff_1v3_m40.  883 s on 6 cores.
+## Post-layout table (`make check`, tests/70_postlayout.test.tcl)
+Extracted netlists (R+C, thresholds 0, fingers merged): the PFD pulse on the
+PFD's extraction, the bias benches on the bias cell's, the pump's mismatch on
+its own, the skew and the block benches (dead zone, transfer, locked charge,
+Iq) on the flat top-level extraction.  pfd_pulse and skew over the 45-corner
+grid, the rest at tt_1v2_27 / ss_1v1_125 / ff_1v3_m40.  The rows that fail
+are on `spec/unmet.tcl`; `make check` prints them with each run's figures.
+Measured 16 Dec 2026 (issue 10):
 
 | row | limit | post-layout worst | corner | schematic worst | result |
 |---|---|---|---|---|---|
-| pfd_pulse | 0.3..1.0 ns | 2.98 ns (tt 1.93, ff 1.25) | ss | 0.40..0.87 ns | FAIL |
-| skew | < 20 ps | 45.8 ps (ff; tt 64, ss 49 on the rising edges) | ff | 8.6 ps | FAIL |
-| bias_supply | < 5 % | 1.23 % | ff | | PASS |
-| mism_tt | < 2 % | 0.54 % | tt | 0.17 % | PASS |
-| mism_corners | < 5 % | 0.54 % | tt | 0.60 % | PASS |
-| span | 0.25..0.95 V | 0.15..1.0 V | ss | 0.15..0.95 V | PASS |
-| icp | 71.25..78.75 uA | 75.3 uA tt, 76.4 worst | | 75.3 uA | PASS |
-| deadzone | < 10 % | not settled (g2/g5/g10: tt 21/13/12 %, ss 8/11/8 %, ff 29/17/18 %) | | 9.3 % | FAIL |
-| transfer | < 1 %FS | 2.25 %FS (tt 1.42, ff 0.97) | ss | 0.90 % | FAIL |
-| qlock | < 20 fC | 8.7 fC (0.25 V) | ff | 3.3 fC | PASS |
+| pfd_pulse | 0.3..1.0 ns | 3.10 ns (tt 1.9); no DN pulse in the window at ss/sf/fs 1.1 V -40 C | sf_1v1_27 | 0.36 ns (ss_1v1_m40), 45 corners | UNMET |
+| skew | < 20 ps | 972 ps (tt 172) | ss_1v1_m40 | 165 ps (tt 45), pump as load | UNMET (both views) |
+| bias_supply | < 5 % | 1.23 % | ff | 1.23 % | PASS |
+| bias_start | < 10 us | 1.79 us | ss | 1.61 us | PASS |
+| deadzone | < 10 % | 22.1 % (tt 16.4, ss 8.0) | ff | 9.4 % | UNMET |
+| transfer | < 1 %FS | 1.88 %FS (tt 1.29, ff 0.69) | ss | 0.90 % | UNMET |
+| qlock | < 20 fC | 8.2 fC | ss | 3.3 fC | PASS |
 | iq | < 250 uA | 158 uA | ss | 152 uA | PASS |
 
-The PFD latch race and its wire capacitance (`cells/pfd/README.md`), the
-chains' extra wiring on the three-inverter side (`cells/shoji/README.md`), and
-a +-45 fC charge per long pulse in the pump (`cells/cp/README.md`) are open.
+The skew bench (`bench/block_skew.spice`) probes the pump's inputs through
+the labels the top carries on `up_p dn_p up upb dn dnb` (`eng::build
+-labels`, a met2 label at the gate stub of each net's widest gate load).
 
 Closed-loop lock on the extracted top at tt (`tclsh tools/run_bench.tcl lock
 typ -view pex`, 2566 s on one core; not in make check): locks in 48.3 us

@@ -105,7 +105,7 @@ Getting there took three changes, all found by probing the extracted pump:
 Schematic after these: transfer worst 0.90 %FS (fs_1v2_27), dead zone 9.3 %
 (fs), qlock 3.3 fC (ss), iq 152 uA -- unchanged within the numerical spread.
 
-Still failing after extraction (`make postlayout`, top-level extraction at
+Still failing after extraction (`make check`, tests/70, top-level extraction at
 tt): transfer 1.4-2.0 %FS, a +-45 fC charge per long pulse in the pulse's
 direction (present with the schematic PFD and chains around the extracted
 pump, so it is the pump; with all extracted C removed it is gone, with only
