@@ -48,6 +48,7 @@ if {[catch {source $specfile} err]} { die "cannot read spec $specfile: $err" }
 if {![llength $rows]} { set rows [dict keys $spec] }
 foreach r $rows { if {![dict exists $spec $r]} { die "unknown row '$r' (known: [dict keys $spec])" } }
 source [file join $root tools corners.tcl]
+source [file join $root tools resfile.tcl]
 
 # ---- the list: `unmet ROW VIEW -corners {..} -worst X -why "..."`
 set unmet {}
@@ -93,23 +94,6 @@ proc in_scope {scope corner} {
         default { die "spec: unknown scope '$scope'" }
     }
 }
-# read one .res file -> dict key value; strict
-proc readres {fn} {
-    set f [open $fn]; set n 0; set d {}
-    while {[gets $f line] >= 0} {
-        incr n
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[llength $line] != 2} { close $f; die "$fn:$n: malformed line '$line' (want 'key value')" }
-        lassign $line k v
-        if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
-            close $f; die "$fn:$n: value of '$k' is not a finite number: '$v'"
-        }
-        dict set d $k $v
-    }
-    close $f
-    return $d
-}
 proc margin {lim v} {
     lassign $lim kind a b
     switch -- $kind {
@@ -150,7 +134,7 @@ proc evalrow {r view} {
         dict lappend res corners $c
         set fn [file join $dir $c.res]
         if {![file exists $fn]} { dict set res missing $c "no result file"; dict lappend res fail $c; continue }
-        set d [readres $fn]
+        if {[catch {readres $fn} d]} { die $d }
         if {![dict exists $d $key]} { dict set res missing $c "no $key"; dict lappend res fail $c; continue }
         set v [dict get $d $key]; set m [margin $lim $v]
         if {$m < 0} { dict lappend res fail $c }

@@ -128,31 +128,21 @@ set listtext [string trimright [checker "-listreport 1" -listreport 1 -results $
 if {![string match "Unmet figures*" $listtext]} { die "check_spec -listreport: unexpected output '[lindex [split $listtext \n] 0]'" }
 
 # ---- figures
-# one .res file -> dict; strict, as the checker reads it
-proc readres {fn} {
-    if {[dict exists $::rescache $fn]} { return [dict get $::rescache $fn] }
-    set f [open $fn]; set n 0; set d {}
-    while {[gets $f line] >= 0} {
-        incr n
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[catch {llength $line} len] || $len != 2} { close $f; die "$fn:$n: malformed line '$line' (want 'key value')" }
-        lassign $line k v
-        if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
-            close $f; die "$fn:$n: value of '$k' is not a finite number: '$v'"
-        }
-        dict set d $k $v
+# one .res file -> dict, read once; strict, as the checker reads it
+source [file join $root tools resfile.tcl]
+proc res {fn} {
+    if {![dict exists $::rescache $fn]} {
+        if {[catch {readres $fn} d]} { die $d }
+        dict set ::rescache $fn $d
     }
-    close $f
-    dict set ::rescache $fn $d
-    return $d
+    dict get $::rescache $fn
 }
 set rescache {}
 # value of key at corner in bench dir, "" when not measured
 proc val {bench corner key} {
     set fn [file join $::resdir $bench $corner.res]
     if {![file exists $fn]} { return "" }
-    set d [readres $fn]
+    set d [res $fn]
     expr {[dict exists $d $key] ? [dict get $d $key] : ""}
 }
 proc fmt {x} { if {$x eq ""} { return "–" }; format %.4g $x }
@@ -248,7 +238,7 @@ append md "\n## Unmet figures\n\nThe one list of figures not yet met (`spec/unme
 # hand analysis and lock
 set hf [file join $resdir analysis hand.res]
 if {[file exists $hf]} {
-    set h [readres $hf]
+    set h [res $hf]
     append md "\n## Loop (hand analysis, paper's filter, N = 212, 75 uA, kvco 3.05e9 rad/V)\n\n| figure | value |\n|---|---|\n"
     foreach {k lab} {fc_kHz "unity-gain frequency (kHz)" pm_deg "phase margin (deg)" f3db_kHz "closed-loop −3 dB (kHz)" bw2_kHz "2nd-order −3 dB (kHz), paper 52" peak_dB "peaking (dB)" L_cp_600k "L_CP at 600 kHz (dBc/Hz)" L_cp_3M "L_CP at 3 MHz (dBc/Hz)" L_tot_600k "total at 600 kHz (dBc/Hz), mask −116" L_tot_3M "total at 3 MHz (dBc/Hz), mask −132" filter_area_mm2 "filter C on MIM (mm²), paper 1.5"} {
         if {[dict exists $h $k]} { append md "| $lab | [fmt [dict get $h $k]] |\n" }
@@ -258,7 +248,7 @@ set lock ""
 foreach b {lock lock+pex lock_va} lab {"transistor-level" "transistor-level, extracted" "Verilog-A model"} {
     set f [file join $resdir $b tt_1v2_27.res]
     if {![file exists $f]} continue
-    set d [readres $f]
+    set d [res $f]
     set g {}; foreach k {tlock_us static_phase_ps spur_dBc iq_lock_uA} { lappend g [expr {[dict exists $d $k] ? [fmt [dict get $d $k]] : "–"}] }
     append lock "| $lab | [join $g { | }] |\n"
 }
@@ -283,7 +273,7 @@ if {[llength $plots] || $old} {
 set lf [file join $resdir layout layout.res]
 if {[file exists $lf]} {
     append md "\n## Layout\n\n"
-    dict for {k v} [readres $lf] { append md "- $k: [fmt $v]\n" }
+    dict for {k v} [res $lf] { append md "- $k: [fmt $v]\n" }
 }
 append md "\n## How each figure is measured\n\nEach row names its bench in `bench/`; see the comment at the top of the bench, and `spec/rationale.md` for the limits.\n"
 
