@@ -72,7 +72,7 @@ when one is missing or of another version; it passes with an empty `HOME`.
 | `cells/<cell>/` | one folder per cell: `<cell>.spice` schematic, `<cell>.tcl` Magic generator, `faults.tcl`, README |
 | `bench/` | ngspice bench templates (tokens listed in `docs/CONVENTIONS.md`) |
 | `models/opcrab.va` | Verilog-A model of PFD + pump (OpenVAF) |
-| `tools/` | `run_bench.tcl` (parallel corner runner), `check_spec.tcl`, `run_tests.tcl`, `corners.tcl`, `faults.tcl`, `datasheet.tcl`, `release.tcl`, `plot.tcl` |
+| `tools/` | `run_bench.tcl` (parallel corner runner), `check_spec.tcl`, `run_tests.tcl`, `corners.tcl`, `faults.tcl`, `datasheet.tcl`, `release.tcl`, `resfile.tcl` (the result-file reader), `plot.tcl` |
 | `tests/` | `*.test.tcl` test files; `cases/` inputs the project wrote; `fixtures/` inputs from elsewhere |
 | `docs/` | datasheet (generated), porting note, layout notes |
 
