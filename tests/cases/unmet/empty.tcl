@@ -1,0 +1,1 @@
+# checker case: an empty list (no entry)
