@@ -1324,6 +1324,61 @@ proc eng::ring {kind x1 y1 x2 y2 {gap 0}} {
     }
 }
 
+# A plain met2 label (no port) on NET at its main load: on its track where
+# the gate stub of its widest gate load lands (the pump's steering switch for
+# up/upb/dn/dnb, the 3-inverter chain input for up_p/dn_p); else mid longest
+# track.  Beside the vias, so that plain met2 lies under it.
+proc eng::label_net {net D units upper lower segs trunks} {
+    set tg ""; set gw 0
+    dict for {n d} $D {
+        if {[dict get $d type] ne "fet" || [dict get $d g] ne $net} continue
+        set w [expr {[dict get $d w]*[dict get $d m]}]
+        if {$w > $gw} { set gw $w; set tg $n }
+    }
+    set pick ""
+    dict for {c ss} $upper {
+        foreach s $ss {
+            lassign $s sn x li
+            if {$pick ne "" || ($sn ne $net && ![string match $net@* $sn])} continue
+            foreach u $units {
+                lassign $u dev k uli ux
+                if {$dev ne $tg || $uli != $li || $x < $ux || $x > $ux + [dict get [geo $k] w]} continue
+                if {![dict exists $segs $sn]} continue
+                foreach sg [dict get $segs $sn] { if {[lindex $sg 0] == $c} { set pick [list $sn $x $sg] } }
+            }
+        }
+    }
+    if {$pick eq ""} {
+        set bl -1
+        foreach sn [dict keys $segs] {
+            if {$sn ne $net && ![string match $net@* $sn]} continue
+            foreach sg [dict get $segs $sn] {
+                lassign $sg c y a b
+                if {$b - $a > $bl} { set bl [expr {$b-$a}]; set pick [list $sn [expr {($a+$b)/2}] $sg] }
+            }
+        }
+    }
+    if {$pick eq ""} { error "eng: label: net $net has no track" }
+    lassign $pick sn x0 sg
+    lassign $sg c y a b
+    # vias on this track: its stubs and the trunks crossing it
+    set vx {}
+    foreach side [list $lower $upper] { if {[dict exists $side $c]} { foreach s [dict get $side $c] { if {[lindex $s 0] eq $sn} { lappend vx [lindex $s 1] } } } }
+    foreach t $trunks { if {[lindex $t 0] eq $net || [string match $net@* [lindex $t 0]]} { lappend vx [lindex $t 1] } }
+    set lx ""
+    for {set i 0} {$i < 200 && $lx eq ""} {incr i} {
+        foreach x [list [expr {$x0 + $i*0.05}] [expr {$x0 - $i*0.05}]] {
+            if {$lx ne "" || $x < $a + 0.15 || $x > $b - 0.15} continue
+            set ok 1
+            foreach v $vx { if {abs($v - $x) < 0.5} { set ok 0 } }
+            if {$ok} { set lx [r2 $x] }
+        }
+    }
+    if {$lx eq ""} { error "eng: label: no via-free spot on the track of $net" }
+    box values [u $lx] [u $y] [u $lx] [u $y]
+    label $net c metal2
+    puts [format "ENG label %s at %.3f %.3f (channel %d, track %s, load %s)" $net $lx $y $c $sn [expr {$tg eq "" ? "-" : $tg}]]
+}
 proc eng::draw {cell p D ports fault wide} {
     variable C
     dict with p {}
@@ -1524,61 +1579,8 @@ proc eng::draw {cell p D ports fault wide} {
             port use [expr {$net eq "vdd" ? "power" : $net eq "vss" ? "ground" : "signal"}]
         }
     }
-    # ---- labels (-labels): at the net's main load, i.e. on its track where
-    # the gate stub of its widest gate load lands (the pump's steering switch
-    # for up/upb/dn/dnb, the 3-inverter chain input for up_p/dn_p); else mid
-    # longest track.  Beside the vias, so that plain met2 lies under it.
-    foreach net $::eng::labelnets {
-        set tg ""; set gw 0
-        dict for {n d} $D {
-            if {[dict get $d type] ne "fet" || [dict get $d g] ne $net} continue
-            set w [expr {[dict get $d w]*[dict get $d m]}]
-            if {$w > $gw} { set gw $w; set tg $n }
-        }
-        set pick ""
-        dict for {c ss} $upper {
-            foreach s $ss {
-                lassign $s sn x li
-                if {$pick ne "" || ($sn ne $net && ![string match $net@* $sn])} continue
-                foreach u $units {
-                    lassign $u dev k uli ux
-                    if {$dev ne $tg || $uli != $li || $x < $ux || $x > $ux + [dict get [geo $k] w]} continue
-                    if {![dict exists $segs $sn]} continue
-                    foreach sg [dict get $segs $sn] { if {[lindex $sg 0] == $c} { set pick [list $sn $x $sg] } }
-                }
-            }
-        }
-        if {$pick eq ""} {
-            set bl -1
-            foreach sn [dict keys $segs] {
-                if {$sn ne $net && ![string match $net@* $sn]} continue
-                foreach sg [dict get $segs $sn] {
-                    lassign $sg c y a b
-                    if {$b - $a > $bl} { set bl [expr {$b-$a}]; set pick [list $sn [expr {($a+$b)/2}] $sg] }
-                }
-            }
-        }
-        if {$pick eq ""} { error "eng: label: net $net has no track" }
-        lassign $pick sn x0 sg
-        lassign $sg c y a b
-        # vias on this track: its stubs and the trunks crossing it
-        set vx {}
-        foreach side [list $lower $upper] { if {[dict exists $side $c]} { foreach s [dict get $side $c] { if {[lindex $s 0] eq $sn} { lappend vx [lindex $s 1] } } } }
-        foreach t $trunks { if {[lindex $t 0] eq $net || [string match $net@* [lindex $t 0]]} { lappend vx [lindex $t 1] } }
-        set lx ""
-        for {set i 0} {$i < 200 && $lx eq ""} {incr i} {
-            foreach x [list [expr {$x0 + $i*0.05}] [expr {$x0 - $i*0.05}]] {
-                if {$lx ne "" || $x < $a + 0.15 || $x > $b - 0.15} continue
-                set ok 1
-                foreach v $vx { if {abs($v - $x) < 0.5} { set ok 0 } }
-                if {$ok} { set lx [r2 $x] }
-            }
-        }
-        if {$lx eq ""} { error "eng: label: no via-free spot on the track of $net" }
-        box values [u $lx] [u $y] [u $lx] [u $y]
-        label $net c metal2
-        puts [format "ENG label %s at %.3f %.3f (channel %d, track %s, load %s)" $net $lx $y $c $sn [expr {$tg eq "" ? "-" : $tg}]]
-    }
+    # ---- labels (-labels)
+    foreach net $::eng::labelnets { label_net $net $D $units $upper $lower $segs $trunks }
     # ---- MIM caps (row below the array, see plan)
     foreach cu $caps { lassign $cu name k cx cy; place $name $k $cx $cy }
     set cw $C(cw)
