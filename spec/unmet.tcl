@@ -21,7 +21,7 @@ unmet pfd_pulse pex -corners full -worst 3.10 \
     -why "every PFD stage ~2x slower with the engine's wiring (tt 1.9, ss_1v1_125 3.0 ns); at ss/sf/fs 1.1 V -40 C no DN pulse inside the bench's 145 ns window (no tmin_ns); issues 11-12"
 unmet skew pex -corners full -worst 972.2 \
     -why "chain internal nodes and the routes to the steering switches carry 20-70 fF of engine wiring (tt 172, ss_1v1_m40 972 ps); issues 11-12"
-unmet deadzone pex -corners {tt_1v2_27 ff_1v3_m40} -worst 22.07 \
-    -why "the DN steering pair barely switches inside the short reset pulse once dn carries the top's wiring: small-error gain 16-22 % high (ss 8.0 % passes); issue 11"
+unmet deadzone pex -corners {tt_1v2_27 ff_1v3_m40} -worst 22.33 \
+    -why "the DN steering pair barely switches inside the short reset pulse once dn carries the top's wiring: small-error gain 16-22 % high (ss ~8 % passes; 21.9-22.3 % at ff from run to run, Magic's extraction order changes); issue 11"
 unmet transfer pex -corners {tt_1v2_27 ss_1v1_125} -worst 1.88 \
     -why "same timing path: UP/DN pulses of unequal width and charge per long pulse at the switches (tt 1.29, ss 1.88, ff 0.69 %FS); issue 11"
