@@ -49,8 +49,8 @@ The runner prints the list with this run's figures before its last line.
 `make check` runs one single-threaded ngspice deck per core (ngspice's
 threads spin against each other under load); the ~10 min transistor-level
 lock deck runs in the background from the start.  Measured on clean clones
-with an empty HOME (`.ci/run`), 17 Dec 2026: **1038-1351 s on 8 cores**
-(three runs of the final tree's tests, 91 passed), 1309 s on 6 pinned cores
+with an empty HOME (`.ci/run`), 17 Dec 2026: **1038-1368 s on 8 cores**
+(four runs of the final tree's tests, 91 passed), 1309 s on 6 pinned cores
 (`taskset -c 2-7`, 90 passed) and **3309 s on 2 pinned cores**
 (`taskset -c 0,1`, 90 passed).  The post-layout
 pool (dead zone, transfer, locked charge, bias, then pfd_pulse and skew over
