@@ -38,16 +38,15 @@ test release_refuses_while_unmet {
 }
 test release_copies_when_clean {
     # an empty list and a clean complete run (tests/cases/release/clean.info):
-    # the five views are copied; one failure or a subset run: refused
+    # the five views are copied; one failure or a subset run: refused (the
+    # clean case last, so its copy is what is checked below)
     layout_pass opcrab
     set C [file join $::root tests cases]
     set o [file join $::root build release_test]
-    foreach {info rc pat} {clean.info 0 {release: 5 views} failed.info 1 {not a complete, clean make check} subset.info 1 {filter layout}} {
+    foreach {info rc pat} {failed.info 1 {not a complete, clean make check} subset.info 1 {filter layout} clean.info 0 {release: 5 views}} {
         file delete -force $o
         lassign [tcl tools/release.tcl -unmet [file join $C unmet empty.tcl] -info [file join $C release $info] -out $o] got out
         assert {$got == $rc && [regexp $pat $out]} "$info: rc $got (want $rc): $out"
     }
-    file delete -force $o
-    tcl tools/release.tcl -unmet [file join $C unmet empty.tcl] -info [file join $C release clean.info] -out $o
     foreach f {opcrab.gds opcrab.lef opcrab_pex.spice datasheet.md opcrab.va} { assert {[file exists [file join $o $f]]} "release lacks $f" }
 }
