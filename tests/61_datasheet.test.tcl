@@ -40,7 +40,7 @@ proc ds_refused {d pat args} {
     assert {![file exists [file join $d out]]} "a refused datasheet wrote [file join $d out]"
 }
 # test bodies run at global level beside the runner's own variables: each
-# is a proc.  Columns: row what brief limit unit min typ max mc sch pexworst pex bench
+# is a proc.  Columns: row what brief limit unit min typ max mc sch pexworst pex wire bench
 test datasheet_partial { ds_partial }
 proc ds_partial {} {
     set d [ds_case partial 0]
@@ -64,6 +64,12 @@ proc ds_partial {} {
     assert {$pw eq "52 (ss_1v1_125)" && $pex eq "**FAIL** at ff_1v3_m40, ss_1v1_125"} "icp_corners: $pw $pex"
     lassign [lrange [ds_cells $t deadzone] 9 11] sch pw pex
     assert {$sch eq "not run" && $pw eq "–" && $pex eq "not run"} "deadzone: $sch $pw $pex"
+    # sch+wire: no +wire results here, so "not run"; the hand rows read the
+    # same figures in every view
+    lassign [lrange [ds_cells $t mism_tt] 12 13] wst b
+    assert {$wst eq "not run" && $b eq "cp_mismatch"} "mism_tt: $wst $b"
+    set c [ds_cells $t loop_pm]
+    assert {[lindex $c 12] eq [lindex $c 9] && [lindex $c 12] ne "not run"} "loop_pm: $c"
     assert {[regexp {## Unmet figures.*span_hi +pex .*UNMET} $t]} "no unmet section"
     foreach bad {"child process" "exited abnormally" "while executing" "invoked from"} {
         assert {[string first $bad $t] < 0} "tool error text in the datasheet: $bad"

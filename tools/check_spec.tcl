@@ -2,11 +2,11 @@
 # Hold measured figures against the specification table and the one list of
 # unmet figures (spec/unmet.tcl).
 #
-#   tclsh tools/check_spec.tcl ?-results DIR? ?-rows r1,r2? ?-view sch|pex?
+#   tclsh tools/check_spec.tcl ?-results DIR? ?-rows r1,r2? ?-view sch|wire|pex?
 #                              ?-spec FILE? ?-unmet FILE|none? ?-out FILE?
 #                              ?-tsv FILE? ?-fault NAME? ?-listreport 1?
 #
-# Reads DIR/<bench>[+fault][+pex]/<corner>.res ("key value" per line) and
+# Reads DIR/<bench>[+fault][+wire|+pex]/<corner>.res ("key value" per line) and
 # prints one line per row: brief figure, limit, worst measured, its corner,
 # margin, status.  The corners of a row are those its bench was asked to run
 # (the runner's `corners` manifest) and those with a result file, within the
@@ -19,7 +19,7 @@
 # 5 % of the limit worse than the list's recorded figure).  Only PASS and UNMET
 # are good.  -fault NAME reads the planted-fault runs and ignores the list (a
 # fault must fail on its own).  -listreport 1 prints the list with this run's
-# figures for both views instead of the table.
+# figures for every view instead of the table.
 # Exit 0 all good, 1 any other status, 2 bad input (unknown row or view,
 # malformed file, NaN, bad list entry) with file and line named.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -43,7 +43,7 @@ foreach {k v} $argv {
     }
 }
 if {[llength $argv] % 2} { die "option '[lindex $argv end]' needs a value" }
-if {$view ni {sch pex}} { die "unknown view '$view' (sch or pex)" }
+if {$view ni {sch wire pex}} { die "unknown view '$view' (sch, wire or pex)" }
 if {[catch {source $specfile} err]} { die "cannot read spec $specfile: $err" }
 if {![llength $rows]} { set rows [dict keys $spec] }
 foreach r $rows { if {![dict exists $spec $r]} { die "unknown row '$r' (known: [dict keys $spec])" } }
@@ -56,7 +56,7 @@ proc unmet {row view args} {
     global spec unmet unmetfile
     set where "$unmetfile: entry '$row $view'"
     if {![dict exists $spec $row]} { die "$where: unknown row '$row'" }
-    if {$view ni {sch pex}} { die "$where: unknown view '$view' (sch or pex)" }
+    if {$view ni {sch wire pex}} { die "$where: unknown view '$view' (sch, wire or pex)" }
     if {[dict exists $unmet "$row $view"]} { die "$where: listed twice" }
     if {[llength $args] % 2} { die "$where: options come in pairs" }
     set e [dict create corners {} worst "" why ""]
@@ -121,7 +121,7 @@ proc evalrow {r view} {
     set bdir $bench
     if {$bench ni {analysis layout}} {
         if {$fault ne ""} { append bdir "+$fault" }
-        if {$view eq "pex"} { append bdir "+pex" }
+        if {$view in {wire pex}} { append bdir "+$view" }
     }
     set dir [file join $resdir $bdir]
     set cs {}
@@ -203,7 +203,7 @@ if {$listreport} {
             if {[dict size [dict get $e missing]]} { append now " ([missing_str $e])" }
             if {![good $st]} { set bad 1 }
         }
-        puts [format "  %-10s %-3s limit %-12s (brief %s)  listed %s at %d corner(s); %s  %s%s" $r $v [limstr $s] \
+        puts [format "  %-10s %-4s limit %-12s (brief %s)  listed %s at %d corner(s); %s  %s%s" $r $v [limstr $s] \
             [dict get $s brief] [dict get $u worst] [llength [dict get $u corners]] $now $st [expr {$note ne "" ? " ($note)" : ""}]]
         puts "             why: [dict get $u why]"
     }
@@ -221,7 +221,7 @@ foreach r $rows {
     lappend lines [fmtrow $r $s $e $st $note]
     lappend tsv [join [list $r $view $st [dict get $e worst] [dict get $e wc] [dict get $e wm] [join [dict get $e fail] ,] [join [dict get $e corners] ,]] \t]
 }
-lappend lines "spec: $npass rows pass, $nun unmet (listed), $nfail fail ([expr {$view eq "pex" ? "post-layout" : "schematic"}])"
+lappend lines "spec: $npass rows pass, $nun unmet (listed), $nfail fail ([dict get {sch schematic wire schematic+wiring pex post-layout} $view])"
 puts [join $lines \n]
 if {$outfile ne ""} { file mkdir [file dirname $outfile]; set f [open $outfile w]; puts $f [join $lines \n]; close $f }
 if {$tsvfile ne ""} {

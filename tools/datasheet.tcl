@@ -11,7 +11,7 @@
 # would mix runs).  Without -release the datasheet says which run it is, or
 # that it comes from a partial one.
 #
-# Every status comes from the checker (-tsv, views sch and pex); min/typ/max
+# Every status comes from the checker (-tsv, views sch, wire and pex); min/typ/max
 # are over the corners the checker puts in the row's scope.
 # Exit 0 written; 2 refused, bad input or a tool failed: one line on stderr
 # and nothing written.
@@ -124,6 +124,7 @@ proc checkview {view} {
 }
 set sch [checkview sch]
 set pex [checkview pex]
+set wire [checkview wire]
 set listtext [string trimright [checker "-listreport 1" -listreport 1 -results $resdir {*}$unmetopt]]
 if {![string match "Unmet figures*" $listtext]} { die "check_spec -listreport: unexpected output '[lindex [split $listtext \n] 0]'" }
 
@@ -172,7 +173,7 @@ proc limcell {s} {
     die "spec: bad limit '[dict get $s limit]'"
 }
 
-set rows ""; set seen {}; set mcseen {}; set pexseen {}
+set rows ""; set seen {}; set mcseen {}; set pexseen {}; set wireseen {}
 dict for {r s} $spec {
     set b [dict get $s bench]; set k [dict get $s key]
     set e [dict get $sch $r]
@@ -195,8 +196,10 @@ dict for {r s} $spec {
     set p [dict get $pex $r]
     foreach c [dict get $p corners] { if {$c ni $pexseen && $c ni {hand layout}} { lappend pexseen $c } }
     set pw [expr {[dict get $p worst] eq "" ? "–" : "[fmt [dict get $p worst]] ([dict get $p corner])"}]
+    set wv [dict get $wire $r]
+    foreach c [dict get $wv corners] { if {$c ni $wireseen && $c ni {hand layout}} { lappend wireseen $c } }
     append rows "| $r | [cell [dict get $s what]] | [cell [dict get $s brief]] | [limcell $s] | [dict get $s unit] |\
-        [fmt $mn] | [fmt $typ] | [fmt $mx] | $mcs | [statcell $e] | $pw | [statcell $p] | $b |\n"
+        [fmt $mn] | [fmt $typ] | [fmt $mx] | $mcs | [statcell $e] | $pw | [statcell $p] | [statcell $wv] | $b |\n"
 }
 
 # ---- the document
@@ -226,13 +229,13 @@ append md "OPCRAB is the phase-frequency detector, differential current-steering
 append md "## Pins\n\n| pin | dir | function |\n|---|---|---|\n| vdd | supply | 1.2 V (1.1–1.3 V) |\n| vss | supply | ground |\n| ref | in | reference clock, 7.824–8.176 MHz, CMOS levels |\n| div | in | divided VCO clock |\n| cpout | out | charge-pump current into the loop filter, 75 uA nominal, span 0.25–0.95 V |\n| bias | in | bias current input: trims/overrides the internal constant-gm reference; leave open for the internal reference (see cells/bias/README.md) |\n\n"
 proc corlist {l} { expr {[llength $l] ? [join [lsort $l] ", "] : "none"} }
 append md "## Operating conditions\n\nSupply 1.1–1.3 V, −40 to 125 C, reference near 8 MHz. Corners are named by library section (tt ss ff sf fs; `sf` is fast-N/slow-P as measured), supply and temperature.\n\n"
-append md "In this result set: schematic corners [corlist $seen] and [llength $mcseen] Monte Carlo sample(s) (tt_mm, fixed seeds); post-layout (extracted R+C) corners [corlist $pexseen].\n\n"
+append md "In this result set: schematic corners [corlist $seen] and [llength $mcseen] Monte Carlo sample(s) (tt_mm, fixed seeds); post-layout (extracted R+C) corners [corlist $pexseen]; schematic with the wiring budget (sch+wire) corners [corlist $wireseen].\n\n"
 append md "## Specification\n\n"
 append md "min/typ/max: over the process/supply/temperature corners in the row's scope (tools/check_spec.tcl; e.g. scope tt: the tt_* corners only), Monte Carlo samples excluded; typ is tt_1v2_27 (the hand analysis or the layout for those rows). "
 append md "MC: mean ± σ over the Monte Carlo samples in the row's scope (– when the scope has none). "
-append md "sch / pex status: the checker's verdict on the schematic and on the extracted netlist: PASS, FAIL (at the corners named), UNMET (listed in spec/unmet.tcl and failing only where listed), or a list error (LISTED-PASS, STALE, WORSE); \"not run\" when the view has no corner of the row's scope. "
-append md "Post-layout worst: the least-margin figure on the extracted netlist and its corner (the hand-analysis and layout rows read the same figures in both views).\n\n"
-append md "| row | what | brief | limit | unit | min | typ | max | MC mean ± σ | sch status | post-layout worst | pex status | bench |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+append md "sch / pex / sch+wire status: the checker's verdict on the schematic, on the extracted netlist and on the schematic with the wiring budget of cells/*/wires.spice: PASS, FAIL (at the corners named), UNMET (listed in spec/unmet.tcl and failing only where listed), or a list error (LISTED-PASS, STALE, WORSE); \"not run\" when the view has no corner of the row's scope. "
+append md "Post-layout worst: the least-margin figure on the extracted netlist and its corner (the hand-analysis and layout rows read the same figures in every view).\n\n"
+append md "| row | what | brief | limit | unit | min | typ | max | MC mean ± σ | sch status | post-layout worst | pex status | sch+wire status | bench |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
 append md $rows
 append md "\n## Unmet figures\n\nThe one list of figures not yet met (`spec/unmet.tcl`), with this result set's figures (`tools/check_spec.tcl -listreport 1`):\n\n```\n$listtext\n```\n"
 # hand analysis and lock

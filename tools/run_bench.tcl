@@ -2,14 +2,16 @@
 # Run ngspice benches over corners, in parallel, and collect their results.
 #
 #   tclsh tools/run_bench.tcl BENCH[,BENCH...] CORNER|SET ... ?-fault NAME?
-#                             ?-view sch|pex? ?-out DIR? ?-j N? ?-tag TAG?
+#                             ?-view sch|wire|pex? ?-out DIR? ?-j N? ?-tag TAG?
 #
 # bench/BENCH.spice is a template.  Tokens replaced per corner:
 #   @LIB@    the .lib line for the corner      @VDD@ @TEMP@ @SEED@ @CORNER@
-#   @NET:cell@  path of the cell's netlist (schematic, or extracted with -view pex)
+#   @NET:cell@  path of the cell's netlist: schematic; with -view wire the
+#            schematic plus cells/<cell>/wires.spice (tools/wires.tcl), written
+#            to build/wire/<run>/; with -view pex the extracted one
 #   @BUILD@  the run's scratch directory       @ROOT@ repository root
 # The deck reports figures by printing lines "RES <key> <number>" (echo in
-# .control).  They are written to DIR/BENCH[+FAULT][+pex]/CORNER.res (default
+# .control).  They are written to DIR/BENCH[+FAULT][+wire|+pex]/CORNER.res (default
 # build/results), beside a `corners` file listing every corner asked for: a
 # deck that crashes or reports nothing leaves no .res file, and the spec
 # checker fails that corner.  Several benches share one pool of decks (one
@@ -17,9 +19,10 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools corners.tcl]
 source [file join $root tools faults.tcl]
+source [file join $root tools wires.tcl]
 
 proc usage {} {
-    puts stderr "usage: run_bench.tcl BENCH\[,BENCH...\] CORNER|SET ... ?-fault NAME? ?-view sch|pex? ?-out DIR? ?-j N? ?-tag TAG?"
+    puts stderr "usage: run_bench.tcl BENCH\[,BENCH...\] CORNER|SET ... ?-fault NAME? ?-view sch|wire|pex? ?-out DIR? ?-j N? ?-tag TAG?"
     exit 2
 }
 proc die {msg} { puts stderr "run_bench: $msg"; exit 2 }
@@ -37,7 +40,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     }
 }
 if {![llength $benches] || ![llength $clist]} usage
-if {$view ni {sch pex}} { die "unknown view '$view' (sch or pex)" }
+if {$view ni {sch wire pex}} { die "unknown view '$view' (sch, wire or pex)" }
 if {[auto_execok ngspice] eq ""} { die "ngspice not found on PATH; install ngspice 45" }
 if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/sky130A]} {
     die "PDK_ROOT/sky130A not found; export PDK_ROOT (e.g. /opt/pdk)"
@@ -60,7 +63,7 @@ if {$fault ne ""} {
     if {[catch {faults::apply $root $fault} cellsdir]} { die $cellsdir }
     append suffix "+$fault"
 }
-if {$view eq "pex"} { append suffix "+pex" }
+if {$view in {wire pex}} { append suffix "+$view" }
 if {$tag ne ""} { append suffix "+$tag" }
 
 proc netpath {bench cell} {
@@ -72,7 +75,28 @@ proc netpath {bench cell} {
     }
     set p [file join $cellsdir $cell $cell.spice]
     if {![file exists $p]} { die "bench $bench uses unknown cell '$cell' ($p)" }
+    if {$view eq "wire"} { return [wirenet $bench $cell $p] }
     return $p
+}
+# schematic + overlay (a cell without one as is), written once per run and
+# cell, one directory per run name: parallel runs of other faults or benches
+# do not share a file
+proc wirenet {bench cell p} {
+    global cellsdir runname root
+    set w [file join $root build wire $runname($bench) $cell.spice]
+    if {[info exists ::wiredone($w)]} { return $w }
+    set ov [file join $cellsdir $cell wires.spice]
+    if {![file exists $ov]} { return $p }
+    set f [open $p]; set t [read $f]; close $f
+    if {[catch {wires::apply $t $ov [relpath $p] [relpath $ov]} t]} { die [lindex [split $t \n] 0] }
+    file mkdir [file dirname $w]
+    set f [open $w w]; puts -nonewline $f $t; close $f
+    set ::wiredone($w) 1
+    return $w
+}
+proc relpath {p} {
+    global root
+    expr {[string first $root/ $p] == 0 ? [string range $p [string length $root/] end] : $p}
 }
 
 # per bench: template, run name, result directory; one queue of decks
@@ -90,6 +114,9 @@ foreach bench $benches {
         }
     }
     set runname($bench) $bench$suffix
+    # every netlist now: a missing extraction or a bad overlay stops the run
+    # before any deck starts
+    foreach {- cell} [regexp -all -inline {@NET:([A-Za-z0-9_]+)@} $tmpl($bench)] { netpath $bench $cell }
     set resdir($bench) [file join $out $runname($bench)]
     file mkdir $resdir($bench)
     # the corners asked for: the checker fails a corner that left no result

@@ -1,0 +1,3 @@
+* capacitor before any group
+cw_y y vss 1f
+*@wires inv

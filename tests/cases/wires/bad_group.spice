@@ -1,0 +1,3 @@
+* a group without a name
+*@wires
+cw_y y vss 1f

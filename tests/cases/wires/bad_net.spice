@@ -1,0 +1,3 @@
+* mid is a net of top, not of inv
+*@wires inv
+cw_m mid vss 1f

@@ -1,0 +1,3 @@
+* unknown subckt
+*@wires nosuch
+cw_y y vss 1f

@@ -1,0 +1,3 @@
+* malformed value
+*@wires inv
+cw_y y vss 2.0ff
