@@ -67,3 +67,14 @@ test pfd_fault_nodelay {
     set o [spec_fail {pfd_pulse} -results $out -fault pfd_nodelay]
     assert {[regexp {pfd_pulse .*FAIL} $o]} $o
 }
+# The sch+wire view (issue 11): the schematic with the wiring budget each cell
+# commits its layout to (cells/<cell>/wires.spice); the layout issue must meet
+# these figures, so they are measured on every landing.
+test pfd_pulse_full_wire {
+    bench pfd_pulse full -view wire
+    spec_pass {pfd_pulse} -view wire
+}
+test block_skew_full_wire {
+    bench block_skew full -view wire
+    spec_pass {skew} -view wire
+}

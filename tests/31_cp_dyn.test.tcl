@@ -101,3 +101,9 @@ test cp_fault_bleed_shrunk {
     bench cp_transfer tt_1v2_27 -fault cp_bleed_shrunk
     spec_fail {transfer} -fault cp_bleed_shrunk
 }
+test cp_timing_short_wire {
+    # the timing rows of the pump through the whole block in the sch+wire view
+    # (wiring budget, cells/*/wires.spice), short corners
+    bench cp_deadzone,cp_transfer,cp_locked short -view wire
+    spec_pass {deadzone transfer qlock iq} -view wire
+}

@@ -32,6 +32,11 @@ GDS, LEF, extracted netlist, datasheet and Verilog-A model to
 
 Every row of `spec/spec.tcl` is measured in `make check` in two views: the
 schematic and the extracted layout (R+C, `build/layout/<cell>/<cell>_pex.spice`).
+The timing rows (pfd_pulse, skew over 45 corners; deadzone, transfer, qlock,
+iq at the short set) are also measured in a third view, **sch+wire**: the
+schematic plus the wiring budget each cell's layout commits to
+(`cells/<cell>/wires.spice`, capacitors to vss on named nets, bench-only;
+`tools/wires.tcl`, `run_bench.tcl -view wire`; table in docs/layout.md).
 `pfd_pulse` and `skew` run over the full 45-corner grid in both views; the
 other rows at the short set plus 30 Monte Carlo samples (schematic) and at
 tt / ss_1v1_125 / ff_1v3_m40 (extracted).  The skew row is measured at the

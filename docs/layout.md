@@ -364,3 +364,25 @@ and a met3 trunk) and the long routes from the chains to the pump switches.
 Next: an engine option that puts each Shoji chain beside the switches it
 drives, with local (li1/met1) wiring inside gate columns, and a chain/pump
 co-design in which the edge rate at the switch gates is a pump input.
+
+## Wiring budget of the timing path (issue 11, 17 Dec 2026)
+What the compact digital layout (issue 12) commits to, per net, as
+capacitance to vss covering wire plus the drain diffusion the schematic
+leaves out.  Data: `cells/{pfd,shoji,cp,opcrab}/wires.spice`, applied by
+`tools/run_bench.tcl -view wire` (the sch+wire view, measured in make check
+for pfd_pulse, skew, deadzone, transfer, qlock and iq).
+
+| net class | nets | budget | today's engine extraction | source of the budget |
+|---|---|---|---|---|
+| series-stack node in a gate | pfd NAND stacks m, m1, m2 | 0.5 fF | 10-14 fF | shared diffusion of two abutted devices, no wire |
+| gate to neighbouring gate (PFD latches, flip-flop) | clkb sbx x xb sbq q qb | 2 fF | 10-25 fF | one li1 hop of 5-10 um (~0.15 fF/um) + contacts + ~0.5 fF drain |
+| PFD reset loop | qu qd 3 fF, qu1 qd1 qud qdd 2 fF, rstb 4 fF | 2-4 fF | qu/qd 21-25, rstb 37-41 fF | delay pairs beside their flip-flop; rstb spans both (~20 um met1) |
+| inside a Shoji chain | a1 b1 b2 | 1.5 fF | 5.9-6.9 fF | abutted inverters, li1 |
+| PFD output to chain input | up_p dn_p | 3 fF | (met2/met3 trunks) | chain beside the PFD output buffer, met1 |
+| chain output to steering switch and logic | up upb dn dnb | 3 fF | +27 / 42 / 57 / 43 fF | each chain beside the pair it drives, both outputs the same ~15 um |
+| pump logic | busy sglb ffb s1b se seb dirtyb 2 fF, la1 1 fF, dirty s1 s2 3 fF | 1-3 fF | ~11 fF coupling (busy, dt) | gates in a row in the digital section |
+| dirty timer | dt | 5 fF | ~25 fF | its 4 uA charges ~20 fF of gate: wiring a quarter of it |
+
+Figures of the committed circuit in the sch+wire view: see
+`docs/datasheet.md` (sch+wire status) and `spec/unmet.tcl` (rows listed with
+view `wire`).

@@ -178,3 +178,37 @@ the merged PEX puts the whole pu diffusion (as=97.7 um2, ps=691 um) on one
 M=2 switch while the 26 MPU fingers keep their own ad=3.4 um2 each, so pu's
 junction is counted about three times (pd likewise); worth a look in the
 extraction (`ext2spice merge conservative`).
+
+## Switch drive studies (17 Dec 2026, sixth session, issue 11) -- measured, NOT landed
+Local drivers at the steering switches were built and measured on the
+schematic (whole block, `cp_transfer` at ss_1v1_125, worst of 0.25 / 0.6 /
+0.95 V; HEAD chains, PFD and bias):
+
+| variant | transfer ss_1v1_125 %FS (0.6 V) |
+|---|---|
+| committed pump (chain outputs on the switch gates, logic on the chain outputs) | 0.875 (0.31) |
+| lvt drivers, skewed for make-before-break (PMOS pair P 1.5/N 2, NMOS pair P 4/N 0.42 L 0.3), logic on the chain outputs | 1.29 (1.11) |
+| the same drivers, logic on its own input inverters | 1.38 (0.95) |
+| symmetric lvt drivers (P 3 / N 1.5), logic on its own input inverters | 1.15 (0.66) |
+| no drivers, logic on its own input inverters only | 1.285 (0.64) |
+| no drivers, dummy MOS gates balancing cp_logic's load on up / dnb | 0.91 (0.26); tt 0.63 |
+
+What the drivers did do: with 01v8 drivers the NMOS pair's gates took ~0.8 ns
+to swing at ss_1v1_m40 (pfet_01v8 there: 13 uA/um at |Vgs| = |Vds| = 1.1 V;
+pfet_01v8_lvt L 0.35: 32 uA/um); lvt drivers crossed the NMOS pair at ~0.95
+of 1.2 V (tt), its tail pd then moved 80 mV instead of dipping to ~0.1 V, and
+a zero-error minimum pulse delivered 42.7 / 42.8 fC UP / DN (76 uA x 0.555
+ns).  What breaks the transfer row: in the dirty (long-pulse) state, with
+any change of the timing between cp_logic and the switches by one gate
+delay, a steady DN-long cycle (div 20 ns early, 0.6 V, ss_1v1_125) carries
+31.6 fC more DN charge and an UP-long cycle 16 fC less UP charge than the
+committed pump; the static currents inside the pulse are equal (XSDO 78.9 /
+78.8 uA, same vca, ibn, pd), so the difference is charge at the pulse edges
+while the dump holder is engaged (sinks S1/S2 switched by the logic).  The
+pump's transfer and dead-zone rows therefore hold only for the present
+relative timing of logic, chains and switches; see cells/shoji/README.md for
+the chain side.  Next step (issue 14's pump work, before any new drive):
+make the holder's sink switching and the steering share one timing source
+(the logic on the switch-gate nodes themselves, or the sinks steered by the
+same drive as the switches) so the dirty-state edge charge no longer depends
+on ~100 ps of logic delay.

@@ -229,3 +229,23 @@ pex netlist, `pfd_pulse` bench, tt_1v2_27 unless stated).
   acting on q directly), a reset delay with a smaller corner spread, or
   local (abutted) routing inside the engine for digital gates — the last is a
   tools/lay/engine.tcl change.
+
+## lvt redesign (17 Dec 2026, sixth session, issue 11) -- on branch `wip-pfd-lvt`, NOT landed
+All logic in lvt (nfet_01v8_lvt L 0.15, pfet_01v8_lvt L 0.35; pfet_01v8 at
+ss, 1.1 V, -40 C gives 13 uA/um at |Vgs| = |Vds| = 1.1 V against 32 for the
+lvt at L 0.35), gates about twice a first lvt sizing so the wiring budget
+adds only 10-12 % delay, and each reset delay inverter - res_high_po_0p35 6
+um (~7 kohm) - inverter: the resistor has no process corner in the kit, so
+that part of the delay does not scale with the MOS corners (pure-lvt delays
+spread 2.6x from sch ff to sch+wire ss; with the resistor 2.37x).  Same
+topology otherwise, fault `pfd_nodelay` unchanged (0.175 ns at ff: FAIL).
+Measured: pfd_pulse 0.363 (ff_1v3_m40) .. 0.783 ns (ss_1v1_125) over all 45
+corners in sch, 0.407 .. 0.861 ns in sch+wire, gain_err <= 0.88 %;
+pfd_transfer dz_gain 0.998 / 1.012 / 1.035 / 0.984 / 0.997 (tt ss ff sf fs;
+committed 1.06-1.18), freqdet ok; pfd layout DRC/LVS clean, top PASS.
+Through the block: dead zone 3.1 / 2.0 / 2.3 / 5.5 / 2.3 % (committed 6.8 %
+tt, 9.4 % fs), transfer 0.53 / 0.72 / 0.41 / 0.75 / **1.055 %FS** (fs_1v2_27
+at 0.95 V, a +0.34 uA bump where the pump's dirty flag toggles; committed
+0.38), qlock 2.0-3.1 fC.  The fs transfer failure is the pump's sensitivity
+to edge timing (cells/cp/README.md, switch drive studies), so the PFD waits
+for that fix rather than landing with a broken row.

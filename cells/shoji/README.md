@@ -166,3 +166,35 @@ stretch (minimum DN pulse at dn_p 2.27 ns at tt against 0.55 schematic).
 shoji_skew (the chains alone on 20 fF) reads 3.7 / 6.7 / 8.6 ps at
 tt / ss_1v1_125 / ff_1v3_m40 on the same chains: it is kept as a cell
 diagnostic only.
+
+## Sized against the real load (17 Dec 2026, sixth session, issue 11) -- measured, NOT landed
+Two chains (UP drives the PMOS pair, DN the NMOS pair, loads differ), each
+with the pump's logic load balanced by dummy MOS gates (cells/cp/README.md),
+`block_skew` short (skew up_r / up_f / dn_r / dn_f, ps):
+
+| chains (A1 N/P um, rest as committed) | tt | ss_1v1_125 | ff_1v3_m40 | sf_1v2_27 | fs_1v2_27 |
+|---|---|---|---|---|---|
+| committed 0.62/1.1 both, no dummies | 44.7 worst | 73.3 | 22.4 | 36.0 | 60.0 |
+| committed, with dummies | 25/-22/-25/11 | 40/-39/-32/11 | 7/-2/-25/17 | 18/-16/-35/19 | 45/-33/-12/7 |
+| UP 0.78/0.97, DN 0.52/1.2, dummies | 0.7/-0.7/-3.1/-2.8 | -1/-12/10/-7 | -6/17/-10/6 | 1/13/-20/0 | 8/-15/25/-5 |
+
+The last one brings tt to 3 ps, but its sf/fs spread on the DN chain
+(+-22 ps) shows the N-term/P-term balance no longer holds on the NMOS switch
+gate (its gate charge arrives in the top ~0.1 V of the swing).  With it,
+through the whole block: transfer 0.69 / 0.76 / 0.47 / 0.83 / 0.98 %FS
+(tt / ss / ff / sf / fs, limit 1), qlock <= 7.2 fC, but the **dead zone
+fails**: tt 9.9 %, ff 10.06 %, fs 14.1 %, ss and sf not settled (committed
+chains: 6.8 % at tt, 9.4 % worst, fs).  Re-sized by the rule for CL ~ 32 fF (DN) and ~50 fF (UP)
+(A1 1.09-1.15 / 2.2-2.3, A2 = B3 4/8 and 5/10, B1 = B2 1.5/3): skew 3-59 ps
+and transfer fs 1.11, ss 1.04 %FS (fail): stronger output stages move the
+pump's edge charge, as the fourth session found.  A chain optimiser over 10
+hard corners (lvt stages, real switch loads) did not get under 48 ps at
+ss_1v1_125 with the NMOS switch load.  So the chains cannot be trimmed on
+their own: the pump's dead zone and transfer depend on the present edge
+timing at the ~10 ps level (cells/cp/README.md, switch drive studies), and
+the committed chains stay until that dependence is removed.
+
+At ss_1v1_m40 the 01v8 chains are slow (up to 165 ps skew): pfet_01v8 gives
+13 uA/um there against 32 uA/um for pfet_01v8_lvt at L 0.35 (nfet_01v8 83,
+nfet_01v8_lvt L 0.15 133 uA/um; |Vgs| = |Vds| = 1.1 V): the cold-corner fix is
+the lvt family, once the pump no longer depends on the edge shapes.
