@@ -60,6 +60,9 @@ with an empty HOME (`.ci/run`), 17 Dec 2026: **1038-1368 s on 8 cores**
 (`taskset -c 0,1`, 90 passed).  The post-layout
 pool (dead zone, transfer, locked charge, bias, then pfd_pulse and skew over
 45 corners on the extracted netlists) is about 450 s of that on 8 cores.
+With the sch+wire tests added (issue 11, 99 tests, 257cdf4): **1422 s on 8
+cores** (one clean-clone run, 99 passed); the 2-core time of this tree is not
+yet re-measured (the wire view adds about 35 core-minutes to the 3309 s).
 
 ## Requirements
 ngspice 45 (with XSPICE code models and OSDI), Magic 8.3, Netgen 1.5,
