@@ -21,7 +21,7 @@
 * is measured in the same settled state (a steady phase error retrims the DN
 * sink over ~25 cycles, which changes the gain by the same few % at 10 ps and
 * at 1 ns; see tests/31_cp_dyn.test.tcl notes).  1 ns single-sided per cycle
-* is below the dirty-holder threshold (~1.5 ns average).
+* is below the dirty-holder threshold (~2 ns average, cells/cp/cp.spice).
 * gain(t) = (Q(+t) - Q(-t)) / (2t) (2 ps: from the ABBA sum);  dz_dev_pct = worst 100 |gain(t)/gain(1ns) - 1|
 * over t = 2, 5, 10 ps.  Also one-sided: (Q(+t) - Q0)/t and (Q0 - Q(-t))/t
 * against the same at 1 ns, Q0 linear between Q0a and Q0b (dz_onesided_pct, info).
@@ -49,6 +49,11 @@ vref ref 0 pulse(0 @VDD@ 70n 50p 50p 62.45n 125n)
 vdiv div 0 pwl(0 0 1n 0)
 vo cpout 0 0.6
 x1 vdd 0 ref div cpout nbias opcrab
+* The PFD's flip-flops are bistable in DC: at some corners and Monte Carlo
+* samples the op found UP latched (dirty then set, the calibration frozen in
+* a state it never reached): the op holds up_p/dn_p idle (.ic, released at
+* t=0), as in block_skew.
+.ic v(x1.up_p)=0 v(x1.dn_p)=0
 .control
 let tp = 125e-9
 let vh = @VDD@

@@ -15,23 +15,17 @@
 # passes today never joins it.  `make release` refuses while it holds a row.
 
 # ---- schematic
-unmet skew sch -corners full -worst 165.0 \
-    -why "measured at the pump's inputs in the whole block the chains see the pump and its logic, not the 20 fF they were sized for: UP falling edge, upb late (tt 44.7, ff_1v3_m40 22.4, ss_1v1_m40 165 ps); issue 11"
+unmet skew sch -corners {fs_1v1_125} -worst 25.1 \
+    -why "lvt chains trimmed on the pump's switch drivers (issue 11): under 20 ps at 44 of 45 corners; at fs_1v1_125 up rises early and falls late (-25 / +22 ps): the UP drivers' input is N-heavy, the DN drivers' P-heavy, so one chain sizing cannot null both at VDD/2 (cells/shoji/README.md)"
 # ---- schematic plus the wiring budget (cells/*/wires.spice; issue 11)
-unmet pfd_pulse wire -corners {ss_1v1_m40 ss_1v1_27 ss_1v1_125 ss_1v2_27 ss_1v2_125 sf_1v1_m40 sf_1v1_27 sf_1v1_125 tt_1v1_m40 tt_1v1_27} -worst 1.426 \
-    -why "the regular-Vt PFD logic slows with the budget's 2-4 fF per net at 1.1 V slow-P corners (1.01-1.43 ns; 100 % gain error at ss/sf_1v1_m40: pfet_01v8 13 uA/um there); an lvt redesign meets it (branch wip-pfd-lvt, cells/pfd/README.md) but moves the pump's fs transfer to 1.055 %FS; issue 11"
-unmet skew wire -corners full -worst 185.3 \
-    -why "the committed chains on the pump's unbalanced load plus the budget (ff_1v3_m40 27.9 best, ss_1v1_m40 185 ps); re-trimmed chains reach 3 ps at tt but break the pump's dead zone (cells/shoji/README.md); issue 11"
-unmet deadzone wire -corners {ss_1v1_125 sf_1v2_27} -worst 6.05 \
-    -why "the budget's few fF on the PFD and chain nets unsettle the lock at ss and sf (q0_drift 0.14 / -0.18 fC against 0.1): no figure there; settled corners 3.5-6.1 %; the pump's edge-timing sensitivity, cells/cp/README.md; issue 11"
-unmet transfer wire -corners {ss_1v1_125} -worst 1.174 \
-    -why "ss_1v1_125 1.17 %FS (sf 0.98, tt 0.80): the pump's dirty-state edge charge moves with the chain and switch edge timing (cells/cp/README.md, switch drive studies); issue 11"
+unmet skew wire -corners {fs_1v1_125} -worst 23.1 \
+    -why "as skew/sch: fs_1v1_125 23.1 ps on the UP chain, every other corner under 20 ps (cells/shoji/README.md)"
 # ---- extracted (R+C) layout
-unmet pfd_pulse pex -corners full -worst 3.10 \
-    -why "every PFD stage ~2x slower with the engine's wiring (tt 1.9, ss_1v1_125 3.0 ns); at ss/sf/fs 1.1 V -40 C no DN pulse inside the bench's 145 ns window (no tmin_ns); issues 11-12"
-unmet skew pex -corners full -worst 972.2 \
-    -why "chain internal nodes and the routes to the steering switches carry 20-70 fF of engine wiring (tt 172, ss_1v1_m40 972 ps); issues 11-12"
-unmet deadzone pex -corners {tt_1v2_27 ff_1v3_m40} -worst 22.33 \
-    -why "the DN steering pair barely switches inside the short reset pulse once dn carries the top's wiring: small-error gain 16-22 % high (ss ~8 % passes; 21.9-22.3 % at ff from run to run, Magic's extraction order changes); issue 11"
-unmet transfer pex -corners {tt_1v2_27 ss_1v1_125} -worst 1.88 \
-    -why "same timing path: UP/DN pulses of unequal width and charge per long pulse at the switches (tt 1.29, ss 1.88, ff 0.69 %FS); issue 11"
+unmet pfd_pulse pex -corners {ff_1v1_125 fs_1v1_125 fs_1v1_27 fs_1v1_m40 fs_1v2_125 sf_1v1_125 sf_1v1_27 sf_1v1_m40 sf_1v2_125 sf_1v2_27 sf_1v2_m40 ss_1v1_125 ss_1v1_27 ss_1v1_m40 ss_1v2_125 ss_1v2_27 ss_1v2_m40 ss_1v3_125 tt_1v1_125 tt_1v1_27 tt_1v1_m40 tt_1v2_125} -worst 1.447 \
+    -why "the lvt PFD (issue 11) meets the window in sch (0.37-0.79 ns) and sch+wire (0.44-0.89) but the engine's channel and trunk wiring still slows every stage ~1.7x: 0.67 ns ff_1v3_m40, 0.97 tt, 1.45 ss_1v1_125; passes at the 23 faster corners; issue 12 (compact digital layout)"
+unmet skew pex -corners full -worst 98.04 \
+    -why "the lvt chains and switch drivers (issue 11) bring it from 972 to 98 ps (tt 44, ff_1v3_m40 32, sf_1v1_m40 98 ps; fs_1v1_m40 not idle at the ref edge, no figure): the engine's 20-70 fF on the chain nets; issue 12"
+unmet deadzone pex -corners {tt_1v2_27 ss_1v1_125} -worst 10.53 \
+    -why "tt 10.5 % (was 22); at ss_1v1_125 the lock drifts 0.47 fC over the bench (limit 0.1): no figure; ff 2.7 % passes; the extracted PFD pulse (0.97-1.45 ns) and chain skew (44-98 ps); issue 12"
+unmet transfer pex -corners {ss_1v1_125} -worst 1.135 \
+    -why "ss_1v1_125 1.13 %FS (tt 0.46, ff 0.37 pass; was 1.29 / 1.88): the extracted timing path at the slow corner; issue 12"

@@ -107,3 +107,25 @@ test cp_timing_short_wire {
     bench cp_deadzone,cp_transfer,cp_locked short -view wire
     spec_pass {deadzone transfer qlock iq} -view wire
 }
+test cp_switch_drive {
+    # issue 11: each steering pair must switch fully inside the minimum reset
+    # pulse (zero phase error) at every short corner and at the two extremes
+    # of the drive, schematic and sch+wire: at some instant of the pulse the
+    # cpout-side switch carries >= 90 % of its pair's current (the first
+    # drive reached 26 % on the DN pair at ss_1v1_m40), and each pulse
+    # delivers at least half of I x (pulse width at up_p).  Plots:
+    # tools/plots.tcl, cells/cp/README.md.
+    set cs {tt_1v2_27 ss_1v1_125 ff_1v3_m40 sf_1v2_27 fs_1v2_27 ss_1v1_m40 ff_1v3_125}
+    bench cp_switch {*}$cs
+    bench cp_switch {*}$cs -view wire
+    foreach sfx {"" +wire} {
+        foreach c $cs {
+            set d [cpdyn_res cp_switch$sfx $c]
+            foreach s {up dn} {
+                assert {[dict get $d sw_${s}_pct] >= 90} "$c$sfx: $s pair peaks at [dict get $d sw_${s}_pct] %: $d"
+                set qmin [expr {0.5 * [dict get $d i${s}_uA] * [dict get $d tw_ns]}]
+                assert {[dict get $d q_${s}_fC] >= $qmin} "$c$sfx: $s pulse [dict get $d q_${s}_fC] fC < $qmin: $d"
+            }
+        }
+    }
+}

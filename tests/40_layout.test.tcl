@@ -122,14 +122,22 @@ foreach c {shoji pfd bias cp opcrab} {
 # ---- the whole block: area, PEX, planted faults on the real layout ----
 if {[file exists [file join $root cells opcrab opcrab.tcl]]} {
     # Fault targets from the schematics (they change): a bias strap = a net
-    # between the bias and pump instances; two nets between the chains and
-    # the pump; the pump's output device (drives cpout; else its widest).
+    # between the bias and pump instances; the two gate nets of the pump's UP
+    # steering pair (the PMOS pair on pu: driver outputs in cp_logic to the
+    # switches, the longest nets of the timing path; the chain outputs now
+    # end at the drivers beside the chains, on tracks too short for the
+    # planted met4 bridge); the pump's output device (drives cpout; else its
+    # widest).
     set top [nl::read [file join $root cells opcrab opcrab.spice]]
     set inst {}
     foreach e [dict get $top opcrab elems] { dict lappend inst [dict get $e model] {*}[dict get $e nodes] }
     proc ::shared {a b} { set o {}; foreach n $a { if {$n in $b && $n ni {vdd vss} && $n ni $o} { lappend o $n } }; return $o }
     set ::strap_top [lindex [shared [dict get $inst bias] [dict get $inst cp]] 0]
-    set ::short_top [lrange [shared [dict get $inst shoji] [dict get $inst cp]] 0 1]
+    set ::short_top {}
+    foreach d [nl::flatten [nl::read [file join $root cells cp cp.spice]] cp] {
+        if {[string match *pfet* [dict get $d model]] && [dict get $d s] eq "pu"} { lappend ::short_top xcp_[dict get $d g] }
+    }
+    set ::short_top [lrange [lsort -unique $::short_top] 0 1]
     set ::cpout_dev ""; set wmax 0
     foreach d [nl::flatten [nl::read [file join $root cells cp cp.spice]] cp] {
         if {[dict get $d d] eq "cpout" && [string match *pfet* [dict get $d model]] && ![string match xcp_* $::cpout_dev]} { set ::cpout_dev xcp_[dict get $d name] }

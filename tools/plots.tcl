@@ -38,3 +38,13 @@ foreach b {lock lock_va} {
     plot -o [file join $pd $b.svg] -title "Lock transient ($b): VCO frequency error, ref 8.000->8.040 MHz" -x "time (us)" -y "frequency error (kHz)" -xs 1e6 -ys 1e-3 -s $f 0 3 "f error" -hline "20 20 kHz"
     plot -o [file join $pd ${b}_vc.svg] -title "Lock transient ($b): control voltage" -x "time (us)" -y "V(vc) (V)" -xs 1e6 -s $f 0 1 "vc"
 }
+# switch drive: the four switch-gate voltages and currents inside one minimum
+# pulse (bench cp_switch), at the two extremes of the drive
+foreach c {ss_1v1_m40 ff_1v3_m40} {
+    set f [file join $root build run cp_switch $c switch.txt]
+    if {![file exists $f]} continue
+    plot -o [file join $pd cp_switch_gates_$c.svg] -title "Switch gates in one minimum pulse ($c)" -x "time (ns)" -y "V (V)" -xs 1e9 \
+        -s $f 0 1 "wu (XSUO, to cpout)" -s $f 0 3 "wub (XSUD)" -s $f 0 5 "wd (XSDO, to cpout)" -s $f 0 7 "wdb (XSDD)"
+    plot -o [file join $pd cp_switch_currents_$c.svg] -title "Switch currents in one minimum pulse ($c)" -x "time (ns)" -y "I (uA)" -xs 1e9 -ys 1e6 \
+        -s $f 0 9 "XSUO (UP to cpout)" -s $f 0 11 "XSUD (UP to dump)" -s $f 0 13 "XSDO (DN from cpout)" -s $f 0 15 "XSDD (DN from dump)"
+}

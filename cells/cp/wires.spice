@@ -18,3 +18,9 @@ cw_se   se   vss 2f
 cw_seb  seb  vss 2f
 * the dirty timer's node (its own current sets the time: 4 uA into ~20 fF)
 cw_dt   dt   vss 5f
+*@wires cp
+* switch gates: each driver sits at its pair; cp_logic taps the same net
+cw_wu   wu   vss 4f
+cw_wub  wub  vss 4f
+cw_wd   wd   vss 4f
+cw_wdb  wdb  vss 4f

@@ -14,6 +14,9 @@
 # tools/layout.tcl (env LAY_ROOT LAY_OUT LAY_FAULT LAY_SPICE).
 source $env(LAY_ROOT)/tools/lay/engine.tcl
 set spice [expr {[info exists env(LAY_SPICE)] && $env(LAY_SPICE) ne "" ? $env(LAY_SPICE) : "$env(LAY_ROOT)/cells/opcrab/opcrab.spice"}]
-eng::build opcrab $spice -out $env(LAY_OUT) -fault $env(LAY_FAULT) \
+# -aspect 3.1 (engine default 2.5): with the lvt PFD and the switch drivers
+# (issue 11) the 2.5 cap pushed the plan to 100 x 251 um = 0.0252 mm2 against
+# 88 x 270 um = 0.0238 mm2 at 3.1 (the area row's limit is 0.025 mm2)
+eng::build opcrab $spice -out $env(LAY_OUT) -fault $env(LAY_FAULT) -aspect 3.1 \
     -straps {iqp_up iqp_dn ism_up ism_dn isrc_up isrc_dn bias} \
     -labels {up_p dn_p up upb dn dnb}

@@ -9,6 +9,8 @@
 cw_m    m    vss 0.5f
 *@wires pfd_nand2
 cw_m    m    vss 0.5f
+*@wires pfd_nand2q
+cw_m    m    vss 0.5f
 *@wires pfd_nand2x
 cw_m    m    vss 0.5f
 *@wires pfd_nand3
@@ -30,6 +32,9 @@ cw_qu1  qu1  vss 2f
 cw_qud  qud  vss 2f
 cw_qd1  qd1  vss 2f
 cw_qdd  qdd  vss 2f
+* resistor end at the second delay inverter's gate
+cw_qur  qur  vss 2f
+cw_qdr  qdr  vss 2f
 cw_rstb rstb vss 4f
 cw_qu   qu   vss 3f
 cw_qd   qd   vss 3f

@@ -40,8 +40,10 @@ schematic plus the wiring budget each cell's layout commits to
 `pfd_pulse` and `skew` run over the full 45-corner grid in both views; the
 other rows at the short set plus 30 Monte Carlo samples (schematic) and at
 tt / ss_1v1_125 / ff_1v3_m40 (extracted).  The skew row is measured at the
-pump's inputs inside the whole block (`bench/block_skew.spice`), the pump and
-its logic being the chains' real load.
+pump's inputs inside the whole block (`bench/block_skew.spice`), the pump's
+switch drivers being the chains' real load; `bench/cp_switch.spice` checks
+that each steering pair switches fully inside the minimum pulse (sch and
+sch+wire, test `cp_switch_drive`, plots in cells/cp/README.md).
 
 A figure not yet met is on **one list**, `spec/unmet.tcl` (row, view, the
 corners where it fails, its worst figure, why).  Nothing else is skipped.

@@ -262,7 +262,7 @@ Planted faults on the real layout:
 |---|---|---|
 | bias strap opened (top: iqp_up, bias -> pump) | `open:iqp_up` on opcrab | LVS no match |
 | bias strap opened (pump: iqp_up inside cp) | `open:iqp_up` on cp | LVS no match, **and** post-layout `cp_mismatch typ -view pex` fails mism_tt (37.6 %) / icp_tt (65.0 uA), run on the faulty PEX in a scratch root |
-| two nets shorted (the first two nets between the chains and the pump: up, upb) | `short:up,upb` (via3 on both trunks + met4) | LVS no match |
+| two nets shorted (the gate nets of the pump's UP steering pair, driver to switch: xcp_wu, xcp_wub) | `short:xcp_wu,xcp_wub` (via3 on both tracks + met4) | LVS no match |
 | met1 spacing cut | `spacing` (met1 slab 0.10 um from a bulk-tie stub) | Magic and KLayout DRC |
 | guard ring removed | `ring_removed` (first matched group's ring) | guard-ring check |
 | key device mis-sized | `missize:xcp_<pump output PMOS>` (+20 % W) | LVS property error |
@@ -376,10 +376,11 @@ for pfd_pulse, skew, deadzone, transfer, qlock and iq).
 |---|---|---|---|---|
 | series-stack node in a gate | pfd NAND stacks m, m1, m2 | 0.5 fF | 10-14 fF | shared diffusion of two abutted devices, no wire |
 | gate to neighbouring gate (PFD latches, flip-flop) | clkb sbx x xb sbq q qb | 2 fF | 10-25 fF | one li1 hop of 5-10 um (~0.15 fF/um) + contacts + ~0.5 fF drain |
-| PFD reset loop | qu qd 3 fF, qu1 qd1 qud qdd 2 fF, rstb 4 fF | 2-4 fF | qu/qd 21-25, rstb 37-41 fF | delay pairs beside their flip-flop; rstb spans both (~20 um met1) |
+| PFD reset loop | qu qd 3 fF, qu1 qd1 qur qdr qud qdd 2 fF, rstb 4 fF | 2-4 fF | qu/qd 21-25, rstb 37-41 fF | delay inverter - resistor - inverter beside their flip-flop; rstb spans both (~20 um met1) |
 | inside a Shoji chain | a1 b1 b2 | 1.5 fF | 5.9-6.9 fF | abutted inverters, li1 |
 | PFD output to chain input | up_p dn_p | 3 fF | (met2/met3 trunks) | chain beside the PFD output buffer, met1 |
-| chain output to steering switch and logic | up upb dn dnb | 3 fF | +27 / 42 / 57 / 43 fF | each chain beside the pair it drives, both outputs the same ~15 um |
+| chain output to the switch drivers | up upb dn dnb | 3 fF | +27 / 42 / 57 / 43 fF (to the switches, before the drivers) | each chain beside the drivers it feeds, both outputs the same ~15 um |
+| switch gate (driver output, read by the pump logic) | wu wub wd wdb | 4 fF | (new) | each driver abutting its switch; one met1 tap to cp_logic |
 | pump logic | busy sglb ffb s1b se seb dirtyb 2 fF, la1 1 fF, dirty s1 s2 3 fF | 1-3 fF | ~11 fF coupling (busy, dt) | gates in a row in the digital section |
 | dirty timer | dt | 5 fF | ~25 fF | its 4 uA charges ~20 fF of gate: wiring a quarter of it |
 

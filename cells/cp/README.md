@@ -19,8 +19,8 @@ A_VT ~ 11 mV um) cannot switch inside the 0.5 ns reset pulse.  So:
   ~0.1 V, which is what lets the span reach 0.95 V at 1.1 V).
 * **Steering at the drains** (the paper's differential pairs, moved to the
   output): XSUO/XSUD steer the UP current to cpout or to the **dump** node,
-  XSDO/XSDD the DN current likewise; driven differentially by the Shoji
-  chains.
+  XSDO/XSDD the DN current likewise; each switch gate driven by its own
+  local lvt inverter from a Shoji chain output (see "Switch drivers").
 * **Calibration loop** (replaces Pelgrom area): in idle both currents flow
   through the dump node, so V(dump) integrates Iup - Idn.  A complementary-input
   OTA (NMOS- and PMOS-input halves summed, so it works from 0.25 to 0.95 V at
@@ -30,13 +30,17 @@ A_VT ~ 11 mV um) cannot switch inside the 0.5 ns reset pulse.  So:
   output devices at the actual output voltage*: random mismatch, channel-
   length modulation and the triode entry of MPU at the top of the span.
 * **Dump holder ("bleed" branches)**: after a long single-sided pulse
-  (`dirty`, ~2.5 ns of UP-only or DN-only time, sticky for ~2 cycles) the
+  (`dirty`, ~11 ns of UP-only or DN-only time; it then holds 3.5-5
+  reference periods, see "Dirty timer" below) the
   calibration freezes and the amplifier instead servoes dump to V(cpout)
   through a native (nvt) source follower XHU, with switched sinks XHS1/XHS2 of
   about Icp each.  Without it the idle side would drain dump to a rail and its
   tail node would dump charge into cpout at the next switch.  nvt is used
   only here, where the follower's gate must stay a small Vgs above dump at
   the top of the span.  XCGU (2 pF) keeps that servo stable.
+* **Trim reference** vtr (XMTP/XMTR) ~0.1 V below the tail diode ian, so the
+  calibrated vca, the amplifier's output, sits mid-range (see "Top of the
+  span" below).
 * **Dump capacitor** 5 pF as NMOS (to vss) + PMOS (to vdd) gate caps: one of
   the two is always inverted over 0.1..1.1 V, so C stays 4.8-5.5 pF.
 
@@ -212,3 +216,122 @@ make the holder's sink switching and the steering share one timing source
 (the logic on the switch-gate nodes themselves, or the sinks steered by the
 same drive as the switches) so the dirty-state edge charge no longer depends
 on ~100 ps of logic delay.
+
+## Dirty timer and the top of the span (17 Dec 2026, seventh session, issue 11) -- landed
+Two pump changes, found by probing the whole block with steady phase offsets
+and phase ramps (cp_transfer's own ramp, waveforms of dump, dt, vca, gu):
+
+**1. The dirty flag must outlast one reference period.**  dt leaked ~6 mV/ns
+(XLCL w 1.68): dirty held only ~100 ns after the last single-sided time.  In
+a ramp, once the phase error fell under ~30 ns, dirty cleared during every
+off-time, the calibration (`se`) ran for a few ns on a dump node the holder
+had just left 10-100 mV away from cpout, and vca walked 50 mV over six cycles:
+at 0.25 V a kink of -32 fC in one cycle and a -33..-5 fC tail (transfer
+0.65-0.73 %FS at tt and ss_1v1_125).  XLCL w 0.42: the hold is now 430-660 ns
+(3.5-5 periods, short corners; dt never drops below 1.0 V between long
+pulses) and the ramp is smooth (cycle-to-cycle charge steps 397-398 fC at ss,
+387-388 fC at tt, before 370-410).  The average single-sided time per cycle
+that sets dirty grows 4x with the smaller leak (estimated ~2 ns from the
+charge and leak currents); the dead-zone bench's +-1 ns points alternate in
+sign and do not set it (dz results below are settled).  This is also what the sixth session's "switch drive studies"
+and the lvt PFD's fs failure (1.055 %FS) ran into: a steady -20 ns cycle at
+0.6 V has a 105 ns off-time, about the old hold, so any timing change moved
+where dirty toggled.
+
+**2. Trim reference below ian.**  At ss_1v1_125 and 0.95 V out the
+calibrated long-pulse currents were Idn 59.7 / Iup 58.9 uA (1.3 %): the
+amplifier's systematic offset (dump 3.1 mV below cpout in DC) times MPU's
+triode gds there (vdd - pu = 0.11 V).  The offset came from oa = vca = 0.88
+V at that corner (the trim needs x = 0.66): all three output-mirror Vds
+errors push the same way.  With vtr the trim pair balances ~0.1 V lower, oa
+sits at 0.55-0.69 V over the corners and the offset is -1.2 mV there (DC op:
+tt 0.6 V +0.5, ff_1v3_m40 0.25 V +2.5, ss_1v1_125 0.25 V +1.5 mV, where the
+output devices are saturated and the offset costs little).
+
+| whole block, schematic, short corners | transfer %FS (worst V) | dead zone % |
+|---|---|---|
+| before (first PFD, XLCL 1.68) | 0.38-0.875 (ss 0.95 V) | 6.8-9.4 |
+| dirty timer only (first PFD) | 0.26-0.86 (ss 0.95 V) | 6.2-9.55 |
+| dirty timer + lvt PFD (cells/pfd) | 0.11-0.87 (ss 0.95 V) | 1.2-6.0 |
+| + trim reference vtr | 0.12-0.54 (ss 0.95 V) | 1.2-5.3 |
+| + switch drivers and lvt chains (landed, below; cells/shoji) | 0.10-0.65 (ss 0.95 V); sch+wire 0.10-0.50 | 1.2-4.4; sch+wire 1.0-4.3 |
+
+Locked charge with all of it: <= 2.0 fC at the short corners (sch+wire
+1.7), Monte Carlo (30 samples, tt_mm) worst 5.3 fC, means 0.15 / 0.76 /
+-0.89 fC and sd 1.2-1.6 fC at 0.6 / 0.25 / 0.95 V (before: 4.0 +- 3.3).
+The benches now hold the PFD idle in their operating point (`.ic` on
+up_p/dn_p, as block_skew did): with the longer dirty hold, Monte Carlo
+samples whose DC solution had UP latched started with dirty set and the
+calibration frozen for ~600 ns, and 4 of 30 were not settled in the MC
+window (up to 107 fC).
+
+Tried at ss_1v1_125, 0.95 V, +-20 ns steady offsets (dump sits 20-40 mV
+below cpout in the dirty state, dips 40-70 mV when the sinks turn on; edge
+charge -5..-9 fC per long cycle), not landed: follower m 600 and XHUS w 48
+(dump +12 mV, charge unchanged); sinks tracking Idn through a copy of the DN
+diode (unchanged); follower m 1200 (+7 mV); a dirty-gated PMOS copy source
+carrying 75 % of the follower current (gu 0.95 V, charge unchanged);
+keep-alive steering of the sinks to vdd (dip 0.86 -> 0.89 V, +-2 fC); the
+amplifier's PMOS mirrors at L 8 (offset 2.1 mV, transfer 0.77 %FS, but the
+dead-zone lock at ss no longer settled); local lvt switch drivers with the
+logic on the switch gates (dead zone 0.7-7.45 %, transfer ss 1.35 %FS: a
+-9 fC/cycle offset while dirty is held near zero phase).  The holder's
+accuracy at the top of the span is set by its follower's headroom (gu ~1.0 V
+against an amplifier output that tops out ~0.1 V under vdd) and by the
+sinks' tail nodes recharging from dump; with vtr it no longer dominates the
+transfer row.
+
+
+## Switch drivers (17 Dec 2026, seventh session, issue 11) -- landed
+Each steering switch gate is driven by its own lvt inverter (XWU/XWB/XWD/XWE,
+in cp_logic beside the pump's logic), fed by the complementary chain output,
+and cp_logic reads the switch gates themselves:
+* **The chains see four equal, linear loads** (1.8-1.9 um2 of gate each)
+  instead of the switch gates (the NMOS pair's gate charge arrives in the
+  top ~0.1 V of the swing, which spread the chain skew over sf/fs) plus
+  cp_logic's unequal gate loads.
+* **Make-before-break by design.**  The NMOS pair conducts only with its
+  gate above pd + Vth (0.9-1.0 V at 1.1 V), so its drivers rise fast (P 5)
+  and fall slowly (N 0.84): wd/wdb cross high and pd stays up through the
+  transfer.  The PMOS pair conducts with its gate in the bottom half, so its
+  drivers fall fast (N 5) and rise slowly (P 3): wu/wub cross low.
+* **One timing source.**  The holder's sinks S1/S2 and the busy/single-sided
+  detection switch from the same nodes as the steering, not ~2 gate delays
+  off the chain outputs.
+
+Minimum pulse at zero phase error (bench `cp_switch`, whole block, cpout
+0.6 V; test `cp_switch_drive` asks for a peak of >= 90 % of the pair current
+on the cpout side and at least half of I x pulse width, sch and sch+wire):
+
+| corner | view | pulse at up_p ns | UP: peak %, charge fC | DN: peak %, charge fC |
+|---|---|---|---|---|
+| tt_1v2_27 | sch | 0.54 | 113, 45.2 | 201, 44.8 |
+| ss_1v1_125 | sch | 0.79 | 107, 66.2 | 200, 66.1 |
+| ff_1v3_m40 | sch | 0.38 | 116, 30.5 | 155, 30.0 |
+| sf_1v2_27 | sch | 0.56 | 128, 46.4 | 164, 45.8 |
+| fs_1v2_27 | sch | 0.55 | 103, 46.0 | 233, 46.4 |
+| ss_1v1_m40 | sch | 0.70 | 133, 53.4 | 247, 53.2 |
+| ff_1v3_125 | sch | 0.48 | 102, 40.9 | 128, 42.0 |
+| tt_1v2_27 | sch+wire | 0.61 | 111, 50.9 | 186, 50.3 |
+| ss_1v1_125 | sch+wire | 0.90 | 106, 74.6 | 184, 74.1 |
+| ff_1v3_m40 | sch+wire | 0.43 | 114, 34.3 | 149, 33.7 |
+| sf_1v2_27 | sch+wire | 0.64 | 124, 52.6 | 154, 51.7 |
+| fs_1v2_27 | sch+wire | 0.62 | 105, 51.7 | 214, 51.7 |
+| ss_1v1_m40 | sch+wire | 0.81 | 128, 61.8 | 214, 61.0 |
+| ff_1v3_125 | sch+wire | 0.54 | 102, 45.4 | 131, 46.6 |
+
+Peaks above 100 % are the tail node pd (pu) recharging at turn-on.  UP and
+DN now deliver the same charge within 1 fC in every minimum pulse.
+
+Before the drivers, at ss_1v1_m40 the 01v8 chain lifted dn only to 0.81 V
+inside the minimum pulse: the DN pair peaked at 26 % and delivered 5 fC
+against the UP pair's 58 fC (the lock then sits at a phase offset where the
+DN pulse is long enough).
+
+Gate voltages and switch currents in one minimum pulse (tools/plots.tcl
+from cp_switch's switch.txt):
+
+![gates ss_1v1_m40](../../docs/img/cp_switch_gates_ss_1v1_m40.png)
+![currents ss_1v1_m40](../../docs/img/cp_switch_currents_ss_1v1_m40.png)
+![gates ff_1v3_m40](../../docs/img/cp_switch_gates_ff_1v3_m40.png)
+![currents ff_1v3_m40](../../docs/img/cp_switch_currents_ff_1v3_m40.png)

@@ -1,27 +1,61 @@
-# pfd — tri-state phase-frequency detector (issue 3)
+# pfd — tri-state phase-frequency detector (issues 3, 11)
 
 `.subckt pfd vdd vss ref div up dn` — ref rising sets UP, div rising sets DN,
 both high resets both after a deliberate delay, so at zero phase error UP and
 DN both give a minimum pulse of about 0.5 ns (paper Sec. III.b, no dead zone).
 
-**State (2026-12-16 13:30): the committed schematic is the original design
-below (unchanged); its post-layout pfd_pulse still fails.**  An RC-delay
-redesign was built, passed every PFD bench in schematic and became
-functional post-layout, but made the pump's dead-zone row fail (next section),
-so it was reverted; it is in the history (commit 6c2a1ff, and the variants
-below).  The layout engine change of the same session (docs/layout.md) is
-kept.
-With it, this schematic post-layout (ext, PEX now at cthresh 0 / rthresh 0
-since e484115): tmin 1.25 / 1.93 / 2.98 ns ff/tt/ss, gain error 3 / 101 /
-115 % (malfunction as before), area 1 159 um2.
+## Design of record: all-lvt logic, inverter - resistor - inverter delay (issue 11)
+Same topology as the first design (below): two resettable rising-edge D=1
+flip-flops (static NAND latches; the NAND3 `xsq` takes `rstb`, so the reset
+clears `q` in two gate delays), a shared reset NAND `xrst` on the delayed
+outputs, output inverter + buffer.  What changed, and why:
 
-**Update (2026-12-16 18:30): still the original schematic.**  A second RC
-redesign (next section, commit 4b4ae2b, reverted in 6d37678) met pfd_pulse
-in both views (schematic 0.33-0.55 ns, post-layout 0.61-0.99 ns, gain
-error <= 1.3 %) but its short schematic pulse made the pump's dead-zone row
-fail (19-21 % at ss and fs).  The two requirements pull the pulse in
-opposite directions while the engine's wiring doubles every loop stage; see
-"Why the windows do not meet".
+- **All logic lvt** (nfet_01v8_lvt L 0.15, pfet_01v8_lvt L 0.35).  pfet_01v8
+  gives 13 uA/um at ss, 1.1 V, -40 C (|Vgs| = |Vds| = 1.1 V) against 32 for
+  pfet_01v8_lvt at L 0.35 (nfet_01v8 83, nfet_01v8_lvt L 0.15 133): the
+  01v8 logic had 17 % UP/DN gain error at ss_1v1_m40 in schematic and none of
+  the wiring budget's margin (pulse 1.01-1.43 ns at ten 1.1 V slow-P corners
+  with 2-4 fF per net).
+- **Logic gates 0.6x of a first all-lvt sizing** (which had been made about
+  twice a minimal lvt sizing so the wiring budget would add only 10-13 %:
+  it doubled the cell, 1159 -> 2345 um2, and the block's area row went to
+  0.0260 mm2).  Now the wiring budget (`wires.spice`: 0.5 fF stack nodes, 2
+  fF gate-to-gate, 3-4 fF reset loop) adds 16-18 % to the pulse, inside the
+  window.  The q NAND has its own cell `pfd_nand2q` (P 2 / N 6, only its
+  fall is in the loop); the reset NAND `pfd_nand2x` keeps P 8 / N 10 (one
+  instance): its strong pull-up holds rstb stiff against the kick of the
+  gates it drives when one flip-flop switches just before the other (P 3.36
+  gave dz_gain 1.05 at ss and 1.045 at fs; scaled to P 4.8 with the rest,
+  1.052 at ss; at P 8, 1.02).
+- **Reset delay per side: inverter - res_high_po_0p35 l=6 (~7 kohm) -
+  inverter** (`xru`/`xrd`).  The resistor has no process corner in the kit,
+  so that part of the delay does not scale with the MOS corners: pure-lvt
+  delays spread 2.6x from sch ff to sch+wire ss, with the resistor 2.3x,
+  inside the 0.3-1.0 ns window (3.3x).  The second inverter (`pfd_dly`, P
+  5.04 / N 2.52) is most of the C the resistor charges, so the 2 fF budget on
+  qur/qdr changes the RC little.
+
+### Measured (schematic and sch+wire; make check)
+| | sch | sch+wire |
+|---|---|---|
+| pfd_pulse tmin, 45 corners | 0.369 (ff_1v3_m40) .. 0.785 ns (ss_1v1_125) | 0.436 .. 0.890 ns |
+| gain_err (bench, 2 ns max step) | <= 0.82 % | <= 1.28 % |
+
+gain_err above 1 % at cold corners is the bench's time step (the 2x-sized
+version's worst decks rerun at a 10 ps maximum step gave 0.012 / 0.006 %).
+pfd_transfer dz_gain 1.007 / 1.022 / 0.967 / 1.018 / 1.015 (tt ss ff sf fs;
+first design 1.06-1.18), pfd_mono 1, freqdet ok at all five.  Fault
+`pfd_nodelay` (reset NAND on qu qd): tmin 0.172 ns at ff_1v3_m40, 0.26-0.28
+ns at tt/sf/fs: the row FAILS as it must.
+Through the whole block (with the pump's changes of the same session,
+cells/cp/README.md): see the tables there.  On the branch of the sixth
+session the 2x version had moved fs_1v2_27 transfer to 1.055 %FS: that was
+the pump's dirty flag clearing between long pulses (hold ~100 ns < one
+period), not the PFD.
+Layout: DRC (Magic, KLayout) 0, LVS unique match, 2050 um2 (first design
+1159 um2, the 2x version 2345 um2).
+
+## Earlier designs (history)
 
 ## Second RC redesign (2026-12-16 17:00-18:30, commit 4b4ae2b, reverted)
 Candidate that meets pfd_pulse in both views; reverted because the pump's
@@ -138,7 +172,7 @@ straps, li1 local wiring) for the post-layout side.
 both high resets both after a deliberate delay, so at zero phase error UP and
 DN both give a minimum pulse of about 0.5 ns (paper Sec. III.b, no dead zone).
 
-## Topology (76 transistors)
+## First design (issue 3, 01v8 logic): topology (76 transistors)
 - Two resettable rising-edge D=1 flip-flops (`pfd_dff`), static NAND latches:
   master `x` set while clk is low, cleared by `rstb`; slave `q` set by clk·x
   (NAND3 `xsq`, which also takes `rstb` so reset clears `q` in 2 gate delays).
@@ -149,7 +183,7 @@ DN both give a minimum pulse of about 0.5 ns (paper Sec. III.b, no dead zone).
   pull-down (N 2.52 stacked, P 0.84), `qb` NAND strong pull-up (P 1.26, N 0.42),
   NAND3 strong pull-up (P 1.68, N 0.84); latch gates off the loop at 0.42.
 
-## Device family
+## First design: device family
 Logic: nfet/pfet_01v8, L = 0.15. Reset-delay inverters: 01v8_lvt, W 0.42, L 0.35.
 Measured while choosing (FO1 inverter chain, same W, ps per stage):
 
@@ -169,7 +203,7 @@ Measured while choosing (FO1 inverter chain, same W, ps per stage):
   the pulse stayed above 0.3 ns, so the dead-zone fault could not be caught.
   With 01v8 logic the bare loop is 0.09–0.28 ns.
 
-## Measured (schematic, outputs loaded 20 fF), `make check T='*pfd_*'`
+## First design: measured (schematic, outputs loaded 20 fF)
 | corner | tmin ns (pfd_pulse) | tmax ns | skew (shoji) ps | lin_err ps | dz_gain | freqdet |
 |---|---|---|---|---|---|---|
 | tt_1v2_27  | 0.548 | 0.548 | 3.7 | 21 | 1.13 | ok |
@@ -192,7 +226,7 @@ or a longer lvt delay with a slower-corner check).
 `pfd_nodelay` (cells/pfd/faults.tcl): reset NAND fed from `qu qd` instead of the
 delayed `qud qdd`. Also used by the charge-pump dead-zone check.
 
-## Open issue: post-layout (build/layout/pfd/pfd_pex.spice) — not fixed
+## First design: post-layout (build/layout/pfd/pfd_pex.spice)
 Helper investigation (no cell change committed; figures from ngspice on the
 pex netlist, `pfd_pulse` bench, tt_1v2_27 unless stated).
 - This schematic, post-layout: tmin 1.5 ns tt, 3.55 ns ss_1v1_125 (gain_err
@@ -229,23 +263,3 @@ pex netlist, `pfd_pulse` bench, tt_1v2_27 unless stated).
   acting on q directly), a reset delay with a smaller corner spread, or
   local (abutted) routing inside the engine for digital gates — the last is a
   tools/lay/engine.tcl change.
-
-## lvt redesign (17 Dec 2026, sixth session, issue 11) -- on branch `wip-pfd-lvt`, NOT landed
-All logic in lvt (nfet_01v8_lvt L 0.15, pfet_01v8_lvt L 0.35; pfet_01v8 at
-ss, 1.1 V, -40 C gives 13 uA/um at |Vgs| = |Vds| = 1.1 V against 32 for the
-lvt at L 0.35), gates about twice a first lvt sizing so the wiring budget
-adds only 10-12 % delay, and each reset delay inverter - res_high_po_0p35 6
-um (~7 kohm) - inverter: the resistor has no process corner in the kit, so
-that part of the delay does not scale with the MOS corners (pure-lvt delays
-spread 2.6x from sch ff to sch+wire ss; with the resistor 2.37x).  Same
-topology otherwise, fault `pfd_nodelay` unchanged (0.175 ns at ff: FAIL).
-Measured: pfd_pulse 0.363 (ff_1v3_m40) .. 0.783 ns (ss_1v1_125) over all 45
-corners in sch, 0.407 .. 0.861 ns in sch+wire, gain_err <= 0.88 %;
-pfd_transfer dz_gain 0.998 / 1.012 / 1.035 / 0.984 / 0.997 (tt ss ff sf fs;
-committed 1.06-1.18), freqdet ok; pfd layout DRC/LVS clean, top PASS.
-Through the block: dead zone 3.1 / 2.0 / 2.3 / 5.5 / 2.3 % (committed 6.8 %
-tt, 9.4 % fs), transfer 0.53 / 0.72 / 0.41 / 0.75 / **1.055 %FS** (fs_1v2_27
-at 0.95 V, a +0.34 uA bump where the pump's dirty flag toggles; committed
-0.38), qlock 2.0-3.1 fC.  The fs transfer failure is the pump's sensitivity
-to edge timing (cells/cp/README.md, switch drive studies), so the PFD waits
-for that fix rather than landing with a broken row.

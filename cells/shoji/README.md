@@ -1,10 +1,49 @@
-# shoji — delay-balanced complementary clock (issue 3)
+# shoji — delay-balanced complementary clock (issues 3, 11)
 
 `.subckt shoji vdd vss in out outb`: in -> 2 inverters -> out, in -> 3
-inverters -> outb (Shoji, JSSC 1986), to drive the pump's differential input
-pairs from the single-ended PFD outputs (paper Sec. III.c).
+inverters -> outb (Shoji, JSSC 1986), to drive the pump's steering switches
+from the single-ended PFD outputs (paper Sec. III.c).
 
-## Sizes (nfet/pfet_01v8, L = 0.15, W in um, N / P)
+## Design of record (17 Dec 2026, seventh session, issue 11)
+What the chains drive changed with the pump (cells/cp/README.md, "Switch
+drivers"): each output now drives one lvt inverter of the pump (~1.85 um2
+of gate; up/upb: P 3 L 0.35 + N 5 L 0.15, dn/dnb: P 5 + N 0.84), so the two
+outputs of a chain carry equal, linear loads and one sizing serves both
+instances.
+
+| stage (W um, N L 0.15 / P L 0.35, lvt) | 2-chain (out) | 3-chain (outb) |
+|---|---|---|
+| 1 | 0.88 / 2.31 | 1.52 / 3.73 |
+| 2 | 3.13 / 8.11 | 3.22 / 7.99 |
+| 3 | — | 3.96 / 5.49 |
+
+- **lvt family**: pfet_01v8 gives 13 uA/um at ss, 1.1 V, -40 C against 32
+  for pfet_01v8_lvt at L 0.35; the 01v8 chains had 128-165 ps of skew there.
+- **Both output stages strong** against the load, so the budget's 3 fF per
+  output and 1.5 fF per internal node move both paths alike (sch+wire
+  within ~5 ps of sch; with a weak B3 the wiring moved the skew 10-20 ps).
+- N-terms and P-terms matched per edge as a first cut (rule below), then
+  the ten widths trimmed by a minimax Gauss-Newton on `block_skew` over the
+  hard corners in both views (a helper's script, not kept in the tree).
+
+Measured (`block_skew`, whole block, 45 corners; make check):
+
+| view | worst | corners over 20 ps | over 14 ps |
+|---|---|---|---|
+| sch | 26.0 ps at fs_1v1_125 (up_r -26.0, up_f +21.9) | 1 | 8 |
+| sch+wire | 23.5 ps at fs_1v1_125 (-23.5 / +23.0) | 1 | 7 |
+
+tt_1v2_27 7.6 ps (sch) / 5.8 (wire); ss_1v1_m40 11.7 / 12.3; ff_1v3_m40 4.2
+/ 4.5.  What limits it: the UP drivers' input is mostly NMOS gate (N 5 at L
+0.15 for a fast fall), the DN drivers' mostly PMOS gate (P 5 at L 0.35 for
+a fast rise), so the charge to VDD/2 differs between rising and falling
+outputs in opposite directions for the two chains: 8-16 ps per edge pair
+that one chain sizing can only split.  Next: give the DN drivers a long-L
+NMOS (weak pull-down with the gate area of the P) so that both driver
+inputs are balanced, or size the UP and DN chains apart, and re-trim with
+fs_1v1_125, fs_1v2_125, tt_1v1_125 and ff_1v1_125 in the hard set.
+
+## First design (issue 3): sizes (nfet/pfet_01v8, L = 0.15, W in um, N / P)
 | stage | 2-chain (out) | 3-chain (outb) |
 |---|---|---|
 | 1 | 0.62 / 1.1 | 1.0 / 2.0 |
