@@ -18,8 +18,9 @@
 * config.tcl): extracted, its full-swing nets (busy, dt) had coupled ~11 fF
 * each into the trim node vca when routed among the analog devices (DN
 * current -3 % for ~80 ns after each long-pulse edge, post-layout mismatch
-* 4 %).  Ports: supplies, the drive pair, the timing node dt (its leak stays
-* with the analog bias), and the control outputs.
+* 4 %).  Ports: supplies, the chain outputs cu cub cd cdb (the pump's up upb
+* dn dnb), the switch gates wu wub wd wdb that its drivers drive, the timing
+* node dt (its leak stays with the analog bias), and the control outputs.
 .subckt cp_logic vdd vss cu cub cd cdb wu wub wd wdb dt dirty dirtyb s1 s2 se seb
 * ---- local switch drivers (issue 11).  Each chain output drives one lvt
 * inverter whose output is a switch gate, so the chains see four equal,
@@ -41,7 +42,6 @@ XWD2 wd  cdb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 m=1
 XWE1 wdb cd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=1
 XWE2 wdb cd  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 m=1
 * the logic below reads the switch gates: up = wub, upb = wu, dn = wd, dnb = wdb
-
 * busy = up | dn
 XLN1 busy wu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
 XLN2 busy wdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1

@@ -63,8 +63,13 @@ with an empty HOME (`.ci/run`), 17 Dec 2026: **1038-1368 s on 8 cores**
 pool (dead zone, transfer, locked charge, bias, then pfd_pulse and skew over
 45 corners on the extracted netlists) is about 450 s of that on 8 cores.
 With the sch+wire tests added (issue 11, 99 tests, 257cdf4): **1422 s on 8
-cores** (one clean-clone run, 99 passed); the 2-core time of this tree is not
-yet re-measured (the wire view adds about 35 core-minutes to the 3309 s).
+cores** (one clean-clone run, 99 passed).  After the timing-path redesign
+(issue 11, 100 tests, 0fe0e0c): **2744 s on 8 cores** (one clean-clone run,
+100 passed); the post-layout pool grew to ~900 s (the extracted block now
+settles, so fewer decks end early).  The 2-core time of this tree is not
+re-measured: at the last measured 2-core/8-core ratio (3309 / 1368 s) it
+would be about 110 min, too close to CI's 120 min; measuring it and cutting
+the post-layout pool is the next thing to do.
 
 ## Requirements
 ngspice 45 (with XSPICE code models and OSDI), Magic 8.3, Netgen 1.5,
