@@ -49,10 +49,7 @@ vref ref 0 pulse(0 @VDD@ 70n 50p 50p 62.45n 125n)
 vdiv div 0 pwl(0 0 1n 0)
 vo cpout 0 0.6
 x1 vdd 0 ref div cpout nbias opcrab
-* The PFD's flip-flops are bistable in DC: at some corners and Monte Carlo
-* samples the op found UP latched (dirty then set, the calibration frozen in
-* a state it never reached): the op holds up_p/dn_p idle (.ic, released at
-* t=0), as in block_skew.
+* PFD held idle in the op (.ic, released at t=0): why in bench/cp_locked.spice
 .ic v(x1.up_p)=0 v(x1.dn_p)=0
 .control
 let tp = 125e-9

@@ -134,17 +134,15 @@ if {[file exists [file join $root cells opcrab opcrab.tcl]]} {
     proc ::shared {a b} { set o {}; foreach n $a { if {$n in $b && $n ni {vdd vss} && $n ni $o} { lappend o $n } }; return $o }
     set ::strap_top [lindex [shared [dict get $inst bias] [dict get $inst cp]] 0]
     set ::short_top {}
-    foreach d [nl::flatten [nl::read [file join $root cells cp cp.spice]] cp] {
-        if {[string match *pfet* [dict get $d model]] && [dict get $d s] eq "pu"} { lappend ::short_top xcp_[dict get $d g] }
-    }
-    set ::short_top [lrange [lsort -unique $::short_top] 0 1]
     set ::cpout_dev ""; set wmax 0
     foreach d [nl::flatten [nl::read [file join $root cells cp cp.spice]] cp] {
+        if {[string match *pfet* [dict get $d model]] && [dict get $d s] eq "pu"} { lappend ::short_top xcp_[dict get $d g] }
         if {[dict get $d d] eq "cpout" && [string match *pfet* [dict get $d model]] && ![string match xcp_* $::cpout_dev]} { set ::cpout_dev xcp_[dict get $d name] }
         set tw [expr {[dict get $d w]*[dict get $d m]}]
         if {$::cpout_dev eq "" || (![string match xcp_* $::cpout_dev] && $tw > $wmax)} { set wmax $tw; set ::cpout_dev [dict get $d name] }
     }
     if {![string match xcp_* $::cpout_dev]} { set ::cpout_dev xcp_$::cpout_dev }
+    set ::short_top [lrange [lsort -unique $::short_top] 0 1]
     layjob layout_opcrab_fault_bias_strap opcrab+open opcrab -fault open:$::strap_top -steps gen,lvs
     layjob layout_opcrab_fault_short opcrab+short opcrab -fault short:[join $::short_top ,] -steps gen,lvs
     layjob layout_opcrab_fault_spacing opcrab+spacing opcrab -fault spacing -steps gen,drc,klayout

@@ -19,9 +19,10 @@
 * each into the trim node vca when routed among the analog devices (DN
 * current -3 % for ~80 ns after each long-pulse edge, post-layout mismatch
 * 4 %).  Ports: supplies, the chain outputs cu cub cd cdb (the pump's up upb
-* dn dnb), the switch gates wu wub wd wdb that its drivers drive, the timing
-* node dt (its leak stays with the analog bias), and the control outputs.
-.subckt cp_logic vdd vss cu cub cd cdb wu wub wd wdb dt dirty dirtyb s1 s2 se seb
+* dn dnb), the switch gates its drivers drive (cp's wu wub wd wdb, named
+* here by the logic level each carries: upb up dn dnb), the timing node dt
+* (its leak stays with the analog bias), and the control outputs.
+.subckt cp_logic vdd vss cu cub cd cdb upb up dn dnb dt dirty dirtyb s1 s2 se seb
 * ---- local switch drivers (issue 11).  Each chain output drives one lvt
 * inverter whose output is a switch gate, so the chains see four equal,
 * linear loads (1.8-1.9 um2 of gate each) and cp_logic reads the switch
@@ -33,73 +34,69 @@
 * and rise slowly (P 3): wu/wub cross low.  Without them, at ss_1v1_m40 the
 * 01v8 chain lifted dn to 0.81 V inside the minimum pulse: the DN pair
 * delivered 5 fC of a 0.8 ns pulse (UP 58 fC).
-XWU1 wu  cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=1
-XWU2 wu  cu  vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1
-XWB1 wub cub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=1
-XWB2 wub cub vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1
-XWD1 wd  cdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=1
-XWD2 wd  cdb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 m=1
-XWE1 wdb cd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=1
-XWE2 wdb cd  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 m=1
-* the logic below reads the switch gates: up = wub, upb = wu, dn = wd, dnb = wdb
+XWU1 upb cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=1
+XWU2 upb cu  vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1
+XWB1 up  cub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=1
+XWB2 up  cub vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1
+XWD1 dn  cdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=1
+XWD2 dn  cdb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 m=1
+XWE1 dnb cd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=1
+XWE2 dnb cd  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 m=1
+* the logic below reads up upb dn dnb: the switch gates, not the chain outputs
 * busy = up | dn
-XLN1 busy wu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
-XLN2 busy wdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
-XLN3 busy wu ln vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLN4 ln wdb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLN1 busy upb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
+XLN2 busy dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
+XLN3 busy upb ln  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLN4 ln   dnb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
 * sglb = NOT(up.dnb + dn.upb)  (AOI22: low while exactly one side is on)
-XLA1 la1 wub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLA2 la1 wdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLA3 sglb wd la1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLA4 sglb wu la1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLA5 sglb wub la2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLA6 la2 wdb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLA7 sglb wd la3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLA8 la3 wu vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-* dirty: a weak long-L PMOS charges node dt (~4 uA) while single-sided (sglb
-* low); a leak (a mirror of the DN diode, XLCL) discharges it.  dirty (dt
-* above the inverter threshold) follows ~11 ns of single-sided pulse and then
-* holds for 430-660 ns (3.5-5 reference periods, short corners), so that it
-* stays set through every off-time of a cycle; single-sided time of less than
-* ~2 ns per cycle on average (lock, dead-zone region) never sets it.  While
-* dirty the holder is on and the calibration is frozen.  The hold must exceed
-* one period: at a 4x larger leak it was ~100 ns, dirty then cleared between
-* long pulses of under ~30 ns phase error, the calibration ran for a few ns
-* on a dump node the holder had just left, and vca walked 50 mV over 6
-* cycles (transfer 0.65-0.73 %FS at 0.25 V, tt and ss_1v1_125; 0.19-0.34 now).
-* Sized 4x (current, cap) over the first cut: extraction adds ~25 fF
+XLA1 la1  up  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLA2 la1  dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLA3 sglb dn  la1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLA4 sglb upb la1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLA5 sglb up  la2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLA6 la2  dnb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLA7 sglb dn  la3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLA8 la3  upb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+* dirty: a weak long-L PMOS charges node dt (~4 uA into ~20 fF) while single-
+* sided (sglb low); a ~50 nA leak (a mirror of the DN diode) discharges it.
+* dirty (dt above the inverter threshold) follows about 2.5 ns of single-sided
+* pulse and then holds for ~2 cycles; single-sided time of less than ~1.5 ns
+* per cycle on average (lock, dead-zone region) never sets it.  While dirty
+* the holder is on and the calibration is frozen; being sticky, it does not
+* toggle at phase errors near the threshold.
+* Sized 4x (current, cap and leak) over the first cut: extraction adds ~25 fF
 * of wiring to dt, which had made dirty 13 ns late post-layout (24 vs 11.5 ns
 * into a long pulse), so its transition -- which kicks vca and ibn -- fell into
 * the measured part of the pulse.
-XLC1 dt sglb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 m=1
-XLCC vss dt vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1
+XLC1 dt   sglb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 m=1
+XLCC vss  dt  vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1
 XLD1 dirtyb dt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
 XLD2 dirtyb dt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
 XLD3 dirty dirtyb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
 XLD4 dirty dirtyb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
 * s2 = dirty . dn . upb (NAND3 + inverter): sink S2 during DN-only
-XLF1 ffb dirty vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLF2 ffb wd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLF3 ffb wu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLF4 ffb dirty lf4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
-XLF5 lf4 wd lf5 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
-XLF6 lf5 wu vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
-XLF7 s2 ffb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 m=1
-XLF8 s2 ffb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF1 ffb  dirty vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF2 ffb  dn    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF3 ffb  upb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF4 ffb  dirty lf4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF5 lf4  dn    lf5 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF6 lf5  upb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLF7 s2   ffb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 m=1
+XLF8 s2   ffb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
 * s1 = dirty . upb (NAND2 + inverter): sink S1 while dirty and UP is off
-XLG1 s1b dirty vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLG2 s1b wu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLG3 s1b dirty lg3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
-XLG4 lg3 wu vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
-XLG5 s1 s1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 m=1
-XLG6 s1 s1b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLG1 s1b  dirty vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLG2 s1b  upb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLG3 s1b  dirty lg3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLG4 lg3  upb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
+XLG5 s1   s1b   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 m=1
+XLG6 s1   s1b   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 m=1
 * se = NOR(busy, dirty): the amplifier drives vca only when idle and clean
-XLE1 le1 busy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLE2 se dirty le1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLE3 se busy vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLE4 se dirty vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
-XLE5 seb se vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
-XLE6 seb se vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLE1 le1  busy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLE2 se   dirty le1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLE3 se   busy vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLE4 se   dirty vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
+XLE5 seb  se  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XLE6 seb  se  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1
 .ends cp_logic
 
 .subckt cp vdd vss up upb dn dnb cpout ibp ibn ian iap
