@@ -6,12 +6,13 @@
 #   make datasheet  docs/datasheet.md from a complete `make check` result set
 #   make release    deliverable views to build/release/; refused while spec/unmet.tcl holds a row
 #   make layout     every cell: GDS, LEF, DRC, LVS, extraction (mk/layout.mk)
+#   make profile    CPU seconds of the last make check: tests, deck runs, largest decks
 # `make`, `make signoff` and `make check` exit non-zero when a row fails that
 # is not on spec/unmet.tcl.
 TCLSH ?= tclsh
 T ?= *
 
-.PHONY: all envcheck analysis characterise check signoff layout datasheet release clean
+.PHONY: all envcheck analysis characterise check profile signoff layout datasheet release clean
 all: envcheck analysis characterise
 
 envcheck:
@@ -27,6 +28,10 @@ characterise: envcheck
 
 check: envcheck
 	@$(TCLSH) tools/run_tests.tcl '$(T)'
+
+# the cost of the last make check (build/cost/, tools/cost.tcl)
+profile:
+	@$(TCLSH) tools/profile.tcl
 
 signoff: envcheck analysis
 	@$(TCLSH) tools/characterise.tcl full

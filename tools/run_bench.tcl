@@ -20,6 +20,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools corners.tcl]
 source [file join $root tools faults.tcl]
 source [file join $root tools wires.tcl]
+source [file join $root tools cost.tcl]
 
 proc usage {} {
     puts stderr "usage: run_bench.tcl BENCH\[,BENCH...\] CORNER|SET ... ?-fault NAME? ?-view sch|wire|pex? ?-out DIR? ?-j N? ?-tag TAG?"
@@ -147,9 +148,12 @@ proc launch {bench c} {
         @VDD@ [dict get $d vdd] @TEMP@ [dict get $d temp] @SEED@ [dict get $d seed] \
         @CORNER@ $c @BUILD@ $wd @ROOT@ $root] $deck]
     set f [open [file join $wd deck.spice] w]; puts $f $deck; close $f
-    set ch [open |[list sh -c "cd '$wd' && exec ngspice -b deck.spice 2>&1"] r]
+    # the shell's `times` after ngspice ends: the deck's own CPU seconds
+    # (user, system) on the last line, read by collect for the cost ledger
+    set ch [open |[list sh -c "cd '$wd' && { ngspice -b deck.spice 2>&1; rc=\$?; times; exit \$rc; }"] r]
     fconfigure $ch -blocking 0
     set ::buf($ch) ""
+    set ::start($ch) [clock milliseconds]
     fileevent $ch readable [list collect $ch $bench $c $wd]
     incr running
 }
@@ -161,6 +165,9 @@ proc collect {ch bench c wd} {
     fconfigure $ch -blocking 1
     set ok [expr {![catch {close $ch}]}]
     set log $::buf($ch); unset ::buf($ch)
+    set wall [expr {([clock milliseconds] - $::start($ch)) / 1000.0}]; unset ::start($ch)
+    set log [cost::deck_cpu $log cpu]
+    cost::ledger $runname($bench) $c $cpu $wall
     set f [open [file join $wd ngspice.log] w]; puts -nonewline $f $log; close $f
     set res {}
     foreach line [split $log \n] {

@@ -13,6 +13,10 @@ set tdir [file join $root tests]
 set filter [expr {[llength $argv] ? [lindex $argv 0] : "*"}]
 set ::tests {}
 proc test {name body} { lappend ::tests [list $name $body [info script]] }
+# the cost of the run (tools/cost.tcl): every deck into build/cost/decks.tsv,
+# every test and background job into build/cost/tests.tsv
+source [file join $root tools cost.tcl]
+set ::env(OPCRAB_COST) [file join $root build cost decks.tsv]
 
 # ---- helpers available to test bodies ----
 # run a command; returns {rc output}; output is logged to build/tests/
@@ -58,6 +62,7 @@ proc bench_bg {tag args} {
     set ch [open |[list tclsh [file join $::root tools run_bench.tcl] {*}$args 2>@1] r]
     fconfigure $ch -blocking 0
     set ::bg($tag) [list $ch $args ""]
+    set ::bgstart($tag) [clock milliseconds]
     fileevent $ch readable [list bench_bg_read $tag]
 }
 proc bench_bg_read {tag} {
@@ -65,7 +70,11 @@ proc bench_bg_read {tag} {
     append out [read $ch]
     if {[eof $ch]} {
         fconfigure $ch -blocking 1
+        # its CPU is reaped with it: its own item, not the running test's
+        set c0 [lindex [cost::proc_cpu] 1]
         set rc [catch {close $ch}]
+        set ::bgcpu($tag) [expr {[lindex [cost::proc_cpu] 1] - $c0}]
+        lappend ::costrows [list "$tag (background)" [format %.1f $::bgcpu($tag)]  [format %.1f [expr {([clock milliseconds] - $::bgstart($tag)) / 1000.0}]] [expr {$rc ? "FAIL" : "ok"}]]
         set ::bgdone($tag) $rc
     }
     set ::bg($tag) [list $ch $a $out]
@@ -113,6 +122,10 @@ foreach f [lsort [glob -nocomplain [file join $tdir *.test.tcl]]] { source $f }
 # a row (a subset run keeps them: it may rely on earlier benches).
 if {$filter eq "*"} { file delete -force [file join $root build results] [file join $root build run] }
 file mkdir [file join $root build tests]
+# the cost ledgers describe this run alone (make profile prints them)
+file delete -force [file join $root build cost]
+file mkdir [file join $root build cost]
+set ::costrows {}
 set np 0; set nf 0; set failed {}; set t0 [clock seconds]; set i 0
 set sel {}
 foreach t $::tests { if {[string match $filter [lindex $t 0]]} { lappend sel $t } }
@@ -122,20 +135,31 @@ foreach t $sel {
     set ::log ""
     set t1 [clock milliseconds]
     puts -nonewline [format "\[%2d/%2d\] %-44s " $i [llength $sel] $name]; flush stdout
+    set ::env(OPCRAB_TEST) $name
+    set bg0 [tcl::mathop::+ 0 {*}[lmap {k v} [array get ::bgcpu] {set v}]]
+    set c0 [tcl::mathop::+ {*}[cost::proc_cpu]]
     set rc [catch {uplevel #0 $body} err]
+    set bg1 [tcl::mathop::+ 0 {*}[lmap {k v} [array get ::bgcpu] {set v}]]
+    set cpu [expr {[tcl::mathop::+ {*}[cost::proc_cpu]] - $c0 - ($bg1 - $bg0)}]
     set dt [expr {([clock milliseconds]-$t1)/1000.0}]
+    lappend ::costrows [list $name [format %.1f $cpu] [format %.1f $dt] [expr {$rc ? "FAIL" : "ok"}]]
     set lf [open [file join $root build tests $name.log] w]; puts $lf $::log; if {$rc} { puts $lf "ERROR: $err" }; close $lf
     if {$rc} {
         incr nf; lappend failed $name
-        puts [format "FAIL %6.1fs" $dt]
+        puts [format "FAIL %6.1fs %7.1f cpu-s" $dt $cpu]
         puts "      [join [split $err \n] "\n      "]"
     } else {
         incr np
-        puts [format "ok   %6.1fs" $dt]
+        puts [format "ok   %6.1fs %7.1f cpu-s" $dt $cpu]
     }
 }
 set dt [expr {[clock seconds]-$t0}]
-puts "total time $dt s"
+set f [open [file join $root build cost tests.tsv] w]
+foreach r $::costrows { puts $f [join $r \t] }
+close $f
+lassign [cost::sum $::costrows 1] cputot -
+puts [format "total time %d s, %.0f CPU-seconds (make profile: the table)" $dt $cputot]
+puts "largest: [join [lmap p [cost::largest [lmap r $::costrows {lrange $r 0 1}] 5] {format {%s %.0f s} {*}$p}] {, }]"
 if {[llength $failed]} { puts "failed: $failed" }
 # the one list of unmet figures, each entry with what this run measured
 lassign [run tclsh [file join $root tools check_spec.tcl] -listreport 1] rc out

@@ -1,0 +1,62 @@
+#!/usr/bin/env tclsh
+# make profile: the cost of the last `make check` (or `make check T=...`) in
+# CPU seconds, from its ledgers (tools/cost.tcl): every test and background
+# job, largest first; the deck runs (bench, view, fault) with their deck
+# counts; the largest single decks.
+#
+#   tclsh tools/profile.tcl ?-n N? ?-dir DIR?     (N rows per table, default 15)
+#
+# A missing or garbled ledger is a one-line error (exit 2); decks whose CPU
+# could not be read are counted and named as unknown, never as zero.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools cost.tcl]
+package require cmdline
+set opts {{n.arg 15 "rows per table"} {dir.arg "" "ledger directory (default build/cost)"}}
+if {[catch {array set o [cmdline::getoptions argv $opts "profile.tcl ?options?"]} e] || [llength $argv]} {
+    puts stderr "profile: [expr {[llength $argv] ? "unexpected argument '[lindex $argv 0]'" : [lindex [split $e \n] 0]}]"
+    exit 2
+}
+if {$o(dir) eq ""} { set o(dir) [file join $root build cost] }
+if {![string is integer -strict $o(n)] || $o(n) < 1} { puts stderr "profile: -n must be a positive integer"; exit 2 }
+if {[catch {
+    set tests [cost::load [file join $o(dir) tests.tsv] 4]
+    set decks [cost::load [file join $o(dir) decks.tsv] 5]
+} e]} { puts stderr "profile: $e"; exit 2 }
+
+lassign [cost::sum $tests 1] tcpu -
+lassign [cost::sum $decks 3] dcpu dunk
+set twall 0.0; foreach r $tests { set twall [expr {$twall + [lindex $r 2]}] }
+puts [format "Tests and background jobs: %d items, %.0f CPU-s (decks %.0f CPU-s in %d decks%s), %.0f s of test wall time" \
+    [llength $tests] $tcpu $dcpu [llength $decks] [expr {$dunk ? ", $dunk with unknown CPU" : ""}] $twall]
+puts [format "  %-44s %9s %8s %6s %s" item cpu-s wall-s share status]
+foreach r [lrange [lsort -real -decreasing -index 1 $tests] 0 [expr {$o(n)-1}]] {
+    lassign $r name cpu wall st
+    puts [format "  %-44s %9.1f %8.1f %5.1f%% %s" $name $cpu $wall [expr {$tcpu > 0 ? 100.0*$cpu/$tcpu : 0}] $st]
+}
+# deck runs: one per (test, run name), in the ledger's order
+set agg [dict create]
+foreach r $decks {
+    lassign $r test run corner cpu wall
+    set k [list $test $run]
+    if {![dict exists $agg $k]} { dict set agg $k {0 0.0 0.0 0} }
+    lassign [dict get $agg $k] n s mx unk
+    incr n
+    if {[string is double -strict $cpu]} { set s [expr {$s + $cpu}]; set mx [expr {max($mx, $cpu)}] } else { incr unk }
+    dict set agg $k [list $n $s $mx $unk]
+}
+set agg [lmap {k v} $agg {concat $k $v}]
+puts "\nDeck runs (bench+fault+view, by test): [llength $agg]"
+puts [format "  %-30s %-30s %5s %9s %9s" test run decks cpu-s max-deck]
+foreach a [lrange [lsort -real -decreasing -index 3 $agg] 0 [expr {$o(n)-1}]] {
+    lassign $a test run n s mx unk
+    puts [format "  %-30s %-30s %5d %9.1f %9.1f%s" $test $run $n $s $mx [expr {$unk ? "  ($unk unknown)" : ""}]]
+}
+puts "\nLargest decks:"
+foreach r [lrange [lsort -real -decreasing -index 3 [lsearch -all -inline -not -index 3 $decks ?]] 0 [expr {$o(n)-1}]] {
+    lassign $r test run corner cpu wall
+    puts [format "  %-30s %-16s %8.1f cpu-s %8.1f s wall  (%s)" $run $corner $cpu $wall $test]
+}
+if {$dunk} {
+    puts "\nDecks with unknown CPU (their shell's times line missing):"
+    foreach r [lsearch -all -inline -index 3 $decks ?] { puts "  [lindex $r 1] [lindex $r 2] ([lindex $r 0])" }
+}
