@@ -80,5 +80,5 @@ proc cost::sum {rows col} {
 
 # the largest N items of {name value} pairs, largest first
 proc cost::largest {pairs n} {
-    lrange [lsort -real -decreasing -index 1 [lsearch -all -inline -not -index 1 $pairs ?]] 0 [expr {$n-1}]
+    lrange [lsort -real -decreasing -index 1 [lsearch -all -inline -exact -not -index 1 $pairs ?]] 0 [expr {$n-1}]
 }

@@ -10,11 +10,12 @@
 # could not be read are counted and named as unknown, never as zero.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools cost.tcl]
-package require cmdline
-set opts {{n.arg 15 "rows per table"} {dir.arg "" "ledger directory (default build/cost)"}}
-if {[catch {array set o [cmdline::getoptions argv $opts "profile.tcl ?options?"]} e] || [llength $argv]} {
-    puts stderr "profile: [expr {[llength $argv] ? "unexpected argument '[lindex $argv 0]'" : [lindex [split $e \n] 0]}]"
-    exit 2
+array set o {n 15 dir ""}
+foreach {k v} $argv {
+    switch -- $k {
+        -n - -dir { if {$v eq ""} { puts stderr "profile: $k needs a value"; exit 2 }; set o([string range $k 1 end]) $v }
+        default { puts stderr "profile: unknown option '$k' (-n N, -dir DIR)"; exit 2 }
+    }
 }
 if {$o(dir) eq ""} { set o(dir) [file join $root build cost] }
 if {![string is integer -strict $o(n)] || $o(n) < 1} { puts stderr "profile: -n must be a positive integer"; exit 2 }
@@ -52,11 +53,11 @@ foreach a [lrange [lsort -real -decreasing -index 3 $agg] 0 [expr {$o(n)-1}]] {
     puts [format "  %-30s %-30s %5d %9.1f %9.1f%s" $test $run $n $s $mx [expr {$unk ? "  ($unk unknown)" : ""}]]
 }
 puts "\nLargest decks:"
-foreach r [lrange [lsort -real -decreasing -index 3 [lsearch -all -inline -not -index 3 $decks ?]] 0 [expr {$o(n)-1}]] {
+foreach r [lrange [lsort -real -decreasing -index 3 [lsearch -all -inline -exact -not -index 3 $decks ?]] 0 [expr {$o(n)-1}]] {
     lassign $r test run corner cpu wall
     puts [format "  %-30s %-16s %8.1f cpu-s %8.1f s wall  (%s)" $run $corner $cpu $wall $test]
 }
 if {$dunk} {
     puts "\nDecks with unknown CPU (their shell's times line missing):"
-    foreach r [lsearch -all -inline -index 3 $decks ?] { puts "  [lindex $r 1] [lindex $r 2] ([lindex $r 0])" }
+    foreach r [lsearch -all -inline -exact -index 3 $decks ?] { puts "  [lindex $r 1] [lindex $r 2] ([lindex $r 0])" }
 }
