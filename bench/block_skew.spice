@@ -1,3 +1,4 @@
+*@group
 * block_skew: skew of the Shoji complementary clocks at the charge pump's
 * inputs inside the whole block (opcrab: PFD, chains, pump with its logic,
 * bias; bias pin open), so each chain drives its real load -- the pump's

@@ -1,3 +1,4 @@
+*@group
 * pfd_pulse: PFD minimum (reset) pulse width at zero phase error, and the
 * UP-DN width difference at +-0.05 pi phase error at 7.824 / 8.0 / 8.176 MHz
 * (the paper's DDS range).  Each PFD instance has its own ideal stimulus

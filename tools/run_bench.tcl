@@ -16,11 +16,15 @@
 # deck that crashes or reports nothing leaves no .res file, and the spec
 # checker fails that corner.  Several benches share one pool of decks (one
 # single-threaded deck per core, -j N), in the order given: longest first.
+# A bench whose template starts with "*@group" runs the corners that share a
+# library section in one deck (tools/group.tcl): one model load for many
+# corners; the decks with the most corners start first.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools corners.tcl]
 source [file join $root tools faults.tcl]
 source [file join $root tools wires.tcl]
 source [file join $root tools cost.tcl]
+source [file join $root tools group.tcl]
 
 proc usage {} {
     puts stderr "usage: run_bench.tcl BENCH\[,BENCH...\] CORNER|SET ... ?-fault NAME? ?-view sch|wire|pex? ?-out DIR? ?-j N? ?-tag TAG?"
@@ -100,6 +104,8 @@ proc relpath {p} {
     expr {[string first $root/ $p] == 0 ? [string range $p [string length $root/] end] : $p}
 }
 
+# corners sharing a library section and seed differ only in supply and temperature
+proc libkey {c} { set d [corners::parse $c]; list [dict get $d lib] [dict get $d seed] }
 # per bench: template, run name, result directory; one queue of decks
 set queue {}
 foreach bench $benches {
@@ -124,29 +130,54 @@ foreach bench $benches {
     set mf [file join $resdir($bench) corners]; set asked {}
     if {[file exists $mf]} { set f [open $mf]; set asked [split [string trim [read $f]]]; close $f }
     set f [open $mf w]; puts $f [join [lsort -unique [concat $asked $clist]] \n]; close $f
-    foreach c $clist { lappend queue [list $bench $c] }
+    # a *@group bench: its corners in as few decks as the cores allow
+    # (tools/group.tcl); any other bench: one deck per corner
+    if {[group::enabled $tmpl($bench)]} {
+        set errs [group::lint $tmpl($bench)]
+        if {[llength $errs]} { die "bench $bench: [lindex $errs 0]" }
+        foreach g [group::plan $clist libkey] { lappend queue [list $bench $g] }
+    } else {
+        foreach c $clist { lappend queue [list $bench [list $c]] }
+    }
 }
-set running 0; set nfail 0; set ndone 0; set total [llength $queue]
+# no idle core while a group could be split; the decks with the most
+# corners first, else in the order given
+set queue [group::balance $queue $jobs]
+set running 0; set nfail 0; set ndone 0
+set total 0; foreach q $queue { incr total [llength [lindex $q 1]] }
 set t0 [clock milliseconds]
 
-proc launch {bench c} {
-    global tmpl lib root running env runname
+# replace @LIB@ @SEED@ @NET:cell@ @ROOT@ (the same for every corner of a deck)
+proc subst_common {bench d text} {
+    global lib root
+    while {[regexp {@NET:([A-Za-z0-9_]+)@} $text -> cell]} {
+        set text [string map [list "@NET:$cell@" [netpath $bench $cell]] $text]
+    }
+    string map [list @LIB@ ".lib \"$lib\" [dict get $d lib]" @SEED@ [dict get $d seed] @ROOT@ $root] $text
+}
+
+proc launch {bench cs} {
+    global tmpl root running env runname
+    set c [lindex $cs 0]
     set d [corners::parse $c]
+    # each corner keeps its own run folder (@BUILD@, its part of the log);
+    # the deck runs in the first one's
+    foreach x $cs { file mkdir [file join $root build run $runname($bench) $x] }
     set wd [file join $root build run $runname($bench) $c]
-    file mkdir $wd
     file copy -force [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $wd .spiceinit]
     # One thread per deck, one deck per core: ngspice's OpenMP threads spin
     # against each other under load (two default decks on two cores: 217 s,
     # one alone 12 s; the lock deck at 8 threads 7.9 min quiet, 39 min in a
     # loaded make check).  OMP_NUM_THREADS is ignored: ngspice reads its own.
     set f [open [file join $wd .spiceinit] a]; puts $f "set num_threads=1"; close $f
-    set deck $tmpl($bench)
-    while {[regexp {@NET:([A-Za-z0-9_]+)@} $deck -> cell]} {
-        set deck [string map [list "@NET:$cell@" [netpath $bench $cell]] $deck]
+    if {[group::enabled $tmpl($bench)]} {
+        set ::subst_d $d; set ::subst_b $bench
+        set cl [lmap x $cs { set dx [corners::parse $x]; list $x [dict get $dx vdd] [dict get $dx temp] [file join $root build run $runname($bench) $x] }]
+        set deck [group::deck $tmpl($bench) $cl subst_here]
+    } else {
+        set deck [subst_common $bench $d [string map [list @VDD@ [dict get $d vdd] @TEMP@ [dict get $d temp] \
+            @CORNER@ $c @BUILD@ $wd] $tmpl($bench)]]
     }
-    set deck [string map [list @LIB@ ".lib \"$lib\" [dict get $d lib]" \
-        @VDD@ [dict get $d vdd] @TEMP@ [dict get $d temp] @SEED@ [dict get $d seed] \
-        @CORNER@ $c @BUILD@ $wd @ROOT@ $root] $deck]
     set f [open [file join $wd deck.spice] w]; puts $f $deck; close $f
     # the shell's `times` after ngspice ends: the deck's own CPU seconds
     # (user, system) on the last line, read by collect for the cost ledger
@@ -154,12 +185,13 @@ proc launch {bench c} {
     fconfigure $ch -blocking 0
     set ::buf($ch) ""
     set ::start($ch) [clock milliseconds]
-    fileevent $ch readable [list collect $ch $bench $c $wd]
+    fileevent $ch readable [list collect $ch $bench $cs]
     incr running
 }
+proc subst_here {text} { subst_common $::subst_b $::subst_d $text }
 
-proc collect {ch bench c wd} {
-    global resdir running nfail ndone total t0 runname
+proc collect {ch bench cs} {
+    global resdir running nfail ndone total t0 runname root
     append ::buf($ch) [read $ch]
     if {![eof $ch]} return
     fconfigure $ch -blocking 1
@@ -167,23 +199,37 @@ proc collect {ch bench c wd} {
     set log $::buf($ch); unset ::buf($ch)
     set wall [expr {([clock milliseconds] - $::start($ch)) / 1000.0}]; unset ::start($ch)
     set log [cost::deck_cpu $log cpu]
-    cost::ledger $runname($bench) $c $cpu $wall
-    set f [open [file join $wd ngspice.log] w]; puts -nonewline $f $log; close $f
-    set res {}
-    foreach line [split $log \n] {
-        if {[regexp {^RES\s+(\S+)\s+(\S+)\s*$} $line -> k v]} { lappend res "$k $v" }
-    }
-    set rf [file join $resdir($bench) $c.res]
-    file delete -force $rf
-    incr ndone
-    set dt [expr {([clock milliseconds]-$t0)/1000.0}]
-    if {[llength $res]} {
-        set f [open $rf w]; puts $f [join $res \n]; close $f
-        puts [format "  \[%d/%d %5.1fs\] %-28s %-14s %d figures" $ndone $total $dt $runname($bench) $c [llength $res]]
+    cost::ledger $runname($bench) [expr {[llength $cs] > 1 ? "[lindex $cs 0]+[expr {[llength $cs]-1}]" : [lindex $cs 0]}] $cpu $wall
+    set wd0 [file join $root build run $runname($bench) [lindex $cs 0]]
+    if {[llength $cs] > 1 || [group::enabled $::tmpl($bench)]} {
+        # the whole log beside the deck; each corner's part in its folder
+        set f [open [file join $wd0 deck.log] w]; puts -nonewline $f $log; close $f
+        set parts [group::split_log $log]
     } else {
-        incr nfail
-        set tail [join [lrange [split [string trim $log] \n] end-5 end] "\n      "]
-        puts [format "  \[%d/%d %5.1fs\] %-28s %-14s NO RESULTS (log %s)\n      %s" $ndone $total $dt $runname($bench) $c [file join $wd ngspice.log] $tail]
+        set parts [dict create [lindex $cs 0] $log]
+    }
+    set dt [expr {([clock milliseconds]-$t0)/1000.0}]
+    foreach c $cs {
+        set wd [file join $root build run $runname($bench) $c]
+        # a corner the deck never reached gets the whole log to look at
+        set part [expr {[dict exists $parts $c] ? [dict get $parts $c] : $log}]
+        set f [open [file join $wd ngspice.log] w]; puts -nonewline $f $part; close $f
+        set res {}
+        foreach line [split $part \n] {
+            if {[regexp {^RES\s+(\S+)\s+(\S+)\s*$} $line -> k v]} { lappend res "$k $v" }
+        }
+        if {![dict exists $parts $c]} { set res {} }
+        set rf [file join $resdir($bench) $c.res]
+        file delete -force $rf
+        incr ndone
+        if {[llength $res]} {
+            set f [open $rf w]; puts $f [join $res \n]; close $f
+            puts [format "  \[%d/%d %5.1fs\] %-28s %-14s %d figures" $ndone $total $dt $runname($bench) $c [llength $res]]
+        } else {
+            incr nfail
+            set tail [join [lrange [split [string trim $part] \n] end-5 end] "\n      "]
+            puts [format "  \[%d/%d %5.1fs\] %-28s %-14s NO RESULTS (log %s)\n      %s" $ndone $total $dt $runname($bench) $c [file join $wd ngspice.log] $tail]
+        }
     }
     incr running -1
     next
@@ -198,7 +244,7 @@ proc next {} {
     if {$running == 0 && ![llength $queue]} { set ::done 1 }
 }
 
-puts "run_bench: [join $benches ,]$suffix: $total deck(s), $jobs at a time"
+puts "run_bench: [join $benches ,]$suffix: $total corner(s) in [llength $queue] deck(s), $jobs at a time"
 next
 vwait done
 exit [expr {$nfail ? 1 : 0}]

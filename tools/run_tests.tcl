@@ -16,6 +16,7 @@ proc test {name body} { lappend ::tests [list $name $body [info script]] }
 # the cost of the run (tools/cost.tcl): every deck into build/cost/decks.tsv,
 # every test and background job into build/cost/tests.tsv
 source [file join $root tools cost.tcl]
+source [file join $root tools group.tcl]
 set ::env(OPCRAB_COST) [file join $root build cost decks.tsv]
 
 # ---- helpers available to test bodies ----
