@@ -123,3 +123,17 @@ test pex_merge_keeps_area {
     assert {[lsearch -exact [pexarea_diff $t $bad] t] >= 0} "area check cannot see the old merge"
     assert {[catch {spnum 1.2x}]} "bad number must be an error"
 }
+test runner_views_and_requests {
+    # one pool: a bench in two views, and "+"-separated requests
+    set o [file join $::root build selftest_views]
+    file delete -force $o
+    set out [bench selftest tt_1v2_27 -view sch,wire -out $o]
+    assert {[regexp {selftest,selftest\+wire: 2 corner\(s\) in 2 deck\(s\)} $out]} $out
+    foreach r {selftest selftest+wire} { assert {[file exists [file join $o $r tt_1v2_27.res]]} "no $r result" }
+    lassign [tcl tools/run_bench.tcl selftest tt_1v2_27 + selftest ff_1v3_m40 -out $o] rc out
+    assert {$rc == 2 && [regexp {bench selftest asked twice in view sch} $out]} $out
+    lassign [tcl tools/run_bench.tcl selftest tt_1v2_27 -view sch,lay -out $o] rc out
+    assert {$rc == 2 && [regexp {unknown view 'lay'} $out]} $out
+    lassign [tcl tools/run_bench.tcl selftest tt_1v2_27 + selftest -out $o] rc out
+    assert {$rc == 2 && [regexp {^usage} $out]} $out
+}
