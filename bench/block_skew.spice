@@ -13,9 +13,12 @@
 * clock did not set the flip-flops at ss_1v1_m40 and left them recovering
 * at the ref edge at ss_1v1_27 (UP 0.6 ns short), and it did not clear the
 * balanced op either; instead the op holds up_p/dn_p idle (.ic below) and
-* blk_idle checks it.  30 ns: post-layout, ss_1v1_m40, UP falls at ~18 ns.
+* blk_idle checks it.  12 ns: the last measured edge comes at most ~4.5 ns
+* after t = 0 in every view (tlast_ns; pex ss_1v1_m40: UP ~3.5 ns wide); an
+* edge the window misses leaves its figure out, so the row fails.
 * Skew = t(x) - t(xb) at VDD/2 (x = up or dn, xb its complement).
-* Numerics: gear, reltol 1e-5, trtol 1, step at most 20 ps.  Halving the
+* Numerics: gear, reltol 1e-5, trtol 1, step at most 20 ps, KLU (the same
+* figures within 0.01 ps, half the time on the extracted netlist).  Halving the
 * step moved no figure by more than 0.06 ps (sch) or 0.09 ps (pex) at
 * tt_1v2_27 and ss_1v1_m40; reltol 1e-6 at 1-2 ps steps: within 0.22 ps.
 * RES skew_up_r_ps / skew_up_f_ps   UP chain, up rising / falling edge
@@ -25,8 +28,9 @@
 * RES blk_idle                      1 if PFD and chains were idle at the ref edge
 * RES tup_blk_ns                    UP pulse width at up_p (info)
 * RES tmin_blk_ns                   DN (minimum reset) pulse width at dn_p (info)
+* RES tlast_ns                      time of the last measured edge (info)
 @LIB@
-.option seed=@SEED@ method=gear reltol=1e-5 trtol=1
+.option seed=@SEED@ method=gear reltol=1e-5 trtol=1 klu
 .temp @TEMP@
 .include @NET:pfd@
 .include @NET:shoji@
@@ -46,7 +50,7 @@ x1 vdd 0 ref div cpout nbias opcrab
 .ic v(x1.up_p)=0 v(x1.dn_p)=0
 .control
 set noaskquit
-tran 1p 30n 0 20p
+tran 1p 12n 0 20p
 let vh = @VDD@/2
 meas tran s1 when v(x1.up)=vh rise=1 td=0.5n
 meas tran s2 when v(x1.upb)=vh fall=1 td=0.5n
@@ -72,6 +76,7 @@ let k3 = (s5-s6)*1e12
 let k4 = (s7-s8)*1e12
 let w = max(max(abs(k1),abs(k2)),max(abs(k3),abs(k4)))
 let tu = wu*1e9
+let tl = max(max(max(s1,s2),max(s3,s4)),max(max(s5,s6),max(s7,s8)))*1e9
 let tm = wd*1e9
 echo "RES skew_up_r_ps $&k1"
 echo "RES skew_up_f_ps $&k2"
@@ -83,5 +88,6 @@ end
 echo "RES blk_idle $&idle"
 echo "RES tup_blk_ns $&tu"
 echo "RES tmin_blk_ns $&tm"
+echo "RES tlast_ns $&tl"
 .endc
 .end

@@ -1,9 +1,13 @@
+*@group
 * cp_switch -- does each steering pair switch fully inside the minimum reset
 * pulse?  Whole block (opcrab: PFD, Shoji chains, pump with its switch
 * drivers, bias; bias pin open), ref and div the same ideal 8 MHz clock (zero
 * phase error: UP and DN both give the minimum pulse), cpout held at 0.6 V.
-* From the operating point; the pulse of the third edge (320 ns) is taken;
-* it ends before 323 ns at every corner in both views.
+* From the operating point; the pulse of the first edge (70 ns) is taken; it
+* ends before 73 ns at every corner in both views.  The third edge (320 ns,
+* until issue 23) gave the same pair peaks within 0.1 percentage point and
+* the same charges within 0.7 fC at all 7 corners in sch and sch+wire, for a
+* third of the CPU.
 * The NMOS pair conducts only with its gate near the top of the swing
 * (pd + Vth ~ 0.9-1.0 V at 1.1 V), so a slow or loaded drive can leave it
 * nearly shut for the whole 0.5-0.8 ns pulse (the first drive delivered 5 fC
@@ -15,9 +19,9 @@
 *   q_up_fC, q_dn_fC   charge through XSUO, XSDO over the pulse
 *   tw_ns              the pulse width at the PFD output up_p (VDD/2)
 * switch.txt: t (s), the four switch gate voltages (XSUO XSUD XSDO XSDD) and
-* the four switch currents (A), 320-323.5 ns on a 20 ps grid (README plot).
+* the four switch currents (A), 70-73.5 ns on a 20 ps grid (README plot).
 @LIB@
-.option seed=@SEED@ method=gear reltol=1e-5 trtol=1
+.option seed=@SEED@ method=gear reltol=1e-5 trtol=1 klu
 .temp @TEMP@
 .include @NET:pfd@
 .include @NET:shoji@
@@ -35,19 +39,19 @@ x1 vdd 0 ref div cpout nbias opcrab
 + @m.x1.xcp.xsuo.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xcp.xsud.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.x1.xcp.xsdo.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xcp.xsdd.msky130_fd_pr__nfet_01v8_lvt[id]
 .control
+tran 20p 73.5n 70n
 let vh = @VDD@/2
-tran 20p 323.5n 320n
 let iuo = @m.x1.xcp.xsuo.msky130_fd_pr__pfet_01v8_lvt[id]
 let iud = @m.x1.xcp.xsud.msky130_fd_pr__pfet_01v8_lvt[id]
 let ido = @m.x1.xcp.xsdo.msky130_fd_pr__nfet_01v8_lvt[id]
 let idd = @m.x1.xcp.xsdd.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran iup find iud at=320.02n
-meas tran idn find idd at=320.02n
-meas tran pu max iuo from=320n to=323.5n
-meas tran pd max ido from=320n to=323.5n
-meas tran qu integ iuo from=320n to=323.5n
-meas tran qd integ ido from=320n to=323.5n
-meas tran tw trig v(x1.up_p) val=vh rise=1 td=320n targ v(x1.up_p) val=vh fall=1 td=320n
+meas tran iup find iud at=70.02n
+meas tran idn find idd at=70.02n
+meas tran pu max iuo from=70n to=73.5n
+meas tran pd max ido from=70n to=73.5n
+meas tran qu integ iuo from=70n to=73.5n
+meas tran qd integ ido from=70n to=73.5n
+meas tran tw trig v(x1.up_p) val=vh rise=1 td=70n targ v(x1.up_p) val=vh fall=1 td=70n
 let r1 = iup*1e6
 let r2 = idn*1e6
 let r3 = 100*pu/iup

@@ -44,6 +44,7 @@ test group_lint_refuses {
         vddexpr    {@VDD@ only as a whole value}
         corner     {@CORNER@ and @BUILD@ only in the .control body}
         twocontrol {exactly one .control}
+        early      {makes its vectors after its first analysis}
     } {
         set f [open [file join $::GC lint $case.spice]]; set t [read $f]; close $f
         set e [group::lint $t]

@@ -21,7 +21,8 @@
 # setplot, const or `set` (other than `set noaskquit`), which would carry a
 # value from one corner into the next; it has one .control block, and @VDD@
 # in its netlist only as a whole value; @TEMP@ only on the .temp line;
-# @CORNER@ and @BUILD@ only in the body.
+# @CORNER@ and @BUILD@ only in the body; no vector made before the body's
+# first analysis (with `setplot new` it would not be seen after it).
 namespace eval group {}
 
 proc group::enabled {tmpl} { regexp {^\*@group[ \t]*(\n|$)} $tmpl }
@@ -32,10 +33,14 @@ proc group::lint {tmpl} {
     set n [regexp -all -line {^\.control\s*$} $tmpl]
     if {$n != 1 || ![regexp -line {^\.endc\s*$} $tmpl]} { return [list "a *@group bench needs exactly one .control ... .endc block (found $n)"] }
     lassign [group::split_template $tmpl] net body
-    set ln 0
+    set ln 0; set analysed 0
     foreach l [split $body \n] {
         incr ln
         if {[regexp {^\s*\*} $l]} continue
+        if {[regexp {^\s*(tran|op|ac|dc|noise|pz|tf|sens)\M} $l]} { set analysed 1 }
+        if {!$analysed && [regexp {^\s*(let|compose)\s} $l]} {
+            lappend errs "control line $ln '[string trim $l]': a *@group body makes its vectors after its first analysis (before it they land in a plot the analysis leaves)"
+        }
         if {[regexp {\msetplot\M|\mconst\.} $l] || ([regexp {^\s*set\s} $l] && ![regexp {^\s*set\s+noaskquit\s*$} $l])} {
             lappend errs "control line $ln '[string trim $l]': a *@group body keeps its state in vectors (no setplot, const or set)"
         }
