@@ -131,7 +131,7 @@ test runner_views_and_requests {
     assert {[regexp {selftest,selftest\+wire: 2 corner\(s\) in 2 deck\(s\)} $out]} $out
     foreach r {selftest selftest+wire} { assert {[file exists [file join $o $r tt_1v2_27.res]]} "no $r result" }
     lassign [tcl tools/run_bench.tcl selftest tt_1v2_27 + selftest ff_1v3_m40 -out $o] rc out
-    assert {$rc == 2 && [regexp {bench selftest asked twice in view sch} $out]} $out
+    assert {$rc == 2 && [regexp {bench selftest asked twice as run selftest} $out]} $out
     lassign [tcl tools/run_bench.tcl selftest tt_1v2_27 -view sch,lay -out $o] rc out
     assert {$rc == 2 && [regexp {unknown view 'lay'} $out]} $out
     lassign [tcl tools/run_bench.tcl selftest tt_1v2_27 + selftest -out $o] rc out

@@ -34,10 +34,12 @@ proc cost::deck_cpu {log cpuVar} {
     return $log
 }
 
-proc cost::ledger {run corner cpu wall} {
+# label: the request's -label, else the running test (OPCRAB_TEST), else "-"
+proc cost::ledger {label run corner cpu wall} {
     set fn [cost::path decks]
     file mkdir [file dirname $fn]
-    set test [expr {[info exists ::env(OPCRAB_TEST)] ? $::env(OPCRAB_TEST) : "-"}]
+    set test $label
+    if {$test eq ""} { set test [expr {[info exists ::env(OPCRAB_TEST)] ? $::env(OPCRAB_TEST) : "-"}] }
     set f [open $fn a]
     puts $f [join [list $test $run $corner $cpu [format %.1f $wall]] \t]
     close $f

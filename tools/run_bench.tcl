@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # Run ngspice benches over corners, in parallel, and collect their results.
 #
-#   tclsh tools/run_bench.tcl BENCH[,BENCH...] CORNER|SET ... ?+ BENCH[,...] CORNER|SET ...?
-#                             ?-fault NAME? ?-view V[,V...]? ?-out DIR? ?-j N? ?-tag TAG?
+#   tclsh tools/run_bench.tcl REQUEST ?+ REQUEST ...? ?-j N? ?-tag TAG?
+#   REQUEST: BENCH[,BENCH...] CORNER|SET ... ?-fault NAME? ?-view V[,V...]?
+#            ?-out DIR? ?-label NAME?
 #
 # bench/BENCH.spice is a template.  Tokens replaced per corner:
 #   @LIB@    the .lib line for the corner      @VDD@ @TEMP@ @SEED@ @CORNER@
@@ -16,9 +17,10 @@
 # deck that crashes or reports nothing leaves no .res file, and the spec
 # checker fails that corner.
 # One pool of decks (one single-threaded deck per core, -j N) runs every
-# bench of the call in every view given (-view sch,wire: both), and each
-# "+"-separated group of benches over its own corners; the decks with the
-# most corners start first, then in the order given (longest first).
+# request of the call: its benches in every view given (-view sch,wire:
+# both), over its corners, with its fault and result directory; the decks
+# with the most corners start first, then in the order given (longest
+# first).  -label names the request in the cost ledger (default: the test).
 # A bench whose template starts with "*@group" runs the corners that share a
 # library section in one deck (tools/group.tcl): one model load for many
 # corners.  Every deck's CPU seconds go to the cost ledger (tools/cost.tcl).
@@ -30,73 +32,82 @@ source [file join $root tools cost.tcl]
 source [file join $root tools group.tcl]
 
 proc usage {} {
-    puts stderr "usage: run_bench.tcl BENCH\[,BENCH...\] CORNER|SET ... ?+ BENCH\[,...\] CORNER|SET ...? ?-fault NAME? ?-view sch|wire|pex\[,...\]? ?-out DIR? ?-j N? ?-tag TAG?"
+    puts stderr "usage: run_bench.tcl BENCH\[,BENCH...\] CORNER|SET ... ?-fault NAME? ?-view sch|wire|pex\[,...\]? ?-out DIR? ?-label NAME? ?+ BENCH... CORNER... ...? ?-j N? ?-tag TAG?"
     exit 2
 }
 proc die {msg} { puts stderr "run_bench: $msg"; exit 2 }
 
-# requests: {benches corners} per "+"-separated group
-set reqs {}; set cur {}; set fault ""; set views sch; set out ""; set jobs 0; set tag ""
+# requests: one per "+"-separated group, each with its own -fault, -view,
+# -out and -label (the cost ledger's test column); -j and -tag for all
+proc newreq {} { dict create args {} fault "" views sch out "" label "" }
+set reqs {}; set cur [newreq]; set jobs 0; set tag ""
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
-        -fault { set fault [lindex $argv [incr i]] }
-        -view  { set views [split [lindex $argv [incr i]] ,] }
-        -out   { set out   [lindex $argv [incr i]] }
+        -fault { dict set cur fault [lindex $argv [incr i]] }
+        -view  { dict set cur views [split [lindex $argv [incr i]] ,] }
+        -out   { dict set cur out   [lindex $argv [incr i]] }
+        -label { dict set cur label [lindex $argv [incr i]] }
         -j     { set jobs  [lindex $argv [incr i]] }
         -tag   { set tag   [lindex $argv [incr i]] }
-        +      { lappend reqs $cur; set cur {} }
-        default { lappend cur $a }
+        +      { lappend reqs $cur; set cur [newreq] }
+        default { dict lappend cur args $a }
     }
 }
 lappend reqs $cur
-foreach r $reqs { if {[llength $r] < 2} usage }
-foreach v $views { if {$v ni {sch wire pex}} { die "unknown view '$v' (sch, wire or pex)" } }
-if {![llength $views]} { die "unknown view '' (sch, wire or pex)" }
+foreach r $reqs { if {[llength [dict get $r args]] < 2} usage }
 if {[auto_execok ngspice] eq ""} { die "ngspice not found on PATH; install ngspice 45" }
 if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/sky130A]} {
     die "PDK_ROOT/sky130A not found; export PDK_ROOT (e.g. /opt/pdk)"
 }
 set plan {}
 foreach r $reqs {
-    set benches [split [lindex $r 0] ,]
+    set args [dict get $r args]
+    foreach v [dict get $r views] { if {$v ni {sch wire pex}} { die "unknown view '$v' (sch, wire or pex)" } }
+    if {![llength [dict get $r views]]} { die "unknown view '' (sch, wire or pex)" }
+    set benches [split [lindex $args 0] ,]
     foreach bench $benches {
         if {![file exists [file join $root bench $bench.spice]]} { die "no bench '$bench' (looked for [file join $root bench $bench.spice])" }
     }
-    if {[catch {corners::expand {*}[lrange $r 1 end]} clist]} { die $clist }
-    lappend plan [list $benches $clist]
+    if {[catch {corners::expand {*}[lrange $args 1 end]} clist]} { die $clist }
+    if {[dict get $r out] eq ""} { dict set r out [file join $root build results] }
+    dict set r benches $benches; dict set r corners $clist
+    lappend plan $r
 }
-if {$out eq ""} { set out [file join $root build results] }
 set ncores 2
 catch { set ncores [exec nproc] }
 # one single-threaded deck per core by default
 if {$jobs <= 0} { set jobs $ncores }
 set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 
-# cells directory: the repository's, or a fault-patched copy
-set cellsdir [file join $root cells]
-set fsuffix ""
-if {$fault ne ""} {
-    if {[catch {faults::apply $root $fault} cellsdir]} { die $cellsdir }
-    append fsuffix "+$fault"
+# cells directory: the repository's, or a fault-patched copy (once per fault)
+proc cells_for {fault} {
+    global root
+    if {$fault eq ""} { return [file join $root cells] }
+    if {![info exists ::faultcells($fault)]} {
+        if {[catch {faults::apply $root $fault} d]} { die $d }
+        set ::faultcells($fault) $d
+    }
+    return $::faultcells($fault)
 }
 # a run: one bench in one view, named BENCH[+FAULT][+wire|+pex][+TAG]
-proc runname_of {bench view} {
-    global fsuffix tag
-    set s $bench$fsuffix
+proc runname_of {bench fault view} {
+    global tag
+    set s $bench
+    if {$fault ne ""} { append s "+$fault" }
     if {$view in {wire pex}} { append s "+$view" }
     if {$tag ne ""} { append s "+$tag" }
     return $s
 }
 
 proc netpath {run cell} {
-    global cellsdir root view bench_of
+    global root view bench_of cellsdir
     if {$view($run) eq "pex"} {
         set p [file join $root build layout $cell ${cell}_pex.spice]
         if {![file exists $p]} { die "no extracted netlist for $cell ($p); run 'make layout' first" }
         return $p
     }
-    set p [file join $cellsdir $cell $cell.spice]
+    set p [file join $cellsdir($run) $cell $cell.spice]
     if {![file exists $p]} { die "bench $bench_of($run) uses unknown cell '$cell' ($p)" }
     if {$view($run) eq "wire"} { return [wirenet $run $cell $p] }
     return $p
@@ -108,7 +119,7 @@ proc wirenet {run cell p} {
     global cellsdir root
     set w [file join $root build wire $run $cell.spice]
     if {[info exists ::wiredone($w)]} { return $w }
-    set ov [file join $cellsdir $cell wires.spice]
+    set ov [file join $cellsdir($run) $cell wires.spice]
     if {![file exists $ov]} { return $p }
     set f [open $p]; set t [read $f]; close $f
     if {[catch {wires::apply $t $ov [relpath $p] [relpath $ov]} t]} { die [lindex [split $t \n] 0] }
@@ -127,12 +138,14 @@ proc libkey {c} { set d [corners::parse $c]; list [dict get $d lib] [dict get $d
 # per run: template, view, result directory; one queue of decks {run corners}
 set queue {}; set runs {}
 foreach p $plan {
-    lassign $p benches clist
-    foreach view_ $views {
-        foreach bench $benches {
-            set run [runname_of $bench $view_]
-            if {$run in $runs} { die "bench $bench asked twice in view $view_" }
+    set clist [dict get $p corners]
+    foreach view_ [dict get $p views] {
+        foreach bench [dict get $p benches] {
+            set run [runname_of $bench [dict get $p fault] $view_]
+            if {$run in $runs} { die "bench $bench asked twice as run $run" }
             lappend runs $run
+            set cellsdir($run) [cells_for [dict get $p fault]]
+            set label($run) [dict get $p label]
             set view($run) $view_; set bench_of($run) $bench
             set f [open [file join $root bench $bench.spice]]; set tmpl($run) [read $f]; close $f
             # compile Verilog-A models the deck loads (build/models/X.osdi from models/X.va)
@@ -148,7 +161,7 @@ foreach p $plan {
             # every netlist now: a missing extraction or a bad overlay stops
             # the run before any deck starts
             foreach {- cell} [regexp -all -inline {@NET:([A-Za-z0-9_]+)@} $tmpl($run)] { netpath $run $cell }
-            set resdir($run) [file join $out $run]
+            set resdir($run) [file join [dict get $p out] $run]
             file mkdir $resdir($run)
             # the corners asked for: the checker fails a corner that left no result
             set mf [file join $resdir($run) corners]; set asked {}
@@ -225,7 +238,7 @@ proc collect {ch run cs} {
     set log $::buf($ch); unset ::buf($ch)
     set wall [expr {([clock milliseconds] - $::start($ch)) / 1000.0}]; unset ::start($ch)
     set log [cost::deck_cpu $log cpu]
-    cost::ledger $run [expr {[llength $cs] > 1 ? "[lindex $cs 0]+[expr {[llength $cs]-1}]" : [lindex $cs 0]}] $cpu $wall
+    cost::ledger $::label($run) $run [expr {[llength $cs] > 1 ? "[lindex $cs 0]+[expr {[llength $cs]-1}]" : [lindex $cs 0]}] $cpu $wall
     if {[group::enabled $tmpl($run)]} {
         # the whole log beside the deck; each corner's part in its folder
         set f [open [file join $root build run $run [lindex $cs 0] deck.log] w]; puts -nonewline $f $log; close $f
