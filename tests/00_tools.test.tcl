@@ -130,8 +130,14 @@ test runner_views_and_requests {
     set out [bench selftest tt_1v2_27 -view sch,wire -out $o]
     assert {[regexp {selftest,selftest\+wire: 2 corner\(s\) in 2 deck\(s\)} $out]} $out
     foreach r {selftest selftest+wire} { assert {[file exists [file join $o $r tt_1v2_27.res]]} "no $r result" }
-    lassign [tcl tools/run_bench.tcl selftest tt_1v2_27 + selftest ff_1v3_m40 -out $o] rc out
-    assert {$rc == 2 && [regexp {bench selftest asked twice as run selftest} $out]} $out
+    # a run asked again adds corners; the same corner twice, or another
+    # result directory for the same run, is an error
+    set out [bench selftest tt_1v2_27 -out $o + selftest ff_1v3_m40 -out $o]
+    assert {[regexp {selftest: 2 corner\(s\) in 2 deck\(s\)} $out]} $out
+    lassign [tcl tools/run_bench.tcl selftest tt_1v2_27 -out $o + selftest tt_1v2_27 ff_1v3_m40 -out $o] rc out
+    assert {$rc == 2 && [regexp {bench selftest asked twice at tt_1v2_27 as run selftest} $out]} $out
+    lassign [tcl tools/run_bench.tcl selftest tt_1v2_27 -out $o + selftest ff_1v3_m40 -out $o/x] rc out
+    assert {$rc == 2 && [regexp {run selftest asked with two result directories} $out]} $out
     lassign [tcl tools/run_bench.tcl selftest tt_1v2_27 -view sch,lay -out $o] rc out
     assert {$rc == 2 && [regexp {unknown view 'lay'} $out]} $out
     lassign [tcl tools/run_bench.tcl selftest tt_1v2_27 + selftest -out $o] rc out

@@ -18,7 +18,7 @@ test group_same_figures {
     set cs {tt_1v1_m40 ff_1v2_27 tt_1v3_125}
     set o1 [must tclsh [file join $R tools run_bench.tcl] grouptest {*}$cs -j 1]
     must tclsh [file join $R tools run_bench.tcl] single {*}$cs -j 1
-    # two decks: tt (two corners, the first in the queue) and ff
+    # two decks: tt (two corners) and ff
     assert {[regexp {3 corner\(s\) in 2 deck\(s\)} $o1]} $o1
     foreach c $cs {
         set g [resdict grouptest $c [file join $R build results]]
@@ -65,15 +65,17 @@ test group_split_and_balance {
     # groups by library and seed, in the order given
     proc ::gkey {c} { lindex [split $c _] 0 }
     assert {[group::plan {tt_a ss_a tt_b ff_a ss_b} gkey] eq {{tt_a tt_b} {ss_a ss_b} ff_a}}
-    # fewer decks than jobs: the largest is halved; most corners first
+    # fewer decks than jobs: the largest is halved in place, wherever it is
     proc ::qflat {q} { join [lmap x $q {concat [lindex $x 0] : [lindex $x 1]}] " | " }
     set q [qflat [group::balance {{b {f1}} {a {t1 t2 t3 t4 t5}}} 3]]
-    assert {$q eq "a : t1 t2 t3 | a : t4 t5 | b : f1"} $q
-    set q [qflat [group::balance {{a {t1 t2 t3 t4 t5}} {b {f1}}} 3]]
-    assert {$q eq "a : t1 t2 t3 | a : t4 t5 | b : f1"} $q
-    # enough decks already: nothing split, the larger first
+    assert {$q eq "b : f1 | a : t1 t2 t3 | a : t4 t5"} $q
+    set q [qflat [group::balance {{a {t1 t2 t3 t4 t5}} {b {f1 f2}}} 3]]
+    assert {$q eq "a : t1 t2 t3 | a : t4 t5 | b : f1 f2"} $q
+    set q [qflat [group::balance {{b {f1 f2}} {a {t1 t2 t3 t4 t5}}} 4]]
+    assert {$q eq "b : f1 f2 | a : t1 t2 | a : t3 | a : t4 t5"} $q
+    # enough decks already: nothing split, the order kept
     set q [qflat [group::balance {{a {t1 t2}} {b {f1 f2 f3}}} 2]]
-    assert {$q eq "b : f1 f2 f3 | a : t1 t2"} $q
+    assert {$q eq "a : t1 t2 | b : f1 f2 f3"} $q
     # single corners cannot be split further
     assert {[llength [group::balance {{a t1} {b f1}} 8]] == 2}
 }

@@ -1,4 +1,3 @@
-# Long single-deck benches start here, in the background, and are collected
-# by their tests later (tests/50_system.test.tcl): one deck alone would leave
-# the other cores idle for its ~10 min.
-test lock_start { bench_bg lock lock typ }
+# The transistor-level lock deck (~10 min of one core) is the longest deck
+# of the simulation batch (tools/run_tests.tcl: simjob, sim): it starts first
+# and counts as one deck of the pool; tests/50_system.test.tcl checks it.

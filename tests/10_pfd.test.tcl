@@ -22,14 +22,24 @@ proc pfd_print {bench keys} {
     }
     puts "      $bench $k over [llength $fs] corners: [join $lo { at }] .. [join $hi { at }]"
 }
+# simulations: one batch for every test (tools/run_tests.tcl simjob); -cost
+# is about the CPU seconds of one deck (grouped benches: up to 9 corners)
+simjob pfd_pulse_full -cost 50 pfd_pulse full
+simjob pfd_transfer_short -cost 12 pfd_transfer short
+simjob pfd_freqdet_short -cost 10 pfd_freqdet short
+simjob shoji_skew_standin -cost 7 shoji_skew short
+simjob block_skew_full -cost 60 block_skew full
+simjob pfd_fault_nodelay -cost 12 pfd_pulse short -fault pfd_nodelay -out [file join $root build fault_pfd]
+simjob pfd_pulse_full_wire -cost 50 pfd_pulse full -view wire
+simjob block_skew_full_wire -cost 60 block_skew full -view wire
 test pfd_pulse_full {
     # a cheap bench: every corner of the 5x3x3 grid
-    bench pfd_pulse full
+    sim pfd_pulse_full
     spec_pass {pfd_pulse}
     pfd_print pfd_pulse {tmin_ns tmax_ns gain_err_pct}
 }
 test pfd_transfer_short {
-    bench pfd_transfer short
+    sim pfd_transfer_short
     source [file join $::root tools corners.tcl]
     foreach c [corners::set_of short] {
         set d [pfd_res pfd_transfer $c]
@@ -41,7 +51,7 @@ test pfd_transfer_short {
     pfd_print pfd_transfer {pfd_mono dz_gain dw0_ps lin_err_ps}
 }
 test pfd_freqdet_short {
-    bench pfd_freqdet short
+    sim pfd_freqdet_short
     source [file join $::root tools corners.tcl]
     foreach c [corners::set_of short] {
         assert {[dict get [pfd_res pfd_freqdet $c] freqdet_ok] == 1} "frequency detection wrong at $c"
@@ -51,19 +61,19 @@ test pfd_freqdet_short {
 test shoji_skew_standin {
     # cell-level diagnostic: the chains on an ideal 20 fF stand-in load; the
     # skew row is measured in the whole block (block_skew_full)
-    bench shoji_skew short
+    sim shoji_skew_standin
     pfd_print shoji_skew {skew_ps skew_up_r_ps skew_up_f_ps}
 }
 test block_skew_full {
     # the skew row: crossings at the pump's inputs inside the whole block
-    bench block_skew full
+    sim block_skew_full
     spec_pass {skew}
     pfd_print block_skew {skew_ps skew_up_r_ps skew_up_f_ps skew_dn_r_ps skew_dn_f_ps}
 }
 test pfd_fault_nodelay {
     # reset delay removed: min pulse collapses below 0.3 ns -> pfd_pulse FAILS
     set out [file join $::root build fault_pfd]
-    bench pfd_pulse short -fault pfd_nodelay -out $out
+    sim pfd_fault_nodelay
     set o [spec_fail {pfd_pulse} -results $out -fault pfd_nodelay]
     assert {[regexp {pfd_pulse .*FAIL} $o]} $o
 }
@@ -71,10 +81,10 @@ test pfd_fault_nodelay {
 # commits its layout to (cells/<cell>/wires.spice); the layout issue must meet
 # these figures, so they are measured on every landing.
 test pfd_pulse_full_wire {
-    bench pfd_pulse full -view wire
+    sim pfd_pulse_full_wire
     spec_pass {pfd_pulse} -view wire
 }
 test block_skew_full_wire {
-    bench block_skew full -view wire
+    sim block_skew_full_wire
     spec_pass {skew} -view wire
 }

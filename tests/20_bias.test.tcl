@@ -13,8 +13,16 @@ set ::bias_nom  {iqp_up 10 iqp_dn 10 ism_up 5 isrc_up 5}
 # temperature keys of bias_temp (12 points -40..125 C)
 set ::bias_temps {m40 m25 m10 5 20 35 50 65 80 95 110 125}
 
+simjob bias_supply_short -cost 10 bias_supply short -out [bias_res]
+simjob bias_temp_short -cost 9 bias_temp short -out [bias_res]
+simjob bias_mc30 -cost 35 bias_mc mc1 -out [bias_res mc]
+simjob bias_startup_short -cost 9 bias_startup short -out [bias_res]
+simjob bias_linestep -cost 7 bias_linestep tt_1v2_27 ss_1v1_125 ff_1v3_m40 -out [bias_res]
+simjob bias_fault_nostart -cost 9 bias_startup tt_1v2_27 -fault bias_nostart -out [bias_res fault]
+simjob bias_fault_nocasc -cost 8 bias_supply tt_1v2_27 -fault bias_nocasc -out [bias_res fault]
+simjob bias_fault_noctat -cost 9 bias_temp tt_1v2_27 -fault bias_noctat -out [bias_res fault]
 test bias_supply_short {
-    bench bias_supply short -out [bias_res]
+    sim bias_supply_short
     spec_pass {bias_supply} -results [bias_res]
     set r [bias_read bias_supply tt_1v2_27]
     foreach o $::bias_outs {
@@ -38,7 +46,7 @@ test bias_temp_short {
     # targets, not spec rows): pump references within +-3 % of their mean over
     # temperature at tt (tc_pct < 6), every value within +-10 % of nominal (10 uA) at
     # every corner (process spread; the bias pin trims).
-    bench bias_temp short -out [bias_res]
+    sim bias_temp_short
     puts ""
     foreach f [bias_files bias_temp] {
         set c [file rootname [file tail $f]]
@@ -59,7 +67,7 @@ test bias_temp_short {
 }
 test bias_mc30 {
     # 30 mismatch samples (tt_mm, seed 1) in one deck
-    bench bias_mc mc1 -out [bias_res mc]
+    sim bias_mc30
     set r [bias_read bias_mc mc1 [bias_res mc]]
     assert {[dict get $r n_samples] == 30} "expected 30 MC samples"
     assert {[dict get $r dev_pct_max] < 5} "MC supply deviation [dict get $r dev_pct_max] %"
@@ -80,7 +88,7 @@ test bias_mc30 {
         [dict get $r dev_pct_max] [dict get $r tc_pct_max]]
 }
 test bias_startup_short {
-    bench bias_startup short -out [bias_res]
+    sim bias_startup_short
     spec_pass {bias_start} -results [bias_res]
     puts ""
     foreach f [bias_files bias_startup] {
@@ -91,7 +99,7 @@ test bias_startup_short {
     }
 }
 test bias_linestep {
-    bench bias_linestep tt_1v2_27 ss_1v1_125 ff_1v3_m40 -out [bias_res]
+    sim bias_linestep
     puts ""
     foreach c {tt_1v2_27 ss_1v1_125 ff_1v3_m40} {
         set r [bias_read bias_linestep $c]
@@ -107,19 +115,19 @@ proc bias_fault_tree {bench fault} {
     return $dst
 }
 test bias_fault_nostart {
-    bench bias_startup tt_1v2_27 -fault bias_nostart -out [bias_res fault]
+    sim bias_fault_nostart
     set d [bias_fault_tree bias_startup bias_nostart]
     spec_fail {bias_start} -results $d
     set f [open [file join $d bias_startup tt_1v2_27.res]]; set r [read $f]; close $f
     assert {[dict get $r start_ok] == 0} "start-up removed but start_ok [dict get $r start_ok]"
 }
 test bias_fault_nocasc {
-    bench bias_supply tt_1v2_27 -fault bias_nocasc -out [bias_res fault]
+    sim bias_fault_nocasc
     spec_fail {bias_supply} -results [bias_fault_tree bias_supply bias_nocasc]
 }
 test bias_fault_noctat {
     # the CTAT half removed: the temperature check above must catch it
-    bench bias_temp tt_1v2_27 -fault bias_noctat -out [bias_res fault]
+    sim bias_fault_noctat
     set r [bias_read bias_temp tt_1v2_27 [bias_fault_tree bias_temp bias_noctat]]
     assert {[dict get $r tc_pct] >= 6} "CTAT removed but tc_pct [dict get $r tc_pct] < 6"
     puts [format "\n      noctat: tc %4.1f %%, iqp_up at 27 C %5.2f uA" [dict get $r tc_pct] [dict get $r iqp_up_uA_20]]

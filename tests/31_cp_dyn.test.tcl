@@ -11,9 +11,18 @@ proc cpdyn_corners {bench} {
     }
 }
 
+simjob cp_deadzone_short -cost 110 cp_deadzone short
+simjob cp_fault_pfd_nodelay_deadzone -cost 110 cp_deadzone tt_1v2_27 -fault pfd_nodelay
+simjob cp_locked_short -cost 70 cp_locked short
+simjob cp_locked_mc -cost 38 cp_locked mc
+simjob cp_noise_short -cost 13 cp_noise short
+simjob cp_fault_bleed_shrunk -cost 100 cp_transfer tt_1v2_27 -fault cp_bleed_shrunk
+simjob cp_timing_short_wire -cost 110 cp_deadzone,cp_transfer,cp_locked short -view wire
+set ::cp_switch_corners {tt_1v2_27 ss_1v1_125 ff_1v3_m40 sf_1v2_27 fs_1v2_27 ss_1v1_m40 ff_1v3_125}
+simjob cp_switch_drive -cost 20 cp_switch {*}$::cp_switch_corners -view sch,wire
 test cp_deadzone_short {
     # ~80-100 core-s per corner (tight tolerances: the 2 ps points are 0.15 fC)
-    bench cp_deadzone short
+    sim cp_deadzone_short
     spec_pass {deadzone}
     foreach c {tt_1v2_27 ss_1v1_125 ff_1v3_m40 sf_1v2_27 fs_1v2_27} {
         set d [cpdyn_res cp_deadzone $c]
@@ -28,7 +37,7 @@ test cp_deadzone_short {
 test cp_fault_pfd_nodelay_deadzone {
     # reset delay removed: the UP/DN pulses at small phase error are runts and
     # the small-error gain departs from the 1 ns gain (measured: about 2x)
-    bench cp_deadzone tt_1v2_27 -fault pfd_nodelay
+    sim cp_fault_pfd_nodelay_deadzone
     spec_fail {deadzone} -fault pfd_nodelay
     # ... and it fails on the measured gain, not merely on a missing figure:
     # settled, the deviation is over 10 %; if the lock is not settled (with
@@ -46,7 +55,7 @@ test cp_fault_pfd_nodelay_deadzone {
     }
 }
 test cp_locked_short {
-    bench cp_locked short
+    sim cp_locked_short
     spec_pass {qlock iq}
     foreach c {tt_1v2_27 ss_1v1_125 ff_1v3_m40 sf_1v2_27 fs_1v2_27} {
         set d [cpdyn_res cp_locked $c]
@@ -58,7 +67,7 @@ test cp_locked_short {
 }
 test cp_locked_mc {
     # 30 Monte Carlo samples (tt_mm, fixed seeds), 1.25 us per voltage
-    bench cp_locked mc
+    sim cp_locked_mc
     spec_pass {qlock}
     set stats {}
     foreach k {q06_fC q025_fC q095_fC} {
@@ -78,7 +87,7 @@ test cp_locked_mc {
     puts -nonewline "($stats) "
 }
 test cp_noise_short {
-    bench cp_noise short
+    sim cp_noise_short
     foreach c {tt_1v2_27 ss_1v1_125 ff_1v3_m40 sf_1v2_27 fs_1v2_27} {
         set d [cpdyn_res cp_noise $c]
         foreach k {in2_600k_A2Hz in2_3M_A2Hz} {
@@ -98,13 +107,13 @@ test cp_fault_bleed_shrunk {
     # dump-holder sinks (the bleeds) 4x too narrow: the transfer row must fail
     # (the holder only engages beyond ~2.5 ns single-sided, so at lock -- the
     # qlock row -- it is never enabled; see cells/cp/faults.tcl)
-    bench cp_transfer tt_1v2_27 -fault cp_bleed_shrunk
+    sim cp_fault_bleed_shrunk
     spec_fail {transfer} -fault cp_bleed_shrunk
 }
 test cp_timing_short_wire {
     # the timing rows of the pump through the whole block in the sch+wire view
     # (wiring budget, cells/*/wires.spice), short corners
-    bench cp_deadzone,cp_transfer,cp_locked short -view wire
+    sim cp_timing_short_wire
     spec_pass {deadzone transfer qlock iq} -view wire
 }
 test cp_switch_drive {
@@ -115,9 +124,8 @@ test cp_switch_drive {
     # drive reached 26 % on the DN pair at ss_1v1_m40), and each pulse
     # delivers at least half of I x (pulse width at up_p).  Plots:
     # tools/plots.tcl, cells/cp/README.md.
-    set cs {tt_1v2_27 ss_1v1_125 ff_1v3_m40 sf_1v2_27 fs_1v2_27 ss_1v1_m40 ff_1v3_125}
-    bench cp_switch {*}$cs
-    bench cp_switch {*}$cs -view wire
+    set cs $::cp_switch_corners
+    sim cp_switch_drive
     foreach sfx {"" +wire} {
         foreach c $cs {
             set d [cpdyn_res cp_switch$sfx $c]

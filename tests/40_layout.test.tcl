@@ -31,6 +31,10 @@ proc layout_batch {} {
     catch { set n [exec nproc] }
     if {[info exists ::env(LAYOUT_JOBS)]} { set n $::env(LAYOUT_JOBS) }
     set n [expr {max(1, min($n, 8))}]
+    # its own item in the cost table (tools/run_tests.tcl cost_item)
+    cost_item "layout batch" [list layout_run_queue $queue $n]
+}
+proc layout_run_queue {queue n} {
     set ::lay_running 0
     while {[llength $queue] || $::lay_running} {
         while {[llength $queue] && $::lay_running < $n} {
@@ -44,6 +48,7 @@ proc layout_batch {} {
         }
         vwait ::lay_running
     }
+    return ok
 }
 proc layout_collect {ch tag} {
     append ::lay_buf($ch) [read $ch]
@@ -206,10 +211,11 @@ if {[file exists [file join $root cells cp cp.tcl]]} {
     }
     if {$::strap_cp eq ""} { foreach p $cpports { if {$::strap_cp eq "" && $p ni {vdd vss up upb dn dnb cpout}} { set ::strap_cp $p } } }
     layjob layout_cp_fault_bias_strap cp+open cp -fault open:$::strap_cp -steps gen,lvs,pex
+    simjob layout_cp_pex_spec -cost 60 cp_mismatch ext -view pex
     test layout_cp_pex_spec {
         layout_pass cp
         # tt and both extremes; the post-layout table (tests/70) reads these
-        bench cp_mismatch ext -view pex
+        sim layout_cp_pex_spec
         spec_pass {mism_tt icp_tt} -view pex
     }
     test layout_cp_fault_bias_strap {

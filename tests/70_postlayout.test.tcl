@@ -9,13 +9,12 @@
 # spec/unmet.tcl lists the rows that do not meet it yet.
 set ::pex_rows {pfd_pulse skew bias_supply bias_start mism_tt mism_corners span_lo span_hi
     icp_tt icp_corners deadzone transfer qlock iq}
+simjob postlayout_benches -cost 400 cp_deadzone,cp_transfer,cp_locked ext -view pex
+simjob postlayout_benches -cost 120 block_skew,pfd_pulse full -view pex
+simjob postlayout_benches -cost 20 bias_startup,bias_supply ext -view pex
 test postlayout_benches {
-    # one pool of decks, the longest first; every bench runs even if one
-    # fails (a corner without its figure then fails its row below)
-    set errs {}
-    foreach {set bl} {ext {cp_deadzone cp_transfer cp_locked bias_startup bias_supply} full {block_skew pfd_pulse}} {
-        if {[catch {bench [join $bl ,] $set -view pex} e]} { lappend errs $e }
-    }
-    if {[llength $errs]} { error [join $errs \n] }
+    # in the simulation batch (every bench runs even if one fails: a corner
+    # without its figure then fails its row below)
+    sim postlayout_benches
 }
 foreach r $::pex_rows { test postlayout_$r [list spec_pass [list $r] -view pex] }

@@ -110,8 +110,8 @@ proc group::plan {corners keyproc} {
 }
 
 # a queue of {bench corners} decks: while it has fewer decks than jobs, the
-# deck with the most corners is halved (a few more library loads buy cores
-# that would idle); then the decks with the most corners first
+# deck with the most corners is halved in place (a few more library loads
+# buy cores that would idle); the order is kept (the caller's: longest first)
 proc group::balance {queue jobs} {
     while {[llength $queue] < $jobs} {
         set i -1; set n 1
@@ -124,5 +124,5 @@ proc group::balance {queue jobs} {
         set h [expr {($n + 1) / 2}]
         set queue [lreplace $queue $i $i [list $b [lrange $cs 0 [expr {$h-1}]]] [list $b [lrange $cs $h end]]]
     }
-    lsort -command {apply {{a b} {expr {[llength [lindex $b 1]] - [llength [lindex $a 1]]}}}} $queue
+    return $queue
 }

@@ -18,9 +18,9 @@
 # checker fails that corner.
 # One pool of decks (one single-threaded deck per core, -j N) runs every
 # request of the call: its benches in every view given (-view sch,wire:
-# both), over its corners, with its fault and result directory; the decks
-# with the most corners start first, then in the order given (longest
-# first).  -label names the request in the cost ledger (default: the test).
+# both), over its corners, with its fault and result directory, in the
+# order given: the caller puts the longest decks first.  -label names the
+# request in the cost ledger (default: the running test).
 # A bench whose template starts with "*@group" runs the corners that share a
 # library section in one deck (tools/group.tcl): one model load for many
 # corners.  Every deck's CPU seconds go to the cost ledger (tools/cost.tcl).
@@ -142,8 +142,17 @@ foreach p $plan {
     foreach view_ [dict get $p views] {
         foreach bench [dict get $p benches] {
             set run [runname_of $bench [dict get $p fault] $view_]
-            if {$run in $runs} { die "bench $bench asked twice as run $run" }
-            lappend runs $run
+            # a run asked again (the same bench, fault and view) adds corners
+            # to the same result directory; a corner asked twice is an error
+            set rdir [file join [dict get $p out] $run]
+            if {$run in $runs} {
+                if {$rdir ne $resdir($run)} { die "run $run asked with two result directories" }
+                foreach c $clist { if {$c in $runcorners($run)} { die "bench $bench asked twice at $c as run $run" } }
+            } else {
+                lappend runs $run
+                set runcorners($run) {}
+            }
+            lappend runcorners($run) {*}$clist
             set cellsdir($run) [cells_for [dict get $p fault]]
             set label($run) [dict get $p label]
             set view($run) $view_; set bench_of($run) $bench
@@ -161,7 +170,7 @@ foreach p $plan {
             # every netlist now: a missing extraction or a bad overlay stops
             # the run before any deck starts
             foreach {- cell} [regexp -all -inline {@NET:([A-Za-z0-9_]+)@} $tmpl($run)] { netpath $run $cell }
-            set resdir($run) [file join [dict get $p out] $run]
+            set resdir($run) $rdir
             file mkdir $resdir($run)
             # the corners asked for: the checker fails a corner that left no result
             set mf [file join $resdir($run) corners]; set asked {}
@@ -179,8 +188,7 @@ foreach p $plan {
         }
     }
 }
-# no idle core while a group could be split; the decks with the most
-# corners first, else in the order given
+# no idle core while a group could be split; in the order given
 set queue [group::balance $queue $jobs]
 set running 0; set nfail 0; set ndone 0
 set total 0; foreach q $queue { incr total [llength [lindex $q 1]] }

@@ -56,37 +56,107 @@ proc bench {name args} {
     if {$rc} { error "command failed: $cmd\n[join [lrange [split $out \n] end-15 end] \n]" }
     return $out
 }
-# a long bench started in the background by one test and collected by a later
-# one (the single-deck lock bench would leave the other cores idle)
-proc bench_bg {tag args} {
-    if {[info exists ::bg($tag)]} return
-    set ch [open |[list tclsh [file join $::root tools run_bench.tcl] {*}$args 2>@1] r]
-    fconfigure $ch -blocking 0
-    set ::bg($tag) [list $ch $args ""]
-    set ::bgstart($tag) [clock milliseconds]
-    fileevent $ch readable [list bench_bg_read $tag]
+# ---- the simulation batch: every bench request of the selected tests in one
+# pool of decks (tools/run_bench.tcl), like the layout batch of
+# tests/40_layout: no core idles while one test's few long decks finish, and
+# the long lock deck is one deck of the pool, not a process beside it.
+#   simjob TEST -cost S REQUEST...
+#                            register a run_bench request (a bench list,
+#                            corners, -fault/-view/-out) for test TEST; S is
+#                            about the CPU seconds of one of its decks: the
+#                            pool starts the longest decks first
+#   sim TEST                 run the batch once (the first test that needs
+#                            it; pex requests run the layout batch first),
+#                            then fail if any of TEST's corners left no result
+set ::simjobs {}
+proc simjob {test args} {
+    if {[lindex $args 0] ne "-cost" || ![string is double -strict [lindex $args 1]]} { error "simjob $test: -cost SECONDS first" }
+    lappend ::simjobs [list $test [lrange $args 2 end] [lindex $args 1]]
 }
-proc bench_bg_read {tag} {
-    lassign $::bg($tag) ch a out
-    append out [read $ch]
-    if {[eof $ch]} {
-        fconfigure $ch -blocking 1
-        # its CPU is reaped with it: its own item, not the running test's
-        set c0 [lindex [cost::proc_cpu] 1]
-        set rc [catch {close $ch}]
-        set ::bgcpu($tag) [expr {[lindex [cost::proc_cpu] 1] - $c0}]
-        lappend ::costrows [list "$tag (background)" [format %.1f $::bgcpu($tag)]  [format %.1f [expr {([clock milliseconds] - $::bgstart($tag)) / 1000.0}]] [expr {$rc ? "FAIL" : "ok"}]]
-        set ::bgdone($tag) $rc
+# run names of a request (tools/run_bench.tcl runname_of)
+proc sim_runs {req} {
+    set fault ""; set views sch; set pos {}
+    for {set i 0} {$i < [llength $req]} {incr i} {
+        switch -- [lindex $req $i] {
+            -fault { set fault [lindex $req [incr i]] }
+            -view  { set views [split [lindex $req [incr i]] ,] }
+            -out   { incr i }
+            default { lappend pos [lindex $req $i] }
+        }
     }
-    set ::bg($tag) [list $ch $a $out]
+    set runs {}
+    foreach v $views {
+        foreach b [split [lindex $pos 0] ,] {
+            set r $b
+            if {$fault ne ""} { append r +$fault }
+            if {$v in {wire pex}} { append r +$v }
+            lappend runs $r
+        }
+    }
+    return $runs
 }
-proc bench_wait {tag args} {
-    if {![info exists ::bg($tag)]} { bench_bg $tag {*}$args }
-    while {![info exists ::bgdone($tag)]} { vwait ::bgdone($tag) }
-    lassign $::bg($tag) - a out
-    append ::log "\$ run_bench $a (background)\n$out\n(rc $::bgdone($tag))\n"
-    if {$::bgdone($tag)} { error "command failed: run_bench $a\n[join [lrange [split $out \n] end-15 end] \n]" }
-    return $out
+# a batch run inside some test, counted as its own item of the cost table:
+# the script's result is the item's status
+set ::sidecpu 0.0
+proc cost_item {name script} {
+    set t1 [clock milliseconds]
+    set c0 [tcl::mathop::+ {*}[cost::proc_cpu]]
+    set st [uplevel 1 $script]
+    set cpu [expr {[tcl::mathop::+ {*}[cost::proc_cpu]] - $c0}]
+    set ::sidecpu [expr {$::sidecpu + $cpu}]
+    lappend ::costrows [list $name [format %.1f $cpu] [format %.1f [expr {([clock milliseconds] - $t1) / 1000.0}]] $st]
+    return $st
+}
+proc sim_batch {} {
+    if {[info exists ::sim_ran]} return
+    set ::sim_ran 1
+    set flt [expr {[info exists ::filter] ? $::filter : "*"}]
+    set cmd [list tclsh [file join $::root tools run_bench.tcl]]
+    set sel {}; set pex 0
+    foreach j [lsort -real -decreasing -index 2 $::simjobs] {
+        lassign $j test req
+        if {![string match $flt $test]} continue
+        lappend sel $j
+        if {[llength $sel] > 1} { lappend cmd + }
+        lappend cmd {*}$req -label $test
+        if {[regexp {(^| )-view \S*pex} $req]} { set pex 1 }
+    }
+    set ::sim_out ""; set ::sim_rc 0
+    if {![llength $sel]} return
+    # the extracted netlists first (their layout runs, as the layout tests ask)
+    if {$pex && [llength [info procs layout_batch]]} { layout_batch }
+    # its own item in the cost table (the test that started it is charged
+    # only for the rest)
+    cost_item "simulation batch" {
+        set ch [open |[concat $cmd [list 2>@1]] r]
+        while {[gets $ch l] >= 0} {
+            append ::sim_out $l \n
+            if {[regexp {^\s+\[\d+/\d+ } $l]} { puts -nonewline .; flush stdout }
+        }
+        set ::sim_rc [catch {close $ch}]
+        expr {$::sim_rc ? "FAIL" : "ok"}
+    }
+    set f [open [file join $::root build tests simulation_batch.log] w]; puts $f "\$ $cmd\n${::sim_out}(rc $::sim_rc)"; close $f
+}
+proc sim {test} {
+    sim_batch
+    set runs {}
+    foreach j $::simjobs { if {[lindex $j 0] eq $test} { lappend runs {*}[sim_runs [lindex $j 1]] } }
+    if {![llength $runs]} { error "test $test registered no simulation (simjob)" }
+    # a bad request stops the whole batch before any deck: every test fails
+    if {$::sim_rc && ![regexp {\n\s+\[\d+/\d+ } "\n$::sim_out"]} {
+        error "simulation batch failed:\n[join [lrange [split [string trim $::sim_out] \n] end-5 end] \n]"
+    }
+    set mine ""; set bad {}
+    foreach l [split $::sim_out \n] {
+        if {[regexp {^\s+\[\d+/\d+\s+[\d.]+s\]\s+(\S+)\s+(\S+)\s+(.*)$} $l -> r c what] && $r in $runs} {
+            append mine $l \n
+            if {[string match "NO RESULTS*" $what]} { lappend bad "$r $c" }
+        }
+    }
+    append ::log "\$ simulation batch, runs of $test: $runs\n$mine"
+    if {[llength $bad]} { error "no results from [join $bad {, }] (build/tests/simulation_batch.log)" }
+    return $mine
 }
 # rows must PASS, or be UNMET as spec/unmet.tcl lists them (printed)
 proc spec_pass {rows args} {
@@ -137,11 +207,11 @@ foreach t $sel {
     set t1 [clock milliseconds]
     puts -nonewline [format "\[%2d/%2d\] %-44s " $i [llength $sel] $name]; flush stdout
     set ::env(OPCRAB_TEST) $name
-    set bg0 [tcl::mathop::+ 0 {*}[lmap {k v} [array get ::bgcpu] {set v}]]
+    set side0 $::sidecpu
     set c0 [tcl::mathop::+ {*}[cost::proc_cpu]]
     set rc [catch {uplevel #0 $body} err]
-    set bg1 [tcl::mathop::+ 0 {*}[lmap {k v} [array get ::bgcpu] {set v}]]
-    set cpu [expr {[tcl::mathop::+ {*}[cost::proc_cpu]] - $c0 - ($bg1 - $bg0)}]
+    # less the background jobs reaped and the batches run meanwhile
+    set cpu [expr {[tcl::mathop::+ {*}[cost::proc_cpu]] - $c0 - ($::sidecpu - $side0)}]
     set dt [expr {([clock milliseconds]-$t1)/1000.0}]
     lappend ::costrows [list $name [format %.1f $cpu] [format %.1f $dt] [expr {$rc ? "FAIL" : "ok"}]]
     set lf [open [file join $root build tests $name.log] w]; puts $lf $::log; if {$rc} { puts $lf "ERROR: $err" }; close $lf
