@@ -37,7 +37,7 @@
 * g1n_uA, q0_fC, q0_drift_fC, q0_settle_fC, dz_onesided_pct.
 * deadzone.txt: columns dl (s), Q (C) for the measured edges.
 @LIB@
-.option seed=@SEED@ method=gear reltol=1e-6 trtol=1 klu
+.option seed=@SEED@ method=gear reltol=3e-6 trtol=1 klu
 .temp @TEMP@
 .include @NET:pfd@
 .include @NET:shoji@

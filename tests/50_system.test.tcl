@@ -1,5 +1,7 @@
 # System-level: closed-loop lock with the Verilog-A model (fast) and the
-# transistor-level block.
+# transistor-level block.  The transistor-level lock (~13 min of one core) is
+# the longest deck of the simulation batch (tools/run_tests.tcl simjob): it
+# starts first and counts as one deck of the pool.
 simjob lock_va_locks -cost 30 lock_va typ
 simjob lock_transistor_level -cost 800 lock typ
 test lock_va_locks {

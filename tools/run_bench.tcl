@@ -295,4 +295,7 @@ proc next {} {
 puts "run_bench: [join $runs ,]: $total corner(s) in [llength $queue] deck(s), $jobs at a time"
 next
 vwait done
+# the last line: the runner (tools/run_tests.tcl sim) holds a batch without
+# it as unfinished
+puts "run_bench: done, $ndone corner(s), $nfail without results"
 exit [expr {$nfail ? 1 : 0}]

@@ -68,7 +68,7 @@ proc bench {name args} {
 #   sim TEST                 run the batch once (the first test that needs
 #                            it; pex requests run the layout batch first),
 #                            then fail if any of TEST's corners left no result
-set ::simjobs {}
+set ::simjobs {}; set ::sim_out ""; set ::sim_rc 0
 proc simjob {test args} {
     if {[lindex $args 0] ne "-cost" || ![string is double -strict [lindex $args 1]]} { error "simjob $test: -cost SECONDS first" }
     lappend ::simjobs [list $test [lrange $args 2 end] [lindex $args 1]]
@@ -143,9 +143,10 @@ proc sim {test} {
     set runs {}
     foreach j $::simjobs { if {[lindex $j 0] eq $test} { lappend runs {*}[sim_runs [lindex $j 1]] } }
     if {![llength $runs]} { error "test $test registered no simulation (simjob)" }
-    # a bad request stops the whole batch before any deck: every test fails
-    if {$::sim_rc && ![regexp {\n\s+\[\d+/\d+ } "\n$::sim_out"]} {
-        error "simulation batch failed:\n[join [lrange [split [string trim $::sim_out] \n] end-5 end] \n]"
+    # a bad request stops the whole batch before any deck, a crash in the
+    # middle leaves it without its last line: every test fails
+    if {![regexp {\nrun_bench: done, \d+ corner\(s\), \d+ without results\n$} "\n$::sim_out"]} {
+        error "simulation batch did not finish (rc $::sim_rc):\n[join [lrange [split [string trim $::sim_out] \n] end-5 end] \n]"
     }
     set mine ""; set bad {}
     foreach l [split $::sim_out \n] {
