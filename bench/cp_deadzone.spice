@@ -31,6 +31,13 @@
 * at tt (trap ringing).  gear, reltol=1e-6, trtol=1 matched gear at reltol
 * 1e-5, trtol 1, chgtol 1e-16 within 0.001 fC per cycle (tt) and 0.1
 * percentage points of dz_dev (fs), at half the cost (~2 core-min at tt).
+* reltol 3e-6 (issue 23; dz_dev_pct before -> after, CPU-s per deck):
+*   sch ss_1v1_125 (least margin)  4.37 -> 4.60   165 -> 101
+*   sch fs_1v2_27                  4.33 -> 4.42   169 -> 101
+*   sch+wire ss / tt / sf / ff / fs  4.34 / 2.01 / 0.99 / 1.26 / 3.60
+*                                -> 4.54 / 2.14 / 0.96 / 1.33 / 3.78   139-160 -> 95-115
+* every move under a tenth of the margin to 10 % (0.56 points); reltol 1e-5
+* moved ss by 0.93 points (not taken), 2e-6 cost 120 CPU-s for 4.51.
 * Validity: dz_dev_pct is written only if the lock has settled (q0_settle_fC
 * < 0.05 fC, |q0_drift_fC| < 0.1 fC; dz_settled 1/0).
 * Figures: dz_dev_pct, dz_g2_pct, dz_g5_pct, dz_g10_pct (signed deviations),
