@@ -27,6 +27,13 @@ proc layout_batch {} {
         lassign $j test cell args
         if {[string match $flt $test]} { lappend queue $tag }
     }
+    # the longest runs first: the top and the pump (~60-100 s of one core
+    # each), then the small cells (~10-15 s) and the demo cell (1-9 s)
+    set queue [lsort -command {apply {{a b} {
+        set w {opcrab 3 cp 2}
+        set ca [lindex [dict get $::layjobs $a] 1]; set cb [lindex [dict get $::layjobs $b] 1]
+        expr {([dict exists $w $cb] ? [dict get $w $cb] : 0) - ([dict exists $w $ca] ? [dict get $w $ca] : 0)}
+    }}} $queue]
     set n 2
     catch { set n [exec nproc] }
     if {[info exists ::env(LAYOUT_JOBS)]} { set n $::env(LAYOUT_JOBS) }
