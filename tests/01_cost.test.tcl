@@ -49,3 +49,12 @@ test profile_bad_input {
     lassign [tcl tools/profile.tcl -bogus] rc out
     assert {$rc == 2 && [regexp {^profile: } $out]} $out
 }
+test profile_against_base {
+    # deck runs before -> after, the largest before first; a run only on one
+    # side shows 0 on the other
+    set out [must tclsh [file join $::root tools profile.tcl] -dir [file join $::CC good] -base [file join $::CC base]]
+    assert {[regexp {against \S+: 1120 -> 453 CPU-s} $out]} $out
+    assert {[regexp {before +after +decks\n +lock +790\.0 +0\.0 +1 -> 0 *\n +cp_deadzone +330\.0 +420\.0 +2 -> 2 *\n +pfd_pulse +0\.0 +33\.1 +0 -> 2} $out]} $out
+    lassign [tcl tools/profile.tcl -dir [file join $::CC good] -base [file join $::CC nosuchdir]] rc out
+    assert {$rc == 2 && [regexp {no cost ledger} $out]} $out
+}

@@ -4,17 +4,18 @@
 # job, largest first; the deck runs (bench, view, fault) with their deck
 # counts; the largest single decks.
 #
-#   tclsh tools/profile.tcl ?-n N? ?-dir DIR?     (N rows per table, default 15)
+#   tclsh tools/profile.tcl ?-n N? ?-dir DIR? ?-base DIR?   (N rows per table, default 15)
+#   -base DIR: also each deck run's CPU against another run's ledgers (before -> after)
 #
 # A missing or garbled ledger is a one-line error (exit 2); decks whose CPU
 # could not be read are counted and named as unknown, never as zero.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools cost.tcl]
-array set o {n 15 dir ""}
+array set o {n 15 dir "" base ""}
 foreach {k v} $argv {
     switch -- $k {
-        -n - -dir { if {$v eq ""} { puts stderr "profile: $k needs a value"; exit 2 }; set o([string range $k 1 end]) $v }
-        default { puts stderr "profile: unknown option '$k' (-n N, -dir DIR)"; exit 2 }
+        -n - -dir - -base { if {$v eq ""} { puts stderr "profile: $k needs a value"; exit 2 }; set o([string range $k 1 end]) $v }
+        default { puts stderr "profile: unknown option '$k' (-n N, -dir DIR, -base DIR)"; exit 2 }
     }
 }
 if {$o(dir) eq ""} { set o(dir) [file join $root build cost] }
@@ -60,4 +61,31 @@ foreach r [lrange [lsort -real -decreasing -index 3 [lsearch -all -inline -exact
 if {$dunk} {
     puts "\nDecks with unknown CPU (their shell's times line missing):"
     foreach r [lsearch -all -inline -exact -index 3 $decks ?] { puts "  [lindex $r 1] [lindex $r 2] ([lindex $r 0])" }
+}
+# -base DIR: the deck runs against another run's ledger (before -> after)
+if {$o(base) ne ""} {
+    if {[catch { set bdecks [cost::load [file join $o(base) decks.tsv] 5] } e]} { puts stderr "profile: $e"; exit 2 }
+    foreach {name rows} [list b $bdecks a $decks] {
+        set sum($name) [dict create]; set cnt($name) [dict create]
+        foreach r $rows {
+            set run [lindex $r 1]; set c [lindex $r 3]
+            if {![string is double -strict $c]} continue
+            dict set sum($name) $run [expr {([dict exists $sum($name) $run] ? [dict get $sum($name) $run] : 0) + $c}]
+            dict incr cnt($name) $run
+        }
+    }
+    set names [lsort -unique [concat [dict keys $sum(b)] [dict keys $sum(a)]]]
+    set rows {}
+    foreach n $names {
+        set b [expr {[dict exists $sum(b) $n] ? [dict get $sum(b) $n] : 0}]
+        set a [expr {[dict exists $sum(a) $n] ? [dict get $sum(a) $n] : 0}]
+        lappend rows [list $n $b $a [expr {[dict exists $cnt(b) $n] ? [dict get $cnt(b) $n] : 0}] [expr {[dict exists $cnt(a) $n] ? [dict get $cnt(a) $n] : 0}]]
+    }
+    lassign [cost::sum $bdecks 3] btot -
+    puts [format "\nDeck runs against %s: %.0f -> %.0f CPU-s" $o(base) $btot $dcpu]
+    puts [format "  %-34s %10s %10s %13s" run before after decks]
+    foreach r [lsort -real -decreasing -index 1 $rows] {
+        lassign $r n b a nb na
+        puts [format "  %-34s %10.1f %10.1f %6d -> %-4d" $n $b $a $nb $na]
+    }
 }
