@@ -7,6 +7,7 @@
 #   make release    deliverable views to build/release/; refused while spec/unmet.tcl holds a row
 #   make layout     every cell: GDS, LEF, DRC, LVS, extraction (mk/layout.mk)
 #   make profile    CPU seconds of the last make check: tests, deck runs, largest decks
+#                   (BASE=dir: against another run's build/cost)
 # `make`, `make signoff` and `make check` exit non-zero when a row fails that
 # is not on spec/unmet.tcl.
 TCLSH ?= tclsh
@@ -31,7 +32,7 @@ check: envcheck
 
 # the cost of the last make check (build/cost/, tools/cost.tcl)
 profile:
-	@$(TCLSH) tools/profile.tcl
+	@$(TCLSH) tools/profile.tcl $(if $(BASE),-base $(BASE))
 
 signoff: envcheck analysis
 	@$(TCLSH) tools/characterise.tcl full
