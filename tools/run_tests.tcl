@@ -197,6 +197,7 @@ file mkdir [file join $root build tests]
 # the cost ledgers describe this run alone (make profile prints them)
 file delete -force [file join $root build cost]
 file mkdir [file join $root build cost]
+close [open [file join $root build cost decks.tsv] w]
 set ::costrows {}
 set np 0; set nf 0; set failed {}; set t0 [clock seconds]; set i 0
 set sel {}
