@@ -4,6 +4,9 @@
 * bench never simulates 1.7 GHz cycles and edges are exact events.
 * Reference steps 8.000 -> 8.040 MHz at 5 us (VCO +8.48 MHz).
 @LIB@
+* KLU (issue 23): 792 -> 601 CPU-s; tlock 55.8557 -> 55.8551 us, spur -104.11
+* -> -104.28 dBc, ferr_end 425 -> 427 Hz, iq and static phase unchanged
+.option klu
 .temp @TEMP@
 vdd vdd 0 @VDD@
 * reference: d_osc, control 0 -> 1 V steps frequency 8.000 -> 8.040 MHz
