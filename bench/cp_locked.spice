@@ -6,21 +6,31 @@
 * Q(k) = integral of i(vo) over the reference period centred on ref edge k
 * (it holds both reset pulses; > 0: charge INTO cpout, i.e. UP excess).
 * Settling: from the operating point the calibration loop and the dirty holder
-* need cycles to reach the locked state.  Process corners run ncyc = 24 edges
-* (3 us); Monte Carlo samples (mc*) 10 edges (1.25 us: the CI budget).  The
+* need cycles to reach the locked state.  Process corners run ncyc = 16 edges
+* (2 us); Monte Carlo samples (mc*) 10 edges (1.25 us: the CI budget).  The
 * figure is the mean of the last 3 cycles, q_settle = |that - mean of the 3
 * before|; at the process corners qshort_err = |Q(mean of edges 8..10) - Q(last
 * 3)| shows what the short MC window costs.
 * iq: mean supply current i(vdd) over the last 3 cycles (the whole block, the
 * ideal clock sources are not supplied from vdd).
-* Numerics: gear (trapezoidal rang: 3-15 fC single-cycle glitches at fs/ff),
-* reltol 1e-4: within 0.15-0.35 fC of gear at reltol 1e-5/trtol 1/chgtol 1e-16
-* at ss 1.1 V 125 C 0.25 V and fs 0.95 V.
+* Numerics: gear (trapezoidal rang: 3-15 fC single-cycle glitches at fs/ff;
+* with trap mc3 did not settle, q_settle 3.6 fC), reltol 3e-4, trtol 14, step
+* at most 10 ns.  Until issue 23: reltol 1e-4, trtol 7, 24 edges at the
+* process corners (within 0.15-0.35 fC of reltol 1e-5/trtol 1/chgtol 1e-16 at
+* ss 1.1 V 125 C 0.25 V and fs 0.95 V).  qnet before -> after (fC):
+*   sch tt ss ff sf fs    0.72 0.73 0.84 0.71 2.02 -> 0.83 0.79 0.96 0.65 1.74
+*   MC, 30 samples        worst mc3 5.30 -> 5.70; largest move mc15 2.11 -> 2.64
+*   sch+wire              0.83 1.06 0.74 1.00 1.68 -> 1.08 1.45 0.88 1.12 1.36
+*   pex (24 edges)        tt 6.67 -> 6.03, ss 8.82 -> 8.50, ff 5.24 -> 5.03
+* every move under a tenth of the margin to 20 fC at its corner (least: mc3,
+* 1.47 fC); q_settle and qshort_err <= 0.07 fC in sch, MC and sch+wire; iq
+* within 0.3 uA; 45-63 % fewer transient iterations (16 edges: 12 would leave
+* the edges 8..10 of qshort_err inside the last 3).
 * Figures: qnet_fC = worst |Q| over the three voltages; q025_fC q06_fC q095_fC
 * (signed); q_settle_fC (worst); qshort_err_fC (process corners); iq_uA (worst
 * of the three), iq06_uA; ncyc.  qcycles.txt: V, edge k, Q(k) (C).
 @LIB@
-.option seed=@SEED@ method=gear reltol=1e-4 klu
+.option seed=@SEED@ method=gear reltol=3e-4 trtol=14 klu
 .temp @TEMP@
 .include @NET:pfd@
 .include @NET:shoji@
@@ -41,7 +51,7 @@ x1 vdd 0 ref div cpout nbias opcrab
 let tp = 125e-9
 set cname = "@CORNER@"
 strslice pre "$cname" 0 2
-let ncyc = 24
+let ncyc = 16
 strcmp cmpr "$pre" "mc"
 if $cmpr = 0
   let ncyc = 10
@@ -58,7 +68,7 @@ let ix = 0
 echo "# V(cpout) edge k Q(k) (C)" > @BUILD@/qcycles.txt
 foreach vt 0.6 0.25 0.95
   alter vo dc = $vt
-  tran 2n $&const.tstop
+  tran 2n $&const.tstop 0 10n
   let q = vector(const.ncyc + 1)*0
   let k = 1
   while k <= const.ncyc

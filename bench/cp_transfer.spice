@@ -22,7 +22,13 @@
 * voltages (%); lin06_pct, lin025_pct, lin095_pct; i06_uA; npts06.
 * transfer.txt: columns phi (rad), Iavg (A), ideal (A), V.
 @LIB@
-* default reltol: 1e-4 gave 0.25 %FS at tt against 0.42 %FS here, 4x the time
+* default reltol: 1e-4 gave 0.25 %FS at tt against 0.42 %FS here, 4x the time.
+* Step at most 4 ns (issue 23; was the 1 ns print step's default): lin_err_pct
+* tt ss ff sf fs .200 .649 .099 .115 .229 -> .184 .649 .090 .112 .226 (sch),
+* .209 .500 .105 .111 .240 -> .208 .494 .107 .113 .239 (sch+wire), pex tt .461
+* -> .420, ff .372 -> .368, ss 1.135 -> 1.128; 18-26 % fewer iterations.  8 ns
+* moved ff by .57 %FS; reltol 3e-3 and trtol 14 moved tt and ss by .26-.36;
+* KLU took the same steps.
 .option seed=@SEED@
 .temp @TEMP@
 .include @NET:pfd@
@@ -58,7 +64,7 @@ foreach vv 0.6 0.25 0.95
   let tstop = 100e-9 + (ncyc + 0.5)*tp
   alter vo dc = $vv
   alter @vdiv[pulse] = [ 0 @VDD@ $&tdiv 50p 50p 62.45n $&per ]
-  tran 1n $&tstop
+  tran 1n $&tstop 0 4n
   let qc = integ(i(vo))
   let nsc = ncyc - nset
   let phis = vector(nsc)
