@@ -61,7 +61,7 @@ test cp_locked_short {
         set d [cpdyn_res cp_locked $c]
         # settled (last 3 cycles against the 3 before: under 5 % of the limit)
         assert {[dict get $d q_settle_fC] < 1.0} "$c not settled: $d"
-        # the Monte Carlo window (edges 8..10) is within 1 fC of the 3 us one
+        # the Monte Carlo window (edges 8..10) is within 1 fC of the 2 us one (16 edges)
         assert {[dict get $d qshort_err_fC] < 1.0} "$c: short window off: $d"
     }
 }
