@@ -7,6 +7,9 @@
 *   run D: DN on (dn=1) likewise, Idn = -mean i(vo)
 * (the loop is frozen while a side is on: the amplifier's sample gate is open).
 * Bias: ideal current sources (bench only; the block benches use cells/bias).
+* Step at most 1 ns (issue 23; was 0.2 ns, the print step): mism_pct within
+* 0.03 points (ss_1v1_125 1.286 -> 1.258, mc9 1.287 -> 1.295), spans and icp
+* (0.001 uA) unchanged at the short corners and mc1..mc9; 60 % less CPU.
 * Figures: mism_pct = worst 100|Iup-Idn|/mean over 0.25..0.95 V;
 *   span_lo_V/span_hi_V = widest contiguous span around 0.6 V with mismatch
 *   below 2 % (tt_* corners) or 5 % (others); icp_uA = mean at 0.6 V;
@@ -57,14 +60,14 @@ while k < npt
   alter @vupb[pulse] = [ @VDD@ 0 5n 50p 50p 60n 1u ]
   alter @vdn[pulse] = [ 0 0 5n 50p 50p 60n 1u ]
   alter @vdnb[pulse] = [ @VDD@ @VDD@ 5n 50p 50p 60n 1u ]
-  tran 0.2n 66n
+  tran 0.2n 66n 0 1n
   meas tran ia avg i(vo) from=35n to=65n
   set sa = "$&ia"
   alter @vup[pulse] = [ 0 0 5n 50p 50p 60n 1u ]
   alter @vupb[pulse] = [ @VDD@ @VDD@ 5n 50p 50p 60n 1u ]
   alter @vdn[pulse] = [ 0 @VDD@ 5n 50p 50p 60n 1u ]
   alter @vdnb[pulse] = [ @VDD@ 0 5n 50p 50p 60n 1u ]
-  tran 0.2n 66n
+  tran 0.2n 66n 0 1n
   meas tran ib avg i(vo) from=35n to=65n
   set sb = "$&ib"
   destroy all
