@@ -4,8 +4,10 @@
 * bench never simulates 1.7 GHz cycles and edges are exact events.
 * Reference steps 8.000 -> 8.040 MHz at 5 us (VCO +8.48 MHz).
 @LIB@
-* KLU (issue 23): 792 -> 601 CPU-s; tlock 55.8557 -> 55.8551 us, spur -104.11
-* -> -104.28 dBc, ferr_end 425 -> 427 Hz, iq and static phase unchanged
+* Numerics (issue 23): KLU and a step of at most 4 ns (was 2 ns): 792 -> 396
+* CPU-s; tlock 55.8557 -> 55.8543 us, spur -104.11 -> -104.31 dBc, ferr_end
+* 425 -> 430 Hz, iq 153.312 -> 153.313 uA, static phase 0 -> 0 ps.  At 8 ns
+* the spur moved 3.7 dB and tlock 0.26 us: not taken.
 .option klu
 .temp @TEMP@
 vdd vdd 0 @VDD@
@@ -35,7 +37,7 @@ c3 vc 0 450p
 .ic v(cpout)=0.6 v(z)=0.6 v(vc)=0.6
 .csparam kvco=3.05e9 nd=212 dfref=40e3 vc0=0.6
 .control
-tran 0.5n 100u 0 2n uic
+tran 0.5n 100u 0 4n uic
 meas tran iavg avg i(vdd) from=90u to=100u
 let iq = -iavg*1e6
 echo "RES iq_lock_uA $&iq"
