@@ -21,7 +21,8 @@
 *   sch tt ss ff sf fs    0.72 0.73 0.84 0.71 2.02 -> 0.83 0.79 0.96 0.65 1.74
 *   MC, 30 samples        worst mc3 5.30 -> 5.70; largest move mc15 2.11 -> 2.64
 *   sch+wire              0.83 1.06 0.74 1.00 1.68 -> 1.08 1.45 0.88 1.12 1.36
-*   pex (24 edges)        tt 6.67 -> 6.03, ss 8.82 -> 8.50, ff 5.24 -> 5.03
+*   pex                   tt 6.67 -> 6.03, ss 8.81 -> 8.38, ff 5.24 -> 5.06 (q_settle
+*                         <= 0.35 fC; 150-200 -> 51-55 CPU-s per deck)
 * every move under a tenth of the margin to 20 fC at its corner (least: mc3,
 * 1.47 fC); q_settle and qshort_err <= 0.07 fC in sch, MC and sch+wire; iq
 * within 0.3 uA; 45-63 % fewer transient iterations (16 edges: 12 would leave

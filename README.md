@@ -53,23 +53,32 @@ passes, a figure more than 5 % of the limit worse than listed, or a corner
 that left no figure (a bench that did not settle) each fail `make check`.
 The runner prints the list with this run's figures before its last line.
 
-`make check` runs one single-threaded ngspice deck per core (ngspice's
-threads spin against each other under load); the ~10 min transistor-level
-lock deck runs in the background from the start.  Measured on clean clones
-with an empty HOME (`.ci/run`), 17 Dec 2026: **1038-1368 s on 8 cores**
-(four runs of the final tree's tests, 91 passed), 1309 s on 6 pinned cores
-(`taskset -c 2-7`, 90 passed) and **3309 s on 2 pinned cores**
-(`taskset -c 0,1`, 90 passed).  The post-layout
-pool (dead zone, transfer, locked charge, bias, then pfd_pulse and skew over
-45 corners on the extracted netlists) is about 450 s of that on 8 cores.
-With the sch+wire tests added (issue 11, 99 tests, 257cdf4): **1422 s on 8
-cores** (one clean-clone run, 99 passed).  After the timing-path redesign
-(issue 11, 100 tests, 0fe0e0c): **2744 s on 8 cores** (one clean-clone run,
-100 passed); the post-layout pool grew to ~900 s (the extracted block now
-settles, so fewer decks end early).  The 2-core time of this tree is not
-re-measured: at the last measured 2-core/8-core ratio (3309 / 1368 s) it
-would be about 110 min, too close to CI's 120 min; measuring it and cutting
-the post-layout pool is the next thing to do.
+`make check` runs every simulation of the selected tests in one pool of
+single-threaded ngspice decks, one per core (the simulation batch: each test
+registers its requests with `simjob`, the first test that needs a result runs
+them all, the longest decks first; ngspice's own threads spin against each
+other under load).  Benches whose template starts with `*@group` run the
+corners that share a library section in one deck (`tools/group.tcl`: the kit's
+model library, ~6 s of one core per load, is read once for up to 9 corners).
+The layout runs go first, as one batch of their own.  Every deck's CPU seconds
+are written to `build/cost/`; the run ends with the total and the five largest
+items, and `make profile` prints the tables (`make profile BASE=dir` against
+another run's `build/cost`).
+
+Cost of `make check`, clean clones with an empty HOME (`.ci/run`), 17 Dec 2026:
+
+| tree | CPU-seconds | wall, 8 cores | wall, 2 cores (`taskset -c 0,1`) |
+|---|---|---|---|
+| af70b7b (before issue 23, instrumented), pinned to 6 cores on a shared machine | 17,998 | 4469 s on 6 cores | not run |
+| @COMMIT@ | @CPU@ | @W8@ | @W2@ |
+
+What made the difference (issue 23; each figure that moved is listed in the
+bench's header with its before and after values): corner groups for
+pfd_pulse, block_skew and cp_switch; block_skew on a 12 ns window with KLU
+(the extracted deck 56 -> 13-19 CPU-s); cp_switch on the first reference edge;
+cp_deadzone at reltol 3e-6; cp_locked at reltol 3e-4, trtol 14, 16 edges at
+the process corners; the maximum step of cp_transfer (4 ns), cp_mismatch (1 ns)
+and the lock deck (4 ns, with KLU); one pool instead of one per test.
 
 ## Requirements
 ngspice 45 (with XSPICE code models and OSDI), Magic 8.3, Netgen 1.5,
@@ -93,7 +102,7 @@ when one is missing or of another version; it passes with an empty `HOME`.
 | `cells/<cell>/` | one folder per cell: `<cell>.spice` schematic, `<cell>.tcl` Magic generator, `faults.tcl`, README |
 | `bench/` | ngspice bench templates (tokens listed in `docs/CONVENTIONS.md`) |
 | `models/opcrab.va` | Verilog-A model of PFD + pump (OpenVAF) |
-| `tools/` | `run_bench.tcl` (parallel corner runner), `check_spec.tcl`, `run_tests.tcl`, `corners.tcl`, `faults.tcl`, `datasheet.tcl`, `release.tcl`, `resfile.tcl` (the result-file reader), `plot.tcl` |
+| `tools/` | `run_bench.tcl` (parallel corner runner), `group.tcl` (corner groups), `check_spec.tcl`, `run_tests.tcl`, `cost.tcl` and `profile.tcl` (CPU seconds per deck and test), `corners.tcl`, `faults.tcl`, `datasheet.tcl`, `release.tcl`, `resfile.tcl` (the result-file reader), `plot.tcl` |
 | `tests/` | `*.test.tcl` test files; `cases/` inputs the project wrote; `fixtures/` inputs from elsewhere |
 | `docs/` | datasheet (generated), porting note, layout notes |
 
