@@ -2,7 +2,9 @@
 
 The phase-frequency detector, Shoji delay-balanced clock chains, differential
 current-steering charge pump and constant-gm bias of the DDS-referenced,
-type-2, 4th-order 1.7 GHz DCS-1800 synthesizer (`../shared/reference/000_*.txt`),
+type-2, 4th-order 1.7 GHz DCS-1800 synthesizer (Lehner, Weigel, Sewald,
+Eichfeld, Hajimiri, *Design of a Novel Low-Power 4th-Order 1.7GHz CMOS Frequency
+Synthesizer for DCS-1800*),
 ported to SkyWater SKY130 at a **1.2 V** supply (1.1–1.3 V, −40..125 C,
 reference near 8 MHz). Hand-written SPICE, ngspice control scripts, Magic Tcl
 layout, netgen LVS, and a tclsh specification checker. No Python.
