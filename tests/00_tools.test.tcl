@@ -145,26 +145,32 @@ test runner_views_and_requests {
 }
 test runner_sim_batch_checks {
     # tools/run_tests.tcl sim on made-up batch outputs (nothing is simulated):
-    # a finished batch with the test's results passes; a corner without
-    # results, a batch cut off before its last line, a test without a
-    # request each fail
+    # a finished batch with the test's results passes (another test's failed
+    # corner is not its failure); a corner without results, a batch cut off
+    # before its last line, a test without a request or without a line each
+    # fail
     set saved [list $::simjobs [info exists ::sim_ran] $::sim_out $::sim_rc $::log]
     set ::simjobs [list [list faketest {selftest tt_1v2_27 ff_1v3_m40 -view sch,wire} 1]]
     set ::sim_ran 1; set ::sim_rc 0
     set head "run_bench: selftest,selftest+wire: 4 corner(s) in 4 deck(s), 2 at a time\n"
-    set ok "  \[1/4   5.0s\] selftest    tt_1v2_27    2 figures\n  \[2/4   6.0s\] selftest+wire    ff_1v3_m40    2 figures\n"
+    set ok "  \[1/4   5.0s\] selftest    tt_1v2_27    2 figures <faketest>\n  \[2/4   6.0s\] selftest+wire    ff_1v3_m40    2 figures <faketest>\n  \[3/4   6.0s\] selftest    ff_1v3_m40    NO RESULTS (log y) <othertest>\n"
     set done "run_bench: done, 4 corner(s), 0 without results\n"
     set r [catch {
         set ::sim_out $head$ok$done
         assert {[catch {sim faketest} e] == 0} $e
-        set ::sim_out "$head$ok  \[3/4   7.0s\] selftest+wire    tt_1v2_27    NO RESULTS (log x)\n      boom\nrun_bench: done, 4 corner(s), 1 without results\n"
+        set ::sim_out "$head$ok  \[4/4   7.0s\] selftest+wire    tt_1v2_27    NO RESULTS (log x) <faketest>\n      boom\nrun_bench: done, 4 corner(s), 2 without results\n"
         assert {[catch {sim faketest} e] == 1 && [string match "no results from selftest+wire tt_1v2_27*" $e]} $e
         set ::sim_out $head$ok
         assert {[catch {sim faketest} e] == 1 && [string match "simulation batch did not finish*" $e]} $e
         set ::sim_out "run_bench: no bench 'x'\n"; set ::sim_rc 1
         assert {[catch {sim faketest} e] == 1 && [string match "simulation batch did not finish*" $e]} $e
+        # another test's missing corner is not this test's failure
         set ::sim_out $head$ok$done
-        assert {[catch {sim othertest} e] == 1 && [string match "*registered no simulation*" $e]} $e
+        assert {[catch {sim faketest} e] == 0} $e
+        assert {[catch {sim nosuchtest} e] == 1 && [string match "*registered no simulation*" $e]} $e
+        # a test whose requests left no line at all
+        lappend ::simjobs [list quiettest {selftest typ} 1]
+        assert {[catch {sim quiettest} e] == 1 && [string match "*ran nothing for quiettest*" $e]} $e
     } err]
     lassign $saved ::simjobs ran ::sim_out ::sim_rc ::log
     if {!$ran} { unset ::sim_ran }

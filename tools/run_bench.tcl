@@ -255,6 +255,9 @@ proc collect {ch run cs} {
         set parts [dict create [lindex $cs 0] $log]
     }
     set dt [expr {([clock milliseconds]-$t0)/1000.0}]
+    # a labelled request's lines end with <label> (tools/run_tests.tcl sim
+    # finds a test's corners by it)
+    set lab [expr {$::label($run) eq "" ? "" : " <$::label($run)>"}]
     foreach c $cs {
         set wd [file join $root build run $run $c]
         # a corner the deck never reached: no figures, and the whole log
@@ -272,11 +275,11 @@ proc collect {ch run cs} {
         incr ndone
         if {[llength $res]} {
             set f [open $rf w]; puts $f [join $res \n]; close $f
-            puts [format "  \[%d/%d %5.1fs\] %-28s %-14s %d figures" $ndone $total $dt $run $c [llength $res]]
+            puts [format "  \[%d/%d %5.1fs\] %-28s %-14s %d figures%s" $ndone $total $dt $run $c [llength $res] $lab]
         } else {
             incr nfail
             set tail [join [lrange [split [string trim $part] \n] end-5 end] "\n      "]
-            puts [format "  \[%d/%d %5.1fs\] %-28s %-14s NO RESULTS (log %s)\n      %s" $ndone $total $dt $run $c [file join $wd ngspice.log] $tail]
+            puts [format "  \[%d/%d %5.1fs\] %-28s %-14s NO RESULTS (log %s)%s\n      %s" $ndone $total $dt $run $c [file join $wd ngspice.log] $lab $tail]
         }
     }
     incr running -1

@@ -73,28 +73,6 @@ proc simjob {test args} {
     if {[lindex $args 0] ne "-cost" || ![string is double -strict [lindex $args 1]]} { error "simjob $test: -cost SECONDS first" }
     lappend ::simjobs [list $test [lrange $args 2 end] [lindex $args 1]]
 }
-# run names of a request (tools/run_bench.tcl runname_of)
-proc sim_runs {req} {
-    set fault ""; set views sch; set pos {}
-    for {set i 0} {$i < [llength $req]} {incr i} {
-        switch -- [lindex $req $i] {
-            -fault { set fault [lindex $req [incr i]] }
-            -view  { set views [split [lindex $req [incr i]] ,] }
-            -out   { incr i }
-            default { lappend pos [lindex $req $i] }
-        }
-    }
-    set runs {}
-    foreach v $views {
-        foreach b [split [lindex $pos 0] ,] {
-            set r $b
-            if {$fault ne ""} { append r +$fault }
-            if {$v in {wire pex}} { append r +$v }
-            lappend runs $r
-        }
-    }
-    return $runs
-}
 # a batch run inside some test, counted as its own item of the cost table:
 # the script's result is the item's status
 set ::sidecpu 0.0
@@ -139,23 +117,23 @@ proc sim_batch {} {
     set f [open [file join $::root build tests simulation_batch.log] w]; puts $f "\$ $cmd\n${::sim_out}(rc $::sim_rc)"; close $f
 }
 proc sim {test} {
+    if {[lsearch -exact -index 0 $::simjobs $test] < 0} { error "test $test registered no simulation (simjob)" }
     sim_batch
-    set runs {}
-    foreach j $::simjobs { if {[lindex $j 0] eq $test} { lappend runs {*}[sim_runs [lindex $j 1]] } }
-    if {![llength $runs]} { error "test $test registered no simulation (simjob)" }
     # a bad request stops the whole batch before any deck, a crash in the
     # middle leaves it without its last line: every test fails
     if {![regexp {\nrun_bench: done, \d+ corner\(s\), \d+ without results\n$} "\n$::sim_out"]} {
         error "simulation batch did not finish (rc $::sim_rc):\n[join [lrange [split [string trim $::sim_out] \n] end-5 end] \n]"
     }
+    # the test's corners: the lines of its requests (-label TEST)
     set mine ""; set bad {}
     foreach l [split $::sim_out \n] {
-        if {[regexp {^\s+\[\d+/\d+\s+[\d.]+s\]\s+(\S+)\s+(\S+)\s+(.*)$} $l -> r c what] && $r in $runs} {
+        if {[regexp {^\s+\[\d+/\d+\s+[\d.]+s\]\s+(\S+)\s+(\S+)\s+(.*) <(\S+)>$} $l -> r c what lab] && $lab eq $test} {
             append mine $l \n
             if {[string match "NO RESULTS*" $what]} { lappend bad "$r $c" }
         }
     }
-    append ::log "\$ simulation batch, runs of $test: $runs\n$mine"
+    if {$mine eq ""} { error "the simulation batch ran nothing for $test" }
+    append ::log "\$ simulation batch, corners of $test:\n$mine"
     if {[llength $bad]} { error "no results from [join $bad {, }] (build/tests/simulation_batch.log)" }
     return $mine
 }
