@@ -132,8 +132,10 @@ test runner_views_and_requests {
     foreach r {selftest selftest+wire} { assert {[file exists [file join $o $r tt_1v2_27.res]]} "no $r result" }
     # a run asked again adds corners; the same corner twice, or another
     # result directory for the same run, is an error
-    set out [bench selftest tt_1v2_27 -out $o + selftest ff_1v3_m40 -out $o]
+    # each corner's lines carry its own request's label
+    set out [bench selftest tt_1v2_27 -out $o -label one + selftest ff_1v3_m40 -out $o -label two]
     assert {[regexp {selftest: 2 corner\(s\) in 2 deck\(s\)} $out]} $out
+    assert {[regexp -line {selftest +tt_1v2_27 +\d+ figures <one>$} $out] && [regexp -line {selftest +ff_1v3_m40 +\d+ figures <two>$} $out]} $out
     lassign [tcl tools/run_bench.tcl selftest tt_1v2_27 -out $o + selftest tt_1v2_27 ff_1v3_m40 -out $o] rc out
     assert {$rc == 2 && [regexp {bench selftest asked twice at tt_1v2_27 as run selftest} $out]} $out
     lassign [tcl tools/run_bench.tcl selftest tt_1v2_27 -out $o + selftest ff_1v3_m40 -out $o/x] rc out

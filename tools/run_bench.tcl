@@ -154,7 +154,9 @@ foreach p $plan {
             }
             lappend runcorners($run) {*}$clist
             set cellsdir($run) [cells_for [dict get $p fault]]
-            set label($run) [dict get $p label]
+            # the label of each corner's request (a run asked again by
+            # another request keeps each corner's own)
+            foreach c $clist { set label($run,$c) [dict get $p label] }
             set view($run) $view_; set bench_of($run) $bench
             set f [open [file join $root bench $bench.spice]]; set tmpl($run) [read $f]; close $f
             # compile Verilog-A models the deck loads (build/models/X.osdi from models/X.va)
@@ -246,7 +248,7 @@ proc collect {ch run cs} {
     set log $::buf($ch); unset ::buf($ch)
     set wall [expr {([clock milliseconds] - $::start($ch)) / 1000.0}]; unset ::start($ch)
     set log [cost::deck_cpu $log cpu]
-    cost::ledger $::label($run) $run [expr {[llength $cs] > 1 ? "[lindex $cs 0]+[expr {[llength $cs]-1}]" : [lindex $cs 0]}] $cpu $wall
+    cost::ledger $::label($run,[lindex $cs 0]) $run [expr {[llength $cs] > 1 ? "[lindex $cs 0]+[expr {[llength $cs]-1}]" : [lindex $cs 0]}] $cpu $wall
     if {[group::enabled $tmpl($run)]} {
         # the whole log beside the deck; each corner's part in its folder
         set f [open [file join $root build run $run [lindex $cs 0] deck.log] w]; puts -nonewline $f $log; close $f
@@ -255,10 +257,10 @@ proc collect {ch run cs} {
         set parts [dict create [lindex $cs 0] $log]
     }
     set dt [expr {([clock milliseconds]-$t0)/1000.0}]
-    # a labelled request's lines end with <label> (tools/run_tests.tcl sim
-    # finds a test's corners by it)
-    set lab [expr {$::label($run) eq "" ? "" : " <$::label($run)>"}]
     foreach c $cs {
+        # a labelled request's lines end with <label> (tools/run_tests.tcl
+        # sim finds a test's corners by it)
+        set lab [expr {$::label($run,$c) eq "" ? "" : " <$::label($run,$c)>"}]
         set wd [file join $root build run $run $c]
         # a corner the deck never reached: no figures, and the whole log
         set reached [dict exists $parts $c]
