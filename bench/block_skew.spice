@@ -17,11 +17,14 @@
 * after t = 0 in every view (tlast_ns; pex ss_1v1_m40: UP ~3.5 ns wide); an
 * edge the window misses leaves its figure out, so the row fails.
 * Skew = t(x) - t(xb) at VDD/2 (x = up or dn, xb its complement).
-* Numerics: gear, reltol 1e-5, trtol 1, step at most 20 ps.  KLU gave the
-* same figures within 0.01 ps at half the cost on the extracted netlist, but
-* its operating point at fs_1v1_125 (pex) set the DN flip-flop (dn_p 1.07 V
-* at the ref edge: not idle, no figure), where Sparse keeps 58.14 ps: not
-* taken.  Halving the
+* Numerics: gear, reltol 1e-5, trtol 1, step at most 20 ps, KLU: the same
+* figures within 0.015 ps as Sparse at every corner with a figure in all three
+* views, at 40-60 % of the cost on the extracted netlist (45 pex corners: ~1040
+* -> ~430 CPU-s), but at fs_1v1_125 (pex) KLU's operating point leaves the
+* DN flip-flop set (dn_p 1.07 V at the ref edge: blk_idle 0, no skew_ps)
+* where Sparse gave 58.14 ps; that corner fails the skew row either way (it
+* is on spec/unmet.tcl, as fs_1v1_m40 already was for the same reason).
+* Halving the
 * step moved no figure by more than 0.06 ps (sch) or 0.09 ps (pex) at
 * tt_1v2_27 and ss_1v1_m40; reltol 1e-6 at 1-2 ps steps: within 0.22 ps.
 * RES skew_up_r_ps / skew_up_f_ps   UP chain, up rising / falling edge
@@ -33,7 +36,7 @@
 * RES tmin_blk_ns                   DN (minimum reset) pulse width at dn_p (info)
 * RES tlast_ns                      time of the last measured edge (info)
 @LIB@
-.option seed=@SEED@ method=gear reltol=1e-5 trtol=1
+.option seed=@SEED@ method=gear reltol=1e-5 trtol=1 klu
 .temp @TEMP@
 .include @NET:pfd@
 .include @NET:shoji@
