@@ -20,10 +20,13 @@
 * Numerics: gear, reltol 1e-5, trtol 1, step at most 20 ps, KLU: the same
 * figures within 0.015 ps as Sparse at every corner with a figure in all three
 * views, at 40-60 % of the cost on the extracted netlist (45 pex corners: ~1040
-* -> ~430 CPU-s), but at fs_1v1_125 (pex) KLU's operating point leaves the
-* DN flip-flop set (dn_p 1.07 V at the ref edge: blk_idle 0, no skew_ps)
-* where Sparse gave 58.14 ps; that corner fails the skew row either way (it
-* is on spec/unmet.tcl, as fs_1v1_m40 already was for the same reason).
+* -> ~430 CPU-s).  fs_1v1_125 (pex) sits on a knife edge: its operating
+* point can leave the DN flip-flop set (dn_p 1.07 V at the ref edge:
+* blk_idle 0, no skew_ps), depending on the solver and on the extraction's
+* node order, which changes from one extraction to the next: with KLU two of
+* three clean-clone extractions did so and one gave 58.139 ps, the Sparse
+* figure (three of three).  The corner fails the skew row either way (it is
+* on spec/unmet.tcl, as fs_1v1_m40 is for the same reason).
 * Halving the
 * step moved no figure by more than 0.06 ps (sch) or 0.09 ps (pex) at
 * tt_1v2_27 and ss_1v1_m40; reltol 1e-6 at 1-2 ps steps: within 0.22 ps.

@@ -24,7 +24,7 @@ unmet skew wire -corners {fs_1v1_125} -worst 23.1 \
 unmet pfd_pulse pex -corners {ff_1v1_125 fs_1v1_125 fs_1v1_27 fs_1v1_m40 fs_1v2_125 sf_1v1_125 sf_1v1_27 sf_1v1_m40 sf_1v2_125 sf_1v2_27 sf_1v2_m40 ss_1v1_125 ss_1v1_27 ss_1v1_m40 ss_1v2_125 ss_1v2_27 ss_1v2_m40 ss_1v3_125 tt_1v1_125 tt_1v1_27 tt_1v1_m40 tt_1v2_125} -worst 1.447 \
     -why "the lvt PFD (issue 11) meets the window in sch (0.37-0.79 ns) and sch+wire (0.44-0.89) but the engine's channel and trunk wiring still slows every stage ~1.7x: 0.67 ns ff_1v3_m40, 0.97 tt, 1.45 ss_1v1_125; passes at the 23 faster corners; issue 12 (compact digital layout)"
 unmet skew pex -corners full -worst 98.04 \
-    -why "the lvt chains and switch drivers (issue 11) bring it from 972 to 98 ps (tt 44, ff_1v3_m40 32, sf_1v1_m40 98 ps; fs_1v1_m40 and, since the bench's KLU solver (issue 23), fs_1v1_125 not idle at the ref edge: the operating point leaves a PFD flip-flop set, no figure; Sparse gave 58.14 ps there): the engine's 20-70 fF on the chain nets; issue 12"
+    -why "the lvt chains and switch drivers (issue 11) bring it from 972 to 98 ps (tt 44, ff_1v3_m40 32, sf_1v1_m40 98 ps; fs_1v1_m40 not idle at the ref edge: the operating point leaves a PFD flip-flop set, no figure; fs_1v1_125 likewise in two of three extractions with the bench's KLU solver (issue 23), else 58.14 ps): the engine's 20-70 fF on the chain nets; issue 12"
 unmet deadzone pex -corners {tt_1v2_27 ss_1v1_125} -worst 10.53 \
     -why "tt 10.5 % (was 22); at ss_1v1_125 the lock drifts 0.47 fC over the bench (limit 0.1): no figure; ff 2.7 % passes; the extracted PFD pulse (0.97-1.45 ns) and chain skew (44-98 ps); issue 12"
 unmet transfer pex -corners {ss_1v1_125} -worst 1.135 \
