@@ -27,9 +27,10 @@
 * tt ss ff sf fs .200 .649 .099 .115 .229 -> .184 .649 .090 .112 .226 (sch),
 * .209 .500 .105 .111 .240 -> .208 .494 .107 .113 .239 (sch+wire), pex tt .461
 * -> .420, ff .372 -> .368, ss 1.135 -> 1.128; 18-26 % fewer iterations.  8 ns
-* moved ff by .57 %FS; reltol 3e-3 and trtol 14 moved tt and ss by .26-.36;
-* KLU took the same steps.
-.option seed=@SEED@
+* moved ff by .57 %FS; reltol 3e-3 and trtol 14 moved tt and ss by .26-.36.
+* KLU takes the same steps (every figure identical, sch tt ss fs and pex tt
+* ss ff) and halves the extracted decks (450-470 -> 241-254 CPU-s).
+.option seed=@SEED@ klu
 .temp @TEMP@
 .include @NET:pfd@
 .include @NET:shoji@
