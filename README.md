@@ -67,17 +67,28 @@ are written to `build/cost/`; the run ends with the total and the five largest
 items, and `make profile` prints the tables (`make profile BASE=dir` against
 another run's `build/cost`).
 
-Cost of `make check`, clean clones with an empty HOME (`.ci/run`), 17 Dec 2026:
+Cost of `make check`, clean clones with an empty HOME (`.ci/run`, `/usr/bin/time`),
+17 Dec 2026.  CPU-seconds of the same deck vary by 10-30 % from run to run
+on this machine, more when other runs share it:
 
-| tree | CPU-seconds | wall, 8 cores | wall, 2 cores (`taskset -c 0,1`) |
+| tree | cores | CPU-seconds | wall (whole `.ci/run`) |
 |---|---|---|---|
-| af70b7b (before issue 23, instrumented), pinned to 6 cores on a shared machine | 17,998 | 4469 s on 6 cores | not run |
-| @COMMIT@ | @CPU@ | @W8@ | @W2@ |
+| af70b7b (before issue 23; the CPU ledger only) | 6 pinned, machine loaded (10-12 on 8 cores) | 17,998 | 74.5 min |
+| 2a99b53 | 8 | 9,308 | 21.0 min |
+| 57ebe95 | 6 pinned, beside the 2-core run | 9,511 | 28.6 min |
+| 57ebe95 | **2 pinned** (`taskset -c 0,1`) | 10,162 | **85.6 min** |
+| c21f518 | 6 pinned, beside the 2-core run | 10,541 | 31.6 min |
+
+All five runs: every test passed (100 tests before, 110 after).  c21f518
+adds KLU to cp_transfer (its three extracted decks 450-470 -> 241-254
+CPU-s); its 2-core time is not measured.  The 2-core time is over the 80 min
+aimed at (issue 23) and inside CI's 120 min.
 
 What made the difference (issue 23; each figure that moved is listed in the
 bench's header with its before and after values): corner groups for
 pfd_pulse, block_skew and cp_switch; block_skew on a 12 ns window with KLU
-(the extracted deck 56 -> 13-19 CPU-s); cp_switch on the first reference edge;
+(the extracted deck 56 -> 13-19 CPU-s); KLU in cp_transfer (its extracted
+decks halved); cp_switch on the first reference edge;
 cp_deadzone at reltol 3e-6; cp_locked at reltol 3e-4, trtol 14, 16 edges at
 the process corners; the maximum step of cp_transfer (4 ns), cp_mismatch (1 ns)
 and the lock deck (4 ns, with KLU); one pool instead of one per test.
