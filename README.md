@@ -78,8 +78,9 @@ on this machine, more when other runs share it:
 | 57ebe95 | 6 pinned, beside the 2-core run | 9,511 | 28.6 min |
 | 57ebe95 | **2 pinned** (`taskset -c 0,1`) | 10,162 | **85.6 min** |
 | c21f518 | 6 pinned, beside the 2-core run | 10,541 | 31.6 min |
+| 3551a8d (c21f518 + README) | 8 | 7,339 | **17.3 min** |
 
-All five runs: every test passed (100 tests before, 110 after).  c21f518
+All six runs: every test passed (100 tests before, 110 after).  c21f518
 adds KLU to cp_transfer (its three extracted decks 450-470 -> 241-254
 CPU-s); its 2-core time is not measured.  The 2-core time is over the 80 min
 aimed at (issue 23) and inside CI's 120 min.
