@@ -43,15 +43,19 @@ proc mustfail {args} {
 }
 # run a bench over corners (extra run_bench options allowed)
 # (a dot per finished deck: the long pools show progress)
-proc bench {name args} {
-    set cmd [list tclsh [file join $::root tools run_bench.tcl] $name {*}$args]
+# run a run_bench command: {rc output}, a dot per finished corner meanwhile
+proc run_pool {cmd} {
     set ch [open |[concat $cmd [list 2>@1]] r]
     set out ""
     while {[gets $ch l] >= 0} {
         append out $l \n
         if {[regexp {^\s+\[\d+/\d+ } $l]} { puts -nonewline .; flush stdout }
     }
-    set rc [catch {close $ch}]
+    list [catch {close $ch}] $out
+}
+proc bench {name args} {
+    set cmd [list tclsh [file join $::root tools run_bench.tcl] $name {*}$args]
+    lassign [run_pool $cmd] rc out
     append ::log "\$ $cmd\n${out}(rc $rc)\n"
     if {$rc} { error "command failed: $cmd\n[join [lrange [split $out \n] end-15 end] \n]" }
     return $out
@@ -106,12 +110,7 @@ proc sim_batch {} {
     # its own item in the cost table (the test that started it is charged
     # only for the rest)
     cost_item "simulation batch" {
-        set ch [open |[concat $cmd [list 2>@1]] r]
-        while {[gets $ch l] >= 0} {
-            append ::sim_out $l \n
-            if {[regexp {^\s+\[\d+/\d+ } $l]} { puts -nonewline .; flush stdout }
-        }
-        set ::sim_rc [catch {close $ch}]
+        lassign [run_pool $cmd] ::sim_rc ::sim_out
         expr {$::sim_rc ? "FAIL" : "ok"}
     }
     set f [open [file join $::root build tests simulation_batch.log] w]; puts $f "\$ $cmd\n${::sim_out}(rc $::sim_rc)"; close $f
