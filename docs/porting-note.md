@@ -1,7 +1,7 @@
 # Porting note: DCS-1800 synthesizer pump, PFD and bias → SKY130 at 1.2 V
 
 Source: *Design of a Novel Low-Power 4th-Order 1.7 GHz CMOS Frequency
-Synthesizer for DCS-1800* (`../shared/reference/000_59533dafd4519e5c.txt`),
+Synthesizer for DCS-1800* (Lehner, Weigel, Sewald, Eichfeld, Hajimiri),
 0.25 um CMOS, 2 V. Target: SKY130 (sky130A), 1.2 V (1.1–1.3 V), −40..125 C.
 Figures quoted here are produced by `make` / `make check`; the datasheet
 (`docs/datasheet.md`) holds the measured tables.
